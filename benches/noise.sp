@@ -1,0 +1,42 @@
+caduceusref whole circuit: output noise from 1 Hz to 1 kHz
+
+.include circuits/caduceusref.spice
+
+* supply and range pin
+vsupply vdd_src 0 dc {vdd} ac 1
+rsupply vdd_src vdd 1
+vrange range_src 0 dc {range*vdd} pwl(0 0 10n {range*vdd})
+rrange range_src range 1k
+
+xdut vdd 0 range vref caduceusref
+cload vref 0 100p
+
+.include benches/nodeset.inc
+
+.csparam target_v={1.024*(1+range)}
+
+.control
+* a failed operating point falls back to one that can sit away from the target, so it is checked first
+set op_near_target = 0
+op
+let vref_op = v(vref)
+echo vref_op_v = $&vref_op
+if abs(vref_op/target_v - 1) < 0.05
+  set op_near_target = 1
+end
+if $op_near_target = 0
+  echo operating point away from the target, no figure printed
+  quit
+end
+
+* the default solver, because KLU breaks .noise
+noise v(vref) vsupply dec 10 1 1k 1
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+setplot noise2
+print all > noise_devices.txt
+.endc
+
+.end

@@ -1,0 +1,23 @@
+* while the core carries less than a fifth of its current, lifts the clamp gate, and through the clamp replica vcore
+* once running, only the 50 nA pull-down flows
+.subckt bgr_start VDD VSS VGP VCAS NBIAS
+
+* run detector, the core's current against a fixed 50 nA
+xmp_sense run VGP VDD VDD sg13_hv_pmos w=3.1u l=20u  $ a quarter unit, 250 nA once the core runs
+xmn_pull run NBIAS VSS VSS sg13_hv_nmos w=0.4u l=40u  $ a fortieth of the amplifier's 2 uA reference
+
+* two inverters square up run, so the kick is either fully on or off
+xmp_inv_a run_b run VDD VDD sg13_hv_pmos w=0.5u l=2u  $ static logic, no current once run settles at a rail
+xmn_inv_a run_b run VSS VSS sg13_hv_nmos w=0.3u l=4u  $ weak, so run must reach about half the supply
+xmp_inv_b kick run_b VDD VDD sg13_hv_pmos w=0.5u l=1u  $ static logic
+xmn_inv_b kick run_b VSS VSS sg13_hv_nmos w=0.3u l=1u  $ static logic
+
+* kick
+* the clamps need vcas up before the mirror can run, and the replica diode carries the kick on into vcore
+xmp_kick VCAS kick VDD VDD sg13_hv_pmos w=0.5u l=10u  $ about 3 uA, lifts the clamps and vcore
+
+* estimated wire loads
+cw_run run VSS 5f
+cw_run_b run_b VSS 5f
+cw_kick kick VSS 5f
+.ends bgr_start
