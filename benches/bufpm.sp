@@ -19,7 +19,7 @@ iload vref 0 dc {iload}
 vprobe vsense vref dc 0 ac 1
 iprobe 0 vsense dc 0 ac 0
 
-.include benches/nodeset.inc
+.include benches/nodeset_load.inc
 
 .csparam target_v={1.024*(1+range)}
 

@@ -24,7 +24,7 @@ shold vcore 0 hold 0 hold_switch
 .control
 option method=gear
 save v(vref) i(vstart)
-tran 20n 520u 0 20n
+tran 10n 520u 0 10n
 
 * first start settles against its value just before the hold
 meas tran first_final_v find v(vref) at=249u

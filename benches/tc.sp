@@ -11,12 +11,16 @@ rrange range_src range 1k
 xdut vdd 0 range vref caduceusref
 cload vref 0 100p
 
+* bench thermometer: its current tells the corner's temperature, 27 C at 1 mA
+vthermo thermo 0 1
+rthermo thermo 0 1k tc1=0.01
+
 .include benches/nodeset.inc
 
 .csparam target_v={1.024*(1+range)}
 
 .control
-save v(vref) v(xdut.vbg) v(xdut.vcore)
+save v(vref) v(xdut.vbg) v(xdut.vcore) i(vthermo)
 * a failed operating point falls back to one that can sit away from the target, so it is checked first
 set op_near_target = 0
 op
@@ -31,8 +35,14 @@ if $op_near_target = 0
 end
 
 
-* the sweep sets the temperature itself, whatever the corner's own
-dc temp -20 85 5
+* the sweep starts at the end of the range nearer the corner's own temperature, because a first step of
+* more than 100 C from the operating point can fail to converge
+let corner_c = 27 + (1/(1000*abs(i(vthermo))) - 1)/0.01
+if corner_c > 50
+  dc temp 85 -20 -5
+else
+  dc temp -20 85 5
+end
 set wr_singlescale
 set wr_vecnames
 wrdata tc_sweep.txt v(vref)

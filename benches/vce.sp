@@ -2,47 +2,41 @@ caduceusref whole circuit: largest collector-emitter voltage of the core transis
 
 .include circuits/caduceusref.spice
 
-* supply, range low
-vsupply vdd_src 0 {vdd}
+* supply ramp from 0 V in 10 us, range low
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 rrange range 0 1k
 
 xdut vdd 0 range vref caduceusref
 cload vref 0 100p
 
-.include benches/nodeset.inc
-
 .csparam target_v=1.024
 
 .control
+* settled by a transient from power-up, because the bench's corner and temperature have no nodeset of their own
+option method=gear
 save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.e3)
-* a failed operating point falls back to one that can sit away from the target, so it is checked first
-set op_near_target = 0
-op
-let vref_op = v(vref)
-echo vref_op_v = $&vref_op
-if abs(vref_op/target_v - 1) < 0.05
-  set op_near_target = 1
+tran 10n 150u 0 10n
+meas tran vref_v avg v(vref) from=140u to=150u
+echo vref_settled_v = $&vref_v
+if abs(vref_v/target_v - 1) < 0.02
+  let vce_q1 = v(xdut.c1) - v(xdut.xcore.e)
+  let vce_q2 = v(xdut.c2) - v(xdut.xcore.e2)
+  let vce_q3 = v(xdut.c3) - v(xdut.e3)
+  meas tran vce_q1_v avg vce_q1 from=140u to=150u
+  meas tran vce_q2_v avg vce_q2 from=140u to=150u
+  meas tran vce_q3_v avg vce_q3 from=140u to=150u
+  let vce_max = vce_q1_v
+  if vce_q2_v > vce_max
+    let vce_max = vce_q2_v
+  end
+  if vce_q3_v > vce_max
+    let vce_max = vce_q3_v
+  end
+  echo vce_max_v = $&vce_max
+else
+  echo reference not settled at 150 us, no figure printed
 end
-if $op_near_target = 0
-  echo operating point away from the target, no figure printed
-  quit
-end
-
-let vce_q1 = v(xdut.c1) - v(xdut.xcore.e)
-let vce_q2 = v(xdut.c2) - v(xdut.xcore.e2)
-let vce_q3 = v(xdut.c3) - v(xdut.e3)
-let vce_max = vce_q1
-if vce_q2 > vce_max
-  let vce_max = vce_q2
-end
-if vce_q3 > vce_max
-  let vce_max = vce_q3
-end
-echo vce_q1_v = $&vce_q1
-echo vce_q2_v = $&vce_q2
-echo vce_q3_v = $&vce_q3
-echo vce_max_v = $&vce_max
 .endc
 
 .end

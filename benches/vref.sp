@@ -1,28 +1,27 @@
-caduceusref whole circuit: VREF error, settled after power-up and then loaded
+caduceusref whole circuit: VREF error at the operating point, both ranges and loads
 
 .include circuits/caduceusref.spice
+.include benches/nodeset_load.inc
 
-* supply ramp from 0 V in 10 us, range pin
-vsupply vdd_src 0 pwl(0 0 10u {vdd})
+* supply and range pin
+vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
-vrange range_src 0 pwl(0 0 10n {range*vdd})
+vrange range_src 0 dc {range*vdd}
 rrange range_src range 1k
 
 xdut vdd 0 range vref caduceusref
 
-* load, positive iload is sourced by the reference and applied once settled
+* load, positive iload is sourced by the reference
 cload vref 0 100p
-iload vref 0 pwl(0 0 200u 0 205u {iload})
+iload vref 0 dc {iload}
 
 .csparam target_v={1.024*(1+range)}
 
 .control
-* settled by a transient from power-up, because the operating point can settle in a wrong state
-* the reading waits out the 200 us start-up limit
-option method=gear
 save v(vref)
-tran 20n 260u 0 20n
-meas tran vref_v avg v(vref) from=250u to=260u
+op
+let vref_v = v(vref)
+echo vref_op_v = $&vref_v
 let error = 100*(vref_v/target_v - 1)
 echo error_pct = $&error
 .endc

@@ -37,7 +37,7 @@ xmn_mirror_out VCORE mir VSS VSS sg13_hv_nmos w=16u l=10u  $ long, so the vcore 
 * the miller capacitor hangs on a follower of vcore, so that a fast swing of d2 is taken up by the follower and never kicks vcore
 xmn_follow VDD VCORE vfollow VSS sg13_hv_nmos w=10u l=1u  $ 5 uA, sources whatever the capacitor asks
 xmn_follow_bias vfollow NBIAS VSS VSS sg13_hv_nmos w=10u l=10u  $ 5 uA
-xcm vfollow D2 cap_cmim w=170u l=170u  $ 43 pF miller, makes d2 the dominant node, crossover near 60 kHz
+xcm vfollow D2 cap_cmim w=142u l=142u  $ 30 pF miller, makes d2 the dominant node, crossover near 110 kHz
 
 * estimated wire loads
 cw_pbias pbias VSS 10f

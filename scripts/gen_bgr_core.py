@@ -13,9 +13,9 @@ RPPD_WIDTH_UM = 2.0
 RPPD_HEAD_OHM = 35.0
 RPPD_OHM_PER_UM = 129.2
 
-# core resistors in ohms, the emitter pair set at 27 C and rc by the curvature sweep
+# core resistors in ohms: rc and r2 from the curvature sweep (runs/rc_sweep.md), r2 retuned there for equal vref at -20 C and 85 C
 R1 = 6840.0
-R2 = 23950.0
+R2 = 23836.0
 RC = 12000.0
 
 # divider units of 25 kohm: base divider 3 over 21, tap 5 over 43

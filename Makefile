@@ -1,0 +1,53 @@
+# caduceusref: circuits, benches and the measurement package
+
+CONFIG := signoff/caduceusref.toml
+BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
+PYTHON ?= python3
+
+.PHONY: deps sim test pytest signoff core nodesets rc-sweep clean
+
+# the package's own dependencies; the kit, ngspice and signoff come with the machine
+deps:
+	@for tool in ngspice signoff; do command -v $$tool > /dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not name an IHP SG13G2 kit"; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest
+
+# whole reference at the typical corner, with the table of its rows
+sim: deps
+	@mkdir -p build
+	@rm -f build/typical.txt
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
+		grep '^row ' build/sim_$$bench.log >> build/typical.txt; \
+	done
+	@echo "caduceusref at tt (3.3 V, 27 C), transistors, schematic:"
+	@cat build/typical.txt
+
+# every test: the package's own, then the sign-off of each configuration, then the open list
+test: deps pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@mkdir -p build
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config | tee build/signoff_$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
+
+# generated netlist and nodesets, each from its script
+core:
+	$(PYTHON) scripts/gen_bgr_core.py
+
+nodesets:
+	$(PYTHON) scripts/gen_nodesets.py
+
+# curvature resistor sweep on the schematic at tt, recorded in runs/
+rc-sweep:
+	$(PYTHON) scripts/rc_sweep.py --out runs/rc_sweep.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix. The runs were scratch runs of one bench at one corner unless a make target is named.
+
+Core and its loop
+-----------------
+
+VTAP drifts more than VBG
+   With an ideal loop the flat VBG was near 1.013 V, but VTAP kept a slope of about 20 ppm/C there. The base current of the 192 instances flows in RB1 and falls with temperature as beta rises. R2 is therefore set for a flat VTAP, not a flat VBG, by ``make rc-sweep``.
+
+The clamps never turn on from zero current
+   The clamp gate VCAS was a replica diode fed from the mirror, so with the core off the clamps were off too, Q1 had no collector current and VGP never moved. The kick now lifts VCAS, which turns the clamps on and lifts VCORE through the replica diode.
+
+A kick into VCORE alone could not start the core at -20 C
+   The amplifier and its fold sources were biased from the core current, so at a fifth of the core current the amplifier could not source the divider load and Q3's current, and the loop stalled with the kick half on. Q3's collector moved to its own clamp from VDD, and the amplifier is biased from its own resistor (NBIAS).
+
+The cascode gate sat too low
+   A tenth-of-a-unit diode for VGPC put it 2.2 V below the supply. Cascode A left saturation, mirror A ran at a smaller VSD than mirror B, and D2 went to the rail. The diode is now a quarter unit, which puts VGPC about 0.4 V under VGP.
+
+The core loop was unstable with its first Miller capacitor
+   With 2.4 pF the loop crossed over at 605 kHz with -45 degrees of margin. About 50 pF of bias gate area sat on VGP and made a mirror pole near 300 kHz. The bias copies now hang on VBP, a copy of VGP, and the Miller capacitor is 43 pF (crossover 78 kHz, 79.6 degrees at tt).
+
+Supply rejection of the core was 43 dB
+   The second review's case S1 held on the transistors: D2 followed VGP and the Miller capacitor drew the ripple from the core. An equal capacitor from VGP to VSS cancelled it (89 dB), but during the 10 us supply ramp it held VGP 1 V down, so every PMOS copy ran hard and the start-up saw a running core that was not there. The amplifier's reference input is now DREF, two diode drops above VSS, so D2 stays put when the supply moves.
+
+Start-up overshoot and relaxation
+   With D2 far from its reference at power-up, the amplifier slewed VCORE up to 2 V to 3 V before the loop could answer, and D2 then coupled back through the Miller capacitor and crashed VCORE. The Miller capacitor now hangs on a follower of VCORE, which absorbs the capacitor's current. DREF was raised to about 1.95 V so that the collector clamps keep their headroom when VCORE overshoots, because with DREF at 1.3 V clamp 2 fell into triode and tied D2 to C2.
+
+Transient runs stopped with a timestep too small in Q1
+   With 640 separate npn13G2 instances the transient stopped inside Q1 whenever the core swung hard during start-up. Q2 is now 64 instances of Nx = 8, which keeps the 1:8 emitter ratio and the count of matched instances of Q1 and Q3 (192 instances). Transient benches also hold the time step at 10 ns (startup) or 20 ns. Mismatch rises from about 3.4 mV to 4.0 mV in VBG by the budget's formula, and the mismatch run gives 4.4 mV at VREF.
+
+Operating points failed to converge
+   Gmin and source stepping failed on the whole circuit, and the transient fallback landed in wrong states. ``make nodesets`` settles the circuit by a transient at each corner, unloaded and under each load on both ranges, and writes the states as ``.nodeset`` guesses (benches/nodeset.inc and benches/nodeset_load.inc). Every operating-point bench checks VREF against its target before it prints a figure.
+
+Self-heating
+   npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current.
+
+Curvature bias and buffer
+-------------------------
+
+curv_bias held a state with no current
+   The cascode of the reference branch first had its gate on the sensed node, which at 0 V turned the cascode off and held the loop dead. The gate is now on VTAP.
+
+The curvature loop's margin from outside the leaf
+   No breaker may sit in the leaf, so the curvature loop is measured as T = H/(1 - H) from an AC source in series with its VTAP input. On the block bench this read about 8 degrees above a Tian probe in a scratch copy, because the tap's 500 kohm and the OTA's two input paths are not an ideal input. The corepm bench says so in its log.
+
+Buffer input well
+   With the input pair's well on its source, the gate-to-well capacitance coupled the tail swing into the 500 kohm tap (49 degrees). With the well on VDD it coupled ripple into the divider midpoint (51 dB at gain 2). The well now follows the tail through 250 kohm of rppd and is held by 5.4 pF, which gives 63 degrees and more than 90 dB.
+
+Measurement
+-----------
+
+Reversed kit resistors read positive
+   ngspice 45 reports a reversed rppd's flicker power as positive and equal to a forward one's, so the noise post script's refusal of a negative contribution has nothing to catch on this simulator. The strict expected failure in tests/test_noise.py keeps the case, and the orientation rule is still kept in every netlist.
+
+Device shares of noise
+   ngspice 45 prints wrong device totals for the kit's compiled models. The noise post script sums each device's sources instead and checks the sum against the total.
