@@ -19,16 +19,16 @@ The cascode gate sat too low
    A tenth-of-a-unit diode for VGPC put it 2.2 V below the supply. Cascode A left saturation, mirror A ran at a smaller VSD than mirror B, and D2 went to the rail. The diode is now a quarter unit, which puts VGPC about 0.4 V under VGP.
 
 The core loop was unstable with its first Miller capacitor
-   With 2.4 pF the loop crossed over at 605 kHz with -45 degrees of margin. About 50 pF of bias gate area sat on VGP and made a mirror pole near 300 kHz. The bias copies now hang on VBP, a copy of VGP, and the Miller capacitor is 43 pF (crossover 78 kHz, 79.6 degrees at tt).
+   With 2.4 pF the loop crossed over at 605 kHz with -45 degrees of margin. About 50 pF of bias gate area sat on VGP and made a mirror pole near 300 kHz. The bias copies now hang on VBP, a copy of VGP, and the Miller capacitor was raised. It is 30 pF now, which gives 68 degrees or more at every corner in the sign-off run (runs/signoff_run.md).
 
 Supply rejection of the core was 43 dB
-   The second review's case S1 held on the transistors: D2 followed VGP and the Miller capacitor drew the ripple from the core. An equal capacitor from VGP to VSS cancelled it (89 dB), but during the 10 us supply ramp it held VGP 1 V down, so every PMOS copy ran hard and the start-up saw a running core that was not there. The amplifier's reference input is now DREF, two diode drops above VSS, so D2 stays put when the supply moves.
+   The second review's case S1 held on the transistors: D2 followed VGP and the Miller capacitor drew the ripple from the core. An equal capacitor from VGP to VSS cancelled it (89 dB), but during the 10 us supply ramp it held VGP 1 V down, so every PMOS copy ran hard and the start-up saw a running core that was not there. The amplifier's reference input is now DREF, two diode drops above VSS, so D2 stays put when the supply moves. With 43 pF of Miller capacitance the 2.048 V range still gave 44.1 dB at slow_cold, and 30 pF raised the crossover enough for 47.3 dB.
 
 Start-up overshoot and relaxation
    With D2 far from its reference at power-up, the amplifier slewed VCORE up to 2 V to 3 V before the loop could answer, and D2 then coupled back through the Miller capacitor and crashed VCORE. The Miller capacitor now hangs on a follower of VCORE, which absorbs the capacitor's current. DREF was raised to about 1.95 V so that the collector clamps keep their headroom when VCORE overshoots, because with DREF at 1.3 V clamp 2 fell into triode and tied D2 to C2.
 
 Transient runs stopped with a timestep too small in Q1
-   With 640 separate npn13G2 instances the transient stopped inside Q1 whenever the core swung hard during start-up. Q2 is now 64 instances of Nx = 8, which keeps the 1:8 emitter ratio and the count of matched instances of Q1 and Q3 (192 instances). Transient benches also hold the time step at 10 ns (startup) or 20 ns. Mismatch rises from about 3.4 mV to 4.0 mV in VBG by the budget's formula, and the mismatch run gives 4.4 mV at VREF.
+   With 640 separate npn13G2 instances the transient stopped inside Q1 whenever the core swung hard during start-up. Q2 is now 64 instances of Nx = 8, which keeps the 1:8 emitter ratio and the count of matched instances of Q1 and Q3 (192 instances). Transient benches also hold the time step at 10 ns (startup) or 20 ns. By the budget's formula mismatch rises from about 3.4 mV to 4.0 mV in VBG, and the sign-off run gives 4.4 mV at VREF.
 
 Operating points failed to converge
    Gmin and source stepping failed on the whole circuit, and the transient fallback landed in wrong states. ``make nodesets`` settles the circuit by a transient at each corner, unloaded and under each load on both ranges, and writes the states as ``.nodeset`` guesses (benches/nodeset.inc and benches/nodeset_load.inc). Every operating-point bench checks VREF against its target before it prints a figure.

@@ -1,0 +1,93 @@
+# caduceusref
+
+caduceusref is a buffered, curvature-corrected Brokaw bandgap reference on IHP SG13G2 for the ADC of a wearable EEG and ECG acquisition chip. It gives 1.024 V, or 2.048 V with the RANGE pin high, into 10 pF to 100 pF and up to 0.5 mA either way, from a 2.7 V to 3.6 V supply over -20 C to 85 C. Noise and drift come first, so the core runs at 16 uA with large PMOS loads, and a third npn13G2 cancels the bow of the base-emitter voltage.
+
+Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices. The Brokaw array and its resistors are written by `scripts/gen_bgr_core.py`. The box-method temperature coefficient and the noise integration are product code in the Python package `caduceusref`.
+
+## Block diagram
+
+```
+ VDD ──┬───────────────┬───────────────────┬───────────────┬──────────────────┐
+       │               │                   │               │                  │
+   bgr_start       bgr_loads ──── d2 ──► bgr_amp        curv_bias         ref_buffer
+   lifts vcas      PMOS mirror, vgp     folded cascode   OTA forces vtap   PMOS input,
+   until the core  NMOS clamps on       on its own       across R_Z,       class-AB output,
+   runs            c1 c2 c3, vcas,      resistor bias,   sinks I_Z = 8 uA  gain 1 or 2 by
+       │           vgpc, vbp            Miller cap from  from e3           RANGE at its
+       │               │                a vcore follower     │             inverting input
+       │           bgr_core ◄──── vcore ──┘                  │                  │
+       │           Q1 64 x Nx1, Q2 64 x Nx8, Q3 64 x Nx1 ◄── e3               vtap ──► VREF
+       │           R1, R2, RC, base divider vcore ► vbg, tap vcore ► vtap ───────┘
+ VSS ──┴──────────────────────────────────────────────────────────────────────────────
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 2.7 V to 3.6 V |
+| VSS | supply | ground and substrate |
+| RANGE | input, CMOS levels on VDD | low gives 1.024 V, high gives 2.048 V |
+| VREF | output | 1.024 V or 2.048 V into 10 pF to 100 pF and up to 0.5 mA either way |
+
+## Results
+
+All figures below come from one run of `signoff run signoff/caduceusref.toml` (recorded in runs/signoff_run.md), on the schematic of all six leaves with transistors throughout, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). No layout is drawn yet, so no figure comes from an extracted core, and the model is not built yet.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| VREF error, typical, both ranges and loads | within ±0.5 % | -0.33 % | tt, 0.5 mA sourced, 1.024 V |
+| VREF error, every corner | within ±2 % | -0.92 % | fast_hot, 0.5 mA sourced, 2.048 V |
+| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | 34.4 ppm/C | slow_cold |
+| Temperature coefficient at typical (stretch) | 15 ppm/C | 0.96 ppm/C | tt |
+| Standard deviation of VREF under mismatch | 6 mV | 4.41 mV | tt, 40 samples |
+| Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.3 uVrms | fast_hot |
+| Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.2 uVrms | fast_hot |
+| Supply rejection at 1 kHz, both ranges | 45 dB | 47.3 dB | slow_cold, 2.048 V |
+| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 98.4 us | slow_cold, 2.048 V |
+| Start-up circuit current once running | 100 nA | 51 nA | fast_hot |
+| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 67.6 deg | fast_hot, 100 pF, no load |
+| Core loop and curvature loop phase margin | 45 deg | 68.1 deg | fast_hot |
+| Supply current, typical | 130 uA | 115.5 uA | tt, 2.048 V |
+| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.84 V | slow_cold process, -20 C |
+| Model against the transistors | 1 mV | not built | |
+
+The verdict of that run is SIGNOFF OPEN: every row is met on the schematic except the model row, which stands in `signoff/pending` with the rest of the work not built yet.
+
+## Set-up and use
+
+The project needs the sign-off command `signoff`, which judges every row of the specification over the corners and mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, as installed on the design machines, and Python 3.11 or newer. The make targets install the package's own Python dependencies (numpy, scipy and pytest).
+
+On a fresh machine two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs every bench of the whole reference at tt and prints the table of its rows |
+| `make test` | runs the package's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+CI runs `.ci/run`, which calls `make test`.
+
+Longer runs are make targets whose results are recorded in `runs/`:
+
+| Command | Record |
+|---|---|
+| `make rc-sweep` | runs/rc_sweep.md, the curvature resistor sweep with R2 retuned at each point |
+| `make nodesets` | benches/nodeset.inc and benches/nodeset_load.inc, operating-point guesses from settled transients |
+| `make core` | circuits/bgr_core.spice from scripts/gen_bgr_core.py |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one leaf a file (bgr_core, bgr_loads, bgr_amp, bgr_start, curv_bias, ref_buffer) and the top level caduceusref.spice |
+| benches/ | one ngspice deck a measurement, run by `signoff`; benches/blocks/ holds block-level decks for design |
+| caduceusref/ | the temperature coefficient and noise integration, run as the benches' post scripts |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| scripts/ | generators of the core netlist and the nodesets, and the curvature sweep |
+| doc/ | design notes and the design review |
+| runs/ | recorded sweeps and the last sign-off table |
+| tests/ | pytest tests, with inputs that the project writes in tests/cases/ |
+
+## Open work
+
+`signoff/pending` lists everything not built or not met yet, each with its reason: the model, the drawn and extracted core, the planted faults, the crossings outside CI, the stress bench and the datasheet. `doc/design_review.rst` keeps the findings of the design review with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
