@@ -4,7 +4,7 @@ CONFIG := signoff/caduceusref.toml
 BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
 PYTHON ?= python3
 
-.PHONY: deps sim test pytest signoff core nodesets rc-sweep clean
+.PHONY: deps sim test pytest signoff core nodesets rc-sweep startup-crossings clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -48,6 +48,10 @@ nodesets:
 # curvature resistor sweep on the schematic at tt, recorded in runs/
 rc-sweep:
 	$(PYTHON) scripts/rc_sweep.py --out runs/rc_sweep.md
+
+# start-up at crossings of the specification's ranges, recorded in runs/
+startup-crossings:
+	$(PYTHON) scripts/startup_crossings.py --out runs/startup_crossings.md
 
 clean:
 	rm -rf build

@@ -33,6 +33,9 @@ Transient runs stopped with a timestep too small in Q1
 Operating points failed to converge
    Gmin and source stepping failed on the whole circuit, and the transient fallback landed in wrong states. ``make nodesets`` settles the circuit by a transient at each corner, unloaded and under each load on both ranges, and writes the states as ``.nodeset`` guesses (benches/nodeset.inc and benches/nodeset_load.inc). Every operating-point bench checks VREF against its target before it prints a figure.
 
+Start-up fails slow and hot at 2.7 V
+   ``make startup-crossings`` found the whole circuit stuck at ss, 2.7 V and 85 C with wcs passives: VREF ends at 0.54 V, VCORE at 0.36 V and node E at 9 mV, with D2 high and the start-up released. The detector compares a copy of the PMOS mirror's current against 27 nA there, and the mirror conducts enough to pass that test while Q1 and Q2 carry almost nothing. Sensing the core's own current is the next change, and the case stays listed until then.
+
 Self-heating
    npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current.
 

@@ -88,5 +88,5 @@ Second review
      - A 1 uA kick into VCORE stops at 0.4 V against the dividers, and a release at a fixed VBG leaves the core at a fraction of its current, where an amplifier biased from the core cannot carry the VCORE load.
      - high
      - Q3's collector moved from VCORE to its own clamp, which takes I_Z off VCORE. The amplifier is biased from its own resistor. The kick lifts VCAS until the core current is a fifth of its value, and the clamp replica's 3 uA carries most of the divider load.
-     - startup bench at every corner; a start-up run at ff and -20 C
-     - start-up met at every corner (sign-off run); ff at -20 C not run yet (listed)
+     - startup bench at every corner; ``make startup-crossings`` at ff and -20 C
+     - start-up met at every corner (sign-off run); at ff and -20 C it settles in 64 us or less at 2.7 V and 3.6 V (runs/startup_crossings.md)
