@@ -9,6 +9,9 @@ Core and its loop
 VTAP drifts more than VBG
    With an ideal loop the flat VBG was near 1.013 V, but VTAP kept a slope of about 20 ppm/C there. The base current of the 192 instances flows in RB1 and falls with temperature as beta rises. R2 is therefore set for a flat VTAP, not a flat VBG, by ``make rc-sweep``.
 
+RC is 12 kohm rather than the sweep's flattest point
+   ``make rc-sweep`` (runs/rc_sweep.md) gives 0.71 ppm/C at 8 kohm and 0.93 ppm/C at 12 kohm once R2 is retuned. R2 retuned for 8 kohm lowers VREF by about 1.5 %, and the tap divider's 25 kohm units are too coarse to bring it back, so 12 kohm with R2 at 23.8 kohm was kept (VREF -0.33 % at tt in the sign-off run).
+
 The clamps never turn on from zero current
    The clamp gate VCAS was a replica diode fed from the mirror, so with the core off the clamps were off too, Q1 had no collector current and VGP never moved. The kick now lifts VCAS, which turns the clamps on and lifts VCORE through the replica diode.
 
