@@ -37,7 +37,7 @@ Operating points failed to converge
    Gmin and source stepping failed on the whole circuit, and the transient fallback landed in wrong states. ``make nodesets`` settles the circuit by a transient at each corner, unloaded and under each load on both ranges, and writes the states as ``.nodeset`` guesses (benches/nodeset.inc and benches/nodeset_load.inc). Every operating-point bench checks VREF against its target before it prints a figure.
 
 Start-up fails slow and hot at 2.7 V
-   ``make startup-crossings`` found the whole circuit stuck at ss, 2.7 V and 85 C with wcs passives: VREF ends at 0.54 V, VCORE at 0.36 V and node E at 9 mV, with D2 high and the start-up released. The detector compares a copy of the PMOS mirror's current against 27 nA there, and the mirror conducts enough to pass that test while Q1 and Q2 carry almost nothing. Sensing the core's own current is the next change, and the case stays listed until then.
+   ``make startup-crossings`` found the whole circuit failing at ss, 2.7 V and 85 C with wcs passives: VREF ends near 0.54 V. A longer look showed a relaxation oscillation of the core loop, VCORE swinging from 0.14 V to 1.59 V every 20 us, which a 43 pF Miller capacitor does not stop either. The start-up detector compares a copy of the PMOS mirror's current against 27 nA, and the mirror's gate capacitance keeps that copy above the threshold through each dip, so it never steps in. The case stays listed until the loop's large-signal behaviour there is mended.
 
 Self-heating
    npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current.
