@@ -25,18 +25,8 @@ iprobe 0 vsense dc 0 ac 0
 
 .control
 save v(vref) v(vsense) i(vprobe)
-* a failed operating point falls back to one that can sit away from the target, so it is checked first
-set op_near_target = 0
-op
-let vref_op = v(vref)
-echo vref_op_v = $&vref_op
-if abs(vref_op/target_v - 1) < 0.05
-  set op_near_target = 1
-end
-if $op_near_target = 0
-  echo operating point away from the target, no figure printed
-  quit
-end
+* operating point, checked against the target before any figure
+.include benches/op_check.inc
 
 ac dec 40 1 100meg
 set voltage_run = $curplot

@@ -16,18 +16,8 @@ cload vref 0 100p
 .csparam target_v={1.024*(1+range)}
 
 .control
-* a failed operating point falls back to one that can sit away from the target, so it is checked first
-set op_near_target = 0
-op
-let vref_op = v(vref)
-echo vref_op_v = $&vref_op
-if abs(vref_op/target_v - 1) < 0.05
-  set op_near_target = 1
-end
-if $op_near_target = 0
-  echo operating point away from the target, no figure printed
-  quit
-end
+* operating point, checked against the target before any figure
+.include benches/op_check.inc
 
 * the default solver, because KLU breaks .noise
 noise v(vref) vsupply dec 10 1 1k 1

@@ -17,18 +17,8 @@ cload vref 0 100p
 
 .control
 save v(vref)
-* a failed operating point falls back to one that can sit away from the target, so it is checked first
-set op_near_target = 0
-op
-let vref_op = v(vref)
-echo vref_op_v = $&vref_op
-if abs(vref_op/target_v - 1) < 0.05
-  set op_near_target = 1
-end
-if $op_near_target = 0
-  echo operating point away from the target, no figure printed
-  quit
-end
+* operating point, checked against the target before any figure
+.include benches/op_check.inc
 
 ac dec 10 10 100k
 meas ac gain_1k find vm(vref) at=1k

@@ -21,18 +21,8 @@ rthermo thermo 0 1k tc1=0.01
 
 .control
 save v(vref) v(xdut.vbg) v(xdut.vcore) i(vthermo)
-* a failed operating point falls back to one that can sit away from the target, so it is checked first
-set op_near_target = 0
-op
-let vref_op = v(vref)
-echo vref_op_v = $&vref_op
-if abs(vref_op/target_v - 1) < 0.05
-  set op_near_target = 1
-end
-if $op_near_target = 0
-  echo operating point away from the target, no figure printed
-  quit
-end
+* operating point, checked against the target before any figure
+.include benches/op_check.inc
 
 
 * the sweep starts at the end of the range nearer the corner's own temperature, because a first step of
