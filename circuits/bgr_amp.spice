@@ -1,4 +1,4 @@
-* tt: 2 uA reference from xr_bias, 8 uA tail, 12 uA in each fold source, 8 uA in each cascode leg, vcore near 1.14 V, d2 near 2.0 V
+* tt: 2 uA reference from xr_bias, 8 uA tail, 11 uA in each fold source, about 7 uA in each cascode leg, vcore near 1.14 V, d2 and DREF near 1.9 V
 * biased from its own resistor rather than the core, so that it can drive vcore before the core carries current
 * NBIAS also sets the start-up detector's fixed current
 * d2 is the inverting input, because a rise of d2 means q1 carries more than q2 and vcore must fall
@@ -17,20 +17,20 @@ xmn_tail tail NBIAS VSS VSS sg13_hv_nmos w=16u l=10u  $ 8 uA, its gm sets the vc
 * d2 reference
 xmp_dref DREF pbias VDD VDD sg13_hv_pmos w=12.5u l=10u  $ 2 uA
 xmn_dref_a DREF DREF dref_low VSS sg13_hv_nmos w=4u l=10u  $ upper diode
-xmn_dref_b dref_low dref_low VSS VSS sg13_hv_nmos w=8u l=10u  $ lower diode, DREF near 1.95 V at tt, so the collector clamps keep 0.8 V
+xmn_dref_b dref_low dref_low VSS VSS sg13_hv_nmos w=8u l=10u  $ lower diode, DREF near 1.9 V at tt, so the collector clamps keep about 0.75 V
 
 * input pair
 xmn_in_d2 fold_out D2 tail VSS sg13_hv_nmos w=20u l=2u  $ weak inversion, gm near 100 uS at 4 uA
 xmn_in_ref fold_ref DREF tail VSS sg13_hv_nmos w=20u l=2u  $ same as the d2 side
 
 * folding sources and cascodes
-xmp_fold_out fold_out pbias VDD VDD sg13_hv_pmos w=75u l=10u  $ 12 uA, above the whole tail
+xmp_fold_out fold_out pbias VDD VDD sg13_hv_pmos w=75u l=10u  $ 11 uA, above the whole tail
 xmp_fold_ref fold_ref pbias VDD VDD sg13_hv_pmos w=75u l=10u  $ same as the output side
-xmp_cas_out VCORE pcas fold_out VDD sg13_hv_pmos w=50u l=2u  $ 8 uA
-xmp_cas_ref mir pcas fold_ref VDD sg13_hv_pmos w=50u l=2u  $ 8 uA
+xmp_cas_out VCORE pcas fold_out VDD sg13_hv_pmos w=50u l=2u  $ about 7 uA
+xmp_cas_ref mir pcas fold_ref VDD sg13_hv_pmos w=50u l=2u  $ about 7 uA
 
 * output mirror
-xmn_mirror_ref mir mir VSS VSS sg13_hv_nmos w=16u l=10u  $ diode, 8 uA
+xmn_mirror_ref mir mir VSS VSS sg13_hv_nmos w=16u l=10u  $ diode, about 7 uA
 xmn_mirror_out VCORE mir VSS VSS sg13_hv_nmos w=16u l=10u  $ long, so the vcore load sets the gain
 
 * compensation

@@ -1,10 +1,10 @@
 * while the core carries less than a fifth of its current, lifts the clamp gate, and through the clamp replica vcore
-* once running, only the 50 nA pull-down flows
+* once running, only the pull-down's current flows, about 40 nA at tt
 .subckt bgr_start VDD VSS VGP VCAS NBIAS
 
 * run detector, the core's current against a fixed 50 nA
-xmp_sense run VGP VDD VDD sg13_hv_pmos w=3.1u l=20u  $ a quarter unit, 250 nA once the core runs
-xmn_pull run NBIAS VSS VSS sg13_hv_nmos w=0.4u l=40u  $ a fortieth of the amplifier's 2 uA reference
+xmp_sense run VGP VDD VDD sg13_hv_pmos w=3.1u l=20u  $ a quarter unit, could pass 250 nA once the core runs, so it wins easily against the pull-down
+xmn_pull run NBIAS VSS VSS sg13_hv_nmos w=0.4u l=40u  $ a fortieth of the amplifier's reference, 37 nA at tt
 
 * two inverters square up run, so the kick is either fully on or off
 xmp_inv_a run_b run VDD VDD sg13_hv_pmos w=0.5u l=2u  $ static logic, no current once run settles at a rail

@@ -30,6 +30,9 @@ Supply rejection of the core was 43 dB
 Start-up overshoot and relaxation
    With D2 far from its reference at power-up, the amplifier slewed VCORE up to 2 V to 3 V before the loop could answer, and D2 then coupled back through the Miller capacitor and crashed VCORE. The Miller capacitor now hangs on a follower of VCORE, which absorbs the capacitor's current. DREF was raised to about 1.95 V so that the collector clamps keep their headroom when VCORE overshoots, because with DREF at 1.3 V clamp 2 fell into triode and tied D2 to C2.
 
+Start-up still rings at slow_cold
+   The start-up bench's waveform at slow_cold on the 2.048 V range shows VCORE swinging between about 0.75 V and 1.7 V for the first 80 us before it settles, so the 98 us settling time of the sign-off run is set by that ringing, not by the loop's small-signal response. The same large-signal behaviour turns into a sustained oscillation slow and hot at 2.7 V (below).
+
 Transient runs stopped with a timestep too small in Q1
    With 640 separate npn13G2 instances the transient stopped inside Q1 whenever the core swung hard during start-up. Q2 is now 64 instances of Nx = 8, which keeps the 1:8 emitter ratio and the count of matched instances of Q1 and Q3 (192 instances). Transient benches also hold the time step at 10 ns (startup) or 20 ns. By the budget's formula mismatch rises from about 3.4 mV to 4.0 mV in VBG, and the sign-off run gives 4.4 mV at VREF.
 

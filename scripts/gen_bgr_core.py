@@ -57,7 +57,7 @@ def netlist(rc):
         "",
         "* emitter resistors",
         resistor("xr1", "e2", "e", R1, "delta vbe of 54.7 mV at 8 uA"),
-        resistor("xr2", "e", "VSS", R2, "sets vbg flat at 27 c, g = 2 r2/r1"),
+        resistor("xr2", "e", "VSS", R2, "sets the ptat slope, g = 2 r2/r1, retuned by the rc sweep"),
         resistor("xrc", "E3", "e", rc, "curvature ratio c = r2/rc, chosen by the rc sweep"),
         "",
         "* base divider, about 2 uA",
