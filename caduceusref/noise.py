@@ -123,8 +123,8 @@ def device_contributions(values):
     for name, value in entries:
         device = owners[name]
         if math.isnan(value) or value < 0:
-            raise SpiceDataError(f"device {device} has a negative noise contribution ({prefix}{name} = {value:g}); "
-                                 "a kit resistor whose current flows from terminal 2 to terminal 1 does this")
+            raise SpiceDataError(f"device {device} has a negative noise contribution ({prefix}{name} = {value:g}), "
+                                 "so the summary is garbled")
         if name in devices:
             continue
         power[device] = power.get(device, 0.0) + value**2

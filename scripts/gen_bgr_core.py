@@ -30,7 +30,7 @@ def unit_ohm(length_um):
 
 
 def string(prefix, top, bottom, units, net, length_um, why):
-    """A series string, top to bottom, so that the current enters terminal 1 of every unit."""
+    """A series string of equal units from top to bottom."""
     nodes = [top] + [f"{net}_{k}" for k in range(1, units)] + [bottom]
     first = f"{prefix}_1 {nodes[0]} {nodes[1]} VSS rppd w={RPPD_WIDTH_UM:g}u l={length_um:g}u  $ {why}"
     rest = [f"{prefix}_{k + 1} {nodes[k]} {nodes[k + 1]} VSS rppd w={RPPD_WIDTH_UM:g}u l={length_um:g}u"

@@ -57,11 +57,12 @@ def test_reversed_kit_resistor_reads_as_positive():
     assert reversed_ == pytest.approx(forward, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice 45 writes the reversed resistor's flicker noise as positive, so its sign never reaches the post script")
-def test_reversed_kit_resistor_is_refused():
+def test_reversed_kit_resistor_counts_like_a_forward_one():
     folder = CASES / "rppd_reversed"
-    with pytest.raises(SpiceDataError, match="xr_reversed"):
-        noise.device_contributions(spiceio.read_values(folder / noise.DEVICES_FILE))
+    contributions = noise.device_contributions(spiceio.read_values(folder / noise.DEVICES_FILE))
+    power = {item.device: item.power for item in contributions}
+    assert set(power) == {"n.xr_forward.nr1", "n.xr_reversed.nr1"}
+    assert power["n.xr_reversed.nr1"] == pytest.approx(power["n.xr_forward.nr1"], rel=1e-5)
 
 
 # garbled copies
