@@ -4,7 +4,7 @@ CONFIG := signoff/caduceusref.toml
 BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
 PYTHON ?= python3
 
-.PHONY: deps sim test pytest signoff core nodesets rc-sweep startup-crossings clean
+.PHONY: deps sim test pytest signoff core nodesets rc-sweep tc-crossings startup-crossings clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -45,9 +45,12 @@ core:
 nodesets:
 	$(PYTHON) scripts/gen_nodesets.py
 
-# curvature resistor sweep on the schematic at tt, recorded in runs/
+# core resistors over whole units at the locked corners, and the passives crossings, on the schematic
 rc-sweep:
-	$(PYTHON) scripts/rc_sweep.py --out runs/rc_sweep.md
+	$(PYTHON) scripts/rc_sweep.py --table sweep --out runs/rc_sweep.md
+
+tc-crossings:
+	$(PYTHON) scripts/rc_sweep.py --table crossings --out runs/tc_crossings.md
 
 # start-up at crossings of the specification's ranges, recorded in runs/
 startup-crossings:

@@ -15,12 +15,13 @@ CORNERS = {
 }
 
 
-def header(process, vdd, temp, passives):
+def header(process, vdd, temp, passives, hbt=None):
+    """Model and corner lines; hbt names the bipolars' corner where it differs from the resistors' and capacitors'."""
     return "\n".join([
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{passives}",
         f".lib {MODELS}/cornerCAP.lib cap_{passives}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{passives}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt or passives}",
         ".option method=gear reltol=1e-4",
         f".temp {temp}",
         f".param vdd={vdd}",

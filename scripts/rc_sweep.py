@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Sweeps the curvature resistor RC of bgr_core on the schematic at tt and records tc_ppm and Q3's current.
+"""Temperature curves of the whole circuit on the schematic for other whole-unit counts of the core's R2 and RC.
 
-For each RC the emitter resistor R2 is retuned for equal VREF at -20 C and 85 C, by interpolating between
-two runs 2 % either side of the netlist's R2, so that each point shows the curvature left once the slope is trimmed."""
+`--table sweep` steps RC and R2 over whole units at tt, slow_cold and fast_hot, which chooses the curvature ratio
+and centres the tilt between the two locked corners. `--table crossings` runs the passives crossings (resistors at
+one extreme, bipolars at the other) for a few centrings of the core, each recorded as an attempt."""
 
 import argparse
 import sys
@@ -11,98 +12,142 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gen_bgr_core
-from kit import CORNERS, ROOT, header, prepare, run
+from kit import ROOT, header, prepare, run
 
 sys.path.insert(0, str(ROOT))
 from caduceusref import spiceio, tc  # noqa: E402
 
-VALUES = [6000, 8000, 10000, 12000, 15000, 20000, 30000, 1e9]
+# name: process, vdd, start temperature, resistors and capacitors, bipolars
+CONDITIONS = {
+    "tt": ("tt", 3.3, 27, "typ", "typ"),
+    "slow_cold": ("ss", 2.7, -20, "wcs", "wcs"),
+    "fast_hot": ("ff", 3.6, 85, "bcs", "bcs"),
+    "tt, res bcs, hbt wcs": ("tt", 3.3, 27, "bcs", "wcs"),
+    "tt, res wcs, hbt bcs": ("tt", 3.3, 27, "wcs", "bcs"),
+    "ss 2.7 V, res bcs, hbt wcs": ("ss", 2.7, 27, "bcs", "wcs"),
+    "ss 2.7 V, res wcs, hbt bcs": ("ss", 2.7, 27, "wcs", "bcs"),
+}
+LOCKED = ["tt", "slow_cold", "fast_hot"]
+CROSSINGS = [name for name in CONDITIONS if name not in LOCKED]
+
+SWEEP_RC_UNITS = [24, 28, 32, 35, 37, 39, 41, 48, 60]
+SWEEP_R2_UNITS = [75, 76, 77]
+
+# attempts at the passives crossings, in order: name, r1, r2 and rc units, unit length in um
+ATTEMPTS = [
+    ("1: centred on the locked corners, 622 ohm unit", 11, 38, 18, 4.54),
+    ("2: RC one unit up, tilt moved toward the crossings", 11, 38, 19, 4.54),
+    ("3: 310 ohm unit, RC set to balance the crossings (netlist)", 22, 76, 39, 2.14),
+]
 
 
-NOMINAL_R2 = gen_bgr_core.R2
+def top_level(folder, tag, core_text):
+    """The top level with this point's core in place of the committed one."""
+    core = folder / f"core_{tag}.spice"
+    core.write_text(core_text)
+    text = (ROOT / "circuits" / "caduceusref.spice").read_text()
+    text = text.replace(".include bgr_core.spice", f".include {core}")
+    for leaf in ("bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "ref_buffer"):
+        text = text.replace(f".include {leaf}.spice", f".include {ROOT}/circuits/{leaf}.spice")
+    top = folder / f"top_{tag}.spice"
+    top.write_text(text)
+    return top
 
 
-def deck(top, folder, tag):
-    table = folder / f"tc_{tag}.txt"
+def curve(folder, tag, top, condition):
+    """VREF from -20 C to 85 C, the sweep starting at the end nearer the corner's own temperature."""
+    process, vdd, start, passives, hbt = CONDITIONS[condition]
+    label = f"{tag}_{LOCKED.index(condition) if condition in LOCKED else 3 + CROSSINGS.index(condition)}"
+    table = folder / f"tc_{label}.txt"
     emitters = [f"@q.xdut.xcore.xq3_{k}.qnpn13g2[ie]" for k in range(1, gen_bgr_core.Q3_UNITS + 1)]
-    body = f"""* rc sweep point {tag}
-{header(*CORNERS['tt'])}.include {top}
+    sweep = "85 -20 -5" if start > 50 else "-20 85 5"
+    deck = folder / f"tc_{label}.sp"
+    deck.write_text(f"""* temperature curve {label}
+{header(process, vdd, start, passives, hbt)}.include {top}
 .include {ROOT}/benches/nodeset.inc
 vsupply vdd 0 {{vdd}}
 xdut vdd 0 0 vref caduceusref
 cload vref 0 100p
 .control
 save v(vref) {" ".join(emitters)}
-dc temp -20 85 5
+dc temp {sweep}
 set wr_singlescale
 set wr_vecnames
 let iq3 = -({" + ".join(emitters)})
 wrdata {table} v(vref) iq3
 .endc
 .end
-"""
-    return body, table
-
-
-def curve(folder, rc, r2):
-    # the top level, with this point's core in place of the committed one
-    tag = f"{rc:.0f}_{r2:.0f}"
-    gen_bgr_core.R2 = r2
-    core = folder / f"core_{tag}.spice"
-    core.write_text(gen_bgr_core.netlist(rc))
-    top = folder / f"top_{tag}.spice"
-    text = (ROOT / "circuits" / "caduceusref.spice").read_text()
-    text = text.replace(".include bgr_core.spice", f".include {core}")
-    for leaf in ("bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "ref_buffer"):
-        text = text.replace(f".include {leaf}.spice", f".include {ROOT}/circuits/{leaf}.spice")
-    top.write_text(text)
-    body, table = deck(top, folder, tag)
-    path = folder / f"rc_{tag}.sp"
-    path.write_text(body)
-    run(path, folder)
+""")
+    run(deck, folder)
     names, rows = spiceio.read_table(table, scale="temp-sweep", columns=2)
-    return rows
+    if rows[0, 0] > rows[-1, 0]:
+        rows = rows[::-1]
+    temperature, vref = rows[:, 0], rows[:, 1]
+    box = tc.box_tc(temperature, vref)
+    # end-point slope, whose sign tells which way the corner tilts
+    slope = (vref[-1] - vref[0]) / box.vref_27c_v / (temperature[-1] - temperature[0]) * 1e6
+    return box.tc_ppm, slope, box.vref_27c_v, rows[0, 2], rows[-1, 2]
 
 
-def point(folder, rc):
-    r2 = NOMINAL_R2
-    try:
-        low, high = curve(folder, rc, 0.98 * r2), curve(folder, rc, 1.02 * r2)
-    except RuntimeError as error:
-        return rc, None, str(error).splitlines()[0]
-    slope_low, slope_high = low[-1, 1] - low[0, 1], high[-1, 1] - high[0, 1]
-    share = slope_low / (slope_low - slope_high)
-    vref = low[:, 1] + share * (high[:, 1] - low[:, 1])
-    retuned = tc.box_tc(low[:, 0], vref)
-    current = low[:, 2] + share * (high[:, 2] - low[:, 2])
-    return rc, (retuned, current[0], current[-1], r2 * (0.98 + 0.04 * share)), None
+def evaluate(folder, jobs):
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        return list(pool.map(lambda job: curve(folder, *job), jobs))
+
+
+def sweep_table(folder):
+    tops = {(r2, rc): top_level(folder, f"{r2}_{rc}", gen_bgr_core.netlist(r2, rc))
+            for r2 in SWEEP_R2_UNITS for rc in SWEEP_RC_UNITS}
+    jobs = [(f"{r2}_{rc}", top, condition) for (r2, rc), top in tops.items() for condition in LOCKED]
+    results = iter(evaluate(folder, jobs))
+    unit = gen_bgr_core.unit_ohm(gen_bgr_core.MATCHED_UNIT_L_UM)
+    lines = ["# RC and R2 sweep of bgr_core", "",
+             f"Made by `make rc-sweep` (scripts/rc_sweep.py) on the schematic of the whole circuit, 1.024 V range, no load. "
+             f"R1 is {gen_bgr_core.R1_UNITS} units of {unit:.0f} ohm; R2 and RC are whole units of the same rppd. "
+             "Each cell gives the box-method figure in ppm/C and, in brackets, the end-point slope, whose sign tells "
+             "whether VREF rises (+) or falls (-) with temperature. The netlist's choice is marked with *.", "",
+             "| R2 units | RC units | RC (kohm) | tt | slow_cold | fast_hot | worst locked | VREF at 27 C, tt (V) | I(Q3) at -20 C, tt (uA) | I(Q3) at 85 C, tt (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (r2, rc) in tops:
+        figures = [next(results) for _ in LOCKED]
+        chosen = " *" if (r2, rc) == (gen_bgr_core.R2_UNITS, gen_bgr_core.RC_UNITS) else ""
+        cells = " | ".join(f"{box:.1f} ({slope:+.1f})" for box, slope, *_ in figures)
+        worst = max(box for box, *_ in figures)
+        _, _, vref, cold, hot = figures[0]
+        lines.append(f"| {r2}{chosen} | {rc} | {rc * unit / 1e3:.2f} | {cells} | {worst:.1f} | {vref:.4f} | {cold * 1e6:.3f} | {hot * 1e6:.3f} |")
+    return lines
+
+
+def crossings_table(folder):
+    tops = [top_level(folder, f"attempt{index}", gen_bgr_core.netlist(r2, rc, r1, length))
+            for index, (_, r1, r2, rc, length) in enumerate(ATTEMPTS)]
+    jobs = [(f"attempt{index}", top, condition) for index, top in enumerate(tops) for condition in LOCKED + CROSSINGS]
+    results = iter(evaluate(folder, jobs))
+    lines = ["# Temperature coefficient at the passives crossings", "",
+             "Made by `make tc-crossings` (scripts/rc_sweep.py) on the schematic of the whole circuit, 1.024 V range, no load, "
+             "outside CI. Resistors and capacitors sit at one extreme and the bipolars at the other. Each attempt is another "
+             "centring of the core's R2 and RC. Cells give the box-method figure in ppm/C and, in brackets, the end-point slope.", "",
+             "| Attempt | R1, R2, RC units | unit (ohm) | " + " | ".join(LOCKED + CROSSINGS) + " | worst crossing |",
+             "|---|---|---|" + "---|" * (len(LOCKED) + len(CROSSINGS)) + "---|"]
+    for name, r1, r2, rc, length in ATTEMPTS:
+        figures = [next(results) for _ in LOCKED + CROSSINGS]
+        cells = " | ".join(f"{box:.1f} ({slope:+.1f})" for box, slope, *_ in figures)
+        worst = max(box for box, *_ in figures[len(LOCKED):])
+        lines.append(f"| {name} | {r1}, {r2}, {rc} | {gen_bgr_core.unit_ohm(length):.0f} | {cells} | {worst:.1f} |")
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--table", choices=["sweep", "crossings"], required=True)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         prepare(folder)
-        # R2 is a module setting of the generator, so the points run one after another
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            results = list(pool.map(lambda rc: point(folder, rc), VALUES))
-    lines = ["# RC sweep of bgr_core at tt", "",
-             f"Made by `make rc-sweep` (scripts/rc_sweep.py) on the schematic of the whole circuit at tt. R2 is retuned at each point for equal VREF at the ends of the range (netlist: RC {gen_bgr_core.RC:.0f} ohm, R2 {NOMINAL_R2:.0f} ohm).", "",
-             "| RC (ohm) | retuned R2 (ohm) | tc_ppm | I(Q3) at -20 C (uA) | I(Q3) at 85 C (uA) |", "|---|---|---|---|---|"]
-    for rc, result, error in results:
-        label = "open" if rc >= 1e9 else f"{rc:.0f}"
-        if result is None:
-            lines.append(f"| {label} | failed: {error} | | | |")
-        else:
-            retuned, cold, hot, r2 = result
-            lines.append(f"| {label} | {r2:.0f} | {retuned.tc_ppm:.2f} | {cold * 1e6:.3f} | {hot * 1e6:.3f} |")
+        lines = sweep_table(folder) if arguments.table == "sweep" else crossings_table(folder)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if any(result is None for _, result, _ in results):
-        sys.exit(1)
 
 
 if __name__ == "__main__":
