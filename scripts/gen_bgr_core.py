@@ -66,16 +66,7 @@ def netlist(r2_units=R2_UNITS, rc_units=RC_UNITS, r1_units=R1_UNITS, unit_l_um=M
     lines += ["", "* tap, about 1 uA, a tenth of vcore across rt1"]
     lines += string("xrt1", "VCORE", "VTAP", RT1_UNITS, "rt", DIVIDER_UNIT_L_UM, "divider unit")
     lines += string("xrt2", "VTAP", "VSS", RT2_UNITS, "rtl", DIVIDER_UNIT_L_UM, "divider unit")
-    lines += [
-        "",
-        "* estimated wire loads",
-        "cw_e e VSS 20f",
-        "cw_e2 e2 VSS 20f",
-        "cw_vbg VBG VSS 60f",
-        "cw_vcore VCORE VSS 60f",
-        "cw_vtap VTAP VSS 20f",
-        ".ends bgr_core",
-    ]
+    lines += ["", ".ends bgr_core"]
     return "\n".join(lines) + "\n"
 
 
