@@ -35,7 +35,7 @@ PAD = 0.44
 SLOT = 7.1
 ROW = 10.0
 BUS_PITCH = 1.2
-BUS_WIDTH = 0.5
+BUS_WIDTH = 0.3
 STUB_WIDTH = 0.3
 STRAP_WIDTH = 0.3
 TAP_OFFSET = {"C": -0.7, "E": 0.0, "B": 0.7}
@@ -49,8 +49,9 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 TRACK_GAP = 1.2
 
-# trunks, one a net, left of the whole block
-TRUNK_NETS = ["VSS", "VCORE", "VTAP", "VBG", "E3", "e", "e2", "C1", "C2", "C3"]
+# Metal5 trunks, one a net: the string-only nets left of the block, the array's nets between the divider and the array
+OUTER_TRUNKS = ["VSS", "VCORE", "VTAP"]
+ARRAY_TRUNKS = ["VBG", "E3", "e", "e2", "C1", "C2", "C3"]
 TRUNK_PITCH = 2.0
 TRUNK_WIDTH = 1.0
 PORTS = ["VCORE", "VBG", "VTAP", "C1", "C2", "C3", "E3", "VSS"]
@@ -61,7 +62,7 @@ GROUPS = {
     "q2": ("C2", "VBG", "e2"),
     "q3": ("C3", "VBG", "E3"),
 }
-ROW_BUS = ["C1", "C3", "e", "VBG", "E3", "e2", "C2"]
+ROW_BUS = ["VBG", "e", "C1", "C3", "E3", "e2", "C2"]
 
 # left halves of the active rows, outer slot first; each row is mirrored about the array's centre line
 HALF_ROWS = {
@@ -114,14 +115,21 @@ class Drawing:
 class Trunks:
     """Vertical Metal5 trunks; a horizontal line reaches its own net's trunk and no further."""
 
-    def __init__(self, drawing, x0):
+    def __init__(self, drawing):
         self.drawing = drawing
-        self.x = {net: x0 + k * TRUNK_PITCH for k, net in enumerate(TRUNK_NETS)}
-        self.right = x0 + len(TRUNK_NETS) * TRUNK_PITCH
+        self.x = {}
 
-    def join(self, net, layer, y, x_end, width, start=None):
+    def add(self, nets, x0):
+        """Places trunks from x0 rightwards and returns the right edge of the group."""
+        for k, net in enumerate(nets):
+            self.x[net] = x0 + (k + 0.5) * TRUNK_PITCH
+        return x0 + len(nets) * TRUNK_PITCH
+
+    def join(self, net, layer, y, x_end, width, start=None, x_begin=None):
+        """A line on a metal from the trunk to x_end (and back to x_begin), with the vias up to the trunk."""
         x = self.x[net]
-        self.drawing.box(METAL[layer], x - PAD / 2, y - width / 2, x_end, y + width / 2)
+        ends = [x - PAD / 2, x + PAD / 2, x_end] + ([] if x_begin is None else [x_begin])
+        self.drawing.box(METAL[layer], min(ends), y - width / 2, max(ends), y + width / 2)
         self.drawing.stack(x, y, layer, 5)
         if start is not None:
             self.drawing.stack(x_end, y, start, layer)
@@ -167,8 +175,11 @@ def divider_order():
     return mirrored(counts, centre=centre)
 
 
-def draw_array(drawing, trunks, x0, y0):
-    """The npn13G2 array with its dummy ring and tie strips; returns its top edge."""
+def draw_array(drawing, trunks, x0, y0, vss_y):
+    """The npn13G2 array with its dummy ring and tie strips; returns its top edge.
+
+    The left side of the tie ring runs down to vss_y, a tie strip of the matched string below, for its VSS.
+    """
     q1_units, q2_units, q3_units = core.Q1_UNITS, core.Q2_UNITS, core.Q3_UNITS
     per_row = {group: sum(1 for g in HALF_ROWS["a"] if g == group) * 2 for group in GROUPS}
     rows = q2_units // per_row["q2"]
@@ -193,13 +204,11 @@ def draw_array(drawing, trunks, x0, y0):
     for boundary in range(len(layout_rows) + 1):
         y = y0 + boundary * ROW
         drawing.place(strip, x0 - 2 * TIE_SIDE, y - 0.5)
-        # the divider lies between the array and the trunks, so the ties reach VSS on Metal4
-        trunks.join("VSS", 4, y, x0 - 1.5 * TIE_SIDE, BUS_WIDTH, start=1)
         if boundary < len(layout_rows):
             for x in (x0 - 2 * TIE_SIDE, right + TIE_SIDE):
                 drawing.place(side, x, y + TIE_SIDE)
-    for x in (x0 - 2 * TIE_SIDE, right + TIE_SIDE):
-        drawing.box(METAL[1], x + 0.16, y0, x + TIE_SIDE - 0.16, y0 + len(layout_rows) * ROW)
+    drawing.box(METAL[1], x0 - 2 * TIE_SIDE + 0.16, vss_y, x0 - TIE_SIDE - 0.16, y0 + len(layout_rows) * ROW)
+    drawing.box(METAL[1], right + TIE_SIDE + 0.16, y0, right + 2 * TIE_SIDE - 0.16, y0 + len(layout_rows) * ROW)
 
     for row, (is_active, half) in enumerate(layout_rows):
         centre_y = y0 + (row + 0.5) * ROW
@@ -227,22 +236,21 @@ def draw_array(drawing, trunks, x0, y0):
 
 
 def draw_taps(drawing, nets, x, origin_y, centre_y):
-    """Collector, emitter and base of one matched device up to Metal3 stubs across the row's buses."""
+    """Collector, emitter and base of one matched device, each by a Metal3 stub to its own bus of the row."""
     collector, base, emitter = nets
-    stub_half = (len(ROW_BUS) - 1) / 2 * BUS_PITCH + 0.25
     for terminal, net in (("C", collector), ("E", emitter), ("B", base)):
         tap_x = x + TAP_OFFSET[terminal]
         if terminal == "E":
-            drawing.via(2, tap_x, origin_y)
+            pad_y = origin_y
         else:
             sign = 1 if terminal == "C" else -1
             pin_edge = origin_y + sign * 1.1
             pad_y = origin_y + sign * TAP_PAD_Y
             drawing.box(METAL[1], tap_x - STRAP_WIDTH / 2, pin_edge, tap_x + STRAP_WIDTH / 2, pad_y + sign * 0.25)
             drawing.stack(tap_x, pad_y, 1, 2)
-            drawing.via(2, tap_x, pad_y)
-        drawing.box(METAL[3], tap_x - STUB_WIDTH / 2, centre_y - stub_half, tap_x + STUB_WIDTH / 2, centre_y + stub_half)
+        drawing.via(2, tap_x, pad_y)
         bus_y = centre_y + (ROW_BUS.index(net) - (len(ROW_BUS) - 1) / 2) * BUS_PITCH
+        drawing.box(METAL[3], tap_x - STUB_WIDTH / 2, min(pad_y, bus_y) - 0.25, tap_x + STUB_WIDTH / 2, max(pad_y, bus_y) + 0.25)
         drawing.via(3, tap_x, bus_y)
 
 
@@ -297,7 +305,7 @@ def draw_string(drawing, trunks, x0, y0, order, length, ends):
             for a, b in zip(xs[0::2], xs[1::2]):
                 drawing.box(METAL[2], a - 0.3, y - TRACK_WIDTH / 2, b + 0.3, y + TRACK_WIDTH / 2)
         else:
-            trunks.join(track.split()[1], 2, y, xs[-1] + 0.3, TRACK_WIDTH)
+            trunks.join(track.split()[1], 2, y, xs[-1] + 0.3, TRACK_WIDTH, x_begin=xs[0] - 0.3)
 
     # ties along both sides of the string, outside its tracks
     width = len(units) * RES_PITCH
@@ -329,15 +337,18 @@ def main():
     arguments = parser.parse_args()
 
     drawing = Drawing()
-    trunks = Trunks(drawing, 2.0)
-    x0 = trunks.right + 6.0
+    # the divider sits between the outer trunks and the array's trunks, the matched string under all three
+    trunks = Trunks(drawing)
+    x0 = trunks.add(OUTER_TRUNKS, 1.0) + 6.0
+    divider_units = core.RB1_UNITS + core.RB2_UNITS + core.RT1_UNITS + core.RT2_UNITS + 2 * RES_DUMMIES
+    array_x0 = trunks.add(ARRAY_TRUNKS, x0 + divider_units * RES_PITCH + 4.0) + 4.0 + 2 * TIE_SIDE
 
     matched_top, _ = draw_string(drawing, trunks, x0, 14.0, matched_order(), core.MATCHED_UNIT_L_UM,
                                  {"r1": ("e2", "e"), "r2": ("e", "VSS"), "rc": ("E3", "e")})
-    divider_top, divider_right = draw_string(
+    divider_top, _ = draw_string(
         drawing, trunks, x0, matched_top + 10.0, divider_order(), core.DIVIDER_UNIT_L_UM,
         {"rb1": ("VCORE", "VBG"), "rb2": ("VBG", "VSS"), "rt1": ("VCORE", "VTAP"), "rt2": ("VTAP", "VSS")})
-    array_top = draw_array(drawing, trunks, divider_right + 10.0, matched_top + 4.0)
+    array_top = draw_array(drawing, trunks, array_x0, matched_top + 4.0, matched_top - 0.5)
     trunks.draw(0.0, max(divider_top, array_top) + 3.0)
 
     arguments.gds.parent.mkdir(parents=True, exist_ok=True)
