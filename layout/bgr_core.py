@@ -28,6 +28,7 @@ CELL = "bgr_core"
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 METAL5_TEXT = (67, 25)
+EMITTER_WINDOW = (33, 0)
 VIA_SIZE = 0.19
 PAD = 0.44
 
@@ -89,6 +90,18 @@ class Drawing:
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
         return self.cells[key]
+
+    def dummy(self, cell):
+        """The device's own geometry without its emitter window, so it is no transistor to LVS or ngspice.
+
+        An npn13G2 with every terminal on VSS sits at exactly zero bias, where the kit's model returns NaN
+        and the operating point of the whole reference fails, so the dummies are drawn this way instead.
+        """
+        copy = self.layout.create_cell(f"{cell.name}_dummy")
+        copy.copy_tree(cell)
+        copy.flatten(True)
+        copy.shapes(self.layer(EMITTER_WINDOW)).clear()
+        return copy
 
     def place(self, cell, x, y):
         # DTrans(x, y) with numbers is a rotation code, not a shift, so always pass a vector
@@ -189,6 +202,7 @@ def draw_array(drawing, trunks, x0, y0, vss_y):
 
     unit = drawing.pcell("npn13G2", Nx=1)
     wide = drawing.pcell("npn13G2", Nx=core.Q2_NX)
+    dummies = {unit: drawing.dummy(unit), wide: drawing.dummy(wide)}
     emitter_span = {unit: 0.0, wide: (core.Q2_NX - 1) * 1.85}
     slots = {unit: 1, wide: math.ceil(wide.dbbox().width() / SLOT)}
     bbox_centre_y = unit.dbbox().center().y
@@ -217,12 +231,13 @@ def draw_array(drawing, trunks, x0, y0, vss_y):
         slot = 0
         for group in sequence:
             cell = wide if group == "q2" else unit
+            is_dummy = not is_active or group == "dummy1"
             centre_x = x0 + (slot + slots[cell] / 2) * SLOT
             origin_x = centre_x - emitter_span[cell] / 2
-            drawing.place(cell, origin_x, origin_y)
+            drawing.place(dummies[cell] if is_dummy else cell, origin_x, origin_y)
             left, right_pin = origin_x - 0.975, origin_x + emitter_span[cell] + 0.975
-            if not is_active or group == "dummy1":
-                # a dummy has collector, base and emitter on the tie strips, so LVS drops it
+            if is_dummy:
+                # collector and base contacts of a dummy go to the tie strips
                 drawing.box(METAL[1], left, centre_y - ROW / 2 + 0.3, right_pin, centre_y + ROW / 2 - 0.3)
             else:
                 draw_taps(drawing, GROUPS[group], centre_x, origin_y, centre_y)
