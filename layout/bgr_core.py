@@ -94,8 +94,8 @@ class Drawing:
     def dummy(self, cell):
         """The device's own geometry without its emitter window, so it is no transistor to LVS or ngspice.
 
-        An npn13G2 with every terminal on VSS sits at exactly zero bias, where the kit's model returns NaN
-        and the operating point of the whole reference fails, so the dummies are drawn this way instead.
+        An npn13G2 with every terminal on VSS sits at exactly zero bias, where the kit's model gives NaN
+        (or a singular matrix with selft=0) and the operating point of the whole reference fails.
         """
         copy = self.layout.create_cell(f"{cell.name}_dummy")
         copy.copy_tree(cell)
