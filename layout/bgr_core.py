@@ -340,6 +340,7 @@ def render(gds, image):
     view.load_layout(str(gds))
     view.load_layer_props(str(KIT / "libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
+    view.set_config("text-visible", "false")
     view.zoom_fit()
     view.save_image(str(image), 900, 560)
 
