@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import gen_bgr_core as core  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2")
+KIT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2")
 sys.path[:0] = [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
@@ -138,14 +138,12 @@ class Trunks:
             self.x[net] = x0 + (k + 0.5) * TRUNK_PITCH
         return x0 + len(nets) * TRUNK_PITCH
 
-    def join(self, net, layer, y, x_end, width, start=None, x_begin=None):
+    def join(self, net, layer, y, x_end, width, x_begin=None):
         """A line on a metal from the trunk to x_end (and back to x_begin), with the vias up to the trunk."""
         x = self.x[net]
         ends = [x - PAD / 2, x + PAD / 2, x_end] + ([] if x_begin is None else [x_begin])
         self.drawing.box(METAL[layer], min(ends), y - width / 2, max(ends), y + width / 2)
         self.drawing.stack(x, y, layer, 5)
-        if start is not None:
-            self.drawing.stack(x_end, y, start, layer)
 
     def draw(self, y0, y1):
         for net, x in self.x.items():
