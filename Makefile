@@ -4,13 +4,13 @@ CONFIG := signoff/caduceusref.toml
 BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
 PYTHON ?= python3
 
-.PHONY: deps sim test pytest signoff core nodesets rc-sweep tc-crossings startup-crossings clean
+.PHONY: deps sim test pytest layout layout-picture kitrules signoff core nodesets rc-sweep tc-crossings startup-crossings clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
 	@for tool in ngspice signoff; do command -v $$tool > /dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not name an IHP SG13G2 kit"; exit 1; }
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout
 
 # whole reference at the typical corner, with the table of its rows
 sim: deps
@@ -23,15 +23,25 @@ sim: deps
 	@echo "caduceusref at tt (3.3 V, 27 C), transistors, schematic:"
 	@cat build/typical.txt
 
-# every test: the package's own, then the sign-off of each configuration, then the open list
-test: deps pytest signoff
+# every test: the package's own, the drawn core and its kit rules, the sign-off of each configuration, then the open list
+test: deps pytest kitrules signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+# the drawn core, build/gds/bgr_core.gds, and its picture doc/bgr_core_layout.png
+layout:
+	$(PYTHON) layout/bgr_core.py --no-image
+
+layout-picture:
+	$(PYTHON) layout/bgr_core.py
+
+kitrules: layout
+	$(PYTHON) -m caduceusref.kitrules build/gds/bgr_core.gds
+
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
