@@ -4,7 +4,7 @@ caduceusref whole circuit: buffer phase margin by a tian probe at VSENSE
 .include benches/caduceusref_open.inc
 
 * supply and range pin
-vsupply vdd_src 0 {vdd}
+vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10n {range*vdd})
 rrange range_src range 1k
@@ -13,17 +13,19 @@ xdut vdd 0 range vref vsense vcore vcore vtap vtap vdd caduceusref_open
 
 * load, positive iload is sourced by the reference
 cload vref 0 {cload}
-iload vref 0 dc {iload}
+iload vref 0 dc {iload} pwl(0 0 60u 0 65u {iload})
 
 * loop broken between VREF and VSENSE
 vprobe vsense vref dc 0 ac 1
 iprobe 0 vsense dc 0 ac 0
 
-.include benches/nodeset_load.inc
+.include benches/settle.inc
 
 .csparam target_v={1.024*(1+range)}
 
 .control
+.include benches/settle_control.inc
+
 save v(vref) v(vsense) i(vprobe)
 * operating point, checked against the target before any figure
 .include benches/op_check.inc

@@ -4,7 +4,7 @@ caduceusref whole circuit: phase margins of the core loop and the curvature ota 
 .include benches/caduceusref_open.inc
 
 * supply, range low
-vsupply vdd_src 0 {vdd}
+vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 rrange range 0 1k
 
@@ -18,11 +18,13 @@ iprobe 0 vcore dc 0 ac 0
 * curvature loop driven in series with the ota's tap input
 vcurv vtap_curv vtap dc 0 ac 0
 
-.include benches/nodeset.inc
+.include benches/settle.inc
 
 .csparam target_v=1.024
 
 .control
+.include benches/settle_control.inc
+
 save v(vref) v(vcore) v(vcore_amp) i(vprobe) v(vtap_curv) v(xdut.xcurv.vsense)
 * operating point, checked against the target before any figure
 .include benches/op_check.inc

@@ -1,10 +1,10 @@
 caduceusref whole circuit: VREF at 27 C, one mismatch sample a run
 
 .include circuits/caduceusref.spice
-.include benches/nodeset.inc
+.include benches/settle.inc
 
 * supply and range pin
-vsupply vdd_src 0 {vdd}
+vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd}
 rrange range_src range 1k
@@ -15,6 +15,8 @@ cload vref 0 100p
 .csparam target_v={1.024*(1+range)}
 
 .control
+.include benches/settle_control.inc
+
 save v(vref)
 * a failed operating point falls back to one that can sit away from the target, so it is checked first
 op

@@ -3,7 +3,7 @@ caduceusref whole circuit: supply rejection at 1 kHz
 .include circuits/caduceusref.spice
 
 * supply with the ac stimulus, and range pin
-vsupply vdd_src 0 dc {vdd} ac 1
+vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10n {range*vdd})
 rrange range_src range 1k
@@ -11,11 +11,13 @@ rrange range_src range 1k
 xdut vdd 0 range vref caduceusref
 cload vref 0 100p
 
-.include benches/nodeset.inc
+.include benches/settle.inc
 
 .csparam target_v={1.024*(1+range)}
 
 .control
+.include benches/settle_control.inc
+
 save v(vref)
 * operating point, checked against the target before any figure
 .include benches/op_check.inc

@@ -3,7 +3,7 @@ caduceusref whole circuit: VREF over temperature on the 1.024 V range
 .include circuits/caduceusref.spice
 
 * supply and range pin
-vsupply vdd_src 0 {vdd}
+vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10n {range*vdd})
 rrange range_src range 1k
@@ -15,11 +15,13 @@ cload vref 0 100p
 vthermo thermo 0 1
 rthermo thermo 0 1k tc1=0.01
 
-.include benches/nodeset.inc
+.include benches/settle.inc
 
 .csparam target_v={1.024*(1+range)}
 
 .control
+.include benches/settle_control.inc
+
 save v(vref) v(xdut.vbg) v(xdut.vcore) i(vthermo)
 * operating point, checked against the target before any figure
 .include benches/op_check.inc

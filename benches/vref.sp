@@ -1,10 +1,10 @@
 caduceusref whole circuit: VREF error at the operating point, both ranges and loads
 
 .include circuits/caduceusref.spice
-.include benches/nodeset_load.inc
+.include benches/settle.inc
 
 * supply and range pin
-vsupply vdd_src 0 {vdd}
+vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd}
 rrange range_src range 1k
@@ -13,11 +13,13 @@ xdut vdd 0 range vref caduceusref
 
 * load, positive iload is sourced by the reference
 cload vref 0 100p
-iload vref 0 dc {iload}
+iload vref 0 dc {iload} pwl(0 0 60u 0 65u {iload})
 
 .csparam target_v={1.024*(1+range)}
 
 .control
+.include benches/settle_control.inc
+
 save v(vref)
 op
 let vref_v = v(vref)

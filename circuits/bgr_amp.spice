@@ -34,9 +34,15 @@ xmn_mirror_ref mir mir VSS VSS sg13_hv_nmos w=16u l=10u  $ diode, about 7 uA
 xmn_mirror_out VCORE mir VSS VSS sg13_hv_nmos w=16u l=10u  $ long, so the vcore load sets the gain
 
 * compensation
-* the miller capacitor hangs on a follower of vcore, so that a fast swing of d2 is taken up by the follower and never kicks vcore
-xmn_follow VDD VCORE vfollow VSS sg13_hv_nmos w=10u l=1u  $ 5 uA, sources whatever the capacitor asks
-xmn_follow_bias vfollow NBIAS VSS VSS sg13_hv_nmos w=10u l=10u  $ 5 uA
+* the miller capacitor hangs on a class-ab follower of vcore, so that a fast swing of d2 is taken up by the follower and never kicks vcore
+* both output devices have replicas at the same source level, so body effect sets no offset in the quiescent current
+xmn_shift VDD VCORE gp VSS sg13_hv_nmos w=4u l=1u  $ level shift down to the pmos gates
+xmn_shift_sink gp NBIAS VSS VSS sg13_hv_nmos w=2u l=10u  $ 1 uA
+xmp_shift_source gn pbias VDD VDD sg13_hv_pmos w=6.25u l=10u  $ 1 uA into the nmos replica
+xmn_follow_replica gn gn follow_replica VSS sg13_hv_nmos w=2u l=1u  $ diode, half of xmn_follow
+xmp_follow_replica follow_replica gp VSS follow_replica sg13_hv_pmos w=4u l=1u  $ half of xmp_follow
+xmn_follow VDD gn vfollow VSS sg13_hv_nmos w=4u l=1u  $ 2 uA quiescent, sources the capacitor's current
+xmp_follow vfollow gp VSS vfollow sg13_hv_pmos w=8u l=1u  $ sinks it, tens of uA when vcore falls fast
 xcm vfollow D2 cap_cmim w=142u l=142u  $ 30 pF miller, makes d2 the dominant node, crossover near 110 kHz
 
 * estimated wire loads
@@ -47,5 +53,8 @@ cw_dref_low dref_low VSS 5f
 cw_fold_out fold_out VSS 10f
 cw_fold_ref fold_ref VSS 10f
 cw_mir mir VSS 5f
+cw_gp gp VSS 5f
+cw_gn gn VSS 5f
+cw_follow_replica follow_replica VSS 5f
 cw_vfollow vfollow VSS 10f
 .ends bgr_amp
