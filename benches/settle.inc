@@ -8,7 +8,7 @@
 + ns_buffer_tail=0 ns_buffer_vbn=0 ns_buffer_vbn_ab=0 ns_buffer_vbp_ab=0 ns_buffer_vref_c=0 ns_buffer_vstn=0
 + ns_buffer_vstn_c=0 ns_buffer_vstp=0 ns_buffer_well=0 ns_curv_dref=0 ns_curv_ota_d=0 ns_curv_pcas_copy=0
 + ns_curv_pcas_ref=0 ns_curv_tail=0 ns_curv_vgn=0 ns_curv_vgp_mirror=0 ns_curv_vsense=0 ns_loads_nbp=0
-+ ns_loads_pa=0 ns_loads_pb=0 ns_loads_vrep=0 ns_start_kick=0 ns_start_run=0 ns_start_run_b=0
++ ns_loads_pa=0 ns_loads_pb=0 ns_start_kick=0 ns_start_run=0 ns_start_run_b=0
 .nodeset v(xdut.c1)={ns_c1}
 .nodeset v(xdut.c2)={ns_c2}
 .nodeset v(xdut.c3)={ns_c3}
@@ -59,7 +59,6 @@
 .nodeset v(xdut.xloads.nbp)={ns_loads_nbp}
 .nodeset v(xdut.xloads.pa)={ns_loads_pa}
 .nodeset v(xdut.xloads.pb)={ns_loads_pb}
-.nodeset v(xdut.xloads.vrep)={ns_loads_vrep}
 .nodeset v(xdut.xstart.kick)={ns_start_kick}
 .nodeset v(xdut.xstart.run)={ns_start_run}
 .nodeset v(xdut.xstart.run_b)={ns_start_run_b}

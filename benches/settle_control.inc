@@ -104,8 +104,6 @@ let settled = v(xdut.xloads.pa)[last]
 alterparam ns_loads_pa = $&settled
 let settled = v(xdut.xloads.pb)[last]
 alterparam ns_loads_pb = $&settled
-let settled = v(xdut.xloads.vrep)[last]
-alterparam ns_loads_vrep = $&settled
 let settled = v(xdut.xstart.kick)[last]
 alterparam ns_start_kick = $&settled
 let settled = v(xdut.xstart.run)[last]

@@ -14,8 +14,8 @@ vstart vdd vdd_start 0
 xdut vdd 0 range vref vref vcore vcore vtap vtap vdd_start caduceusref_open
 cload vref 0 100p
 
-* second start: vcore held at 0 V from 250 us to 260 us, then released
-vhold hold 0 pwl(0 0 250u 0 250.01u 1 260u 1 260.01u 0)
+* second start: vcore held at 0 V from 400 us to 410 us, then released
+vhold hold 0 pwl(0 0 400u 0 400.01u 1 410u 1 410.01u 0)
 shold vcore 0 hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
@@ -24,15 +24,15 @@ shold vcore 0 hold 0 hold_switch
 .control
 option method=gear
 save v(vref) i(vstart)
-tran 10n 520u 0 10n
+tran 10n 680u 0 10n
 
-* first start settles against its value just before the hold
-meas tran first_final_v find v(vref) at=249u
-meas tran second_final_v find v(vref) at=520u
+* each start is judged against its value about 400 us after it began, well past the 200 us limit
+meas tran first_final_v find v(vref) at=399u
+meas tran second_final_v find v(vref) at=680u
 let first_outside = abs(v(vref) - first_final_v) - 0.001*first_final_v
 let second_outside = abs(v(vref) - second_final_v) - 0.001*second_final_v
-meas tran first_settle_s when first_outside=0 cross=last from=0 to=249u
-meas tran second_settle_s when second_outside=0 cross=last from=260u to=520u
+meas tran first_settle_s when first_outside=0 cross=last from=0 to=399u
+meas tran second_settle_s when second_outside=0 cross=last from=410u to=680u
 
 * a start that ends away from its target has no settle time, so none is printed
 if abs(first_final_v/target_v - 1) < 0.02
@@ -42,13 +42,13 @@ else
   echo first start ended away from the target at $&first_final_v V
 end
 if abs(second_final_v/target_v - 1) < 0.02
-  let second_settle = (second_settle_s - 260e-6)*1e6
+  let second_settle = (second_settle_s - 410e-6)*1e6
   echo settle_us = $&second_settle
 else
   echo second start ended away from the target at $&second_final_v V
 end
 
-meas tran idle_a avg i(vstart) from=500u to=520u
+meas tran idle_a avg i(vstart) from=660u to=680u
 let idle = idle_a*1e9
 echo idle_na = $&idle
 .endc

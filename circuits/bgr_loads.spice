@@ -15,8 +15,8 @@ xmn_clamp_2 D2 VCAS C2 VSS sg13_hv_nmos w=40u l=1u  $ same as clamp 1
 xmn_clamp_3 VDD VCAS C3 VSS sg13_hv_nmos w=40u l=1u  $ q3 collector, keeps q3 off vcore
 
 * clamp gate, one replica vgs above vcore
-xmp_replica vrep VBP VDD VDD sg13_hv_pmos w=37.5u l=20u  $ 3 uA, three units, which carries most of the vcore divider load
-xmp_replica_cas VCAS VGPC vrep VDD sg13_hv_pmos w=37.5u l=2u  $ cascode of the replica source
+* no cascode on the replica source, because at 2.7 V and 85 C one found no room between vgpc and vcas
+xmp_replica VCAS VBP VDD VDD sg13_hv_pmos w=37.5u l=20u  $ 3 uA, three units, which carries most of the vcore divider load
 xmn_replica VCAS VCAS VCORE VSS sg13_hv_nmos w=15u l=1u  $ clamp density at 3 uA
 
 * cascode gate and bias copy
@@ -30,7 +30,6 @@ xmp_cascode_bias VGPC VGPC VDD VDD sg13_hv_pmos w=3u l=20u  $ a quarter of a uni
 * estimated wire loads
 cw_pa pa VSS 10f
 cw_pb pb VSS 10f
-cw_vrep vrep VSS 5f
 cw_nbp nbp VSS 5f
 cw_vgpc VGPC VSS 5f
 .ends bgr_loads
