@@ -9,7 +9,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10n {range*vdd})
 rrange range_src range 1k
 
-xdut vdd 0 range vref vsense vcore vcore vtap vtap vdd caduceusref_open
+xdut vdd 0 range vref vsense vcore vcore curv_sense curv_sense vdd caduceusref_open
 
 * load, positive iload is sourced by the reference
 cload vref 0 {cload}

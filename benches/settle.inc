@@ -7,7 +7,7 @@
 + ns_buffer_fb=0 ns_buffer_gate_n=0 ns_buffer_gate_p=0 ns_buffer_mid=0 ns_buffer_range_b=0 ns_buffer_range_on=0
 + ns_buffer_tail=0 ns_buffer_vbn=0 ns_buffer_vbn_ab=0 ns_buffer_vbp_ab=0 ns_buffer_vref_c=0 ns_buffer_vstn=0
 + ns_buffer_vstn_c=0 ns_buffer_vstp=0 ns_buffer_well=0 ns_curv_dref=0 ns_curv_ota_d=0 ns_curv_pcas_copy=0
-+ ns_curv_pcas_ref=0 ns_curv_tail=0 ns_curv_vgn=0 ns_curv_vgp_mirror=0 ns_curv_vsense=0 ns_loads_nbp=0
++ ns_curv_pcas_ref=0 ns_curv_tail=0 ns_curv_vgn=0 ns_curv_vgp_mirror=0 ns_loads_nbp=0
 + ns_loads_pa=0 ns_loads_pb=0 ns_start_kick=0 ns_start_run=0 ns_start_run_b=0
 .nodeset v(xdut.c1)={ns_c1}
 .nodeset v(xdut.c2)={ns_c2}
@@ -55,7 +55,6 @@
 .nodeset v(xdut.xcurv.tail)={ns_curv_tail}
 .nodeset v(xdut.xcurv.vgn)={ns_curv_vgn}
 .nodeset v(xdut.xcurv.vgp_mirror)={ns_curv_vgp_mirror}
-.nodeset v(xdut.xcurv.vsense)={ns_curv_vsense}
 .nodeset v(xdut.xloads.nbp)={ns_loads_nbp}
 .nodeset v(xdut.xloads.pa)={ns_loads_pa}
 .nodeset v(xdut.xloads.pb)={ns_loads_pb}

@@ -96,8 +96,6 @@ let settled = v(xdut.xcurv.vgn)[last]
 alterparam ns_curv_vgn = $&settled
 let settled = v(xdut.xcurv.vgp_mirror)[last]
 alterparam ns_curv_vgp_mirror = $&settled
-let settled = v(xdut.xcurv.vsense)[last]
-alterparam ns_curv_vsense = $&settled
 let settled = v(xdut.xloads.nbp)[last]
 alterparam ns_loads_nbp = $&settled
 let settled = v(xdut.xloads.pa)[last]

@@ -11,7 +11,7 @@ rrange range_src range 1k
 
 * start-up supply apart, for its idle current
 vstart vdd vdd_start 0
-xdut vdd 0 range vref vref vcore vcore vtap vtap vdd_start caduceusref_open
+xdut vdd 0 range vref vref vcore vcore curv_sense curv_sense vdd_start caduceusref_open
 cload vref 0 100p
 
 * second start: vcore held at 0 V from 400 us to 410 us, then released

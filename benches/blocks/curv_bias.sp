@@ -1,5 +1,6 @@
 curv_bias block bench: sink current, supply current and ota loop margin
 .include circuits/curv_bias.spice
+.include circuits/curv_rz.spice
 
 * supply and bias stand-in for the core mirror
 vsup vsup 0 {vdd}
@@ -9,19 +10,22 @@ xmp_bias vgp vgp vdd vdd sg13_hv_pmos w=100u l=20u
 ibias vgp 0 8u
 egpc vgpc 0 vol='v(vgp)-0.5'
 
-* tap stand-in, with the loop's test source in series
+* tap stand-in
 vtap vtap_src 0 1.024
-vtest vtap_test vtap_src 0 ac 1
-rtap vtap_test vtap 500k
+rtap vtap_src vtap 500k
 
 * q3 stand-in
 ve3 e3 0 0.45
 
-xdut vdd_dut 0 vtap e3 vgp vgpc curv_bias
-.nodeset v(xdut.vsense)=1.024 v(xdut.vgn)=0.7
+* loop broken between r_z and the ota's sense input
+xdut vdd_dut 0 vtap e3 vgp vgpc sense rz curv_bias
+xrz rz 0 curv_rz
+vtest sense rz dc 0 ac 0
+itest 0 sense dc 0 ac 0
+.nodeset v(sense)=1.024 v(rz)=1.024 v(xdut.vgn)=0.7
 
 .control
-save v(vtap) v(xdut.vsense) i(ve3) i(vidd)
+save v(vtap) v(sense) v(rz) i(ve3) i(vidd) i(vtest)
 op
 let iz_ua = -i(ve3)*1e6
 let idd_ua = i(vidd)*1e6
@@ -41,12 +45,16 @@ echo "iz_min_ua = $&iz_min_ua"
 echo "iz_max_ua = $&iz_max_ua"
 echo "iz_spread_pct = $&iz_spread_pct"
 
-* ota loop gain from the closed unity-feedback loop, t = h/(1 - h)
-* this reads several degrees above a tian probe at the sense gate, because VTAP
-* is not a pure input (the 500 kohm tap and the cascode gate both load it)
+* ota loop gain by double injection at the break
+alter vtest ac = 1
 ac dec 40 1 1g
-let h = v(xdut.vsense)/v(vtap)
-let t = h/(1 - h)
+set voltage_run = $curplot
+alter vtest ac = 0
+alter itest ac = 1
+ac dec 40 1 1g
+let tv = -{$voltage_run}.v(rz) / {$voltage_run}.v(sense)
+let ti = i(vtest) / (1 - i(vtest))
+let t = (tv * ti - 1) / (tv + ti + 2)
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac fc_hz when t_db=0 fall=1
