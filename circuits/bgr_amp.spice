@@ -1,8 +1,10 @@
 * tt: 2 uA reference from xr_bias, 8 uA tail, 11 uA in each fold source, about 7 uA in each cascode leg, vcore near 1.14 V, d2 and DREF near 1.9 V
+* tt: follower level shifts 0.9 uA each, 1.9 uA through the follower's output pair
 * biased from its own resistor rather than the core, so that it can drive vcore before the core carries current
 * NBIAS also sets the start-up detector's fixed current
 * d2 is the inverting input, because a rise of d2 means q1 carries more than q2 and vcore must fall
-* d2 is held at DREF, two diode drops above vss, not at vgp, so supply ripple does not move d2 and draw current through the miller capacitor
+* d2 is held at DREF, two diode drops above vss, not at vgp, so that d2 moves far less than the supply
+* DREF still moves about 0.16 V per volt of supply with the resistor's current, and the miller capacitor's share of that is the main supply path at 1 kHz
 .subckt bgr_amp VDD VSS D2 VCORE NBIAS DREF
 
 * bias
@@ -37,13 +39,13 @@ xmn_mirror_out VCORE mir VSS VSS sg13_hv_nmos w=16u l=10u  $ long, so the vcore 
 * the miller capacitor hangs on a class-ab follower of vcore, so that a fast swing of d2 is taken up by the follower and never kicks vcore
 * both output devices have replicas at the same source level, so body effect sets no offset in the quiescent current
 xmn_shift VDD VCORE gp VSS sg13_hv_nmos w=4u l=1u  $ level shift down to the pmos gates
-xmn_shift_sink gp NBIAS VSS VSS sg13_hv_nmos w=2u l=10u  $ 1 uA
-xmp_shift_source gn pbias VDD VDD sg13_hv_pmos w=6.25u l=10u  $ 1 uA into the nmos replica
+xmn_shift_sink gp NBIAS VSS VSS sg13_hv_nmos w=2u l=10u  $ 0.9 uA, vds 0.36 V against vdsat 0.23 V at slow_cold
+xmp_shift_source gn pbias VDD VDD sg13_hv_pmos w=6.25u l=10u  $ 0.9 uA into the nmos replica
 xmn_follow_replica gn gn follow_replica VSS sg13_hv_nmos w=2u l=1u  $ diode, half of xmn_follow
 xmp_follow_replica follow_replica gp VSS follow_replica sg13_hv_pmos w=4u l=1u  $ half of xmp_follow
-xmn_follow VDD gn vfollow VSS sg13_hv_nmos w=4u l=1u  $ 2 uA quiescent, sources the capacitor's current
+xmn_follow VDD gn vfollow VSS sg13_hv_nmos w=4u l=1u  $ 1.2 to 2.5 uA quiescent over the corners, sources the capacitor's current
 xmp_follow vfollow gp VSS vfollow sg13_hv_pmos w=8u l=1u  $ sinks it, tens of uA when vcore falls fast
-xcm vfollow D2 cap_cmim w=142u l=142u  $ 30 pF miller, makes d2 the dominant node, crossover near 110 kHz
+xcm vfollow D2 cap_cmim w=116u l=116u  $ 20 pF miller, makes d2 the dominant node, no larger because its current from DREF's ripple sets the supply rejection
 
 * estimated wire loads
 cw_pbias pbias VSS 10f

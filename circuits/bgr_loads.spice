@@ -1,4 +1,4 @@
-* tt: 8 uA in each mirror leg, vgp and vbp near vdd - 1.0 V, vgpc near vgp - 0.4 V, c1 = c2 = c3 near vcore
+* tt: 8 uA in each mirror leg, vgp and vbp near vdd - 1.0 V, vgpc near vgp - 0.4 V, c1 = c2 = c3 near vcore, vcas near 2.05 V
 * the other blocks bias from vbp, a copy of vgp, so that their gate area stays out of the core loop
 * the clamps hold every collector at the replica's level, so vce stays near 0.7 V whatever the supply
 .subckt bgr_loads VDD VSS VCORE C1 C2 C3 VGP D2 VGPC VCAS VBP
@@ -15,8 +15,8 @@ xmn_clamp_2 D2 VCAS C2 VSS sg13_hv_nmos w=40u l=1u  $ same as clamp 1
 xmn_clamp_3 VDD VCAS C3 VSS sg13_hv_nmos w=40u l=1u  $ q3 collector, keeps q3 off vcore
 
 * clamp gate, one replica vgs above vcore
-* no cascode on the replica source, because at 2.7 V and 85 C one found no room between vgpc and vcas
-xmp_replica VCAS VBP VDD VDD sg13_hv_pmos w=37.5u l=20u  $ 3 uA, three units, which carries most of the vcore divider load
+* the replica source has no cascode, because at ss, 2.7 V and 85 C vgpc leaves it no room under vcas, and its current only sets a vgs
+xmp_replica VCAS VBP VDD VDD sg13_hv_pmos w=37.5u l=20u  $ 3 uA, three units, carries most of the vcore divider load, vsd 0.57 V against vdsat 0.21 V at slow_cold
 xmn_replica VCAS VCAS VCORE VSS sg13_hv_nmos w=15u l=1u  $ clamp density at 3 uA
 
 * cascode gate and bias copy
