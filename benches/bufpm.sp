@@ -13,6 +13,7 @@ xdut vdd 0 range vref vsense vcore vcore curv_sense curv_sense vdd caduceusref_o
 
 * load, positive iload is sourced by the reference
 cload vref 0 {cload}
+* the load comes on after the reference has started in the settling transient
 iload vref 0 dc {iload} pwl(0 0 60u 0 65u {iload})
 
 * loop broken between VREF and VSENSE

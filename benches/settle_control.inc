@@ -1,7 +1,5 @@
-* control lines that settle the whole circuit by a transient from a supply ramp, then set the
-* operating-point guesses of benches/settle.inc from its last point and reload the circuit
-* an ac or noise analysis after a transient operating point reads wrong, so the benches solve an ordinary one after this
-* the supply source carries a 10 us ramp for the transient and its dc value for the operating point
+* settles the whole circuit by a transient from the supply ramp, then reloads it with the guesses of benches/settle.inc set to its last point
+* an ac or noise analysis after a transient operating point reads wrong, so the bench solves an ordinary operating point next
 tran 20n 100u 99u 20n uic
 let last = length(time) - 1
 let settled = v(xdut.c1)[last]

@@ -13,6 +13,7 @@ xdut vdd 0 range vref caduceusref
 
 * load, positive iload is sourced by the reference
 cload vref 0 100p
+* the load comes on after the reference has started in the settling transient
 iload vref 0 dc {iload} pwl(0 0 60u 0 65u {iload})
 
 .csparam target_v={1.024*(1+range)}
