@@ -45,7 +45,7 @@ xmn_follow_replica gn gn follow_replica VSS sg13_hv_nmos w=2u l=1u  $ diode, hal
 xmp_follow_replica follow_replica gp VSS follow_replica sg13_hv_pmos w=4u l=1u  $ half of xmp_follow
 xmn_follow VDD gn vfollow VSS sg13_hv_nmos w=4u l=1u  $ 1.2 to 2.5 uA quiescent over the corners, sources the capacitor's current
 xmp_follow vfollow gp VSS vfollow sg13_hv_pmos w=8u l=1u  $ sinks it, tens of uA when vcore falls fast
-xcm vfollow D2 cap_cmim w=116u l=116u  $ 20 pF miller, makes d2 the dominant node, no larger because its current from DREF's ripple sets the supply rejection
+xcm vfollow D2 cap_cmim w=116u l=116u  $ 20 pF miller, makes d2 the dominant node, crossover near 150 kHz at tt, no larger because its current from the ripple of DREF sets the supply rejection
 
 * estimated wire loads
 cw_pbias pbias VSS 10f
