@@ -4,7 +4,7 @@ CONFIG := signoff/caduceusref.toml
 BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
 PYTHON ?= python3
 
-.PHONY: deps sim test pytest layout layout-picture kitrules signoff core nodesets rc-sweep tc-crossings startup-crossings clean
+.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings startup-crossings clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -48,12 +48,9 @@ signoff: layout
 		signoff run $$config | tee build/signoff_$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
 
-# generated netlist and nodesets, each from its script
+# generated netlist from its script
 core:
 	$(PYTHON) scripts/gen_bgr_core.py
-
-nodesets:
-	$(PYTHON) scripts/gen_nodesets.py
 
 # core resistors over whole units at the locked corners, and the passives crossings, on the schematic
 rc-sweep:

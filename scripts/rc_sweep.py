@@ -47,7 +47,7 @@ def top_level(folder, tag, core_text):
     core.write_text(core_text)
     text = (ROOT / "circuits" / "caduceusref.spice").read_text()
     text = text.replace(".include bgr_core.spice", f".include {core}")
-    for leaf in ("bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "ref_buffer"):
+    for leaf in ("bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"):
         text = text.replace(f".include {leaf}.spice", f".include {ROOT}/circuits/{leaf}.spice")
     top = folder / f"top_{tag}.spice"
     top.write_text(text)
@@ -64,11 +64,12 @@ def curve(folder, tag, top, condition):
     deck = folder / f"tc_{label}.sp"
     deck.write_text(f"""* temperature curve {label}
 {header(process, vdd, start, passives, hbt)}.include {top}
-.include {ROOT}/benches/nodeset.inc
-vsupply vdd 0 {{vdd}}
+.include {ROOT}/benches/settle.inc
+vsupply vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 xdut vdd 0 0 vref caduceusref
 cload vref 0 100p
 .control
+.include {ROOT}/benches/settle_control.inc
 save v(vref) {" ".join(emitters)}
 dc temp {sweep}
 set wr_singlescale
