@@ -7,5 +7,7 @@ Each folder holds one small ngspice deck and the files that it writes into its r
 | divider_tc | `.dc temp -20 85 5` of a divider whose top resistor has tc2 = 1e-5 | VREF follows the divider equation, with its maximum at 25 °C and its minimum at 85 °C |
 | resistor_noise | `.noise` of a lone 10 kΩ resistor driven by a current source | a flat density of sqrt(4kTR), 12.87 nV/√Hz at 27 °C |
 | rppd_reversed | `.noise` of two kit rppd resistors, the second with its current from terminal 2 to terminal 1 | both flicker contributions read as positive and equal in ngspice 45 |
+| device_stress | piecewise-linear sources on the nets of a small cell (cell.spice, with a nested leaf.spice) | each largest VGS, VDS, VGB, VCE and VCB falls on a breakpoint of the sources, for example 3.3 V of VGS on the nested nmos at 1 us |
+| mos_margin | operating point of two kit sg13_hv_nmos at one gate voltage, with 0.05 V and 1.0 V on their drains | the first is in triode (vds below the model's vdss), the second is saturated |
 
-The rppd case loads the kit through `$PDK_ROOT`, which ngspice expands itself, and needs the kit's OSDI models, which the script lists in a scratch `.spiceinit`.
+The rppd and mos_margin cases load the kit through `$PDK_ROOT`, which ngspice expands itself, and need the kit's OSDI models, which the script lists in a scratch `.spiceinit`.
