@@ -188,7 +188,8 @@ def collect(bench, corner, out, figure_names, rows, done):
     """One Result for each run folder of a bench at one corner."""
     folders = sorted(path for path in (Path(out) / "spec" / bench).glob(f"{corner}*") if path.is_dir())
     if not folders:
-        cause = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()][-1:] or ["no output"]
+        said = (done.stdout + done.stderr) if done is not None else "not simulated in this call"
+        cause = [line for line in said.splitlines() if line.strip()][-1:] or ["no output"]
         return [Result(corner, bench, {}, {}, [f"no run folder: {cause[0]}"])]
     results = []
     for folder in folders:
@@ -280,7 +281,7 @@ def figures_text(result, names):
     return ", ".join(parts)
 
 
-def crossings(out, output, only, workers):
+def crossings(out, output, only, workers, simulate):
     rows = read_rows()
     corners = [corner for corner in crossing_corners() if not only or corner["name"] in only]
     if not corners:
@@ -291,7 +292,8 @@ def crossings(out, output, only, workers):
     def job(item):
         corner, bench, parameters, names = item
         folder = Path(out) / corner / bench
-        return collect(bench, corner, folder, names, rows, signoff_sim(bench, corner, parameters, folder))
+        done = signoff_sim(bench, corner, parameters, folder) if simulate else None
+        return collect(bench, corner, folder, names, rows, done)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(job, jobs))
@@ -318,8 +320,8 @@ def crossings(out, output, only, workers):
              "with the start-up's own reading at 249 us. The margin row gives the sg13_hv device closest to triode at the "
              "operating point (vds less the model's vdss), and fails below zero. Logic inverters, the RANGE switches and the "
              "start-up's run detector are left out of it.", "",
-             f"Made by `make crossings` (scripts/crossings.py on scripts/crossings.toml), {len(jobs)} sign-off calls "
-             f"in {minutes:.0f} minutes, {workers} at a time. {failed} of {len(results)} rows fail.", "",
+             f"Made by `make crossings` (scripts/crossings.py on scripts/crossings.toml), {len(jobs)} sign-off calls"
+             + (f" in {minutes:.0f} minutes, {workers} at a time. " if simulate else ". ") + f"{failed} of {len(results)} rows fail.", "",
              "| Crossing | Bench | Conditions | Figures | VREF at the operating point (V) | Status |",
              "|---|---|---|---|---|---|"]
     for result in results:
@@ -518,7 +520,7 @@ def main():
                         help="margin runs under signoff sim for one corner")
     parser.add_argument("--out", type=Path, help="the record in runs/")
     parser.add_argument("--build", type=Path, help="folder of the sign-off runs")
-    parser.add_argument("--no-simulate", action="store_true", help="mismatch: tabulate the runs already in the build folder")
+    parser.add_argument("--no-simulate", action="store_true", help="tabulate the runs already in the build folder")
     parser.add_argument("--corner", action="append", default=[], help="crossings: this crossing only, repeatable")
     parser.add_argument("--workers", type=int, default=WORKERS, choices=[1, 2, 3], help="simulations at once")
     arguments = parser.parse_args()
@@ -529,7 +531,8 @@ def main():
             mismatch(ROOT / (arguments.build or "build/startup_mismatch/signoff"), ROOT / (arguments.out or "runs/startup_mismatch.md"),
                      not arguments.no_simulate, arguments.workers)
         else:
-            crossings(ROOT / (arguments.build or "build/crossings"), ROOT / (arguments.out or "runs/crossings.md"), arguments.corner, arguments.workers)
+            crossings(ROOT / (arguments.build or "build/crossings"), ROOT / (arguments.out or "runs/crossings.md"), arguments.corner,
+                      arguments.workers, not arguments.no_simulate)
     except (SpiceDataError, stress.NetlistError) as error:
         sys.exit(f"error: {error}")
 
