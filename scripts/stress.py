@@ -347,10 +347,10 @@ def run_folder_label(folder):
     return "_".join(corner), int(float(pairs["temp"])), int(float(pairs["range"]))
 
 
-def record(out, output):
+def record(out, output, workers):
     began = time.monotonic()
     command = ["signoff", "sim", CONFIG, "stress", "--corner", "tt,slow_cold,fast_hot", "--at", "vdd=3.6",
-               "--at", "temp=-20,85", "--at", "range=0,1", "-j", "3", "--out", str(out)]
+               "--at", "temp=-20,85", "--at", "range=0,1", "-j", str(workers), "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(out).parent / "stress.log").write_text(done.stdout + done.stderr)
     minutes = (time.monotonic() - began) / 60
@@ -373,7 +373,7 @@ def record(out, output):
              "from a 10 us supply ramp to 3.6 V and the settled state up to 450 us, with 100 pF on VREF and no load. "
              "RANGE follows the supply ramp through 1 kohm. Each run is held only once VREF has settled "
              "within 0.1 % from 400 us on. Magnitudes are given, so a reversed junction counts too. "
-             f"Made by `make stress` (scripts/stress.py) on the schematic, 12 runs in {minutes:.0f} minutes.", "",
+             f"Made by `make stress` (scripts/stress.py) on the schematic, 12 runs in {minutes:.0f} minutes, {workers} at a time.", "",
              "The ratings are those of the SG13G2 Process Specification (rev. 1.2). Sections 2.4 (HV-NMOS) and 2.5 "
              "(HV-PMOS) give a VGS of at most 3.3 V and a drain breakdown of at least 5.3 V, and section 3.1 (npn13g2) "
              "a BVCEO of at least 1.4 V and a BVCBO of at least 3.8 V. The gate-to-bulk voltage is held to the VGS "
@@ -428,12 +428,13 @@ def main():
                         help="bench runs one corner under signoff sim; record runs them all")
     parser.add_argument("--out", type=Path, default=Path("runs/stress.md"))
     parser.add_argument("--build", type=Path, default=Path("build/stress/signoff"))
+    parser.add_argument("--workers", type=int, default=3, choices=[1, 2, 3], help="simulations at once")
     arguments = parser.parse_args()
     try:
         if arguments.mode == "bench":
             bench()
         else:
-            record(ROOT / arguments.build, ROOT / arguments.out)
+            record(ROOT / arguments.build, ROOT / arguments.out, arguments.workers)
     except (SpiceDataError, NetlistError) as error:
         sys.exit(f"error: {error}")
 
