@@ -158,6 +158,18 @@ def parameters_of(folder_name, corner):
     return parameters
 
 
+# the first cause that a log gives for a missing figure, in this order
+CAUSES = ["could not be simulated", "away from the target", "timestep too small"]
+
+
+def first_cause(messages):
+    for cause in CAUSES:
+        for message in messages:
+            if cause in message:
+                return message.removeprefix("Error: ")
+    return messages[-1] if messages else None
+
+
 @dataclass
 class Result:
     corner: str
@@ -207,8 +219,7 @@ def collect(bench, corner, out, figure_names, rows, done):
         failures = []
         for name in figure_names:
             if name not in figures:
-                cause = messages[-1] if messages else "see " + str(logs[0].relative_to(ROOT))
-                failures.append(f"no {name} printed ({cause})")
+                failures.append(f"no {name} printed ({first_cause(messages) or 'see ' + str(logs[0].relative_to(ROOT))})")
         if not failures:
             failures += [message for message in messages if "away from the target" in message]
         result = Result(corner, bench, parameters, figures, failures)
