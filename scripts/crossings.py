@@ -186,6 +186,12 @@ class Result:
         return values[0] if values else None
 
 
+def span_minutes(folder):
+    """Minutes from the first file written under a build folder to the last, for runs tabulated again."""
+    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
+    return (max(times) - min(times)) / 60 if times else 0.0
+
+
 def signoff_sim(bench, corner, parameters, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     for key, values in parameters.items():
@@ -308,7 +314,7 @@ def crossings(out, output, only, workers, simulate):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(job, jobs))
-    minutes = (time.monotonic() - began) / 60
+    minutes = (time.monotonic() - began) / 60 if simulate else span_minutes(out)
     results = [result for found in outcomes for result in found]
     prove_states(results)
 
@@ -331,8 +337,8 @@ def crossings(out, output, only, workers, simulate):
              "with the start-up's own reading at 249 us. The margin row gives the sg13_hv device closest to triode at the "
              "operating point (vds less the model's vdss), and fails below zero. Logic inverters, the RANGE switches and the "
              "start-up's run detector are left out of it.", "",
-             f"Made by `make crossings` (scripts/crossings.py on scripts/crossings.toml), {len(jobs)} sign-off calls"
-             + (f" in {minutes:.0f} minutes, {workers} at a time. " if simulate else ". ") + f"{failed} of {len(results)} rows fail.", "",
+             f"Made by `make crossings` (scripts/crossings.py on scripts/crossings.toml), {len(jobs)} sign-off calls "
+             f"over {minutes:.0f} minutes, at most three simulations at a time. {failed} of {len(results)} rows fail.", "",
              "| Crossing | Bench | Conditions | Figures | VREF at the operating point (V) | Status |",
              "|---|---|---|---|---|---|"]
     for result in results:
@@ -451,7 +457,7 @@ def mismatch(out, output, simulate, workers):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         (Path(out).parent / "signoff.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
-    minutes = (time.monotonic() - began) / 60
+    minutes = (time.monotonic() - began) / 60 if simulate else span_minutes(out)
 
     table = []
     failed = 0
@@ -473,7 +479,6 @@ def mismatch(out, output, simulate, workers):
 
     summary = ", and ".join(f"{passed} of {spec['samples']} samples start and settle in time at {corner} ({describe(corners[corner])})"
                             for corner, passed in counts.items())
-    made = f" in {minutes:.0f} minutes, {workers} runs at a time" if simulate else ""
     lines = ["# Start-up under mismatch", "",
              f"The start-up bench of the sign-off run with the kit's mismatch models, {spec['samples']} fixed seeds at each of "
              "the two slowest corners, 1.024 V range, on the schematic of the whole circuit. Each sample is a 10 us supply "
@@ -482,7 +487,8 @@ def mismatch(out, output, simulate, workers):
              "than the 0.1 % band, which means that the first start had not settled by 249 us. The nominal run without "
              "mismatch is listed first. The limits are the locked startup and startup_idle rows.", "",
              summary[0].upper() + summary[1:] + ".", "",
-             f"Made by `make startup-mismatch` (scripts/crossings.py mismatch){made}.", "",
+             f"Made by `make startup-mismatch` (scripts/crossings.py mismatch), {len(table)} runs over {minutes:.0f} minutes, "
+             "at most three at a time.", "",
              "| Corner | Sample | Seed | First start (us) | Restart (us) | VREF at 249 us (V) | VREF at 520 us (V) | Idle (nA) | Status |",
              "|---|---|---|---|---|---|---|---|---|"] + table
     Path(output).write_text("\n".join(lines) + "\n")
@@ -494,10 +500,12 @@ def mismatch(out, output, simulate, workers):
 def mismatch_row(folder, rows):
     """The cells and the failures of one run of the start-up bench."""
     seed = re.search(r"seed=(\d+)", (folder / "run.sp").read_text()) if (folder / "run.sp").is_file() else None
+    if "_sample_" not in folder.name:
+        seed = None
     try:
         figures, messages = read_figures(folder / "run.log")
     except SpiceDataError as error:
-        return [seed[1] if seed else "unknown", "", "", "", "", ""], [str(error)]
+        return [seed[1] if seed else "none", "", "", "", "", ""], [str(error)]
 
     # the bench prints a settle time only for a start that ends near its target, first start first
     first_failed = any(message.startswith("first start") for message in messages)
@@ -521,7 +529,7 @@ def mismatch_row(folder, rows):
     def number(value, digits):
         return "" if value is None else f"{value:.{digits}f}"
 
-    cells = [seed[1] if seed else "unknown", number(first_settle, 1), number(restart, 1), number(first, 5), number(second, 5), number(idle, 1)]
+    cells = [seed[1] if seed else "none", number(first_settle, 1), number(restart, 1), number(first, 5), number(second, 5), number(idle, 1)]
     return cells, failures
 
 
