@@ -212,7 +212,7 @@ def collect(bench, corner, out, figure_names, rows, done):
     results = []
     for folder in folders:
         parameters = parameters_of(folder.name, corner)
-        logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).is_file()]
+        logs = [folder / name for name in ("run.log", "command.log", "post.log", "margin.log") if (folder / name).is_file()]
         if not logs:
             results.append(Result(corner, bench, parameters, {}, [f"{folder.relative_to(ROOT)} holds no log"]))
             continue
@@ -339,19 +339,26 @@ def crossings(out, output, only, workers, simulate):
              "start-up's run detector are left out of it.", "",
              f"Made by `make crossings` (scripts/crossings.py on scripts/crossings.toml), {len(jobs)} sign-off calls "
              f"over {minutes:.0f} minutes, at most three simulations at a time. {failed} of {len(results)} rows fail.", "",
-             "| Crossing | Bench | Conditions | Figures | VREF at the operating point (V) | Status |",
-             "|---|---|---|---|---|---|"]
+             "| Crossing | Process, supply, temperature and passives | Rows met | Rows failed |",
+             "|---|---|---|---|"]
+    for corner in corners:
+        mine = [result for result in results if result.corner == corner["name"]]
+        bad = [result for result in mine if result.failures]
+        lines.append(f"| {corner['name']} | {described[corner['name']]} | {len(mine) - len(bad)} | {len(bad)} |")
+    lines += ["", "| Crossing | Bench | Conditions | Figures | VREF at the operating point (V) | Status |",
+              "|---|---|---|---|---|---|"]
     for result in results:
         conditions = ", ".join(f"{key} {value}" for key, value in sorted(result.parameters.items())) or "as the bench sets"
         operating = f"{result.vref_op:.5f}" if result.vref_op is not None else ""
         status = "failed: " + "; ".join(result.failures) if result.failures else "met"
         if result.notes:
             status += " (" + "; ".join(result.notes) + ")"
-        lines.append(f"| {result.corner} ({described[result.corner]}) | {result.bench} | {conditions} | "
+        lines.append(f"| {result.corner} | {result.bench} | {conditions} | "
                      f"{figures_text(result, names[result.bench])} | {operating} | {status} |")
 
-    Path(output).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    text = "\n".join(lines).replace(f"{ROOT}/", "") + "\n"
+    Path(output).write_text(text)
+    print(text, end="")
     if failed:
         sys.exit(f"{failed} of {len(results)} crossing rows failed, see {output}")
 
@@ -438,6 +445,8 @@ save v(vref)
     for line in log.splitlines():
         if line.startswith("vref_op_v"):
             print(line)
+    if "no figure printed" in log:
+        raise SystemExit("operating point away from the target, no margin printed")
     rows = margins(devices, spiceio.read_values(values))
     (folder / "margin_devices.txt").write_text("".join(f"{name} {vds:.5f} {vdss:.5f} {margin:.5f}\n" for name, vds, vdss, margin in rows))
     print(f"margin_worst_v = {rows[0][3]:.6g}")
@@ -491,8 +500,9 @@ def mismatch(out, output, simulate, workers):
              "at most three at a time.", "",
              "| Corner | Sample | Seed | First start (us) | Restart (us) | VREF at 249 us (V) | VREF at 520 us (V) | Idle (nA) | Status |",
              "|---|---|---|---|---|---|---|---|---|"] + table
-    Path(output).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    text = "\n".join(lines).replace(f"{ROOT}/", "") + "\n"
+    Path(output).write_text(text)
+    print(text, end="")
     if failed:
         sys.exit(f"{failed} mismatch samples failed, see {output}")
 

@@ -416,8 +416,9 @@ def record(out, output, workers):
     if failures:
         lines += ["", "## Runs that failed", ""] + [f"- {failure}" for failure in failures]
 
-    Path(output).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    text = "\n".join(lines).replace(f"{ROOT}/", "") + "\n"
+    Path(output).write_text(text)
+    print(text, end="")
     if failures or done.returncode != 0:
         sys.exit(f"{len(failures)} of 12 stress runs failed, see {output}")
 
