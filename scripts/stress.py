@@ -255,7 +255,7 @@ cload vref 0 100p
 .control
 option method=gear
 save {nodes}
-tran 20n {STOP_S * 1e6:g}u 0 20n
+tran 10n {STOP_S * 1e6:g}u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {nodes}
@@ -364,9 +364,10 @@ def record(out, output, workers):
         corner, temp, range_level = run_folder_label(folder)
         try:
             results.append((corner, temp, range_level, read_device_stresses(folder / "stress_devices.txt")))
-        except SpiceDataError as error:
-            log = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
-            failures.append(f"{corner}, {temp} C, range {range_level}: {error} {log[-300:].strip()}")
+        except SpiceDataError:
+            log = (folder / "command.log").read_text(errors="replace") if (folder / "command.log").is_file() else ""
+            causes = [line.strip() for line in log.splitlines() if re.search(r"too small|^error|failed|away", line.strip(), re.IGNORECASE)]
+            failures.append(f"{corner}, {temp} C, range {range_level}: {causes[0] if causes else 'no stress_devices.txt and no cause in command.log'}")
 
     lines = ["# Device voltages at 3.6 V", "",
              "The largest terminal voltage of every sg13_hv MOS and npn13G2 of the whole circuit, taken over a start-up "
