@@ -4,7 +4,6 @@ sg13_hv device there, and start-up under mismatch, through signoff sim on script
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
