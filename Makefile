@@ -4,7 +4,7 @@ CONFIG := signoff/caduceusref.toml
 BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
 PYTHON ?= python3
 
-.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings startup-crossings clean
+.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings crossings stress startup-mismatch clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -59,9 +59,17 @@ rc-sweep:
 tc-crossings:
 	$(PYTHON) scripts/rc_sweep.py --table crossings --out runs/tc_crossings.md
 
-# start-up at crossings of the specification's ranges, recorded in runs/
-startup-crossings:
-	$(PYTHON) scripts/startup_crossings.py --out runs/startup_crossings.md
+# benches at crossings of the specification's ranges, with the saturation margin, recorded in runs/
+crossings:
+	$(PYTHON) scripts/crossings.py --out runs/crossings.md
+
+# largest device voltages at 3.6 V through start-up, recorded in runs/
+stress:
+	$(PYTHON) scripts/stress.py --out runs/stress.md
+
+# start-up under mismatch at slow_cold and ss, 2.7 V, 85 C, recorded in runs/
+startup-mismatch:
+	$(PYTHON) scripts/crossings.py mismatch --out runs/startup_mismatch.md
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ caduceusref whole circuit: buffer phase margin by a tian probe at VSENSE
 * supply and range pin
 vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
-vrange range_src 0 dc {range*vdd} pwl(0 0 10n {range*vdd})
+vrange range_src 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
 xdut vdd 0 range vref vsense vcore vcore curv_sense curv_sense vdd caduceusref_open

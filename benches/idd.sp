@@ -5,7 +5,7 @@ caduceusref whole circuit: supply current once settled
 * supply ramp from 0 V in 10 us, range pin
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
-vrange range_src 0 pwl(0 0 10n {range*vdd})
+vrange range_src 0 pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
 xdut vdd 0 range vref caduceusref

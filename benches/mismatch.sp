@@ -6,7 +6,7 @@ caduceusref whole circuit: VREF at 27 C, one mismatch sample a run
 * supply and range pin
 vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
-vrange range_src 0 dc {range*vdd}
+vrange range_src 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
 xdut vdd 0 range vref caduceusref

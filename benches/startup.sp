@@ -6,7 +6,7 @@ caduceusref whole circuit: start-up from a supply ramp and after a held core, st
 * supply ramp from 0 V in 10 us
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
-vrange range_src 0 pwl(0 0 10n {range*vdd})
+vrange range_src 0 pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
 * start-up supply apart, for its idle current

@@ -5,9 +5,9 @@
 
 * range decode
 xmp_inv_a range_b RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u  $ static logic, size irrelevant
-xmn_inv_a range_b RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmn_inv_a range_b RANGE VSS VSS sg13_hv_nmos w=1u l=0.6u  $ 0.6 um, the least length at which the kit rates the nmos for the full supply
 xmp_inv_b range_on range_b VDD VDD sg13_hv_pmos w=2u l=0.5u
-xmn_inv_b range_on range_b VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmn_inv_b range_on range_b VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 * feedback divider
 xrf1 VSENSE mid VSS rppd w=0.5u l=960u  $ 500k, 1 uA at 1.024 V, current enters terminal 1
@@ -16,9 +16,9 @@ xcf_zero VSENSE mid cap_cmim w=40u l=40u  $ 2.4 pF puts a zero on the pole of 25
 
 * inverting input select
 * both gates pass 1.024 V and carry no dc current, so the gains stay exact
-xmn_sel_sense VSENSE range_b fb VSS sg13_hv_nmos w=4u l=0.5u  $ on-resistance a few kohm, far above crossover with the fb gate
+xmn_sel_sense VSENSE range_b fb VSS sg13_hv_nmos w=4u l=0.6u  $ on-resistance a few kohm, far above crossover with the fb gate
 xmp_sel_sense VSENSE range_on fb VDD sg13_hv_pmos w=4u l=0.5u
-xmn_sel_mid mid range_on fb VSS sg13_hv_nmos w=4u l=0.5u
+xmn_sel_mid mid range_on fb VSS sg13_hv_nmos w=4u l=0.6u
 xmp_sel_mid mid range_b fb VDD sg13_hv_pmos w=4u l=0.5u
 
 * input stage

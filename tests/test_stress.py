@@ -54,7 +54,7 @@ def test_missing_include_fails(tmp_path):
 def test_reference_netlist_holds_every_kit_device():
     devices = stress.reference_devices()
     assert sum(device.kind == "npn" for device in devices) == 192
-    assert any(device.name == "xdut.xloads.xmp_replica_cas" for device in devices)
+    assert any(device.name == "xdut.xloads.xmp_replica" for device in devices)
 
 
 # stress measurement on a real ngspice output
@@ -169,9 +169,9 @@ def test_stale_exclusion_fails():
         crossings.analog_devices(devices)
 
 
-def test_exclusions_leave_the_known_triode_device_in():
+def test_exclusions_leave_the_clamp_replica_in():
     names = {device.name for device in crossings.analog_devices(stress.reference_devices())}
-    assert "xdut.xloads.xmp_replica_cas" in names
+    assert "xdut.xloads.xmp_replica" in names
     assert "xdut.xstart.xmp_sense" not in names and "xdut.xbuffer.xmn_sel_mid" not in names
 
 
