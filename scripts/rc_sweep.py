@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Temperature curves of the whole circuit on the schematic for other whole-unit counts of the core's R2 and RC.
+"""Temperature curves of the whole circuit with another core in place of the committed schematic.
 
 `--table sweep` steps RC and R2 over whole units at tt, slow_cold and fast_hot, which chooses the curvature ratio
 and centres the tilt between the two locked corners. `--table crossings` runs the passives crossings (resistors at
-one extreme, bipolars at the other) for a few centrings of the core, each recorded as an attempt."""
+one extreme, bipolars at the other) for a few centrings of the core, each recorded as an attempt. `--table extracted`
+runs the locked corners on the core that signoff extracts from the drawn layout, with selft=0 put back on every
+npn13G2 as the schematic has it, and exits non-zero where a curve misses the specification's 40 ppm/C."""
 
 import argparse
+import re
+import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -137,18 +141,56 @@ def crossings_table(folder):
     return lines
 
 
+TC_LIMIT_PPM = 40.0
+
+
+def extracted_table(folder):
+    """The extracted core from signoff, whose npn13G2 lines lose the schematic's selft=0, with it put back."""
+    done = subprocess.run(["signoff", "extract", "signoff/bgr_core.toml", "bgr_core", "--to", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    extracted = folder / "bgr_core.spice"
+    if done.returncode != 0 or not extracted.is_file():
+        raise SystemExit(f"signoff extract failed:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    text, count = re.subn(r"^(x\S+ .* npn13g2 .*)$", r"\1 selft=0", extracted.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    expected = gen_bgr_core.Q1_UNITS + gen_bgr_core.Q2_UNITS + gen_bgr_core.Q3_UNITS
+    if count != expected:
+        raise SystemExit(f"the extracted core holds {count} npn13G2 lines, not {expected}")
+    top = top_level(folder, "extracted", text)
+    results = evaluate(folder, [("extracted", top, condition) for condition in LOCKED])
+    lines = ["# Temperature coefficient on the extracted core", "",
+             "Made by `make extracted-tc` (scripts/rc_sweep.py): the whole circuit with the core that "
+             "`signoff extract signoff/bgr_core.toml bgr_core` writes from build/gds/bgr_core.gds, wiring "
+             "capacitance included, and selft=0 put back on its 192 npn13G2 instances as the schematic has them. "
+             "1.024 V range, no load.", "",
+             "| Corner | tc (ppm/C) | end-point slope (ppm/C) | VREF at 27 C (V) | Limit | Status |", "|---|---|---|---|---|---|"]
+    missed = False
+    for condition, (box, slope, vref, *_ ) in zip(LOCKED, results):
+        status = "met" if box <= TC_LIMIT_PPM else "missed"
+        missed |= box > TC_LIMIT_PPM
+        lines.append(f"| {condition} | {box:.2f} | {slope:+.2f} | {vref:.4f} | {TC_LIMIT_PPM:g} | {status} |")
+    return lines, missed
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", choices=["sweep", "crossings"], required=True)
+    parser.add_argument("--table", choices=["sweep", "crossings", "extracted"], required=True)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         prepare(folder)
-        lines = sweep_table(folder) if arguments.table == "sweep" else crossings_table(folder)
+        missed = False
+        if arguments.table == "sweep":
+            lines = sweep_table(folder)
+        elif arguments.table == "crossings":
+            lines = crossings_table(folder)
+        else:
+            lines, missed = extracted_table(folder)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    if missed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ from caduceusref.spiceio import SpiceDataError  # noqa: E402
 
 CONFIG = "scripts/crossings.toml"
 TOP = ROOT / "circuits" / "caduceusref.spice"
-CELLS = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "ref_buffer"]
+CELLS = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
 
 # kit devices and the order of their terminals
 TERMINALS = {
