@@ -4,7 +4,11 @@ CONFIG := signoff/caduceusref.toml
 BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
 PYTHON ?= python3
 
-.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings crossings stress startup-mismatch clean
+# pipefail, so that a sign-off verdict is not lost in the pipe through tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings extracted-tc crossings stress startup-mismatch clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -25,6 +29,7 @@ sim: deps
 
 # every test: the package's own, the drawn core and its kit rules, the sign-off of each configuration, then the open list
 test: deps pytest kitrules signoff
+	$(MAKE) extracted-tc EXTRACTED_TC_RECORD=build/extracted_tc.md
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -58,6 +63,11 @@ rc-sweep:
 
 tc-crossings:
 	$(PYTHON) scripts/rc_sweep.py --table crossings --out runs/tc_crossings.md
+
+# tc on the extracted core with selft=0 put back, which stands in at fast_hot where signoff's extracted core cannot run
+EXTRACTED_TC_RECORD ?= runs/extracted_tc.md
+extracted-tc: layout
+	$(PYTHON) scripts/rc_sweep.py --table extracted --out $(EXTRACTED_TC_RECORD)
 
 # benches at crossings of the specification's ranges, with the saturation margin, recorded in runs/
 crossings:

@@ -1,16 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. The runs were scratch runs of one bench at one corner unless a make target is named.
+Each entry is a failure met while designing, with its cause and the fix. The runs were scratch runs of one bench at one corner unless a make target or a record in runs/ is named.
 
 Core and its loop
 -----------------
 
 VTAP drifts more than VBG
    With an ideal loop the flat VBG was near 1.013 V, but VTAP kept a slope of about 20 ppm/C there. The base current of the 192 instances flows in RB1 and falls with temperature as beta rises. R2 is therefore set for a flat VTAP, not a flat VBG, by ``make rc-sweep``.
-
-RC is 12 kohm rather than the sweep's flattest point
-   ``make rc-sweep`` (runs/rc_sweep.md) gives 0.71 ppm/C at 8 kohm and 0.93 ppm/C at 12 kohm once R2 is retuned. R2 retuned for 8 kohm lowers VREF by about 1.5 %, and the tap divider's 25 kohm units are too coarse to bring it back, so 12 kohm with R2 at 23.8 kohm was kept (VREF -0.33 % at tt in the sign-off run).
 
 The clamps never turn on from zero current
    The clamp gate VCAS was a replica diode fed from the mirror, so with the core off the clamps were off too, Q1 had no collector current and VGP never moved. The kick now lifts VCAS, which turns the clamps on and lifts VCORE through the replica diode.
@@ -22,7 +19,7 @@ The cascode gate sat too low
    A tenth-of-a-unit diode for VGPC put it 2.2 V below the supply. Cascode A left saturation, mirror A ran at a smaller VSD than mirror B, and D2 went to the rail. The diode is now a quarter unit, which puts VGPC about 0.4 V under VGP.
 
 The core loop was unstable with its first Miller capacitor
-   With 2.4 pF the loop crossed over at 605 kHz with -45 degrees of margin. About 50 pF of bias gate area sat on VGP and made a mirror pole near 300 kHz. The bias copies now hang on VBP, a copy of VGP, and the Miller capacitor was raised. It is 30 pF now, which gives 68 degrees or more at every corner in the sign-off run (runs/signoff_run.md).
+   With 2.4 pF the loop crossed over at 605 kHz with -45 degrees of margin. About 50 pF of bias gate area sat on VGP and made a mirror pole near 300 kHz. The bias copies now hang on VBP, a copy of VGP, and the Miller capacitor was raised, first to 30 pF and then, for supply rejection, back to 20 pF (below).
 
 Supply rejection of the core was 43 dB
    The second review's case S1 held on the transistors: D2 followed VGP and the Miller capacitor drew the ripple from the core. An equal capacitor from VGP to VSS cancelled it (89 dB), but during the 10 us supply ramp it held VGP 1 V down, so every PMOS copy ran hard and the start-up saw a running core that was not there. The amplifier's reference input is now DREF, two diode drops above VSS, so D2 stays put when the supply moves. With 43 pF of Miller capacitance the 2.048 V range still gave 44.1 dB at slow_cold, and 30 pF raised the crossover enough for 47.3 dB.
@@ -30,20 +27,23 @@ Supply rejection of the core was 43 dB
 Start-up overshoot and relaxation
    With D2 far from its reference at power-up, the amplifier slewed VCORE up to 2 V to 3 V before the loop could answer, and D2 then coupled back through the Miller capacitor and crashed VCORE. The Miller capacitor now hangs on a follower of VCORE, which absorbs the capacitor's current. DREF was raised to about 1.95 V so that the collector clamps keep their headroom when VCORE overshoots, because with DREF at 1.3 V clamp 2 fell into triode and tied D2 to C2.
 
-Start-up still rings at slow_cold
-   The start-up bench's waveform at slow_cold on the 2.048 V range shows VCORE swinging between about 0.75 V and 1.7 V for the first 80 us before it settles, so the 98 us settling time of the sign-off run is set by that ringing, not by the loop's small-signal response. The same large-signal behaviour turns into a sustained oscillation slow and hot at 2.7 V (below).
+The core loop fell into a limit cycle slow and hot at 2.7 V
+   At ss, 2.7 V and 85 C with wcs passives VREF ended near 0.57 V. VCORE swung from 0.14 V to 1.55 V every 2.2 us with the start-up circuit off, and at slow_cold the same swing rang for the first 80 us. The Miller capacitor's follower could pull its output down only with its 5 uA sink (0.17 V/us into 30 pF), so in a large swing the compensation let go and the loop ran without it. Four times the sink current removed the cycle but would have put the supply current at its limit. The follower is now class AB: a PMOS and an NMOS output, each biased through a half-size copy whose source sits at the same level, so body effect does not set the quiescent current. It draws about 3.8 uA and pulls either way at tens of uA. Start-up there takes 32 us and the ringing at slow_cold is gone (rows startup_ss_85c_2v7 and core_pm_ss_85c_2v7 of the sign-off configuration).
 
 Transient runs stopped with a timestep too small in Q1
    With 640 separate npn13G2 instances the transient stopped inside Q1 whenever the core swung hard during start-up. Q2 is now 64 instances of Nx = 8, which keeps the 1:8 emitter ratio and the count of matched instances of Q1 and Q3 (192 instances). Transient benches also hold the time step at 10 ns (startup) or 20 ns. By the budget's formula mismatch rises from about 3.4 mV to 4.0 mV in VBG, and the sign-off run gives 4.4 mV at VREF.
 
-Operating points failed to converge
-   Gmin and source stepping failed on the whole circuit, and the transient fallback landed in wrong states. ``make nodesets`` settles the circuit by a transient at each corner, unloaded and under each load on both ranges, and writes the states as ``.nodeset`` guesses (benches/nodeset.inc and benches/nodeset_load.inc). Every operating-point bench checks VREF against its target before it prints a figure.
+Operating points away from the locked corners
+   Gmin and source stepping fail on the whole circuit, and the transient fallback lands in wrong states. The first cut used ``.nodeset`` tables taken from settled transients at the three locked corners and chosen by VDD alone, so at ss, 2.7 V, 85 C the operating point failed and at ss, 3.6 V, -20 C it landed at VREF = 0.951 V. Each operating-point bench now settles the circuit by a 100 us transient from the supply ramp in its own run (benches/settle_control.inc), copies the last point into the ``.nodeset`` parameters of benches/settle.inc with ``alterparam``, reloads the circuit with ``reset`` and solves an ordinary operating point. The transient operating point is not used itself, because an AC or noise analysis after it reads wrong. benches/op_check.inc still refuses a state away from the target. ``make crossings`` shows every operating-point bench in the true state at the crossings (runs/crossings.md).
 
-Start-up fails slow and hot at 2.7 V
-   ``make startup-crossings`` found the whole circuit failing at ss, 2.7 V and 85 C with wcs passives: VREF ends near 0.54 V. A longer look showed a relaxation oscillation of the core loop, VCORE swinging from 0.14 V to 1.59 V every 20 us, which a 43 pF Miller capacitor does not stop either. The start-up detector compares a copy of the PMOS mirror's current against 27 nA, and the mirror's gate capacitance keeps that copy above the threshold through each dip, so it never steps in. The case stays listed until the loop's large-signal behaviour there is mended.
+The clamp replica's cascode was in triode
+   At ss, 2.7 V, 85 C the replica cascode had 0.103 V across it against a VDSAT of 0.161 V, because VCAS = VCORE + VGS(replica) = 2.083 V while its source sat at VGPC + VSG = 2.186 V. The replica source now drives VCAS directly. Its current only sets a VGS, so the cascode bought nothing. ``make crossings`` prints the worst saturation margin of every analog device at each crossing.
+
+Supply rejection through the Miller capacitor
+   Rejection at 1 kHz had 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), and the supply gain rose 20 dB a decade from 10 Hz. D2 follows DREF, which is fed from the amplifier's resistor bias and so moves 0.16 V per volt of supply, and the Miller capacitor's current for that swing must come from the core as an imbalance. Feeding DREF from a copy of the core current removed the ripple (62 dB) but closed a second, positive loop through the amplifier's reference input, and the core's margin fell to 30 degrees, so it was dropped. The class-AB follower and a 20 pF Miller capacitor give 52.6 dB or more. The path is reduced, not removed, and a DREF current that tracks neither the supply nor the core loop would remove it.
 
 Self-heating
-   npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current.
+   npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current. With self-heating on, the ordinary operating point of the whole circuit at fast_hot stops with 'The temperature limiting function received NaN', although the settling transient before it converges, and the same happens at ss, 27 C and 60 C with bcs bipolars. This matters for the extracted core (below).
 
 Core resistors and centring
 ---------------------------
@@ -63,14 +63,32 @@ The passives crossings miss 40 ppm/C
 The 1:8 emitter ratio rests on the model's scaling of Nx
    Q2 is 64 instances of Nx = 8 rather than 512 single units, because 640 separate instances stopped transients. Each Q2 instance therefore draws one mismatch sample for eight emitters, and the ratio of 8 is exactly the kit model's scaling of Nx, which the layout reproduces only as far as the PCell's eight emitters match eight separate ones. An Nx = 8 unit is 19.65 um wide against 6.7 um for Q1 and Q3, so the array gives each group the same centroid with both widths and has dummies of each width at its edges.
 
+Core layout
+-----------
+
+npn13G2 cells 0.3 um apart broke pSD.b
+   On a 7.0 um slot the kit's npn13G2 cells stood 0.3 um apart, and pSD needs 0.31 um, which gave 90 DRC errors. The array's slot is 7.1 um.
+
+LVS refused the estimated wire loads
+   The core's ``cw_*`` capacitors are ideal elements, which LVS refuses. They went from the generator once the core was drawn, as every drawn block drops its estimates.
+
+The first wiring carried 9.7 pF
+   The array's buses were 0.7 um apart and ran across the divider string to trunks at the far left, which gave 1.0 pF to 1.6 pF on every array net. The trunks now stand beside the array, the buses are 0.3 um wide and each device's stub ends on its own bus, which brought the total to 6.5 pF. VBG, e and e2 still carry 0.53 pF to 0.69 pF each (``signoff extract``).
+
+A dummy at zero bias stopped the operating point
+   With its terminals all on VSS, a single npn13G2 sits at exactly zero bias, where the kit's model gives NaN with self-heating on and a singular matrix with ``selft=0``. One such dummy in the extracted core stopped the operating point of the whole reference at tt. The array's dummies are drawn as the kit's npn13G2 geometry without the emitter window, so they keep the neighbourhood of the edge devices but are no transistors for LVS or the extracted netlist.
+
+The extracted core runs with self-heating on
+   signoff's extraction writes every npn13G2 as ``npn13g2 nx=1`` without the schematic's ``selft=0``, so the extracted core has self-heating on, and at fast_hot its operating point stops on NaN in the model's temperature limiting (above). rshunt, gmin and the stepping counts did not help, nor did operating-point guesses for the emitter nets. The item stays open with a reason that starts with 'tool:', and ``make extracted-tc`` (runs/extracted_tc.md) runs the tc curve on signoff's extracted core with ``selft=0`` put back, at the three corners, as the stand-in.
+
 Curvature bias and buffer
 -------------------------
 
 curv_bias held a state with no current
    The cascode of the reference branch first had its gate on the sensed node, which at 0 V turned the cascode off and held the loop dead. The gate is now on VTAP.
 
-The curvature loop's margin from outside the leaf
-   No breaker may sit in the leaf, so the curvature loop is measured as T = H/(1 - H) from an AC source in series with its VTAP input. On the block bench this read about 8 degrees above a Tian probe in a scratch copy, because the tap's 500 kohm and the OTA's two input paths are not an ideal input. The corepm bench says so in its log.
+The curvature loop's margin read high
+   The first cut measured the curvature loop as T = H/(1 - H) from an AC source in series with the OTA's VTAP input, which read about 8 degrees above a Tian probe. R_Z now has its own leaf, curv_rz, and the OTA's sense gate (VSENSE) and its copy mirror's output (RZ) are separate ports of curv_bias, because a break in the wire to R_Z alone read no loop gain: the OTA senses and drives the same node. corepm breaks the loop between the two ports with the same double injection as the core loop and prints only that figure, 63.6 degrees at tt where H/(1 - H) read 69.
 
 Buffer input well
    With the input pair's well on its source, the gate-to-well capacitance coupled the tail swing into the 500 kohm tap (49 degrees). With the well on VDD it coupled ripple into the divider midpoint (51 dB at gain 2). The well now follows the tail through 250 kohm of rppd and is held by 5.4 pF, which gives 63 degrees and more than 90 dB.
@@ -79,7 +97,7 @@ Measurement
 -----------
 
 Reversed kit resistors read positive
-   ngspice 45 reports a reversed rppd's flicker power as positive and equal to a forward one's, so the noise post script's refusal of a negative contribution has nothing to catch on this simulator. The strict expected failure in tests/test_noise.py keeps the case, and the orientation rule is still kept in every netlist.
+   ngspice 45 with the kit's compiled r3_cmc reports a reversed rppd's flicker power as positive and equal to a forward one's. The test of the reversed case now expects exactly that, and the refusal of a negative contribution keeps its own garbled-input cases, because a negative power can only come from a garbled summary.
 
 Device shares of noise
    ngspice 45 prints wrong device totals for the kit's compiled models. The noise post script sums each device's sources instead and checks the sum against the total.

@@ -58,12 +58,15 @@ def top_level(folder, tag, core_text):
     return top
 
 
-def curve(folder, tag, top, condition):
-    """VREF from -20 C to 85 C, the sweep starting at the end nearer the corner's own temperature."""
+def curve(folder, tag, top, condition, probe_q3=True):
+    """VREF from -20 C to 85 C, the sweep starting at the end nearer the corner's own temperature.
+
+    With probe_q3 the table also holds Q3's emitter current, which needs the schematic's instance names."""
     process, vdd, start, passives, hbt = CONDITIONS[condition]
     label = f"{tag}_{LOCKED.index(condition) if condition in LOCKED else 3 + CROSSINGS.index(condition)}"
     table = folder / f"tc_{label}.txt"
-    emitters = [f"@q.xdut.xcore.xq3_{k}.qnpn13g2[ie]" for k in range(1, gen_bgr_core.Q3_UNITS + 1)]
+    emitters = [f"@q.xdut.xcore.xq3_{k}.qnpn13g2[ie]" for k in range(1, gen_bgr_core.Q3_UNITS + 1)] if probe_q3 else []
+    current = f"let iq3 = -({' + '.join(emitters)})\n" if probe_q3 else ""
     sweep = "85 -20 -5" if start > 50 else "-20 85 5"
     deck = folder / f"tc_{label}.sp"
     deck.write_text(f"""* temperature curve {label}
@@ -78,20 +81,20 @@ save v(vref) {" ".join(emitters)}
 dc temp {sweep}
 set wr_singlescale
 set wr_vecnames
-let iq3 = -({" + ".join(emitters)})
-wrdata {table} v(vref) iq3
+{current}wrdata {table} v(vref) {"iq3" if probe_q3 else ""}
 .endc
 .end
 """)
     run(deck, folder)
-    names, rows = spiceio.read_table(table, scale="temp-sweep", columns=2)
+    names, rows = spiceio.read_table(table, scale="temp-sweep", columns=2 if probe_q3 else 1)
     if rows[0, 0] > rows[-1, 0]:
         rows = rows[::-1]
     temperature, vref = rows[:, 0], rows[:, 1]
     box = tc.box_tc(temperature, vref)
     # end-point slope, whose sign tells which way the corner tilts
     slope = (vref[-1] - vref[0]) / box.vref_27c_v / (temperature[-1] - temperature[0]) * 1e6
-    return box.tc_ppm, slope, box.vref_27c_v, rows[0, 2], rows[-1, 2]
+    cold, hot = (rows[0, 2], rows[-1, 2]) if probe_q3 else (float("nan"), float("nan"))
+    return box.tc_ppm, slope, box.vref_27c_v, cold, hot
 
 
 def evaluate(folder, jobs):
@@ -146,7 +149,7 @@ TC_LIMIT_PPM = 40.0
 
 def extracted_table(folder):
     """The extracted core from signoff, whose npn13G2 lines lose the schematic's selft=0, with it put back."""
-    done = subprocess.run(["signoff", "extract", "signoff/bgr_core.toml", "bgr_core", "--to", str(folder)],
+    done = subprocess.run(["signoff", "extract", "signoff/bgr_core.toml", "bgr_core", "--to", str(folder), "--out", str(folder / "extract")],
                           cwd=ROOT, capture_output=True, text=True)
     extracted = folder / "bgr_core.spice"
     if done.returncode != 0 or not extracted.is_file():
@@ -156,7 +159,7 @@ def extracted_table(folder):
     if count != expected:
         raise SystemExit(f"the extracted core holds {count} npn13G2 lines, not {expected}")
     top = top_level(folder, "extracted", text)
-    results = evaluate(folder, [("extracted", top, condition) for condition in LOCKED])
+    results = evaluate(folder, [("extracted", top, condition, False) for condition in LOCKED])
     lines = ["# Temperature coefficient on the extracted core", "",
              "Made by `make extracted-tc` (scripts/rc_sweep.py): the whole circuit with the core that "
              "`signoff extract signoff/bgr_core.toml bgr_core` writes from build/gds/bgr_core.gds, wiring "
