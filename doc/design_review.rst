@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of caduceusref was reviewed before any circuit was designed, and a second review of the same plan followed. Each finding below is a failing case worked through the plan, with its severity, the change made, and the test or run that covers it. Figures in the status column come from the run that the column names. A finding whose run has not been made yet, or whose run misses the specification, is also listed in ``signoff/pending``.
+The plan of caduceusref was reviewed before any circuit was designed, and a second review of the same plan followed. The first cut of the circuit was then reviewed by running it off the three locked corners, inside the ranges that the specification allows. Each finding below is a failing case worked through the plan, with its severity, the change made, and the test or run that covers it. Figures in the status column come from the run that the column names. A finding whose run has not been made yet, or whose run misses the specification, is also listed in ``signoff/pending``.
 
 First review
 ------------
@@ -88,5 +88,79 @@ Second review
      - A 1 uA kick into VCORE stops at 0.4 V against the dividers, and a release at a fixed VBG leaves the core at a fraction of its current, where an amplifier biased from the core cannot carry the VCORE load.
      - high
      - Q3's collector moved from VCORE to its own clamp, which takes I_Z off VCORE. The amplifier is biased from its own resistor. The kick lifts VCAS until the core current is a fifth of its value, and the clamp replica's 3 uA carries most of the divider load.
-     - startup bench at every corner; ``make startup-crossings`` at ff and -20 C
-     - start-up met at every corner (sign-off run); at ff and -20 C it settles in 64 us or less at 2.7 V and 3.6 V (runs/startup_crossings.md)
+     - startup bench at every corner; ``make crossings``
+     - start-up met at every corner and crossing (runs/signoff_run.md, runs/crossings.md)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - At ss, 2.7 V, 85 C with wcs passives the core loop falls into a limit cycle (VCORE from 0.14 V to 1.55 V every 2.2 us, start-up off), because the Miller capacitor's follower can sink only its 5 uA bias.
+     - high
+     - Class-AB follower under the Miller capacitor, 3.8 uA in all, which pulls either way at tens of uA. The supply current stays within its limit.
+     - rows startup_ss_85c_2v7 and core_pm_ss_85c_2v7 of signoff/caduceusref.toml; ``make startup-mismatch``
+     - CLOSED_C1
+   * - C2
+     - Off the locked corners the operating point fails (ss, 2.7 V, 85 C) or lands at VREF = 0.951 V (ss, 3.6 V, -20 C), because the nodeset tables were chosen by VDD alone.
+     - high
+     - Every operating-point bench settles the circuit by a transient from the supply ramp in its own run, sets its ``.nodeset`` parameters from the last point and solves an ordinary operating point. The tables and their generator are gone.
+     - ``make crossings``, every operating-point bench at every crossing
+     - CLOSED_C2
+   * - C3
+     - The temperature coefficient was centred at tt: +34.4 ppm/C at slow_cold, -21.1 ppm/C at fast_hot, and 50.4 ppm/C at the passives crossing.
+     - high
+     - R2 and RC are chosen over whole units so that slow_cold and fast_hot tilt equally. A one-temperature trim of R2 is the remedy for the passives crossings and is later work.
+     - ``make rc-sweep`` (runs/rc_sweep.md); ``make tc-crossings`` (runs/tc_crossings.md); tc rows of both configurations
+     - 28.2 and 29.7 ppm/C at slow_cold and fast_hot, 7.4 ppm/C at tt. The passives crossings stay at 44.9 ppm/C after three attempts (listed)
+   * - C4
+     - R1, R2 and RC share no unit length, so they cannot be drawn as an interdigitated string.
+     - high
+     - One rppd unit of 311 ohm for R1 (22), R2 (76) and RC (39), one of 25 kohm for the base divider (3 over 21) and the tap (5 over 45). The matched string is drawn mirror-symmetric about an RC unit.
+     - ``make rc-sweep`` over whole units; LVS of signoff/bgr_core.toml
+     - closed: LVS match, drawn in layout/bgr_core.py
+   * - C5
+     - The clamp replica's cascode is in triode at ss, 2.7 V, 85 C (vds 0.103 V against vdsat 0.161 V).
+     - medium
+     - The cascode is removed and the replica source drives VCAS directly.
+     - saturation margin of every analog device in ``make crossings``
+     - CLOSED_C5
+   * - C6
+     - Supply rejection keeps 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), through DREF, which follows the supply, and the Miller capacitor.
+     - medium
+     - Class-AB follower and a 20 pF Miller capacitor. The DREF path is reduced, not removed.
+     - psrr rows; ``make crossings``
+     - CLOSED_C6
+   * - C7
+     - The curvature loop's margin is printed from H/(1 - H), about 8 degrees above a Tian probe.
+     - medium
+     - R_Z in its own leaf, curv_rz. The OTA's sense gate and its output to R_Z are separate ports of curv_bias, and corepm breaks the loop there with double injection and prints only that figure.
+     - core_pm rows
+     - CLOSED_C7
+   * - C8
+     - Q1 and Q3 are Nx = 1 units and Q2 is Nx = 8, which differ in width (6.7 um against 19.65 um).
+     - medium
+     - Rows of four Q1, four Q3 and four Q2 mirrored about both centre lines, so every group shares the array's centre. Each row ends in Nx = 1 dummies, and the dummy rows repeat the next row's pattern, so both widths have dummies. The 1:8 ratio rests on the model's scaling of Nx (design notes).
+     - layout/README.md; LVS of signoff/bgr_core.toml; the planted layout fault
+     - closed: LVS match, fault caught by LVS
+   * - C9
+     - rppd's flicker power does not depend on the direction of its current in ngspice 45.
+     - low
+     - The reversed-resistor test expects equal contributions, and the refusal of a negative contribution keeps its own garbled-input cases.
+     - tests/test_spiceio.py, tests/test_noise.py
+     - closed
+   * - C10
+     - The start-up crossings script judged settling against VREF at its own end time, 200 us.
+     - low
+     - The startup bench judges each start against VREF about 400 us after it began, and the crossings script requires two readings of the settled state to agree.
+     - startup rows; ``make crossings``
+     - closed
