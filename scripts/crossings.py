@@ -411,7 +411,7 @@ def read_margins(path):
 def margin_bench():
     folder = Path(stress.environment("SIGNOFF_DIR"))
     devices = analog_devices(stress.reference_devices())
-    stress.spiceinit(folder)
+    stress.prepare(folder)
     values = folder / "margin_op.txt"
     probes = "\n".join(f"print {probe(device, 'vds')} {probe(device, 'vdss')} >> {values.name}" for device in devices)
     deck = folder / "margin.sp"

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kit import prepare
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from caduceusref import spiceio  # noqa: E402
@@ -265,16 +267,6 @@ wrdata {table} {nodes}
 """
 
 
-def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SystemExit("PDK_ROOT is not set")
-    osdi = sorted(Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise SystemExit("no compiled models under PDK_ROOT")
-    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {p}\n" for p in osdi))
-
-
 def ngspice(deck, folder):
     """Runs one deck in batch mode and stops with the log's end when the run fails."""
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder,
@@ -298,7 +290,7 @@ def bench():
     vdd = float(environment("SIGNOFF_VDD"))
     range_level = int(float(environment("SIGNOFF_RANGE")))
     devices = reference_devices()
-    spiceinit(folder)
+    prepare(folder)
     table = folder / "stress_nodes.txt"
     deck = folder / "stress.sp"
     deck.write_text(deck_text(devices, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd, range_level, table))

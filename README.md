@@ -2,7 +2,7 @@
 
 caduceusref is a buffered, curvature-corrected Brokaw bandgap reference on IHP SG13G2 for the ADC of a wearable EEG and ECG acquisition chip. It gives 1.024 V, or 2.048 V with the RANGE pin high, into 10 pF to 100 pF and up to 0.5 mA either way, from a 2.7 V to 3.6 V supply over -20 C to 85 C. Noise and drift come first, so the core runs at 16 uA with large PMOS loads, and a third npn13G2 cancels the bow of the base-emitter voltage.
 
-Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices. The Brokaw array and its resistors are written by `scripts/gen_bgr_core.py`. The box-method temperature coefficient and the noise integration are product code in the Python package `caduceusref`.
+Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices. The Brokaw array and its resistor strings are written by `scripts/gen_bgr_core.py`, and the core is drawn by `layout/bgr_core.py`, a klayout.db script on the kit's PCells. The box-method temperature coefficient, the noise integration, the device-stress measurement and the check of two kit rules on the drawn core are product code in the Python package `caduceusref` and in scripts/.
 
 ## Block diagram
 
@@ -10,17 +10,16 @@ Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn
  VDD ──┬───────────────┬───────────────────┬───────────────┬──────────────────┐
        │               │                   │               │                  │
    bgr_start       bgr_loads ──── d2 ──► bgr_amp        curv_bias         ref_buffer
-   lifts vcas      PMOS mirror, vgp     folded cascode   OTA forces vtap   PMOS input,
-   until the core  NMOS clamps on       on its own       across R_Z,       class-AB output,
-   runs            c1 c2 c3, vcas,      resistor bias,   sinks I_Z = 8 uA  gain 1 or 2 by
-       │           vgpc, vbp            Miller cap from  from e3           RANGE at its
-       │               │                a vcore follower     │             inverting input
-       │           bgr_core ◄──── vcore ──┘                  │                  │
-       │           Q1 64 x Nx1, Q2 64 x Nx8, Q3 64 x Nx1 ◄── e3               vtap ──► VREF
+   lifts vcas      PMOS mirror, vgp     folded cascode   OTA senses vtap   PMOS input,
+   until the core  NMOS clamps on       on its own       at vsense, sinks  class-AB output,
+   runs            c1 c2 c3, vcas,      resistor bias,   I_Z = 8 uA        gain 1 or 2 by
+       │           vgpc, vbp            Miller cap on a  from e3           RANGE at its
+       │               │                class-AB follower    │   curv_rz   inverting input
+       │           bgr_core ◄──── vcore ──┘                  │   R_Z on    │
+       │           Q1 64 x Nx1, Q2 64 x Nx8, Q3 64 x Nx1 ◄── e3  vsense    vtap ──► VREF
        │           R1, R2, RC, base divider vcore ► vbg, tap vcore ► vtap ───────┘
  VSS ──┴──────────────────────────────────────────────────────────────────────────────
 ```
-
 ## Pins
 
 | Pin | Direction | Function |
@@ -56,38 +55,46 @@ The verdict of that run is SIGNOFF OPEN: every row is met on the schematic excep
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification over the corners and mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, as installed on the design machines, and Python 3.11 or newer. The make targets install the package's own Python dependencies (numpy, scipy and pytest).
+The project needs the sign-off command `signoff`, which judges every row of the specification over the corners and mismatch and signs off the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, as installed on the design machines, and Python 3.11 or newer. The make targets install the package's own Python dependencies (numpy, scipy, pytest and klayout).
 
 On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole reference at tt and prints the table of its rows |
-| `make test` | runs the package's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the package's tests, draws the core and checks its kit rules, runs `signoff run` on each configuration in `signoff/`, runs the extracted-core stand-in, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make test`.
 
-Longer runs are make targets whose results are recorded in `runs/`:
+Other targets:
 
-| Command | Record |
+| Command | Result |
 |---|---|
-| `make rc-sweep` | runs/rc_sweep.md, the curvature resistor sweep with R2 retuned at each point |
-| `make nodesets` | benches/nodeset.inc and benches/nodeset_load.inc, operating-point guesses from settled transients |
+| `make layout` | build/gds/bgr_core.gds from layout/bgr_core.py (never committed) |
+| `make layout-picture` | the same, with doc/bgr_core_layout.png |
+| `make kitrules` | the project's own measurement of the kit's LU.b tie distance and wide-metal spacing on the drawn core |
 | `make core` | circuits/bgr_core.spice from scripts/gen_bgr_core.py |
+| `make extracted-tc` | runs/extracted_tc.md, tc on the extracted core with selft=0 put back |
+| `make rc-sweep` | runs/rc_sweep.md, R2 and RC over whole units at the three corners |
+| `make tc-crossings` | runs/tc_crossings.md, the passives crossings for three centrings |
+| `make crossings` | runs/crossings.md, every bench at the crossings of the specification's ranges, with the saturation margin |
+| `make stress` | runs/stress.md, the largest device voltages at 3.6 V against the kit's ratings |
+| `make startup-mismatch` | runs/startup_mismatch.md, start-up under 20 mismatch samples at slow_cold and at ss, 2.7 V, 85 C |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one leaf a file (bgr_core, bgr_loads, bgr_amp, bgr_start, curv_bias, ref_buffer) and the top level caduceusref.spice |
+| circuits/ | one leaf a file (bgr_core, bgr_loads, bgr_amp, bgr_start, curv_bias, curv_rz, ref_buffer) and the top level caduceusref.spice |
 | benches/ | one ngspice deck a measurement, run by `signoff`; benches/blocks/ holds block-level decks for design |
-| caduceusref/ | the temperature coefficient and noise integration, run as the benches' post scripts |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| scripts/ | generators of the core netlist and the nodesets, and the curvature sweep |
-| doc/ | design notes and the design review |
-| runs/ | recorded sweeps and the last sign-off table |
-| tests/ | pytest tests, with inputs that the project writes in tests/cases/ |
+| layout/ | the core's layout script and its notes |
+| caduceusref/ | the temperature coefficient, the noise integration and the kit-rule check, run as the benches' post scripts or by make |
+| signoff/ | the two configurations, the copies of the locked limits and the pending list |
+| scripts/ | the core's netlist generator, the sweeps, the crossings and the stress bench, with a design-only configuration for the crossings |
+| doc/ | design notes, the design review and the layout picture |
+| runs/ | recorded sweeps, crossings and the last sign-off tables |
+| tests/ | pytest tests, with inputs that the project writes in tests/cases/ and the planted layout fault in tests/faults/ |
 
 ## Open work
 
-`signoff/pending` lists everything not built or not met yet, each with its reason: the model, the drawn and extracted core, the planted faults, the crossings outside CI, the stress bench and the datasheet. `doc/design_review.rst` keeps the findings of the design review with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
+`signoff/pending` lists everything not built or not met yet, each with its reason: the model and its two planted circuit faults, the datasheet, the extracted core's self-heating at fast_hot (a tool item, with its stand-in), and the temperature coefficient at the passives crossings, which is out of reach without trim. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.

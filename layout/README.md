@@ -2,8 +2,8 @@
 
 The Brokaw core bgr_core is drawn by `layout/bgr_core.py`, a klayout.db script that places the kit's npn13G2, rppd and ptap1 PCells and wires them with straight buses on a fixed grid. It imports `scripts/gen_bgr_core.py` for the device counts and unit sizes, so the drawing follows the netlist. It writes build/gds/bgr_core.gds, which is never committed, and renders doc/bgr_core_layout.png.
 
-    $PYTHON_EXE layout/bgr_core.py              # GDS and picture
-    $PYTHON_EXE layout/bgr_core.py --no-image   # GDS only
+    python3 layout/bgr_core.py              # GDS and picture (make layout-picture)
+    python3 layout/bgr_core.py --no-image   # GDS only (make layout)
 
 ## Floor plan
 
@@ -47,7 +47,7 @@ The divider string holds RB1 (3), RB2 (21), RT1 (5) and RT2 (45) of l = 193.2 um
 
 ## Checks
 
-`signoff run signoff/bgr_core.toml` runs DRC, LVS and extraction on the drawn core, then the tc bench on the extracted core at every corner, and plants the layout fault in tests/faults/. The kit's rules LU.b and the spacing beside wide metal are also measured by the project's own script:
+`signoff run signoff/bgr_core.toml` runs DRC, LVS and extraction on the drawn core, then the tc bench on the extracted core at every corner, and plants the layout fault in tests/faults/, which LVS catches. The extraction carries no `selft=0`, and at fast_hot the extracted core's operating point stops with self-heating on, so that run gives no figure and the item is listed in signoff/pending. `make extracted-tc` runs the same curve on the extracted core with `selft=0` put back as the stand-in (runs/extracted_tc.md). The kit's rules LU.b and the spacing beside wide metal are also measured by the project's own script:
 
     python3 -m caduceusref.kitrules build/gds/bgr_core.gds
 
