@@ -31,27 +31,37 @@ Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/caduceusref.toml` (recorded in runs/signoff_run.md), on the schematic of all six leaves with transistors throughout, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). No layout is drawn yet, so no figure comes from an extracted core, and the model is not built yet.
+The figures below come from `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) on the schematic of all seven leaves, transistors throughout, and from `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) on the drawn and extracted core. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). The model is not built yet.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| VREF error, typical, both ranges and loads | within ±0.5 % | -0.33 % | tt, 0.5 mA sourced, 1.024 V |
-| VREF error, every corner | within ±2 % | -0.92 % | fast_hot, 0.5 mA sourced, 2.048 V |
-| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | 34.4 ppm/C | slow_cold |
-| Temperature coefficient at typical (stretch) | 15 ppm/C | 0.96 ppm/C | tt |
-| Standard deviation of VREF under mismatch | 6 mV | 4.41 mV | tt, 40 samples |
-| Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.3 uVrms | fast_hot |
-| Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.2 uVrms | fast_hot |
-| Supply rejection at 1 kHz, both ranges | 45 dB | 47.3 dB | slow_cold, 2.048 V |
-| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 98.4 us | slow_cold, 2.048 V |
-| Start-up circuit current once running | 100 nA | 51 nA | fast_hot |
-| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 67.6 deg | fast_hot, 100 pF, no load |
-| Core loop and curvature loop phase margin | 45 deg | 68.1 deg | fast_hot |
-| Supply current, typical | 130 uA | 115.5 uA | tt, 2.048 V |
-| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.84 V | slow_cold process, -20 C |
-| Model against the transistors | 1 mV | not built | |
+| Row | Limit | Worst | Where | Source and run |
+|---|---|---|---|---|
+| VREF error, typical, both ranges and loads | within ±0.5 % | -0.22 % | tt, 0.5 mA sourced, 1.024 V | schematic, runs/signoff_run.md |
+| VREF error, every corner | within ±2 % | -0.91 % | fast_hot, 0.5 mA sourced, 2.048 V | schematic, runs/signoff_run.md |
+| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | 29.7 ppm/C | fast_hot | schematic, runs/signoff_run.md |
+| Temperature coefficient on the extracted core | 40 ppm/C | 28.2 ppm/C at tt and slow_cold, no value at fast_hot | slow_cold | extracted core, runs/signoff_bgr_core.md; fast_hot listed as a tool item |
+| Temperature coefficient on the extracted core, selft=0 put back | 40 ppm/C | 29.7 ppm/C | fast_hot | extracted core, runs/extracted_tc.md (stand-in) |
+| Temperature coefficient at typical (stretch) | 15 ppm/C | 7.4 ppm/C | tt | schematic, runs/signoff_run.md |
+| Standard deviation of VREF under mismatch | 6 mV | 4.28 mV | tt, 40 samples | schematic, runs/signoff_run.md |
+| Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.3 uVrms | fast_hot | schematic, runs/signoff_run.md |
+| Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.1 uVrms | fast_hot | schematic, runs/signoff_run.md |
+| Supply rejection at 1 kHz, both ranges | 45 dB | 53.5 dB | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
+| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 37.6 us | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
+| Start-up at ss, 2.7 V, 85 C | 200 us | 32.1 us | 2.048 V | schematic, runs/signoff_run.md |
+| Start-up circuit current once running | 100 nA | 51 nA | fast_hot | schematic, runs/signoff_run.md |
+| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 67.6 deg | fast_hot, 100 pF, no load | schematic, runs/signoff_run.md |
+| Core loop and curvature loop phase margin | 45 deg | 61.7 deg | slow_cold | schematic, runs/signoff_run.md |
+| Core loop phase margin at ss, 2.7 V, 85 C | 45 deg | 64.0 deg | | schematic, runs/signoff_run.md |
+| Supply current, typical | 130 uA | 114.3 uA | tt, 2.048 V | schematic, runs/signoff_run.md |
+| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.84 V | slow_cold process, -20 C | schematic, runs/signoff_run.md |
+| Model against the transistors | 1 mV | not built | | |
 
-The verdict of that run is SIGNOFF OPEN: every row is met on the schematic except the model row, which stands in `signoff/pending` with the rest of the work not built yet.
+Both verdicts are SIGNOFF OPEN. Every row is met except the model row, which is not built, and the extracted core's run at fast_hot, which stops on the npn13G2 model's self-heating because the extraction carries no `selft=0` (signoff/pending gives the reason and the stand-in). The core's DRC is clean, LVS matches and the planted layout fault is caught by LVS. Off the locked corners, runs/crossings.md holds every bench at the crossings of the specification's ranges, runs/tc_crossings.md the passives crossings and runs/stress.md the device voltages at 3.6 V.
+
+## Core layout
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 434 um by 237 um (103,010 um2): the npn13G2 array with its dummy ring at the right, the divider string at the left and the matched R1, R2 and RC string along the bottom. layout/README.md gives the arrangement.
 
 ## Set-up and use
 
