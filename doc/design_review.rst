@@ -21,49 +21,49 @@ First review
      - high
      - The amplifier drives VCORE, and the base divider RB1, RB2 in bgr_core holds the bases at VBG. The tap hangs on VCORE. The divider carries about 2 uA, far above the base current.
      - tc bench prints ``vbg_27c`` and ``vcore_27c``; row vref_typical
-     - closed: VBG 0.994 V, VCORE 1.140 V at tt (tc bench in the sign-off run)
+     - closed: VBG 0.991 V, VCORE 1.136 V at tt (tc bench in runs/signoff_run.md)
    * - R2
      - Q3 degenerates itself at a low I_Z, so the correction reaches only part of the bow and a simple model misses the transistors.
      - high
      - I_Z is 8 uA in 64 Q3 units, made as 2 uA through R_Z mirrored by 4 in curv_bias. RC and R2 are chosen by a sweep on the schematic.
      - ``make rc-sweep`` (runs/rc_sweep.md), with tc_ppm and I(Q3) at -20 C and 85 C; the model row
-     - sweep made, RC 12 kohm with R2 retuned (0.96 ppm/C at tt in the sign-off run); model not built yet (listed)
+     - sweep made over whole units, RC 39 units with R2 76 units (7.4 ppm/C at tt, 29.7 ppm/C worst, runs/signoff_run.md); model not built yet (listed)
    * - R3
      - A start-up that pulls the PMOS gates down with VBG at 0 V holds the loop in a second state.
      - high
      - bgr_start lifts the clamp gate VCAS, and through the clamp replica VCORE, in the loop's own direction, until a copy of the core current beats a fixed 50 nA. The amplifier is biased from its own resistor, so it can drive VCORE before the core carries current.
      - startup bench, after a 10 us supply ramp and again after VCORE is held at 0 V with VDD up; startup_idle
-     - 98.4 us or less, 51 nA or less, at every corner (sign-off run)
+     - 37.6 us or less, 51 nA or less, at every corner (runs/signoff_run.md)
    * - R4
      - Three high-impedance nodes and one capacitor at the amplifier output put the crossover past -180 degrees.
      - high
      - D2 is the dominant node through a Miller cap_cmim, driven from a follower of VCORE. The bias copies hang on VBP, a copy of VGP, so that their gate area is not a pole in the loop.
      - corepm (Tian probe at VCORE, and the curvature loop)
-     - 68.1 degrees or more at every corner (sign-off run, runs/signoff_run.md)
+     - 61.7 degrees or more at every corner with the 20 pF Miller capacitor (runs/signoff_run.md)
    * - R5
      - The PMOS mirror's flicker noise reaches VBG with a gain of about 0.49 V per unit of ratio error.
      - high
      - Mirror devices of 2000 um2 (w 100 um, l 20 um) at gm/I near 6.
      - noise bench, which writes each device's share to its log
-     - 10.3 uVrms or less at every corner (sign-off run)
+     - 10.3 uVrms or less at every corner (runs/signoff_run.md)
    * - R6
      - The kit's r3_cmc model negates the flicker power of a resistor whose current enters terminal 2.
      - high
      - Every resistor is oriented with its current into terminal 1. The noise post script refuses a negative contribution.
      - noise bench; pytest of the noise code
-     - orientation kept; on ngspice 45 the reversed case reads positive, so the refusal has nothing to catch (listed)
+     - orientation kept; on ngspice 45 a reversed rppd reads like a forward one, and the test expects that (case C9 below)
    * - R7
      - The saturation-current and rppd corners tilt VBG by up to 33 ppm/C at the passives crossing.
      - medium
      - Typical residual held low by the curvature sweep. A crossing that misses stays a listed case.
      - tc at hbt wcs with res bcs and the reverse, outside CI
-     - not run yet (listed)
+     - run: 44.9 ppm/C at the worse passives crossing after three centrings (runs/tc_crossings.md), listed as out of reach without trim
    * - R8
      - At 3.6 V the RANGE inverter puts the full supply across thick gate oxide rated for 3.3 V.
      - medium
      - Accepted as the top of the specification's supply range. Full-rail gate drive is kept to the RANGE inverters.
      - stress bench of the largest device voltages
-     - not built yet (listed)
+     - built (``make stress``, runs/stress.md): 3.6 V VGS and VGB on the RANGE and start-up inverters only, against the 3.3 V rating, as accepted; VCE at most 0.94 V during start-up
 
 Second review
 -------------
@@ -83,7 +83,7 @@ Second review
      - high
      - Confirmed on the transistors (42.6 dB on the 1.024 V range before the fix). An equal capacitor from D1 to VSS cancelled the ripple but held VGP down during the supply ramp and drove D2 and VCORE far past their settled values. The amplifier's reference input is instead DREF, two diode drops above VSS, so D2 no longer follows the supply.
      - psrr bench, both ranges, every corner
-     - 47.3 dB or more on both ranges at every corner (sign-off run)
+     - 53.5 dB or more on both ranges at every corner (runs/signoff_run.md), after the repairs of case C6
    * - S2
      - A 1 uA kick into VCORE stops at 0.4 V against the dividers, and a release at a fixed VBG leaves the core at a fraction of its current, where an amplifier biased from the core cannot carry the VCORE load.
      - high
@@ -109,7 +109,7 @@ Review of the first cut
      - high
      - Class-AB follower under the Miller capacitor, 3.8 uA in all, which pulls either way at tens of uA. The supply current stays within its limit.
      - rows startup_ss_85c_2v7 and core_pm_ss_85c_2v7 of signoff/caduceusref.toml; ``make startup-mismatch``
-     - CLOSED_C1
+     - closed: start-up 32.1 us and core margin 64.0 degrees there (runs/signoff_run.md); START_MISMATCH
    * - C2
      - Off the locked corners the operating point fails (ss, 2.7 V, 85 C) or lands at VREF = 0.951 V (ss, 3.6 V, -20 C), because the nodeset tables were chosen by VDD alone.
      - high
@@ -139,13 +139,13 @@ Review of the first cut
      - medium
      - Class-AB follower and a 20 pF Miller capacitor. The DREF path is reduced, not removed.
      - psrr rows; ``make crossings``
-     - CLOSED_C6
+     - 53.5 dB or more at the locked corners (runs/signoff_run.md), CROSS_PSRR at the crossings (runs/crossings.md)
    * - C7
      - The curvature loop's margin is printed from H/(1 - H), about 8 degrees above a Tian probe.
      - medium
      - R_Z in its own leaf, curv_rz. The OTA's sense gate and its output to R_Z are separate ports of curv_bias, and corepm breaks the loop there with double injection and prints only that figure.
      - core_pm rows
-     - CLOSED_C7
+     - 61.7 degrees or more at every corner (runs/signoff_run.md)
    * - C8
      - Q1 and Q3 are Nx = 1 units and Q2 is Nx = 8, which differ in width (6.7 um against 19.65 um).
      - medium
