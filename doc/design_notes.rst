@@ -45,6 +45,15 @@ Supply rejection through the Miller capacitor
 Self-heating
    npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current. With self-heating on, the ordinary operating point of the whole circuit at fast_hot stops with 'The temperature limiting function received NaN', although the settling transient before it converges, and the same happens at ss, 27 C and 60 C with bcs bipolars. This matters for the extracted core (below).
 
+Crossings
+---------
+
+The crossings script compared states across temperatures
+   The start-up bench also runs at 85 C for the rows kept from the limit cycle, and the script first keyed each settled start-up by crossing and range alone, so a start-up at 85 C was held against operating points at -20 C. It also still named the readings at 249 us and 520 us of the old start-up bench. A settled state is now keyed by crossing, range and temperature, and the readings are those at 399 us and 680 us. With that, every operating-point bench reaches the settled start-up's state at all nine crossings (runs/crossings.md).
+
+The saturation-margin deck still read the nodeset tables
+   The margin deck of the crossings script included the removed nodeset tables and stopped at every crossing. It now settles the circuit with the benches' own settling include. Its nine runs were made again and the record tabulated once more with ``--no-simulate``, so the record's span of minutes includes that second pass.
+
 Core resistors and centring
 ---------------------------
 

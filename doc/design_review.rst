@@ -115,7 +115,7 @@ Review of the first cut
      - high
      - Every operating-point bench settles the circuit by a transient from the supply ramp in its own run, sets its ``.nodeset`` parameters from the last point and solves an ordinary operating point. The tables and their generator are gone.
      - ``make crossings``, every operating-point bench at every crossing
-     - CLOSED_C2
+     - closed: every operating-point bench reaches the settled start-up's state at all nine crossings (runs/crossings.md)
    * - C3
      - The temperature coefficient was centred at tt: +34.4 ppm/C at slow_cold, -21.1 ppm/C at fast_hot, and 50.4 ppm/C at the passives crossing.
      - high
@@ -133,13 +133,13 @@ Review of the first cut
      - medium
      - The cascode is removed and the replica source drives VCAS directly.
      - saturation margin of every analog device in ``make crossings``
-     - CLOSED_C5
+     - closed: the least margin at any crossing is 0.083 V, in the amplifier's level-shift sink at ss, 3.6 V, -20 C (runs/crossings.md)
    * - C6
      - Supply rejection keeps 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), through DREF, which follows the supply, and the Miller capacitor.
      - medium
      - Class-AB follower and a 20 pF Miller capacitor. The DREF path is reduced, not removed.
      - psrr rows; ``make crossings``
-     - 53.5 dB or more at the locked corners (runs/signoff_run.md), CROSS_PSRR at the crossings (runs/crossings.md)
+     - 53.5 dB or more at the locked corners (runs/signoff_run.md), 52.8 dB or more at the crossings (runs/crossings.md)
    * - C7
      - The curvature loop's margin is printed from H/(1 - H), about 8 degrees above a Tian probe.
      - medium

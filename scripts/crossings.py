@@ -250,8 +250,13 @@ def collect(bench, corner, out, figure_names, rows, done):
     return results
 
 
+def state_key(result):
+    """A settled state is the crossing's on one range at one temperature, which a row's at may set."""
+    return result.corner, si_value(result.parameters.get("range", "0")), result.parameters.get("temp")
+
+
 def prove_states(results):
-    """Holds every operating point against the settled start-up at its crossing and range."""
+    """Holds every operating point against the settled start-up at its crossing, range and temperature."""
     settled = {}
     for result in results:
         if result.bench != "startup":
@@ -261,18 +266,17 @@ def prove_states(results):
         if first is None or second is None:
             continue
         if abs(first - second) > SETTLE_BAND * abs(second):
-            result.failures.append(f"VREF at 249 us ({first:.5f} V) and at 520 us ({second:.5f} V) differ by more than 0.1 %, so the start had not settled")
+            result.failures.append(f"VREF at 399 us ({first:.5f} V) and at 680 us ({second:.5f} V) differ by more than 0.1 %, so the start had not settled")
             continue
         target = 1.024 * (1 + level)
         if abs(second / target - 1) < 0.02:
-            settled[(result.corner, level)] = second
+            settled[state_key(result)] = second
 
     for result in results:
-        level = si_value(result.parameters.get("range", "0"))
-        reference = settled.get((result.corner, level))
+        reference = settled.get(state_key(result))
         if result.bench == "startup":
-            operating = [other.vref_op for other in results if other.corner == result.corner and other.bench in OPERATING_POINT_BENCHES
-                         and si_value(other.parameters.get("range", "0")) == level and other.vref_op is not None]
+            operating = [other.vref_op for other in results if other.bench in OPERATING_POINT_BENCHES
+                         and state_key(other) == state_key(result) and other.vref_op is not None]
             if reference is not None and operating:
                 furthest = max(operating, key=lambda value: abs(value - reference))
                 if abs(furthest - reference) > SETTLE_BAND * reference:
@@ -332,8 +336,8 @@ def crossings(out, output, only, workers, simulate):
              "psrr. The figures are judged against the locked rows that hold at every corner, and a stretch row is noted but "
              "fails nothing.", "",
              "Every bench that starts from an operating point must reach the state that a start-up reaches. Its VREF is held "
-             "within 0.1 % of the start-up bench's VREF at 520 us on the same range, and that value must agree within 0.1 % "
-             "with the start-up's own reading at 249 us. The margin row gives the sg13_hv device closest to triode at the "
+             "within 0.1 % of the start-up bench's VREF at 680 us on the same range and at the same temperature, and that value must agree within 0.1 % "
+             "with the start-up's own reading at 399 us. The margin row gives the sg13_hv device closest to triode at the "
              "operating point (vds less the model's vdss), and fails below zero. Logic inverters, the RANGE switches and the "
              "start-up's run detector are left out of it.", "",
              f"Made by `make crossings` (scripts/crossings.py on scripts/crossings.toml), {len(jobs)} sign-off calls "
@@ -419,7 +423,7 @@ def margin_bench():
 .include {stress.environment('SIGNOFF_HEADER')}
 .include {stress.environment('SIGNOFF_NETLIST')}
 {stress.top_subcircuit()}
-vsupply vdd_src 0 {{vdd}}
+vsupply vdd_src 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 rsupply vdd_src vdd 1
 vrange range_src 0 0
 rrange range_src range 1k
@@ -427,11 +431,12 @@ rrange range_src range 1k
 xdut vdd 0 range vref caduceusref
 cload vref 0 100p
 
-.include {ROOT}/benches/nodeset.inc
+.include {ROOT}/benches/settle.inc
 
 .csparam target_v=1.024
 
 .control
+.include {ROOT}/benches/settle_control.inc
 save v(vref)
 .include {ROOT}/benches/op_check.inc
 {probes}
@@ -491,13 +496,13 @@ def mismatch(out, output, simulate, workers):
              f"The start-up bench of the sign-off run with the kit's mismatch models, {spec['samples']} fixed seeds at each of "
              "the two slowest corners, 1.024 V range, on the schematic of the whole circuit. Each sample is a 10 us supply "
              "ramp, then VCORE held at 0 V from 250 us to 260 us and released. The bench reads each start's settling "
-             "against its own VREF at 249 us and at 520 us, so a sample also fails when those two readings differ by more "
-             "than the 0.1 % band, which means that the first start had not settled by 249 us. The nominal run without "
+             "against its own VREF at 399 us and at 680 us, so a sample also fails when those two readings differ by more "
+             "than the 0.1 % band, which means that the first start had not settled by 399 us. The nominal run without "
              "mismatch is listed first. The limits are the locked startup and startup_idle rows.", "",
              summary[0].upper() + summary[1:] + ".", "",
              f"Made by `make startup-mismatch` (scripts/crossings.py mismatch), {len(table)} runs over {minutes:.0f} minutes, "
              "at most three at a time.", "",
-             "| Corner | Sample | Seed | First start (us) | Restart (us) | VREF at 249 us (V) | VREF at 520 us (V) | Idle (nA) | Status |",
+             "| Corner | Sample | Seed | First start (us) | Restart (us) | VREF at 399 us (V) | VREF at 680 us (V) | Idle (nA) | Status |",
              "|---|---|---|---|---|---|---|---|---|"] + table
     text = "\n".join(lines).replace(f"{ROOT}/", "") + "\n"
     Path(output).write_text(text)
@@ -529,7 +534,7 @@ def mismatch_row(folder, rows):
     if first is None or second is None or idle is None:
         failures.append("the run stopped before its measurements")
     elif abs(first - second) > SETTLE_BAND * abs(second):
-        failures.append("VREF at 249 us and at 520 us differ by more than 0.1 %")
+        failures.append("VREF at 399 us and at 680 us differ by more than 0.1 %")
     for row in rows:
         values = {"settle_us": [value for value in (first_settle, restart) if value is not None],
                   "idle_na": [idle] if idle is not None else []}[row.figure]
