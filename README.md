@@ -20,6 +20,7 @@ Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn
        │           R1, R2, RC, base divider vcore ► vbg, tap vcore ► vtap ───────┘
  VSS ──┴──────────────────────────────────────────────────────────────────────────────
 ```
+
 ## Pins
 
 | Pin | Direction | Function |
