@@ -109,7 +109,7 @@ Review of the first cut
      - high
      - Class-AB follower under the Miller capacitor, 3.8 uA in all, which pulls either way at tens of uA. The supply current stays within its limit.
      - rows startup_ss_85c_2v7 and core_pm_ss_85c_2v7 of signoff/caduceusref.toml; ``make startup-mismatch``
-     - closed: start-up 32.1 us and core margin 64.0 degrees there (runs/signoff_run.md); START_MISMATCH
+     - closed: start-up 32.1 us and core margin 64.0 degrees there (runs/signoff_run.md); under 20 mismatch samples (runs/startup_mismatch.md) every first start settles, 20 of 20 restarts at slow_cold and 18 of 20 at ss, 2.7 V, 85 C, where two restarts stop on a time step (listed)
    * - C2
      - Off the locked corners the operating point fails (ss, 2.7 V, 85 C) or lands at VREF = 0.951 V (ss, 3.6 V, -20 C), because the nodeset tables were chosen by VDD alone.
      - high

@@ -484,9 +484,11 @@ def mismatch(out, output, simulate, workers):
         counts[corner] = 0
         for folder in folders:
             sample = folder.name.rsplit("_", 1)[1] if "_sample_" in folder.name else "nominal"
+            if "_temp_" in folder.name:
+                sample += f" at {folder.name.split('_temp_')[1].split('_')[0]} C"
             cells, failures = mismatch_row(folder, rows)
             table.append(f"| {corner} | {sample} | " + " | ".join(cells) + " | " + ("failed: " + "; ".join(failures) if failures else "met") + " |")
-            if sample != "nominal":
+            if "_sample_" in folder.name:
                 counts[corner] += not failures
                 failed += bool(failures)
 
@@ -495,10 +497,10 @@ def mismatch(out, output, simulate, workers):
     lines = ["# Start-up under mismatch", "",
              f"The start-up bench of the sign-off run with the kit's mismatch models, {spec['samples']} fixed seeds at each of "
              "the two slowest corners, 1.024 V range, on the schematic of the whole circuit. Each sample is a 10 us supply "
-             "ramp, then VCORE held at 0 V from 250 us to 260 us and released. The bench reads each start's settling "
+             "ramp, then VCORE held at 0 V from 400 us to 410 us and released. The bench reads each start's settling "
              "against its own VREF at 399 us and at 680 us, so a sample also fails when those two readings differ by more "
-             "than the 0.1 % band, which means that the first start had not settled by 399 us. The nominal run without "
-             "mismatch is listed first. The limits are the locked startup and startup_idle rows.", "",
+             "than the 0.1 % band, which means that the first start had not settled by 399 us. The nominal runs without "
+             "mismatch are listed first. The limits are the locked startup and startup_idle rows.", "",
              summary[0].upper() + summary[1:] + ".", "",
              f"Made by `make startup-mismatch` (scripts/crossings.py mismatch), {len(table)} runs over {minutes:.0f} minutes, "
              "at most three at a time.", "",
