@@ -55,7 +55,7 @@ The saturation-margin deck still read the nodeset tables
    The margin deck of the crossings script included the removed nodeset tables and stopped at every crossing. It now settles the circuit with the benches' own settling include. Its nine runs were made again and the record tabulated once more with ``--no-simulate``, so the record's span of minutes includes that second pass.
 
 Two restarts under mismatch stop on a time step
-   ``make startup-mismatch`` runs the startup bench under 20 seeds at slow_cold and at ss, 2.7 V, 85 C. Every first start settles (31.0 us or less at the hot corner), and 38 of the 40 restarts after the held core settle too. Seeds 6 and 17 at the hot corner stop with 'Timestep too small' in Q1 at 400.006 us, the instant the bench's switch grounds VCORE, so the restart gives no figure. The case is listed, and the bench's hold is kept as it is, because it must be the same in the sign-off run.
+   ``make startup-mismatch`` runs the startup bench under 20 seeds at slow_cold and at ss, 2.7 V, 85 C. Every first start settles (31.0 us or less at the hot corner), and 38 of the 40 restarts after the held core settle too. Seeds 6 and 17 at the hot corner stop with 'Timestep too small' in Q1 at 400.006 us, the instant the bench's switch grounds VCORE, so the restart gives no figure. In a scratch copy of seed 6 with the switch's control edge stretched from 10 ns to 1 us the run went through and the restart settled in 19.2 us, so the stop is the simulator's at the abrupt edge rather than a failed start. The sign-off bench is left as it is and the two samples stay listed.
 
 Core resistors and centring
 ---------------------------

@@ -108,4 +108,4 @@ Other targets:
 
 ## Open work
 
-`signoff/pending` lists everything not built or not met yet, each with its reason: the model and its two planted circuit faults, the datasheet, the extracted core's self-heating at fast_hot (a tool item, with its stand-in), and the temperature coefficient at the passives crossings, which is out of reach without trim. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
+`signoff/pending` lists everything not built or not met yet, each with its reason: the model and its two planted circuit faults, the datasheet, the extracted core's self-heating at fast_hot (a tool item, with its stand-in), the temperature coefficient at the passives crossings, which is out of reach without trim, and two restarts under mismatch at ss, 2.7 V, 85 C that stop on a simulator time step. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
