@@ -1,5 +1,4 @@
 * r_z, 512 kohm from VSENSE to VSS, apart from curv_bias so that the curvature loop can be broken at VSENSE
-* current enters terminal 1 of every unit, because r3_cmc negates a reversed resistor's flicker power
 .subckt curv_rz VSENSE VSS
 
 xrz_1 VSENSE rz_1 VSS rppd w=2u l=496u  $ width of r1 in the core, so i_z tracks i_ptat
