@@ -9,5 +9,6 @@ Each folder holds one small ngspice deck and the files that it writes into its r
 | rppd_reversed | `.noise` of two kit rppd resistors, the second with its current from terminal 2 to terminal 1 | both flicker contributions read as positive and equal in ngspice 45 |
 | device_stress | piecewise-linear sources on the nets of a small cell (cell.spice, with a nested leaf.spice) | each largest VGS, VDS, VGB, VCE and VCB falls on a breakpoint of the sources, for example 3.3 V of VGS on the nested nmos at 1 us |
 | mos_margin | operating point of two kit sg13_hv_nmos at one gate voltage, with 0.05 V and 1.0 V on their drains | the first is in triode (vds below the model's vdss), the second is saturated |
+| noise_blocks | `.noise` and `.ac` of ideal stand-ins for the model's two noise blocks on range 0: a lone 10 kΩ resistor at the tap, and a buffer of gain 2 that adds twice a second 10 kΩ resistor's density | a flat VREF density of 4 sqrt(2kTR), 36.41 nV/√Hz at 27 °C, so 1.151 uVrms from 1 Hz to 1 kHz |
 
 The rppd and mos_margin cases load the kit through `$PDK_ROOT`, which ngspice expands itself, and need the kit's OSDI models, which the script lists in a scratch `.spiceinit`.
