@@ -9,5 +9,9 @@ Each folder holds one small ngspice deck and the files that it writes into its r
 | rppd_reversed | `.noise` of two kit rppd resistors, the second with its current from terminal 2 to terminal 1 | both flicker contributions read as positive and equal in ngspice 45 |
 | device_stress | piecewise-linear sources on the nets of a small cell (cell.spice, with a nested leaf.spice) | each largest VGS, VDS, VGB, VCE and VCB falls on a breakpoint of the sources, for example 3.3 V of VGS on the nested nmos at 1 us |
 | mos_margin | operating point of two kit sg13_hv_nmos at one gate voltage, with 0.05 V and 1.0 V on their drains | the first is in triode (vds below the model's vdss), the second is saturated |
+| rppd_typical | operating point of the core's two rppd units (w 2 um, l 2.14 um and 193.2 um) at res_typ, 1 mA through each | their resistances in kohm, the reference for rppd_mismatch_off |
+| rppd_mismatch_off | the same units on res_typ_mismatch with mm_ok=0 | each unit sits above its typical value by the offset of the kit's draws of deviations, +0.636 % for the short unit and +0.044 % for the long one |
 
-The rppd and mos_margin cases load the kit through `$PDK_ROOT`, which ngspice expands itself, and need the kit's OSDI models, which the script lists in a scratch `.spiceinit`.
+The rppd cases and mos_margin load the kit through `$PDK_ROOT`, which ngspice expands itself, and need the kit's OSDI models, which the script lists in a scratch `.spiceinit`.
+
+Three folders hold hand-written inputs for the mismatch reader instead of simulator output. `mismatch_kit` holds small model files in the kit's syntax with made-up figures, including a decoy device ahead of npn13G2 and of rppd, so that a reader of the wrong block or of a typed-in figure is caught. Each folder of `mismatch_garbled` holds one of those files with a single fault (a figure that is not a number, an area sigma that scales with Nx, a missing parameter or closing line, a threshold draw scaled by width alone), which the reader must refuse. `mismatch_netlist` holds a small bgr_core with known unit counts and four faulty copies of it (a unit of q1 on the collector of q3, an R2 unit of another length, no RC, a line that is not read).
