@@ -8,7 +8,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings extracted-tc crossings stress startup-mismatch clean
+.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings extracted-tc model-extracted model-runs crossings stress startup-mismatch clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -30,6 +30,7 @@ sim: deps
 # every test: the package's own, the drawn core and its kit rules, the sign-off of each configuration, then the open list
 test: deps pytest kitrules signoff
 	$(MAKE) extracted-tc EXTRACTED_TC_RECORD=build/extracted_tc.md
+	$(MAKE) model-extracted MODEL_RECORD=build/model_extracted.md
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -68,6 +69,15 @@ tc-crossings:
 EXTRACTED_TC_RECORD ?= runs/extracted_tc.md
 extracted-tc: layout
 	$(PYTHON) scripts/rc_sweep.py --table extracted --out $(EXTRACTED_TC_RECORD)
+
+# the model row's bench on the extracted core with selft=0 put back, at the locked corners
+MODEL_RECORD ?= runs/model_extracted.md
+model-extracted: layout
+	$(PYTHON) scripts/model_run.py --record extracted --out $(MODEL_RECORD)
+
+# the model on the schematic and extracted cores, and on a copy with the planted fault r2_units_swapped
+model-runs: layout
+	$(PYTHON) scripts/model_run.py --record full --out runs/model_runs.md
 
 # benches at crossings of the specification's ranges, with the saturation margin, recorded in runs/
 crossings:

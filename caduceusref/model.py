@@ -166,8 +166,9 @@ def solve_core(p):
     ptat_v = p.r2 / p.r1 * (1 + q1_emitter / q2_emitter) * delta_vbe
 
     # curvature branch, through its loop via vtap and i_z
+    # first pass from the tap without the curvature term and the base current
     vtap = None
-    iz = 0.0
+    iz = p.iz_per_volt * (vbe1 + ptat_v) * (1 + p.rb1 / p.rb2) * p.rt2 / (p.rt1 + p.rt2)
     for _ in range(CURVATURE_PASSES):
         q3_current = _solve_q3(p, vbe1, iz)
         curvature_v = p.r2 / p.rc * (vbe1 - p.q3.vbe(q3_current))

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from caduceusref import blocks, corenet, model, spiceio, tc
+from caduceusref import blocks, corenet, mismatch, model, noise_model, spiceio, tc
 from caduceusref.blocks import BlockSimError
 from caduceusref.spiceio import SpiceDataError
 
@@ -43,12 +43,36 @@ VTAP_TARGET_V = 1.024
 TAP_STEP_V = 0.01
 
 
+# devices whose gm/I sets each matched group's mismatch, in the bias block's instance names
+GM_OVER_I_DEVICES = {
+    "loads_mirror": "xloads.xmp_mirror_a",
+    "amp_pair": "xamp.xmn_in_d2",
+    "curv_pair": "xcurv.xmp_in_tap",
+    "curv_load": "xcurv.xmn_load_d",
+    "curv_sink": "xcurv.xmn_ref",
+    "curv_copy": "xcurv.xmp_ref",
+    "buffer_pair": "xbuffer.xmp_in_tap",
+    "buffer_load": "xbuffer.xmn_load_d",
+}
+MOS_MODELS = {"xmp": "sg13_hv_pmos", "xmn": "sg13_hv_nmos"}
+MISMATCH_C = 27.0
+D2_STEP_V = 0.01
+
+
 @dataclass
 class Bias:
     collector_ratio: np.ndarray
     iz_per_volt: np.ndarray
     buffer_gain: np.ndarray
     buffer_offset_v: np.ndarray
+    gm_over_i: dict
+    ratio_per_d2_volt: float
+
+
+def device_probe(path, quantity):
+    """The ngspice name of a kit MOS's operating-point quantity, for example its gm."""
+    leaf, name = path.rsplit(".", 1)
+    return f"@n.{leaf}.{name}.n{MOS_MODELS[name[:3]]}[{quantity}]"
 
 
 def sweep_table(path, columns):
@@ -150,7 +174,8 @@ def bias_blocks(context, core, units, strings):
         f"vtap vtap 0 {VTAP_TARGET_V}",
         f"vtap_low vtap_low 0 {VTAP_TARGET_V - TAP_STEP_V}",
         "* d2 held at the amplifier's reference, as the closed loop holds it, so the mirror's excess shows in vd2",
-        "ed2 d2_held 0 dref 0 1",
+        "ed2 d2_offset 0 dref 0 1",
+        "vd2_offset d2_offset d2_held 0",
         "vd2 d2_held d2 0",
         "xloads vdd 0 vcore c1 c2 c3 vgp d2 vgpc vcas vbp bgr_loads",
         "xamp vdd 0 d2 vcore nbias dref bgr_amp",
@@ -161,7 +186,16 @@ def bias_blocks(context, core, units, strings):
         "xbuffer_low vdd 0 vtap_low vref_low vref_low range vbp vgpc ref_buffer",
         "cload vref 0 100p",
         "cload_low vref_low 0 100p",
-        ".control", "set wr_singlescale", "set wr_vecnames", SWEEP,
+        ".control",
+        f"option temp={MISMATCH_C:g}",
+        "op",
+        "print " + " ".join(device_probe(path, q) for path in GM_OVER_I_DEVICES.values() for q in ("gm", "ids"))
+        + " i(vd2) > devices.txt",
+        f"alter vd2_offset dc = {D2_STEP_V}",
+        "op",
+        "print i(vd2) > devices_d2.txt",
+        "alter vd2_offset dc = 0",
+        "set wr_singlescale", "set wr_vecnames", SWEEP,
         "let iz = -i(bve3)",
         "wrdata bias.txt i(vd2) iz v(vref) v(vref_low)",
         ".endc",
@@ -171,11 +205,31 @@ def bias_blocks(context, core, units, strings):
 
     data = sweep_table(context.folder / "bias.txt", 4)
     gain = (data[:, 2] - data[:, 3]) / TAP_STEP_V
+
+    # gm/I of the matched groups, and the collector ratio's change per volt of offset at D2
+    values = dict(spiceio.read_values(context.folder / "devices.txt"))
+    gm_over_i = {}
+    for group, path in GM_OVER_I_DEVICES.items():
+        try:
+            gm, ids = values[device_probe(path, "gm")], values[device_probe(path, "ids")]
+        except KeyError as error:
+            raise SpiceDataError(f"devices.txt: {error.args[0]} is missing") from None
+        if not (math.isfinite(gm) and math.isfinite(ids)) or gm <= 0 or ids == 0:
+            raise SpiceDataError(f"devices.txt: {path} has no operating point (gm {gm}, ids {ids})")
+        gm_over_i[group] = gm / abs(ids)
+    stepped = dict(spiceio.read_values(context.folder / "devices_d2.txt"))
+    if "i(vd2)" not in values or "i(vd2)" not in stepped:
+        raise SpiceDataError("devices.txt or devices_d2.txt holds no i(vd2)")
+    nominal = int(np.argmin(np.abs(TEMPERATURES_C - MISMATCH_C)))
+    ratio_per_d2_volt = -(stepped["i(vd2)"] - values["i(vd2)"]) / ptat[nominal] / D2_STEP_V
+
     return Bias(
         collector_ratio=1 - data[:, 0] / ptat,
         iz_per_volt=data[:, 1] / VTAP_TARGET_V,
         buffer_gain=gain,
         buffer_offset_v=data[:, 2] - gain * VTAP_TARGET_V,
+        gm_over_i=gm_over_i,
+        ratio_per_d2_volt=ratio_per_d2_volt,
     )
 
 
@@ -218,6 +272,33 @@ def parameters(core, units, strings, bias):
     ]
 
 
+def mismatch_budget(point, bias):
+    """The standard deviation of VREF at 27 C from the kit's mismatch draws and the model's own sensitivities."""
+    solution = model.solve_core(point)
+    sensitivities = {}
+
+    # a relative change of IS moves VBE by the unit's n VT, read off its table at its own current
+    for group, current in (("q1", solution.q1_current), ("q2", solution.q2_current), ("q3", solution.q3_current)):
+        unit = getattr(point, group)
+        slope = (unit.vbe(current * 1.01) - unit.vbe(current / 1.01)) / (2 * math.log(1.01))
+        sensitivities[group] = -slope * model.sensitivity(point, model.shift_vbe(group), 1e-4)
+    for name in mismatch.CORE_STRINGS:
+        sensitivities[name] = model.sensitivity(point, model.scale_resistor(name), 1e-3)
+    ratio = model.sensitivity(point, model.scale_collector_ratio, 1e-4)
+    sensitivities["loads_mirror"] = ratio
+    sensitivities["amp_pair"] = ratio * bias.ratio_per_d2_volt
+    iz = model.sensitivity(point, model.scale_iz, 1e-3)
+    sensitivities.update(curv_sink=iz, curv_copy=iz, rz=-iz, curv_pair=iz / solution.vtap, curv_load=iz / solution.vtap)
+
+    # on the 1.024 V range the buffer follows VTAP, so its offsets add directly and its divider is out of the loop
+    offset = model.sensitivity(point, model.add_buffer_offset, 1e-4)
+    sensitivities.update(buffer_pair=offset, buffer_load=offset, rf1=0.0, rf2=0.0)
+
+    kit = mismatch.read_kit()
+    terms = mismatch.join(mismatch.design_sigmas(kit, bias.gm_over_i), sensitivities)
+    return mismatch.combine(terms)
+
+
 def main():
     context = blocks.context_from_environment()
     core = corenet.read_core(context.netlist.read_text())
@@ -232,23 +313,36 @@ def main():
 
     spiceio.write_table(context.folder / "model_vref.txt", ["temp", "vref_model", "vref_transistors"],
                         [TEMPERATURES_C, modelled, transistors])
-    nominal = int(np.argmin(np.abs(TEMPERATURES_C - tc.NOMINAL_C)))
+    nominal = int(np.argmin(np.abs(TEMPERATURES_C - MISMATCH_C)))
     terms = solutions[nominal]
     with open(context.folder / "model_terms.txt", "w") as terms_file:
         for name, value in vars(terms).items():
             terms_file.write(f"{name} = {value:.9g}\n")
+
+    spectrum = noise_model.noise_spectrum(context)
+    spiceio.write_table(context.folder / "model_noise.txt", ["frequency", "density_model", "density_model_2v048"],
+                        [spectrum.frequency] + [spectrum.ranges[r].density for r in noise_model.RANGES])
+
+    budget = mismatch_budget(points[nominal], bias)
+    (context.folder / "model_budget.md").write_text(mismatch.table(budget) + "\n")
 
     box = tc.box_tc(TEMPERATURES_C, modelled)
     error_mv = float(np.max(np.abs(modelled - transistors))) * 1e3
     print(f"vref_error_mv = {error_mv:.6g}")
     print(f"model_vref_27c_v = {box.vref_27c_v:.9g}")
     print(f"model_tc_ppm = {box.tc_ppm:.6g}")
+    print(f"model_sigma_mv = {budget.sigma_v * 1e3:.6g}")
     print(f"transistor_tc_ppm = {tc.box_tc(TEMPERATURES_C, transistors).tc_ppm:.6g}")
+    for range_pin, result in spectrum.ranges.items():
+        suffix = "" if range_pin == 0 else "_2v048"
+        print(f"model_noise_uv{suffix} = {result.rms_uv:.6g}")
+        print(f"model_noise_pp_uv{suffix} = {result.peak_to_peak_uv:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BlockSimError, SpiceDataError, corenet.NetlistError, model.ModelError, OSError) as error:
+    except (BlockSimError, SpiceDataError, corenet.NetlistError, model.ModelError, mismatch.KitError,
+            mismatch.NetlistError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,18 +1,26 @@
 #!/usr/bin/env python3
-"""Runs the model bench outside sign-off at the locked corners, on the schematic core or on the core that
-signoff extracts from the drawn layout (with selft=0 put back, as make extracted-tc does)."""
+"""Runs the model bench outside sign-off: one corner, or a record of the locked corners on the schematic core,
+on the core that signoff extracts from the drawn layout (with selft=0 put back, as make extracted-tc does),
+and on a copy of the project with a planted fault."""
 
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import CORNERS, ROOT, header, prepare  # noqa: E402
 
 LEAVES = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
+LOCKED = ["tt", "slow_cold", "fast_hot"]
+FIGURES = ["vref_error_mv", "model_vref_27c_v", "model_tc_ppm", "transistor_tc_ppm", "model_sigma_mv", "model_noise_uv",
+           "model_noise_pp_uv", "model_noise_uv_2v048", "model_noise_pp_uv_2v048"]
+ROW_LIMIT_MV = 1.0
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def extracted_core(folder):
@@ -27,30 +35,110 @@ def extracted_core(folder):
     return text
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), required=True)
-    parser.add_argument("--core", choices=["schematic", "extracted"], default="schematic")
-    parser.add_argument("--out", type=Path, required=True)
-    arguments = parser.parse_args()
-
-    folder = arguments.out.resolve() / arguments.core / arguments.corner
+def run_corner(corner, core_text, folder):
+    """The model bench at one corner with the given core; returns its figures, or stops on a failure."""
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
-    process, vdd, temp, passives = CORNERS[arguments.corner]
+    process, vdd, temp, passives = CORNERS[corner]
     (folder / "header.spice").write_text(os.path.expandvars(header(process, vdd, temp, passives)) + ".option seed=1\n")
-    core = extracted_core(folder) if arguments.core == "extracted" else (ROOT / "circuits" / "bgr_core.spice").read_text()
-    cells = [core] + [(ROOT / "circuits" / f"{leaf}.spice").read_text() for leaf in LEAVES[1:]]
+    cells = [core_text] + [(ROOT / "circuits" / f"{leaf}.spice").read_text() for leaf in LEAVES[1:]]
     (folder / "cells.spice").write_text("\n".join(cells))
 
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),
-                   "SIGNOFF_CORNER": arguments.corner, "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd)}
+                   "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd)}
     done = subprocess.run([sys.executable, "-m", "caduceusref.model_bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    sys.stderr.write(done.stderr)
-    sys.exit(done.returncode)
+    (folder / "model_bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"the model bench failed at {corner}:\n{done.stderr[-1500:]}")
+    figures = {name: float(value) for name, value in FIGURE_LINE.findall(done.stdout)}
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise SystemExit(f"the model bench printed no {', '.join(missing)} at {corner}")
+    return figures
+
+
+def fault_figures(patch, folder):
+    """The model bench at tt on a copy of the project with a planted fault, its generated core remade."""
+    copy = Path(tempfile.mkdtemp(prefix="model_fault_", dir=folder))
+    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for name in listed:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, copy / name)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "scripts/gen_bgr_core.py"], cwd=copy, check=True)
+    done = subprocess.run([sys.executable, "scripts/model_run.py", "--corner", "tt", "--out", str(copy / "build" / "model")],
+                          cwd=copy, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"the model bench failed on the copy with {patch}:\n{done.stderr[-1500:]}")
+    return {name: float(value) for name, value in FIGURE_LINE.findall(done.stdout)}
+
+
+def record(out, folder, with_fault):
+    rows, missed = [], []
+    cores = {"schematic": (ROOT / "circuits" / "bgr_core.spice").read_text()}
+    cores["extracted"] = extracted_core(folder / "extract")
+    for core in (["schematic", "extracted"] if with_fault else ["extracted"]):
+        for corner in LOCKED:
+            figures = run_corner(corner, cores[core], folder / core / corner)
+            rows.append((core, corner, figures))
+            if figures["vref_error_mv"] > ROW_LIMIT_MV:
+                missed.append(f"{core} {corner}")
+
+    lines = ["# Model against the transistors", "",
+             "Made by `make model-runs` (scripts/model_run.py), which runs the model bench "
+             "(`python3 -m caduceusref.model_bench`, the command of the model row) at the locked corners "
+             "on the schematic core and on the core that `signoff extract signoff/bgr_core.toml bgr_core` writes "
+             "from the drawn layout, with selft=0 put back on its npn13G2 lines. The sigma is the model's standard "
+             "deviation of VREF at 27 C from the kit's mismatch parameters. Noise figures are the model's, "
+             "from block .noise runs, 1 Hz to 1 kHz in uVrms and 0.1 Hz to 10 Hz in uVpp.", "",
+             "| core | corner | largest error, mV | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C "
+             "| sigma at 27 C, mV | noise, uVrms | noise 0.1 to 10 Hz, uVpp | noise at 2.048 V, uVrms |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for core, corner, f in rows:
+        lines.append(f"| {core} | {corner} | {f['vref_error_mv']:.4f} | {f['model_vref_27c_v']:.6f} | "
+                     f"{f['model_tc_ppm']:.2f} | {f['transistor_tc_ppm']:.2f} | {f['model_sigma_mv']:.2f} | {f['model_noise_uv']:.2f} | "
+                     f"{f['model_noise_pp_uv']:.1f} | {f['model_noise_uv_2v048']:.2f} |")
+    lines += ["", f"The model row allows {ROW_LIMIT_MV:g} mV. "
+              + (f"Missed: {', '.join(missed)}." if missed else "Every run above meets it.")]
+    if with_fault:
+        patch = "tests/faults/r2_units_swapped.patch"
+        fault = fault_figures(patch, folder)
+        clean = rows[0][2]
+        lines += ["", "## With the planted fault r2_units_swapped", "",
+                  f"The same bench at tt on a copy of the project with {patch} applied and the core remade:", "",
+                  "| | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C | largest error, mV |",
+                  "|---|---|---|---|---|",
+                  f"| clean | {clean['model_vref_27c_v']:.6f} | {clean['model_tc_ppm']:.2f} | "
+                  f"{clean['transistor_tc_ppm']:.2f} | {clean['vref_error_mv']:.4f} |",
+                  f"| fault | {fault['model_vref_27c_v']:.6f} | {fault['model_tc_ppm']:.2f} | "
+                  f"{fault['transistor_tc_ppm']:.2f} | {fault['vref_error_mv']:.4f} |"]
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if missed else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--core", choices=["schematic", "extracted"], default="schematic")
+    parser.add_argument("--out", type=Path, required=True, help="run folder, or the record with --record")
+    parser.add_argument("--record", choices=["extracted", "full"], help="every locked corner, written as a record")
+    arguments = parser.parse_args()
+
+    if arguments.record:
+        folder = ROOT / "build" / f"model_{arguments.record}"
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        sys.exit(record(arguments.out, folder, arguments.record == "full"))
+    if not arguments.corner:
+        parser.error("--corner is needed without --record")
+    folder = arguments.out.resolve() / arguments.core / arguments.corner
+    core = extracted_core(folder) if arguments.core == "extracted" else (ROOT / "circuits" / "bgr_core.spice").read_text()
+    figures = run_corner(arguments.corner, core, folder)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.9g}")
 
 
 if __name__ == "__main__":

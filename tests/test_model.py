@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from caduceusref import corenet, model, model_bench
+from caduceusref.spiceio import SpiceDataError
+
+K_OVER_Q = model.BOLTZMANN / model.CHARGE
+T0 = 300.15
+IS0 = 1e-18
+XTI = 3.0
+EG = 1.11
+BETA = 1e7
+UNITS = 4
+R1 = 50e3
+CURRENTS = 10.0 ** np.linspace(-9, -5, 41)
+
+
+def saturation_current(temp_c, area=1.0):
+    t = temp_c + model.KELVIN
+    return area * IS0 * (t / T0) ** XTI * math.exp(EG / K_OVER_Q * (1 / T0 - 1 / t))
+
+
+def ideal_unit(temp_c, area=1.0, beta=BETA):
+    vt = model.thermal_voltage(temp_c)
+    vbe = vt * np.log(CURRENTS / saturation_current(temp_c, area))
+    return model.Unit(CURRENTS, vbe, CURRENTS / beta)
+
+
+def ideal_vbg(temp_c, gain):
+    """VBG of ideal units at equal currents, with no base current and no curvature branch."""
+    vt = model.thermal_voltage(temp_c)
+    unit_current = vt * math.log(8) / (R1 * UNITS)
+    return vt * math.log(unit_current / saturation_current(temp_c)) + gain * vt * math.log(8)
+
+
+def flat_gain(temp_c):
+    """The PTAT gain 2 R2/R1 at which d VBG / dT is zero at temp_c, from the derivative of ideal_vbg."""
+    t = temp_c + model.KELVIN
+    vt = K_OVER_Q * t
+    unit_current = vt * math.log(8) / (R1 * UNITS)
+    log_is = math.log(IS0) + XTI * math.log(t / T0) + EG / K_OVER_Q * (1 / T0 - 1 / t)
+    slope_without_ptat = K_OVER_Q * (math.log(unit_current) - log_is) + K_OVER_Q * (1 - XTI) - EG / t
+    return -slope_without_ptat / (K_OVER_Q * math.log(8))
+
+
+def parameters(temp_c, gain, **changes):
+    values = dict(
+        temp_c=temp_c, q1=ideal_unit(temp_c), q2=ideal_unit(temp_c, 8.0), q3=ideal_unit(temp_c),
+        q1_units=UNITS, q2_units=UNITS, q3_units=UNITS, r1=R1, r2=gain * R1 / 2, rc=1e18,
+        rb1=0.0, rb2=1e6, rt1=0.0, rt2=1e6, collector_ratio=1.0, iz_per_volt=1e-7,
+        buffer_gain=1.0, buffer_offset_v=0.0,
+    )
+    values.update(changes)
+    return model.CoreParameters(**values)
+
+
+def test_ptat_term_at_300_kelvin():
+    assert model.ptat_term(300 - model.KELVIN) * 1e3 == pytest.approx(53.75, abs=0.01)
+
+
+def test_ideal_core_gives_the_brokaw_sum():
+    gain = 10.0
+    solution = model.solve_core(parameters(27.0, gain))
+    assert solution.delta_vbe == pytest.approx(model.ptat_term(27.0), abs=1e-7)
+    assert solution.vbg == pytest.approx(ideal_vbg(27.0, gain), abs=2e-6)
+    assert solution.ptat_v == pytest.approx(gain * model.ptat_term(27.0), abs=2e-6)
+
+
+def test_flat_point_of_a_synthetic_vbe_lies_where_its_derivative_says():
+    flat_c = 27.0
+    gain = flat_gain(flat_c)
+    temperatures = np.arange(-20.0, 85.1, 5.0)
+    vbg = np.array([model.solve_core(parameters(t, gain)).vbg for t in temperatures])
+    vertex = np.polyfit(temperatures, vbg, 2)
+    assert -vertex[1] / (2 * vertex[0]) == pytest.approx(flat_c, abs=1.0)
+    assert int(np.argmax(vbg)) == int(np.argmin(np.abs(temperatures - flat_c)))
+
+    # twice the ptat gain, or the term with its sign swapped, tilts the curve one way
+    for wrong in (2 * gain, 0.0):
+        tilted = np.array([model.solve_core(parameters(t, wrong)).vbg for t in temperatures])
+        assert int(np.argmax(tilted)) in (0, temperatures.size - 1)
+
+
+def test_divider_carries_the_base_current():
+    rb1, rb2 = 150e3, 1e6
+    beta = 100.0
+    p = parameters(27.0, 10.0, rb1=rb1, rb2=rb2, q1=ideal_unit(27.0, beta=beta), q2=ideal_unit(27.0, 8.0, beta=beta),
+                   q3=ideal_unit(27.0, beta=beta))
+    solution = model.solve_core(p)
+    base = UNITS * (solution.q1_current + solution.q2_current + solution.q3_current) / beta
+    assert solution.base_current == pytest.approx(base, rel=1e-6)
+    assert solution.vcore == pytest.approx(solution.vbg * (1 + rb1 / rb2) + rb1 * base, abs=1e-9)
+
+
+def test_tap_and_buffer():
+    p = parameters(27.0, 10.0, rt1=100e3, rt2=900e3, buffer_gain=2.0, buffer_offset_v=1e-3)
+    solution = model.solve_core(p)
+    assert solution.vtap == pytest.approx(0.9 * solution.vcore, abs=1e-12)
+    assert solution.vref == pytest.approx(2 * solution.vtap + 1e-3, abs=1e-12)
+
+
+def test_curvature_term_sign():
+    # q3 above q1's current gives a larger vbe3, so rc pulls e down and the term is negative
+    p = parameters(27.0, 10.0, rc=200e3, iz_per_volt=20e-6)
+    solution = model.solve_core(p)
+    assert solution.q3_current > solution.q1_current
+    assert solution.curvature_v < 0
+    assert solution.curvature_v == pytest.approx(p.r2 / p.rc * (solution.vbe1 - p.q3.vbe(solution.q3_current)), rel=1e-9)
+
+
+def test_sensitivity_of_the_buffer_offset_is_one():
+    p = parameters(27.0, 10.0)
+    assert model.sensitivity(p, model.add_buffer_offset, 1e-4) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_vbe_shift_of_q1_and_q2_moves_vbg_in_opposite_ways():
+    p = parameters(27.0, 10.0)
+    up_q1 = model.sensitivity(p, model.shift_vbe("q1"), 1e-4)
+    up_q2 = model.sensitivity(p, model.shift_vbe("q2"), 1e-4)
+    assert up_q1 > 1 and up_q2 < -1
+    assert up_q1 + up_q2 == pytest.approx(1.0, abs=0.05)
+
+
+def test_unit_table_refuses_a_falling_vbe_and_a_current_outside_it():
+    with pytest.raises(model.ModelError):
+        model.Unit([1e-8, 2e-8, 3e-8, 4e-8], [0.6, 0.62, 0.61, 0.63], [1e-10] * 4)
+    unit = ideal_unit(27.0)
+    with pytest.raises(model.ModelError):
+        unit.vbe(1e-3)
+
+
+def test_no_balance_inside_the_tables_fails():
+    with pytest.raises(model.ModelError):
+        model.solve_core(parameters(27.0, 10.0, r1=1e-3))
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def sweep_text(values):
+    rows = "".join(f" {t: .8e}  {v: .8e} \n" for t, v in zip(model_bench.TEMPERATURES_C, values))
+    return " temp-sweep      v(vref)\n" + rows
+
+
+def test_sweep_table_reads_either_direction(tmp_path):
+    values = np.linspace(1.0, 1.1, model_bench.TEMPERATURES_C.size)
+    rising = model_bench.sweep_table(write(tmp_path / "rising.txt", sweep_text(values)), 1)
+    text = sweep_text(values).splitlines()
+    falling = model_bench.sweep_table(write(tmp_path / "falling.txt", "\n".join([text[0]] + text[:0:-1]) + "\n"), 1)
+    assert np.allclose(rising[:, 0], values) and np.allclose(falling[:, 0], values)
+
+
+def test_garbled_missing_or_short_block_output_fails(tmp_path):
+    values = np.linspace(1.0, 1.1, model_bench.TEMPERATURES_C.size)
+    good = sweep_text(values)
+    with pytest.raises(SpiceDataError):
+        model_bench.sweep_table(tmp_path / "absent.txt", 1)
+    with pytest.raises(SpiceDataError):
+        model_bench.sweep_table(write(tmp_path / "garbled.txt", good.replace("1.00", "1.0x0", 1)), 1)
+    with pytest.raises(SpiceDataError):
+        model_bench.sweep_table(write(tmp_path / "short.txt", "\n".join(good.splitlines()[:-3]) + "\n"), 1)
+    with pytest.raises(SpiceDataError):
+        model_bench.sweep_table(write(tmp_path / "cut.txt", good[:-5]), 1)
+
+
+CORE = """.subckt bgr_core VCORE VBG VTAP C1 C2 C3 E3 VSS
+X1 C1 VBG net_a VSS npn13g2 nx=1
+X2 C1 VBG net_a VSS npn13g2 nx=1
+X3 C2 VBG net_b VSS npn13g2 nx=8
+X4 C2 VBG net_b VSS npn13g2 nx=8
+X5 C3 VBG E3 VSS npn13g2 nx=1
+X6 net_b net_a VSS rppd l=2.14u w=2u b=0
+X7 net_a VSS VSS rppd l=2.14u w=2u b=0
+X8 E3 net_a VSS rppd l=2.14u w=2u b=0
+Rfloat0 net_c 0 1e15
+Cw0 C1 C2 1e-15
+.ends
+"""
+
+
+def test_core_groups_are_found_by_collector():
+    core = corenet.read_core(CORE)
+    assert {name: group.units for name, group in core.groups.items()} == {"q1": 2, "q2": 2, "q3": 1}
+    assert core.groups["q1"].emitter == "net_a" and core.groups["q2"].emitter == "net_b"
+    assert core.groups["q2"].device == "npn13g2 nx=8"
+    network = corenet.resistor_network(core)
+    assert "xr0 E2 E vss rppd" in network and "rtie3 net_c 0 1e15" in network
+
+
+def test_core_without_q3_or_with_a_foreign_device_fails():
+    with pytest.raises(corenet.NetlistError):
+        corenet.read_core(CORE.replace("X5 C3 VBG E3 VSS npn13g2 nx=1\n", ""))
+    with pytest.raises(corenet.NetlistError):
+        corenet.read_core(CORE.replace("rppd l=2.14u w=2u b=0\nRfloat0", "rsil l=2.14u w=2u b=0\nRfloat0"))
+    with pytest.raises(corenet.NetlistError):
+        corenet.read_core(CORE.replace("bgr_core", "other_core"))
