@@ -8,13 +8,13 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings extracted-tc crossings stress startup-mismatch clean
+.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings extracted-tc crossings stress startup-mismatch datasheet-runs datasheet-plots clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
 	@for tool in ngspice signoff; do command -v $$tool > /dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not name an IHP SG13G2 kit"; exit 1; }
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
 # whole reference at the typical corner, with the table of its rows
 sim: deps
@@ -80,6 +80,15 @@ stress:
 # start-up under mismatch at slow_cold and ss, 2.7 V, 85 C, recorded in runs/
 startup-mismatch:
 	$(PYTHON) scripts/crossings.py mismatch --out runs/startup_mismatch.md
+
+# curves of the datasheet on the transistors, tables in build/datasheet/ and the record in runs/
+datasheet-runs: deps
+	$(PYTHON) scripts/datasheet_runs.py --out runs/datasheet_runs.md
+
+# datasheet figures in doc/, from build/datasheet/ and the model bench's tables in MODEL_RUNS
+MODEL_RUNS ?= build/model
+datasheet-plots: deps
+	$(PYTHON) scripts/datasheet_plots.py --model-runs $(MODEL_RUNS)
 
 clean:
 	rm -rf build

@@ -39,9 +39,9 @@ def prepare(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {p}\n" for p in osdi))
 
 
-def run(deck_path, folder):
-    """Runs one deck in batch mode; a failed run or an ngspice error stops the script."""
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
+def run(deck_path, folder, cwd=None):
+    """Runs one deck in batch mode, in cwd where given; a failed run or an ngspice error stops the script."""
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=cwd,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     if done.returncode != 0 or "Timestep too small" in log or "\nError" in log:

@@ -66,7 +66,7 @@ The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 4
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification over the corners and mismatch and signs off the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, as installed on the design machines, and Python 3.11 or newer. The make targets install the package's own Python dependencies (numpy, scipy, pytest and klayout).
+The project needs the sign-off command `signoff`, which judges every row of the specification over the corners and mismatch and signs off the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, as installed on the design machines, and Python 3.11 or newer. The make targets install the package's own Python dependencies (numpy, scipy, pytest, klayout and matplotlib).
 
 On a fresh machine two commands do all the set-up:
 
@@ -91,18 +91,20 @@ Other targets:
 | `make crossings` | runs/crossings.md, every bench at the crossings of the specification's ranges, with the saturation margin |
 | `make stress` | runs/stress.md, the largest device voltages at 3.6 V against the kit's ratings |
 | `make startup-mismatch` | runs/startup_mismatch.md, start-up under 20 mismatch samples at slow_cold and at ss, 2.7 V, 85 C |
+| `make datasheet-runs` | runs/datasheet_runs.md, the datasheet's curves and transient figures on the transistors, with their tables in build/datasheet/ (never committed) |
+| `make datasheet-plots` | the datasheet's figures in doc/, from build/datasheet/ and from the model bench's tables in `MODEL_RUNS` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf a file (bgr_core, bgr_loads, bgr_amp, bgr_start, curv_bias, curv_rz, ref_buffer) and the top level caduceusref.spice |
-| benches/ | one ngspice deck a measurement, run by `signoff`; benches/blocks/ holds block-level decks for design |
+| benches/ | one ngspice deck a measurement, run by `signoff`; benches/blocks/ holds block-level decks for design and benches/datasheet/ the decks of the datasheet's curves |
 | layout/ | the core's layout script and its notes |
 | caduceusref/ | the temperature coefficient, the noise integration and the kit-rule check, run as the benches' post scripts or by make |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
 | scripts/ | the core's netlist generator, the sweeps, the crossings and the stress bench, with a design-only configuration for the crossings |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | design notes, the design review, the layout picture and the datasheet figures |
 | runs/ | recorded sweeps, crossings and the last sign-off tables |
 | tests/ | pytest tests, with inputs that the project writes in tests/cases/ and the planted layout fault in tests/faults/ |
 
