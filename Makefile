@@ -95,8 +95,8 @@ startup-mismatch:
 datasheet-runs: deps
 	$(PYTHON) scripts/datasheet_runs.py --out runs/datasheet_runs.md
 
-# datasheet figures in doc/, from build/datasheet/ and the model bench's tables in MODEL_RUNS
-MODEL_RUNS ?= build/model
+# datasheet figures in doc/, from build/datasheet/ and the model bench's tables in MODEL_RUNS (make model-runs)
+MODEL_RUNS ?= build/model_full/extracted
 datasheet-plots: deps
 	$(PYTHON) scripts/datasheet_plots.py --model-runs $(MODEL_RUNS)
 

@@ -15,7 +15,8 @@ xdut vdd 0 range vref vref vcore vcore curv_sense curv_sense vdd_start caduceusr
 cload vref 0 100p
 
 * second start: vcore held at 0 V from 400 us to 410 us, then released
-vhold hold 0 pwl(0 0 400u 0 400.01u 1 410u 1 410.01u 0)
+* the hold's control edges take 1 us, because a 10 ns edge stopped two mismatch samples on a time step in q1
+vhold hold 0 pwl(0 0 400u 0 401u 1 410u 1 411u 0)
 shold vcore 0 hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 

@@ -115,8 +115,8 @@ def model_vref_tables(folder):
 
 def model_noise_table(folder):
     path = Path(folder) / "tt" / MODEL_NOISE
-    table = read_curve(path, "frequency", ["frequency", "density_model"])
-    check_density(path, table[:, 1])
+    table = read_curve(path, "frequency", ["frequency", "density_model", "density_model_2v048"])
+    check_density(path, table[:, 1:])
     return table
 
 
@@ -161,12 +161,12 @@ def draw_psrr(curves, out):
 
 def draw_noise(curves, out, model=None, name="noise_density.png", source=None):
     figure, (axis,) = new_figure()
-    levels = [0] if model is not None else sorted(curves)
-    for level in levels:
+    for level in sorted(curves):
         data = curves[level]
         axis.loglog(data[:, 0], data[:, 1] * 1e9, color=RANGE_COLOURS[level], label=f"transistors, {range_label(level)}")
-    if model is not None:
-        axis.loglog(model[:, 0], model[:, 1] * 1e9, "--", color="black", label="model")
+        if model is not None:
+            axis.loglog(model[:, 0], model[:, 1 + level] * 1e9, "--", color="black", linewidth=1.0,
+                        label="model" if level == 0 else None)
     axis.set_xlim(0.1, 100e3)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Noise density of VREF (nV/$\\sqrt{Hz}$)")

@@ -22,7 +22,8 @@ def model_runs(folder):
         transistors = 1.022 - 5e-7 * (TEMPERATURES - 30) ** 2 + tilt * (TEMPERATURES - 27)
         write_table(folder / corner / "model_vref.txt", ["temp", "vref_model", "vref_transistors"],
                     [TEMPERATURES, transistors + 2e-4, transistors])
-    write_table(folder / "tt" / "model_noise.txt", ["frequency", "density_model"], [FREQUENCIES, 170e-9 * np.sqrt(1 + 400 / FREQUENCIES)])
+    write_table(folder / "tt" / "model_noise.txt", ["frequency", "density_model", "density_model_2v048"],
+                [FREQUENCIES, 170e-9 * np.sqrt(1 + 400 / FREQUENCIES), 340e-9 * np.sqrt(1 + 400 / FREQUENCIES)])
     return folder
 
 
@@ -30,7 +31,7 @@ def test_model_tables_draw_small_figures(tmp_path):
     folder = model_runs(tmp_path / "model")
     tables = datasheet_plots.model_vref_tables(folder)
     assert sorted(tables) == sorted(datasheet_plots.CORNERS)
-    assert datasheet_plots.model_noise_table(folder).shape == (len(FREQUENCIES), 2)
+    assert datasheet_plots.model_noise_table(folder).shape == (len(FREQUENCIES), 3)
 
     datasheet_plots.draw_vref_temperature(tables, tmp_path, "synthetic tables")
     picture = tmp_path / "vref_vs_temperature.png"
@@ -62,14 +63,15 @@ def test_wrong_header_is_refused(tmp_path):
 def test_cut_table_is_refused(tmp_path):
     folder = model_runs(tmp_path / "model")
     path = folder / "tt" / "model_noise.txt"
-    path.write_text(path.read_text()[:200])
+    path.write_text(path.read_text()[:210])
     with pytest.raises(SpiceDataError, match="cut short"):
         datasheet_plots.model_noise_table(folder)
 
 
 def test_density_in_nanovolts_is_refused(tmp_path):
     folder = model_runs(tmp_path / "model")
-    write_table(folder / "tt" / "model_noise.txt", ["frequency", "density_model"], [FREQUENCIES, np.full(FREQUENCIES.size, 170.0)])
+    write_table(folder / "tt" / "model_noise.txt", ["frequency", "density_model", "density_model_2v048"],
+                [FREQUENCIES, np.full(FREQUENCIES.size, 170.0), np.full(FREQUENCIES.size, 340.0)])
     with pytest.raises(SpiceDataError, match="density outside"):
         datasheet_plots.model_noise_table(folder)
 
