@@ -98,7 +98,7 @@ datasheet-runs: deps
 # datasheet figures in doc/, from build/datasheet/ and the model bench's tables in MODEL_RUNS (make model-runs)
 MODEL_RUNS ?= build/model_full/extracted
 datasheet-plots: deps
-	$(PYTHON) scripts/datasheet_plots.py --model-runs $(MODEL_RUNS)
+	$(PYTHON) scripts/datasheet_plots.py --model-runs $(MODEL_RUNS) --model-label "make model-runs (runs/model_runs.md), core extracted"
 
 clean:
 	rm -rf build

@@ -105,6 +105,24 @@ The curvature loop's margin read high
 Buffer input well
    With the input pair's well on its source, the gate-to-well capacitance coupled the tail swing into the 500 kohm tap (49 degrees). With the well on VDD it coupled ripple into the divider midpoint (51 dB at gain 2). The well now follows the tail through 250 kohm of rppd and is held by 5.4 pF, which gives 63 degrees and more than 90 dB.
 
+Model
+-----
+
+The unit tables were unsettled at sign-off's tolerance
+   With the header's reltol of 1e-4, a unit's VBE in the .dc temperature sweep moved in uneven steps of up to 60 uV between neighbouring temperatures, and the model's VREF jumped by 0.13 mV between 0 C and 5 C where the transistors' curve was smooth. The unit and resistor decks of the model bench now set reltol to 1e-7 for their own runs, and the unit deck sets abstol to 1e-15 because the base currents are tens of picoamperes. A tighter abstol of 1e-18 stopped the resistor deck's operating point in the kit's r3_cmc model, so that deck keeps the default abstol.
+
+A behavioural source against temperature
+   The bias block holds VCORE, E3 and the collector currents at their values over temperature through behavioural sources of ``pwl(temper, ...)``. ngspice 45 accepts only literal points in ``pwl()`` and reads a point of -20 as an expression, so the axis is offset by 100 C.
+
+The first pass of the curvature loop left Q3's table
+   The model solved Q3's current with I_Z at zero on its first pass, which lies below the unit table. The first pass now takes I_Z from the tap voltage without the curvature term and the base current, and the loop through VTAP then settles to 1 nV within its limit of eight passes.
+
+A header with the kit's path as a variable
+   A header that names the models as ``$PDK_ROOT/...`` works when ngspice reads it as the deck, but not through ``.include``, where the variable is not expanded and the npn13G2 subcircuit is then unknown. scripts/model_run.py writes the header with the path expanded, as sign-off's own header is.
+
+rppd mismatch draws sit one sigma high
+   The kit draws each rppd's mismatch deviations as ``gauss(1, 1, ...)``, whose mean is one sigma, not zero, and ``mm_ok=0`` does not remove it. Every rppd of a mismatch run therefore sits above its typical value, by 0.64 % for the core's unit and 0.04 % for the divider unit (tests/cases/rppd_mismatch_off). The offset cancels in the ratios of one unit that set VREF, but not between R_Z and the core's units, so the mean VREF of a mismatch run differs slightly from the nominal run. The sigma of VREF is not affected.
+
 Measurement
 -----------
 

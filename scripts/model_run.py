@@ -94,14 +94,27 @@ def record(out, folder, with_fault):
              "deviation of VREF at 27 C from the kit's mismatch parameters. Noise figures are the model's, "
              "from block .noise runs, 1 Hz to 1 kHz in uVrms and 0.1 Hz to 10 Hz in uVpp.", "",
              "| core | corner | largest error, mV | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C "
-             "| sigma at 27 C, mV | noise, uVrms | noise 0.1 to 10 Hz, uVpp | noise at 2.048 V, uVrms |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| sigma at 27 C, mV | noise, uVrms | noise 0.1 to 10 Hz, uVpp | noise at 2.048 V, uVrms "
+             "| noise 0.1 to 10 Hz at 2.048 V, uVpp |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for core, corner, f in rows:
         lines.append(f"| {core} | {corner} | {f['vref_error_mv']:.4f} | {f['model_vref_27c_v']:.6f} | "
                      f"{f['model_tc_ppm']:.2f} | {f['transistor_tc_ppm']:.2f} | {f['model_sigma_mv']:.2f} | {f['model_noise_uv']:.2f} | "
-                     f"{f['model_noise_pp_uv']:.1f} | {f['model_noise_uv_2v048']:.2f} |")
+                     f"{f['model_noise_pp_uv']:.1f} | {f['model_noise_uv_2v048']:.2f} | {f['model_noise_pp_uv_2v048']:.1f} |")
     lines += ["", f"The model row allows {ROW_LIMIT_MV:g} mV. "
               + (f"Missed: {', '.join(missed)}." if missed else "Every run above meets it.")]
+
+    # the terms of the brokaw relation and the mismatch budget, extracted core at tt
+    tt = folder / "extracted" / "tt"
+    terms = dict(line.split(" = ") for line in (tt / "model_terms.txt").read_text().splitlines())
+    lines += ["", "## Terms at 25 C, extracted core, tt", "",
+              "The model's terms of VBG = VBE1 + PTAT term + curvature term, and what follows it, at the grid point "
+              "nearest 27 C (model_terms.txt of the run).", "",
+              "| Term | Value |", "|---|---|"]
+    lines += [f"| {name} | {float(value):.6g} |" for name, value in terms.items()]
+    lines += ["", "## Mismatch budget at 27 C, extracted core, tt", "",
+              "Standard deviation of VREF on the 1.024 V range from the kit's mismatch parameters and the model's "
+              "sensitivities (model_budget.md of the run).", "", (tt / "model_budget.md").read_text().rstrip()]
     if with_fault:
         patch = "tests/faults/r2_units_swapped.patch"
         fault = fault_figures(patch, folder)
