@@ -27,7 +27,7 @@ First review
      - high
      - I_Z is 8 uA in 64 Q3 units, made as 2 uA through R_Z mirrored by 4 in curv_bias. RC and R2 are chosen by a sweep on the schematic.
      - ``make rc-sweep`` (runs/rc_sweep.md), with tc_ppm and I(Q3) at -20 C and 85 C; the model row
-     - sweep made over whole units, RC 39 units with R2 76 units (7.4 ppm/C at tt, 29.7 ppm/C worst, runs/signoff_run.md); model not built yet (listed)
+     - sweep made over whole units, RC 39 units with R2 76 units (7.4 ppm/C at tt, 29.7 ppm/C worst, runs/signoff_run.md); the model, which solves Q3's current at each temperature, meets the transistors within 0.028 mV at every corner with the core extracted (runs/model_runs.md)
    * - R3
      - A start-up that pulls the PMOS gates down with VBG at 0 V holds the loop in a second state.
      - high
@@ -63,7 +63,7 @@ First review
      - medium
      - Accepted as the top of the specification's supply range. Full-rail gate drive is kept to the RANGE inverters.
      - stress bench of the largest device voltages
-     - built (``make stress``, runs/stress.md): 3.6 V VGS and VGB on the RANGE and start-up inverters only, against the 3.3 V rating, as accepted; VCE at most 0.94 V during start-up
+     - built (``make stress``, runs/stress.md): 3.6 V VGS and VGB on the RANGE and start-up inverters, and 3.6 V VGB on the range-select switches, against the 3.3 V rating, as accepted and stated in the datasheet; VCE at most 0.94 V during start-up
 
 Second review
 -------------

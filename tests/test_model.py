@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from caduceusref import corenet, model, model_bench
+from caduceusref import blocks, corenet, model, model_bench
 from caduceusref.spiceio import SpiceDataError
 
 K_OVER_Q = model.BOLTZMANN / model.CHARGE
@@ -198,3 +198,22 @@ def test_core_without_q3_or_with_a_foreign_device_fails():
         corenet.read_core(CORE.replace("rppd l=2.14u w=2u b=0\nRfloat0", "rsil l=2.14u w=2u b=0\nRfloat0"))
     with pytest.raises(corenet.NetlistError):
         corenet.read_core(CORE.replace("bgr_core", "other_core"))
+
+
+def test_bench_without_its_environment_fails():
+    import subprocess
+    import sys
+    environment = {key: value for key, value in __import__("os").environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "caduceusref.model_bench"], env=environment, capture_output=True,
+                          text=True, cwd=blocks.ROOT)
+    assert done.returncode == 1 and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_failed_block_simulation_raises(tmp_path):
+    header = write(tmp_path / "header.spice", "* no models\n")
+    netlist = write(tmp_path / "cells.spice", "* no cells\n")
+    context = blocks.Context(header=header, netlist=netlist, folder=tmp_path, corner="tt", temp=27.0, vdd=3.3)
+    with pytest.raises(blocks.BlockSimError):
+        blocks.run_deck(context, "broken", "a deck with an unknown subcircuit", "x1 a 0 nokit_device\n.op")
+    log = blocks.run_deck(context, "divider", "a resistor divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op")
+    assert "error" not in log.lower()

@@ -1,0 +1,463 @@
+caduceusref datasheet
+=====================
+
+caduceusref is a buffered, curvature-corrected Brokaw bandgap voltage reference on IHP SG13G2. It gives 1.024 V, or 2.048 V with the RANGE pin high, to the ADC of a wearable EEG and ECG acquisition chip, where low-frequency noise and drift matter most. The core runs two npn13G2 groups of 64 units at a 1:8 emitter ratio with cascoded PMOS collector loads, and a third group of 64 units, biased at a temperature-independent current, cancels the T ln T bow of the base-emitter voltage. A class-AB buffer drives up to 100 pF and 0.5 mA either way. The reference is untrimmed, and every figure below is taken before trim.
+
+Each figure names its source: the transistors on the schematic of all seven leaves, the transistors with the core extracted from its layout, or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt.
+
+Block diagram
+-------------
+
+::
+
+    VDD ──┬────────────────┬──────────────────┬────────────────┬─────────────────┐
+          │                │                  │                │                 │
+      bgr_start        bgr_loads ─── d2 ──► bgr_amp         curv_bias        ref_buffer
+      lifts vcas       PMOS mirror, vgp    folded cascode   OTA holds R_Z   PMOS input pair,
+      until the core   NMOS clamps on      on its own       at vtap, sinks  class-AB output,
+      runs             c1 c2 c3, vcas      resistor bias    I_Z from e3     gain 1 or 2 by RANGE
+          │                │                  │                │                 │
+          │            bgr_core ◄── vcore ────┘                │  curv_rz        │
+          │            Q1 64 x Nx1, Q2 64 x Nx8, Q3 64 x Nx1 ◄─┘  R_Z            │
+          │            R1, R2, RC, divider vcore to vbg, tap vcore to vtap ─────►┘──► VREF
+    VSS ──┴──────────────────────────────────────────────────────────────────────────────
+
+The error amplifier bgr_amp senses the collector current balance at d2 and drives vcore, from which the base divider sets vbg and the tap gives vtap near 1.024 V. The buffer follows vtap on the 1.024 V range and doubles it on the 2.048 V range. RANGE switches the buffer's inverting input between VREF and the midpoint of its feedback divider, where no current flows, so both gains are exact.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 2.7 V to 3.6 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - RANGE
+     - static digital input
+     - low for 1.024 V, high for 2.048 V, CMOS levels on VDD, buffered by an inverter inside the IP
+   * - VREF
+     - analog output
+     - 1.024 V or 2.048 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Load capacitance on VREF
+     - 10
+     - 100
+     - 100
+     - pF
+   * - DC load current on VREF, either way
+     -
+     -
+     - 0.5
+     - mA
+
+The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating, and the largest npn13G2 collector-emitter voltage is 0.94 V during start-up, against a 1.4 V rating.
+
+Electrical characteristics
+--------------------------
+
+On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``extracted tc`` is runs/extracted_tc.md (``make extracted-tc``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), and ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 8 8 8 8 7 17
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source, run
+   * - VREF, 1.024 V range
+     - no load
+     - 1.01481
+     - 1.02188
+     - 1.02855
+     -
+     - V
+     - schematic, signoff
+   * - VREF error
+     - both ranges, no load and 0.5 mA either way
+     - -0.915
+     - -0.218
+     - 0.477
+     - ±2 (±0.5 at tt)
+     - %
+     - schematic, signoff
+   * - VREF change with load
+     - 0.5 mA sourced, then sunk, tt
+     - -0.12
+     -
+     - 0.39
+     -
+     - mV
+     - schematic, signoff (vref rows)
+   * - Temperature coefficient, box method, -20 C to 85 C
+     - three corners
+     - 7.40
+     - 7.40
+     - 29.69
+     - 40
+     - ppm/C
+     - schematic, signoff
+   * - Temperature coefficient, extracted core
+     - selft=0 put back on the extracted npn13G2
+     - 7.40
+     - 7.40
+     - 29.69
+     - 40
+     - ppm/C
+     - extracted, extracted tc
+   * - Temperature coefficient, model
+     - core extracted
+     - 7.41
+     - 7.41
+     - 29.68
+     -
+     - ppm/C
+     - model, model
+   * - Model against transistors, -20 C to 85 C
+     - largest difference, core extracted
+     - 0.021
+     - 0.026
+     - 0.028
+     - 1
+     - mV
+     - model and extracted, model
+   * - Standard deviation of VREF at 27 C
+     - 40 mismatch samples, tt
+     -
+     - 4.28
+     -
+     - 6
+     - mV
+     - schematic, signoff
+   * - Standard deviation of VREF at 27 C
+     - kit mismatch parameters, tt
+     -
+     - 4.51
+     -
+     - 6
+     - mV
+     - model, model
+   * - Output noise, 1 Hz to 1 kHz
+     - .noise
+     - 8.62
+     - 9.37
+     - 10.27
+     - 20
+     - uVrms
+     - schematic, signoff
+   * - Output noise, 1 Hz to 1 kHz, 2.048 V range
+     - .noise (stretch row)
+     - 17.83
+     - 19.32
+     - 21.09
+     - 30
+     - uVrms
+     - schematic, signoff
+   * - Output noise, 0.1 Hz to 10 Hz
+     - 6.6 times the rms, core extracted
+     - 46.6
+     - 51.6
+     - 57.7
+     -
+     - uVpp
+     - model, model
+   * - Supply rejection at 1 kHz
+     - 1.024 V range
+     - 59.3
+     - 62.1
+     - 63.5
+     - 45
+     - dB
+     - schematic, signoff
+   * - Supply rejection at 1 kHz
+     - 2.048 V range
+     - 53.5
+     - 56.3
+     - 57.8
+     - 45
+     - dB
+     - schematic, signoff
+   * - Supply rejection, least from 10 Hz to 1 MHz
+     - near 100 kHz to 180 kHz, both ranges
+     - 19.7
+     - 20.6
+     - 20.9
+     -
+     - dB
+     - schematic, sheet
+   * - Start-up to 0.1 % of final
+     - 10 us supply ramp, both ranges
+     - 23.2
+     - 29.6
+     - 37.6
+     - 200
+     - us
+     - schematic, signoff
+   * - Restart to 0.1 % of final
+     - after VCORE is held at 0 V with VDD up, both ranges
+     - 15.1
+     - 21.5
+     - 24.9
+     - 200
+     - us
+     - schematic, signoff
+   * - Start-up circuit current once running
+     - both ranges
+     - 22.9
+     - 37.3
+     - 51.2
+     - 100
+     - nA
+     - schematic, signoff
+   * - Buffer phase margin
+     - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
+     - 67.6
+     - 69.1
+     - 89.5
+     - 45
+     - deg
+     - schematic, signoff
+   * - Core and curvature loop phase margin
+     - both loops
+     - 61.7
+     - 63.6
+     - 72.4
+     - 45
+     - deg
+     - schematic, signoff
+   * - Supply current
+     - no load, 1.024 V range
+     - 82.8
+     - 112.3
+     - 146.1
+     - 130 at tt
+     - uA
+     - schematic, signoff and sheet
+   * - Supply current
+     - no load, 2.048 V range
+     - 84.3
+     - 114.3
+     - 148.4
+     - 130 at tt
+     - uA
+     - schematic, signoff and sheet
+   * - Largest npn13G2 collector-emitter voltage
+     - VDD 3.6 V, -20 C and 85 C
+     - 0.67
+     - 0.83
+     - 0.84
+     - 1.2
+     - V
+     - schematic, signoff
+   * - RANGE switching time to 0.1 %
+     - RANGE rises
+     - 13.3
+     - 16.9
+     - 21.4
+     -
+     - us
+     - schematic, sheet
+   * - RANGE switching time to 0.1 %
+     - RANGE falls
+     - 6.5
+     - 8.5
+     - 10.7
+     -
+     - us
+     - schematic, sheet
+   * - Area of the drawn core
+     - bgr_core, 434 um by 237 um
+     -
+     - 103,010
+     -
+     -
+     - um2
+     - layout, core
+
+Every row of the specification is met at the three corners. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 7.40 ppm/C and 21.09 uVrms.
+
+Supply current by block
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From runs/datasheet_runs.md (schematic, no load). bgr_core and curv_rz draw their current through the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Block
+     - tt, 1.024 V range (uA)
+     - tt, 2.048 V range (uA)
+     - fast_hot, 2.048 V range (uA)
+   * - bgr_loads
+     - 31.28
+     - 31.28
+     - 39.84
+   * - bgr_amp
+     - 34.10
+     - 34.10
+     - 42.86
+   * - bgr_start
+     - 0.04
+     - 0.04
+     - 0.05
+   * - curv_bias
+     - 5.04
+     - 5.04
+     - 5.74
+   * - ref_buffer
+     - 41.89
+     - 43.81
+     - 59.86
+   * - all
+     - 112.34
+     - 114.26
+     - 148.35
+
+Transient response
+~~~~~~~~~~~~~~~~~~
+
+From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with a 100 ns edge moves VREF by about a quarter of its value before the buffer's class-AB stage takes the current, and VREF then rings near 3 MHz for a few microseconds. A supply step disturbs VREF through the supply rejection near 100 kHz, which is about 20 dB. A load that draws charge in fast steps, such as a switched-capacitor ADC input, needs its own decoupling capacitor at VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Step at tt
+     - Peak deviation, 1.024 V range
+     - Settling to 0.1 %, 1.024 V range
+     - Settling to 0.1 %, 2.048 V range
+   * - 0.5 mA sourced, on
+     - -262 mV
+     - 3.7 us
+     - 7.2 us
+   * - 0.5 mA sourced, off
+     - +205 mV
+     - 3.2 us
+     - 5.9 us
+   * - 0.5 mA sunk, on
+     - +393 mV
+     - 4.7 us
+     - 11.4 us
+   * - 0.5 mA sunk, off
+     - -373 mV
+     - 6.2 us
+     - 11.8 us
+   * - VDD 3.0 V to 3.6 V in 1 us
+     - +32.3 mV
+     - 8.2 us
+     - 8.4 us
+   * - VDD 3.6 V to 3.0 V in 1 us
+     - -33.0 mV
+     - 8.5 us
+     - 8.8 us
+
+Untrimmed error by block
+------------------------
+
+The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.51 mV at tt with the core extracted, beside 4.28 mV from the 40-sample transistor run (runs/model_runs.md, runs/signoff_run.md). The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Sigma of VREF (mV)
+     - Share of variance
+   * - core bipolars (Q1, Q2, Q3)
+     - 4.402
+     - 95.2 %
+   * - core resistor ratios (R1, R2, RC)
+     - 0.794
+     - 3.1 %
+   * - buffer input pair and its loads
+     - 0.421
+     - 0.9 %
+   * - loads mirror
+     - 0.384
+     - 0.7 %
+   * - curvature bias
+     - 0.118
+     - 0.1 %
+   * - divider and tap ratios
+     - 0.076
+     - below 0.1 %
+   * - core amplifier
+     - below 0.001
+     - below 0.1 %
+   * - all
+     - 4.511
+     - 100 %
+
+The model
+---------
+
+The model evaluates the Brokaw relation at each temperature,
+
+    VBG = VBE1 + (R2/R1) (1 + IE1/IE2) dVBE + (R2/RC) (VBE1 - VBE3),
+
+with dVBE = VBE1 - VBE2 near VT ln 8, then the divider, the tap and the buffer. Its parameters come from block simulations at the same corner on the netlists that sign-off uses: VBE and base current of one Q1, Q2 and Q3 unit against collector current and temperature, the core's resistor strings, the collector current ratio that the loads hold, I_Z per volt of VTAP, and the buffer's gain and offset. At tt with the core extracted and near 27 C, VBE1 is 0.613 V, dVBE 54.6 mV, the PTAT term 0.378 V and the curvature term -0.02 mV, which gives VBG 0.991 V, VCORE 1.136 V and VREF 1.0219 V (runs/model_runs.md). The curvature term is small at 27 C by design and grows toward both ends of the range. The model's noise spectrum is composed from a .noise run of the reference up to the tap and one of the buffer alone.
+
+Curves
+------
+
+VREF against temperature at the three corners with the core extracted, model and transistors together, with their difference below (runs/model_runs.md):
+
+.. image:: vref_vs_temperature.png
+
+Output noise density, transistors on both ranges at tt (runs/datasheet_runs.md) and the model with the core extracted (runs/model_runs.md):
+
+.. image:: noise_density_model.png
+
+Supply rejection against frequency on both ranges at the three corners (runs/datasheet_runs.md):
+
+.. image:: psrr_vs_frequency.png
+
+Start-up on both ranges at slow_cold, the slowest corner, from a 10 us supply ramp (runs/datasheet_runs.md):
+
+.. image:: startup.png
+
+Layout of the core, 434 um by 237 um, with the npn13G2 array and its dummy ring at the right, the divider and tap string at the left and the matched R1, R2 and RC string along the bottom (``make layout-picture``):
+
+.. image:: bgr_core_layout.png
+
+Limitations
+-----------
+
+The temperature coefficient at the passives crossings, with resistors at one extreme and bipolars at the other, reaches 44.9 ppm/C at the worse crossing (runs/tc_crossings.md), above the 40 ppm/C that the locked corners meet. The two crossings tilt the curve in opposite directions by about 87 ppm/C, so no single untrimmed centring holds both. A one-temperature trim of R2 is the remedy, and the trim DAC is later work.
+
+The extracted core is judged by sign-off at tt and slow_cold only. signoff's extraction drops the schematic's ``selft=0``, and at fast_hot the npn13G2 model with self-heating gives no operating point. The same extraction with ``selft=0`` put back meets the temperature coefficient and the model row at all three corners (runs/extracted_tc.md, runs/model_runs.md).
