@@ -31,15 +31,16 @@ BENCHES = [
     ("noise", {"range": ["0"]}, ["vn_uv"]),
     ("psrr", {"range": ["0", "1"]}, ["psrr_db"]),
     ("bufpm", {"range": ["0"], "cload": ["100p"], "iload": ["0"]}, ["pm_deg"]),
+    ("bufz", {"range": ["0"], "cload": ["100p"], "iload": ["0.5m"]}, ["peaking"]),
     ("vref", {"range": ["0"], "iload": ["0"]}, ["error_pct"]),
     ("margin", {}, ["margin_worst_v"]),
 ]
 
 # rows of one crossing in the record, operating point first; the runs go longest first
-TABLE_ORDER = ["vref", "tc", "noise", "psrr", "bufpm", "corepm", "margin", "startup"]
+TABLE_ORDER = ["vref", "tc", "noise", "psrr", "bufpm", "bufz", "corepm", "margin", "startup"]
 
 # every one of these starts from an operating point that must be the state that a start-up reaches
-OPERATING_POINT_BENCHES = {"vref", "tc", "noise", "psrr", "bufpm", "corepm", "margin"}
+OPERATING_POINT_BENCHES = {"vref", "tc", "noise", "psrr", "bufpm", "bufz", "corepm", "margin"}
 
 # agreement asked of two VREF readings of one settled state, the start-up row's band
 SETTLE_BAND = 1e-3
@@ -89,18 +90,22 @@ class Row:
         return None
 
 
-def read_rows(path=LIMITS):
-    """The locked rows that hold at every corner; rows kept to the typical corner do not apply at a crossing."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SystemExit(f"{path}: can't be read ({error})")
+def read_rows(path=LIMITS, own=ROOT / "signoff" / "caduceusref.toml"):
+    """The locked rows that hold at every corner, and the configuration's own rows that name no corners.
+
+    Rows kept to the typical corner do not apply at a crossing, nor do the configuration's rows for one crossing."""
     rows = []
-    for spec in limits.get("spec", []):
-        if spec.get("corners") is not None and spec["corners"] == ["tt"]:
-            continue
-        bench, figure = spec["figure"].split(".", 1)
-        rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("stretch", False), spec.get("at", {})))
+    for source, every_corner_only in ((path, False), (own, True)):
+        try:
+            limits = tomllib.loads(Path(source).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SystemExit(f"{source}: can't be read ({error})")
+        for spec in limits.get("spec", []):
+            if spec.get("corners") is not None and (every_corner_only or spec["corners"] == ["tt"]):
+                continue
+            bench, figure = spec["figure"].split(".", 1)
+            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("stretch", False),
+                            spec.get("at", {})))
     if not rows:
         raise SystemExit(f"{path}: holds no rows")
     return rows
@@ -332,9 +337,9 @@ def crossings(out, output, only, workers, simulate):
              "Each bench of the sign-off run, run once at each crossing of process, supply, temperature and the passive and "
              "bipolar corners that the specification's ranges allow, on the schematic of the whole circuit. The blocks are "
              "covered as the sign-off benches cover them: bgr_core, bgr_loads and bgr_amp by vref, tc and the core loop of "
-             "corepm, curv_bias by corepm's curvature loop, bgr_start by startup, and ref_buffer by bufpm (100 pF, no load) and "
-             "psrr. The figures are judged against the locked rows that hold at every corner, and a stretch row is noted but "
-             "fails nothing.", "",
+             "corepm, curv_bias by corepm's curvature loop, bgr_start by startup, and ref_buffer by bufpm (100 pF, no load), bufz (100 pF, 0.5 mA sourced) "
+             "and psrr. The figures are judged against the locked rows that hold at every corner and the sign-off "
+             "configuration's own rows that name no corners, and a stretch row is noted but fails nothing.", "",
              "Every bench that starts from an operating point must reach the state that a start-up reaches. Its VREF is held "
              "within 0.1 % of the start-up bench's VREF at 680 us on the same range and at the same temperature, and that value must agree within 0.1 % "
              "with the start-up's own reading at 399 us. The margin row gives the sg13_hv device closest to triode at the "

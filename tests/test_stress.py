@@ -192,6 +192,12 @@ def test_locked_rows_leave_the_typical_ones_out():
     assert not names & {"vref_typical", "tc_typical", "supply_current"}
 
 
+def test_own_rows_join_unless_they_name_corners():
+    names = {row.name for row in crossings.read_rows()}
+    assert "buffer_z_peaking" in names
+    assert not names & {"startup_ss_85c_2v7", "core_pm_ss_85c_2v7"}
+
+
 def test_run_folder_names():
     assert crossings.parameters_of("ss_2v7_hot_cload_100p_iload_0.0_range_0.0", "ss_2v7_hot") == {
         "cload": "100p", "iload": "0.0", "range": "0.0"}
