@@ -30,7 +30,8 @@ save v(vref)
 * a peak well above 1 is a lightly damped loop, inside the buffer or around it
 ac dec 40 10k 100meg
 let ratio = abs(v(vref)) * 2 * pi * frequency * load_f
-meas ac peaking max ratio
+meas ac ratio_max max ratio
+echo peaking = $&ratio_max
 .endc
 
 .end
