@@ -197,41 +197,41 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - model, model
    * - Supply rejection at 1 kHz
      - 1.024 V range
-     - 59.3
-     - 62.1
-     - 63.5
+     - 56.7
+     - 59.1
+     - 60.6
      - 45
      - dB
      - schematic, signoff
    * - Supply rejection at 1 kHz
      - 2.048 V range
-     - 53.5
-     - 56.3
-     - 57.8
+     - 50.9
+     - 53.3
+     - 54.9
      - 45
      - dB
      - schematic, signoff
    * - Supply rejection, least from 10 Hz to 1 MHz
-     - near 100 kHz to 180 kHz, both ranges
-     - 19.7
-     - 20.6
-     - 20.9
+     - near 0.7 MHz to 1 MHz, both ranges
+     - 11.8
+     - 12.0
+     - 12.4
      -
      - dB
      - schematic, sheet
    * - Start-up to 0.1 % of final
      - 10 us supply ramp, both ranges
-     - 23.2
-     - 29.6
-     - 37.6
+     - 24.1
+     - 30.5
+     - 39.3
      - 200
      - us
      - schematic, signoff
    * - Restart to 0.1 % of final
      - after VCORE is held at 0 V with VDD up, both ranges
      - 15.1
-     - 21.5
-     - 24.9
+     - 21.7
+     - 25.1
      - 200
      - us
      - schematic, signoff
@@ -245,17 +245,25 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - schematic, signoff
    * - Buffer phase margin
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
-     - 67.6
-     - 69.1
-     - 89.5
+     - 65.4
+     - 66.9
+     - 89.3
      - 45
      - deg
+     - schematic, signoff
+   * - Output impedance over the load capacitor's, largest
+     - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
+     - 0.82
+     - 1.005
+     - 1.039
+     - 1.5 (own row)
+     -
      - schematic, signoff
    * - Core and curvature loop phase margin
      - both loops
      - 61.7
      - 63.6
-     - 72.4
+     - 72.3
      - 45
      - deg
      - schematic, signoff
@@ -285,17 +293,17 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - schematic, signoff
    * - RANGE switching time to 0.1 %
      - RANGE rises
-     - 13.3
-     - 16.9
-     - 21.4
+     - 13.7
+     - 17.4
+     - 22.0
      -
      - us
      - schematic, sheet
    * - RANGE switching time to 0.1 %
      - RANGE falls
-     - 6.5
-     - 8.5
-     - 10.7
+     - 7.0
+     - 9.4
+     - 12.5
      -
      - us
      - schematic, sheet
@@ -308,7 +316,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - um2
      - layout, core
 
-Every row of the specification is met at the three corners. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 7.40 ppm/C and 21.09 uVrms.
+Every row of the specification is met at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 7.40 ppm/C and 21.09 uVrms. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C start within 38.0 us and restart after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md).
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -351,7 +359,7 @@ From runs/datasheet_runs.md (schematic, no load). bgr_core and curv_rz draw thei
 Transient response
 ~~~~~~~~~~~~~~~~~~
 
-From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with a 100 ns edge moves VREF by about a quarter of its value before the buffer's class-AB stage takes the current, and VREF then rings near 3 MHz for a few microseconds. A supply step disturbs VREF through the supply rejection near 100 kHz, which is about 20 dB. A load that draws charge in fast steps, such as a switched-capacitor ADC input, needs its own decoupling capacitor at VREF.
+From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with a 100 ns edge moves VREF by about a third of its value before the buffer's class-AB stage takes the current, and VREF then recovers without ringing. A supply step disturbs VREF through the supply rejection near 1 MHz, which is about 12 dB. A load that draws charge in fast steps, such as a switched-capacitor ADC input, needs its own decoupling capacitor at VREF.
 
 .. list-table::
    :header-rows: 1
@@ -362,29 +370,29 @@ From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with
      - Settling to 0.1 %, 1.024 V range
      - Settling to 0.1 %, 2.048 V range
    * - 0.5 mA sourced, on
-     - -262 mV
-     - 3.7 us
-     - 7.2 us
+     - -317 mV
+     - 2.8 us
+     - 7.5 us
    * - 0.5 mA sourced, off
-     - +205 mV
-     - 3.2 us
-     - 5.9 us
+     - +233 mV
+     - 3.7 us
+     - 6.3 us
    * - 0.5 mA sunk, on
-     - +393 mV
-     - 4.7 us
-     - 11.4 us
+     - +376 mV
+     - 5.0 us
+     - 11.7 us
    * - 0.5 mA sunk, off
-     - -373 mV
-     - 6.2 us
-     - 11.8 us
+     - -334 mV
+     - 6.3 us
+     - 11.9 us
    * - VDD 3.0 V to 3.6 V in 1 us
-     - +32.3 mV
-     - 8.2 us
-     - 8.4 us
-   * - VDD 3.6 V to 3.0 V in 1 us
-     - -33.0 mV
-     - 8.5 us
+     - +58.2 mV
+     - 8.3 us
      - 8.8 us
+   * - VDD 3.6 V to 3.0 V in 1 us
+     - -48.3 mV
+     - 8.6 us
+     - 9.3 us
 
 Untrimmed error by block
 ------------------------

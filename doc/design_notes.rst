@@ -40,7 +40,7 @@ The clamp replica's cascode was in triode
    At ss, 2.7 V, 85 C the replica cascode had 0.103 V across it against a VDSAT of 0.161 V, because VCAS = VCORE + VGS(replica) = 2.083 V while its source sat at VGPC + VSG = 2.186 V. The replica source now drives VCAS directly. Its current only sets a VGS, so the cascode bought nothing. ``make crossings`` prints the worst saturation margin of every analog device at each crossing.
 
 Supply rejection through the Miller capacitor
-   Rejection at 1 kHz had 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), and the supply gain rose 20 dB a decade from 10 Hz. D2 follows DREF, which is fed from the amplifier's resistor bias and so moves 0.16 V per volt of supply, and the Miller capacitor's current for that swing must come from the core as an imbalance. Feeding DREF from a copy of the core current removed the ripple (62 dB) but closed a second, positive loop through the amplifier's reference input, and the core's margin fell to 30 degrees, so it was dropped. With the class-AB follower and a 20 pF Miller capacitor it is 53.5 dB or more at the locked corners (runs/signoff_run.md) and 52.8 dB or more at the crossings (runs/crossings.md). The path is reduced, not removed, and a DREF current that tracks neither the supply nor the core loop would remove it.
+   Rejection at 1 kHz had 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), and the supply gain rose 20 dB a decade from 10 Hz. D2 follows DREF, which is fed from the amplifier's resistor bias and so moves 0.16 V per volt of supply, and the Miller capacitor's current for that swing must come from the core as an imbalance. Feeding DREF from a copy of the core current removed the ripple (62 dB) but closed a second, positive loop through the amplifier's reference input, and the core's margin fell to 30 degrees, so it was dropped. With the class-AB follower and a 20 pF Miller capacitor it was 53.5 dB or more at the locked corners, and after the buffer's damping capacitor (below) it is 50.9 dB or more (runs/signoff_run.md), with the crossings in runs/crossings.md. The path is reduced, not removed, and a DREF current that tracks neither the supply nor the core loop would remove it.
 
 Self-heating
    npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current. With self-heating on, the ordinary operating point of the whole circuit at fast_hot stops with 'The temperature limiting function received NaN', although the settling transient before it converges, and a plain operating point of the fast_hot deck stops the same way at 27 C, 60 C and 75 C, and at 85 C with typical bipolars. This matters for the extracted core (below).
@@ -55,7 +55,7 @@ The saturation-margin deck still read the nodeset tables
    The margin deck of the crossings script included the removed nodeset tables and stopped at every crossing. It now settles the circuit with the benches' own settling include. Its nine runs were made again and the record tabulated once more with ``--no-simulate``, so the record's span of minutes includes that second pass.
 
 Two restarts under mismatch stop on a time step
-   ``make startup-mismatch`` runs the startup bench under 20 seeds at slow_cold and at ss, 2.7 V, 85 C. Every first start settles (31.0 us or less at the hot corner), and 38 of the 40 restarts after the held core settle too. Seeds 6 and 17 at the hot corner stop with 'Timestep too small' in Q1 at 400.006 us, the instant the bench's switch grounds VCORE, so the restart gives no figure. In a scratch copy of seed 6 with the switch's control edge stretched from 10 ns to 1 us the run went through and the restart settled in 19.2 us, so the stop is the simulator's at the abrupt edge rather than a failed start. The sign-off bench is left as it is and the two samples stay listed.
+   ``make startup-mismatch`` runs the startup bench under 20 seeds at slow_cold and at ss, 2.7 V, 85 C. Every first start settles (31.0 us or less at the hot corner), and 38 of the 40 restarts after the held core settle too. Seeds 6 and 17 at the hot corner stop with 'Timestep too small' in Q1 at 400.006 us, the instant the bench's switch grounds VCORE, so the restart gives no figure. In a scratch copy of seed 6 with the switch's control edge stretched from 10 ns to 1 us the run went through and the restart settled in 19.2 us, so the stop is the simulator's at the abrupt edge rather than a failed start. The startup bench's hold switch now has control edges of 1 us, and all 40 samples start and restart in time (runs/startup_mismatch.md).
 
 Core resistors and centring
 ---------------------------
@@ -103,7 +103,7 @@ The curvature loop's margin read high
    The first cut measured the curvature loop as T = H/(1 - H) from an AC source in series with the OTA's VTAP input, which read about 8 degrees above a Tian probe. R_Z now has its own leaf, curv_rz, and the OTA's sense gate (VSENSE) and its copy mirror's output (RZ) are separate ports of curv_bias, because a break in the wire to R_Z alone read no loop gain: the OTA senses and drives the same node. corepm breaks the loop between the two ports with the same double injection as the core loop and prints only that figure, 63.6 degrees at tt where H/(1 - H) read 69.
 
 The output stage rang while sourcing
-   The datasheet's load step (0.5 mA in 100 ns, 100 pF) left VREF ringing near 3.7 MHz for about 4 us, from 0.76 V to 1.18 V at tt. An AC current into VREF showed the cause: while the buffer sources 0.5 mA, its output impedance peaks at 3.1 kohm near 3.7 MHz, 7.2 times the load capacitor's impedance there, and only while sourcing. The PMOS output device's gate_p hangs behind the floating class-AB pair, and the loop through the device's own gate-drain capacitance is lightly damped at that current. Four times the floating pair's current moved the peak to 6.8 MHz and made it sharper, and a resistor in series with the Miller capacitor made it worse. 1 pF of cap_cmim from VREF to gate_p damps it, so the output impedance stays within 1.04 times the load capacitor's at every corner, load and range, at a cost of 2 degrees of the main loop's margin (65.4 degrees worst) and 2.6 dB of supply rejection at 1 kHz (50.9 dB worst, slow_cold on the 2.048 V range, runs/signoff_run.md). The peaking is now a row of its own, buffer_z_peaking.
+   The datasheet's load step (0.5 mA in 100 ns, 100 pF) left VREF ringing near 3.7 MHz for about 4 us, from 0.76 V to 1.18 V at tt. An AC current into VREF showed the cause: while the buffer sources 0.5 mA, its output impedance peaks at 3.1 kohm near 3.7 MHz, 7.2 times the load capacitor's impedance there, and only while sourcing. The PMOS output device's gate_p hangs behind the floating class-AB pair, and the loop through the device's own gate-drain capacitance is lightly damped at that current. Four times the floating pair's current moved the peak to 6.8 MHz and made it sharper, and a resistor in series with the Miller capacitor made it worse. 1 pF of cap_cmim from VREF to gate_p damps it, so the output impedance stays within 1.04 times the load capacitor's at every corner, load and range, at a cost of 2 degrees of the main loop's margin (65.4 degrees worst) and 2.6 dB of supply rejection at 1 kHz (50.9 dB worst, slow_cold on the 2.048 V range, runs/signoff_run.md). The capacitor ties gate_p to VREF rather than to VDD at high frequency, so rejection near 1 MHz fell from 36 dB to 12 dB (runs/datasheet_runs.md). A capacitor from gate_p to VDD kept the rejection but left a peak of four times the capacitor's impedance, and 0.5 pF to VREF left a peak of 1.2 with 16 dB at 1 MHz, so the stage's damping was chosen over rejection far above the EEG band. The peaking is now a row of its own, buffer_z_peaking.
 
 Buffer input well
    With the input pair's well on its source, the gate-to-well capacitance coupled the tail swing into the 500 kohm tap (49 degrees). With the well on VDD it coupled ripple into the divider midpoint (51 dB at gain 2). The well now follows the tail through 250 kohm of rppd and is held by 5.4 pF, which gives 63 degrees and more than 90 dB.

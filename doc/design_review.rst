@@ -33,7 +33,7 @@ First review
      - high
      - bgr_start lifts the clamp gate VCAS, and through the clamp replica VCORE, in the loop's own direction, until a copy of the core current beats a fixed 50 nA. The amplifier is biased from its own resistor, so it can drive VCORE before the core carries current.
      - startup bench, after a 10 us supply ramp and again after VCORE is held at 0 V with VDD up; startup_idle
-     - 37.6 us or less, 51 nA or less, at every corner (runs/signoff_run.md)
+     - 39.3 us or less, 51 nA or less, at every corner (runs/signoff_run.md)
    * - R4
      - Three high-impedance nodes and one capacitor at the amplifier output put the crossover past -180 degrees.
      - high
@@ -83,7 +83,7 @@ Second review
      - high
      - Confirmed on the transistors (42.6 dB on the 1.024 V range before the fix). An equal capacitor from D1 to VSS cancelled the ripple but held VGP down during the supply ramp and drove D2 and VCORE far past their settled values. The amplifier's reference input is instead DREF, two diode drops above VSS, so D2 no longer follows the supply.
      - psrr bench, both ranges, every corner
-     - 53.5 dB or more on both ranges at every corner (runs/signoff_run.md), after the repairs of case C6
+     - 50.9 dB or more on both ranges at every corner (runs/signoff_run.md), after the repairs of case C6 and with the damping capacitor of case C11
    * - S2
      - A 1 uA kick into VCORE stops at 0.4 V against the dividers, and a release at a fixed VBG leaves the core at a fraction of its current, where an amplifier biased from the core cannot carry the VCORE load.
      - high
@@ -109,7 +109,7 @@ Review of the first cut
      - high
      - Class-AB follower under the Miller capacitor, 3.8 uA in all, which pulls either way at tens of uA. The supply current stays within its limit.
      - rows startup_ss_85c_2v7 and core_pm_ss_85c_2v7 of signoff/caduceusref.toml; ``make startup-mismatch``
-     - closed: start-up 32.1 us and core margin 64.0 degrees there (runs/signoff_run.md); under 20 mismatch samples (runs/startup_mismatch.md) every first start settles, 20 of 20 restarts at slow_cold and 18 of 20 at ss, 2.7 V, 85 C, where two restarts stop on a time step (listed)
+     - closed: start-up 30.8 us and core margin 64.0 degrees there (runs/signoff_run.md); under 20 mismatch samples at each of slow_cold and ss, 2.7 V, 85 C every start and restart settles in time (runs/startup_mismatch.md)
    * - C2
      - Off the locked corners the operating point fails (ss, 2.7 V, 85 C) or lands at VREF = 0.951 V (ss, 3.6 V, -20 C), because the nodeset tables were chosen by VDD alone.
      - high

@@ -49,11 +49,12 @@ The figures below come from `signoff run signoff/caduceusref.toml` (runs/signoff
 | Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.3 uVrms | fast_hot | schematic, runs/signoff_run.md |
 | Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.1 uVrms | fast_hot | schematic, runs/signoff_run.md |
 | Output noise, 0.1 Hz to 10 Hz | none | 57.7 uVpp | fast_hot | model, runs/model_runs.md |
-| Supply rejection at 1 kHz, both ranges | 45 dB | 53.5 dB | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
-| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 37.6 us | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
-| Start-up at ss, 2.7 V, 85 C | 200 us | 32.1 us | 2.048 V | schematic, runs/signoff_run.md |
+| Supply rejection at 1 kHz, both ranges | 45 dB | 50.9 dB | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
+| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 39.3 us | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
+| Start-up at ss, 2.7 V, 85 C | 200 us | 30.8 us | 1.024 V | schematic, runs/signoff_run.md |
 | Start-up circuit current once running | 100 nA | 51 nA | fast_hot | schematic, runs/signoff_run.md |
-| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 67.6 deg | fast_hot, 100 pF, no load | schematic, runs/signoff_run.md |
+| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 65.4 deg | fast_hot, 100 pF, no load | schematic, runs/signoff_run.md |
+| Output impedance over the load capacitor's (own row) | 1.5 | 1.04 | fast_hot, 100 pF, 0.5 mA sourced | schematic, runs/signoff_run.md |
 | Core loop and curvature loop phase margin | 45 deg | 61.7 deg | slow_cold | schematic, runs/signoff_run.md |
 | Core loop phase margin at ss, 2.7 V, 85 C | 45 deg | 64.0 deg | | schematic, runs/signoff_run.md |
 | Supply current, typical | 130 uA | 114.3 uA | tt, 2.048 V | schematic, runs/signoff_run.md |

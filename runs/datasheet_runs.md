@@ -2,7 +2,7 @@
 
 Curves and figures of the datasheet on the schematic of all seven leaves, transistors throughout, 100 pF on VREF, VDD fed through 1 ohm and RANGE through 1 kohm. Each run is one deck of benches/datasheet/ at one corner, with the models, temperature and supply of scripts/kit.py. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). The curve tables stay in build/datasheet/ and are drawn by `make datasheet-plots` (scripts/datasheet_plots.py).
 
-Made by `make datasheet-runs` (scripts/datasheet_runs.py), 32 runs in 4.1 minutes, at most 2 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
+Made by `make datasheet-runs` (scripts/datasheet_runs.py), 32 runs in 4.3 minutes, at most 2 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
 
 ## Supply rejection
 
@@ -10,12 +10,12 @@ Deck benches/datasheet/psrr_sweep.sp. AC of VREF from 1 V on the supply, at the 
 
 | Run | Corner | Range | 10 Hz (dB) | 100 Hz (dB) | 1 kHz (dB) | 10 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Least (dB) | at | VREF (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `psrr_sweep_tt_range_0` | tt | 1.024 V | 92.6 | 81.7 | 62.1 | 42.1 | 22.4 | 36.3 | 20.9 | 158 kHz | 1.0219 |
-| `psrr_sweep_tt_range_1` | tt | 2.048 V | 86.5 | 76.0 | 56.3 | 36.4 | 20.8 | 36.1 | 20.6 | 126 kHz | 2.0438 |
-| `psrr_sweep_slow_cold_range_0` | slow_cold | 1.024 V | 98.8 | 79.3 | 59.3 | 39.3 | 20.6 | 36.4 | 20.0 | 126 kHz | 1.0286 |
-| `psrr_sweep_slow_cold_range_1` | slow_cold | 2.048 V | 93.0 | 73.5 | 53.5 | 33.6 | 19.7 | 36.0 | 19.7 | 100 kHz | 2.0571 |
-| `psrr_sweep_fast_hot_range_0` | fast_hot | 1.024 V | 78.1 | 77.0 | 63.5 | 43.7 | 23.3 | 35.9 | 20.8 | 178 kHz | 1.0148 |
-| `psrr_sweep_fast_hot_range_1` | fast_hot | 2.048 V | 72.2 | 71.2 | 57.8 | 38.0 | 21.1 | 35.9 | 20.4 | 141 kHz | 2.0296 |
+| `psrr_sweep_tt_range_0` | tt | 1.024 V | 92.1 | 79.0 | 59.1 | 39.1 | 21.3 | 12.2 | 12.0 | 794 kHz | 1.0219 |
+| `psrr_sweep_tt_range_1` | tt | 2.048 V | 86.0 | 73.1 | 53.3 | 33.4 | 19.9 | 12.1 | 12.0 | 891 kHz | 2.0438 |
+| `psrr_sweep_slow_cold_range_0` | slow_cold | 1.024 V | 96.4 | 76.7 | 56.7 | 36.7 | 20.5 | 12.3 | 11.9 | 708 kHz | 1.0286 |
+| `psrr_sweep_slow_cold_range_1` | slow_cold | 2.048 V | 90.6 | 70.9 | 50.9 | 31.0 | 19.9 | 12.0 | 11.8 | 794 kHz | 2.0571 |
+| `psrr_sweep_fast_hot_range_0` | fast_hot | 1.024 V | 78.1 | 76.2 | 60.6 | 40.7 | 21.8 | 12.3 | 12.3 | 891 kHz | 1.0148 |
+| `psrr_sweep_fast_hot_range_1` | fast_hot | 2.048 V | 72.2 | 70.4 | 54.9 | 35.0 | 19.6 | 12.4 | 12.4 | 1 MHz | 2.0296 |
 
 ## Output noise
 
@@ -23,13 +23,13 @@ Deck benches/datasheet/noise_density.sp. `.noise` of VREF, 20 points a decade, a
 
 | Run | Corner | Range | 0.1 Hz (nV/rtHz) | 1 Hz (nV/rtHz) | 10 Hz (nV/rtHz) | 100 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 10 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | VREF (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `noise_density_tt_range_0` | tt | 1.024 V | 13156 | 3613 | 1013 | 322 | 176 | 160 | 208 | 1.0219 |
-| `noise_density_tt_range_1` | tt | 2.048 V | 26464 | 7283 | 2050 | 663 | 376 | 341 | 271 | 2.0438 |
+| `noise_density_tt_range_0` | tt | 1.024 V | 13156 | 3613 | 1013 | 322 | 176 | 160 | 209 | 1.0219 |
+| `noise_density_tt_range_1` | tt | 2.048 V | 26464 | 7283 | 2050 | 663 | 376 | 341 | 268 | 2.0438 |
 
 | Run | 0.1 Hz to 10 Hz (uVrms) | 1 Hz to 1 kHz (uVrms) | 10 Hz to 100 kHz (uVrms) |
 |---|---|---|---|
-| `noise_density_tt_range_0` | 7.82 | 9.37 | 57.16 |
-| `noise_density_tt_range_1` | 15.77 | 19.32 | 98.87 |
+| `noise_density_tt_range_0` | 7.82 | 9.37 | 57.26 |
+| `noise_density_tt_range_1` | 15.77 | 19.32 | 98.34 |
 
 ## Start-up
 
@@ -37,8 +37,8 @@ Deck benches/datasheet/startup_wave.sp. VREF from a 10 us supply ramp, RANGE fol
 
 | Run | Corner | Range | Settled VREF (V) | Highest VREF (V) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|
-| `startup_wave_slow_cold_range_0` | slow_cold | 1.024 V | 1.0285 | 1.1026 | 36.9 |
-| `startup_wave_slow_cold_range_1` | slow_cold | 2.048 V | 2.0571 | 2.1082 | 37.6 |
+| `startup_wave_slow_cold_range_0` | slow_cold | 1.024 V | 1.0285 | 1.2345 | 36.9 |
+| `startup_wave_slow_cold_range_1` | slow_cold | 2.048 V | 2.0571 | 2.1243 | 39.3 |
 
 ## RANGE switching
 
@@ -46,12 +46,12 @@ Deck benches/datasheet/range_switch.sp. RANGE rises at 150 us and falls at 300 u
 
 | Run | Corner | Edge | VREF before (V) | VREF after (V) | Overshoot past the value after (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `range_switch_tt` | tt | RANGE rises | 1.0219 | 2.0438 | 0.00 | 16.91 |
-| `range_switch_tt` | tt | RANGE falls | 2.0438 | 1.0219 | 1.33 | 8.48 |
-| `range_switch_slow_cold` | slow_cold | RANGE rises | 1.0285 | 2.0571 | 0.00 | 21.35 |
-| `range_switch_slow_cold` | slow_cold | RANGE falls | 2.0571 | 1.0285 | 0.48 | 10.69 |
-| `range_switch_fast_hot` | fast_hot | RANGE rises | 1.0148 | 2.0296 | 0.00 | 13.32 |
-| `range_switch_fast_hot` | fast_hot | RANGE falls | 2.0296 | 1.0148 | 4.57 | 6.51 |
+| `range_switch_tt` | tt | RANGE rises | 1.0219 | 2.0438 | 0.00 | 17.42 |
+| `range_switch_tt` | tt | RANGE falls | 2.0438 | 1.0219 | 3.16 | 9.35 |
+| `range_switch_slow_cold` | slow_cold | RANGE rises | 1.0285 | 2.0571 | 0.00 | 22.01 |
+| `range_switch_slow_cold` | slow_cold | RANGE falls | 2.0571 | 1.0285 | 1.84 | 12.51 |
+| `range_switch_fast_hot` | fast_hot | RANGE rises | 1.0148 | 2.0296 | 0.00 | 13.71 |
+| `range_switch_fast_hot` | fast_hot | RANGE falls | 2.0296 | 1.0148 | 6.97 | 6.97 |
 
 ## Load steps
 
@@ -59,34 +59,34 @@ Deck benches/datasheet/load_step.sp. 0.5 mA sourced and then sunk, each edge 100
 
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `load_step_tt_range_0` | tt | 1.024 V | source on | -261.68 | -0.117 | 3.65 |
-| `load_step_tt_range_0` | tt | 1.024 V | source off | +204.83 | +0.117 | 3.20 |
-| `load_step_tt_range_0` | tt | 1.024 V | sink on | +393.05 | +0.385 | 4.72 |
-| `load_step_tt_range_0` | tt | 1.024 V | sink off | -372.75 | -0.385 | 6.16 |
-| `load_step_tt_range_1` | tt | 2.048 V | source on | -254.67 | -0.220 | 7.18 |
-| `load_step_tt_range_1` | tt | 2.048 V | source off | +204.94 | +0.220 | 5.93 |
-| `load_step_tt_range_1` | tt | 2.048 V | sink on | +393.29 | +0.765 | 11.36 |
-| `load_step_tt_range_1` | tt | 2.048 V | sink off | -378.25 | -0.765 | 11.75 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source on | -259.45 | -0.090 | 4.38 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source off | +223.50 | +0.090 | 3.54 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink on | +394.87 | +0.331 | 6.58 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink off | -371.19 | -0.331 | 7.55 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source on | -252.28 | -0.169 | 8.58 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source off | +218.17 | +0.169 | 7.02 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink on | +393.01 | +0.659 | 14.11 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink off | -374.60 | -0.659 | 14.51 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source on | -267.59 | -0.173 | 2.96 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source off | +198.51 | +0.173 | 2.97 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink on | +398.69 | +0.469 | 4.01 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink off | -382.43 | -0.469 | 5.01 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source on | -263.08 | -0.330 | 5.97 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source off | +195.57 | +0.330 | 4.98 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink on | +401.36 | +0.931 | 9.09 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink off | -390.21 | -0.931 | 9.52 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | source on | -262.34 | -0.117 | 3.83 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | source off | +208.22 | +0.117 | 3.15 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | sink on | +392.91 | +0.385 | 4.84 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | sink off | -372.39 | -0.385 | 6.14 |
+| `load_step_tt_range_0` | tt | 1.024 V | source on | -317.44 | -0.117 | 2.82 |
+| `load_step_tt_range_0` | tt | 1.024 V | source off | +233.15 | +0.117 | 3.70 |
+| `load_step_tt_range_0` | tt | 1.024 V | sink on | +375.97 | +0.385 | 5.00 |
+| `load_step_tt_range_0` | tt | 1.024 V | sink off | -333.71 | -0.385 | 6.27 |
+| `load_step_tt_range_1` | tt | 2.048 V | source on | -311.19 | -0.220 | 7.47 |
+| `load_step_tt_range_1` | tt | 2.048 V | source off | +230.73 | +0.220 | 6.30 |
+| `load_step_tt_range_1` | tt | 2.048 V | sink on | +376.38 | +0.765 | 11.73 |
+| `load_step_tt_range_1` | tt | 2.048 V | sink off | -342.15 | -0.765 | 11.91 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source on | -318.57 | -0.090 | 3.55 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source off | +236.89 | +0.090 | 4.33 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink on | +377.94 | +0.331 | 6.88 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink off | -327.19 | -0.331 | 7.75 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source on | -313.18 | -0.169 | 9.00 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source off | +234.68 | +0.169 | 7.53 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink on | +376.75 | +0.659 | 14.52 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink off | -333.70 | -0.659 | 14.66 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source on | -320.80 | -0.173 | 2.20 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source off | +232.87 | +0.173 | 3.21 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink on | +381.02 | +0.469 | 3.47 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink off | -347.64 | -0.469 | 5.06 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source on | -315.08 | -0.330 | 6.18 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source off | +231.68 | +0.330 | 5.21 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink on | +383.89 | +0.931 | 9.42 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink off | -357.89 | -0.931 | 9.65 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | source on | -318.24 | -0.117 | 2.89 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | source off | +232.90 | +0.117 | 3.72 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | sink on | +375.81 | +0.385 | 5.11 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | sink off | -333.50 | -0.385 | 6.27 |
 
 ## Supply steps
 
@@ -94,18 +94,18 @@ Deck benches/datasheet/supply_step.sp. VDD steps from 3 V to 3.6 V in 1 us and b
 
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `supply_step_tt_range_0` | tt | 1.024 V | VDD up | +32.276 | +0.019 | 8.19 |
-| `supply_step_tt_range_0` | tt | 1.024 V | VDD down | -32.962 | -0.019 | 8.47 |
-| `supply_step_tt_range_1` | tt | 2.048 V | VDD up | +38.396 | +0.039 | 8.43 |
-| `supply_step_tt_range_1` | tt | 2.048 V | VDD down | -39.353 | -0.039 | 8.82 |
-| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD up | +32.421 | +0.017 | 8.80 |
-| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD down | -33.480 | -0.017 | 9.17 |
-| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD up | +37.875 | +0.035 | 10.57 |
-| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD down | -39.063 | -0.035 | 11.04 |
-| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD up | +32.518 | +0.022 | 7.56 |
-| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD down | -32.897 | -0.022 | 7.79 |
-| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD up | +39.490 | +0.043 | 6.77 |
-| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD down | -40.183 | -0.043 | 7.07 |
+| `supply_step_tt_range_0` | tt | 1.024 V | VDD up | +58.184 | +0.019 | 8.29 |
+| `supply_step_tt_range_0` | tt | 1.024 V | VDD down | -48.301 | -0.019 | 8.57 |
+| `supply_step_tt_range_1` | tt | 2.048 V | VDD up | +64.531 | +0.039 | 8.83 |
+| `supply_step_tt_range_1` | tt | 2.048 V | VDD down | -53.064 | -0.039 | 9.32 |
+| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD up | +73.408 | +0.017 | 8.97 |
+| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD down | -53.342 | -0.017 | 9.33 |
+| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD up | +78.973 | +0.035 | 10.97 |
+| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD down | -57.161 | -0.035 | 11.62 |
+| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD up | +47.606 | +0.022 | 7.62 |
+| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD down | -43.034 | -0.022 | 7.85 |
+| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD up | +54.659 | +0.043 | 7.01 |
+| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD down | -48.853 | -0.043 | 7.34 |
 
 ## Supply current by block
 
@@ -126,14 +126,14 @@ The RANGE pin draws less than 1 pA in these runs.
 
 | Run | Wall time (s) | Result |
 |---|---|---|
-| `psrr_sweep_tt_range_0` | 17 | figures above |
-| `psrr_sweep_tt_range_1` | 16 | figures above |
+| `psrr_sweep_tt_range_0` | 16 | figures above |
+| `psrr_sweep_tt_range_1` | 15 | figures above |
 | `psrr_sweep_slow_cold_range_0` | 15 | figures above |
-| `psrr_sweep_slow_cold_range_1` | 16 | figures above |
+| `psrr_sweep_slow_cold_range_1` | 15 | figures above |
 | `psrr_sweep_fast_hot_range_0` | 15 | figures above |
 | `psrr_sweep_fast_hot_range_1` | 15 | figures above |
 | `noise_density_tt_range_0` | 15 | figures above |
-| `noise_density_tt_range_1` | 15 | figures above |
+| `noise_density_tt_range_1` | 18 | figures above |
 | `startup_wave_slow_cold_range_0` | 6 | figures above |
 | `startup_wave_slow_cold_range_1` | 6 | figures above |
 | `range_switch_tt` | 9 | figures above |
@@ -144,17 +144,17 @@ The RANGE pin draws less than 1 pA in these runs.
 | `load_step_slow_cold_range_0` | 12 | figures above |
 | `load_step_slow_cold_range_1` | 12 | figures above |
 | `load_step_fast_hot_range_0` | 11 | figures above |
-| `load_step_fast_hot_range_1` | 10 | figures above |
-| `load_step_tt_range_0_fine` | 134 | figures above |
-| `supply_step_tt_range_0` | 7 | figures above |
-| `supply_step_tt_range_1` | 7 | figures above |
-| `supply_step_slow_cold_range_0` | 8 | figures above |
-| `supply_step_slow_cold_range_1` | 8 | figures above |
-| `supply_step_fast_hot_range_0` | 7 | figures above |
-| `supply_step_fast_hot_range_1` | 7 | figures above |
-| `idd_blocks_tt_range_0` | 14 | figures above |
-| `idd_blocks_tt_range_1` | 14 | figures above |
-| `idd_blocks_slow_cold_range_0` | 14 | figures above |
+| `load_step_fast_hot_range_1` | 11 | figures above |
+| `load_step_tt_range_0_fine` | 144 | figures above |
+| `supply_step_tt_range_0` | 8 | figures above |
+| `supply_step_tt_range_1` | 9 | figures above |
+| `supply_step_slow_cold_range_0` | 9 | figures above |
+| `supply_step_slow_cold_range_1` | 9 | figures above |
+| `supply_step_fast_hot_range_0` | 8 | figures above |
+| `supply_step_fast_hot_range_1` | 8 | figures above |
+| `idd_blocks_tt_range_0` | 16 | figures above |
+| `idd_blocks_tt_range_1` | 15 | figures above |
+| `idd_blocks_slow_cold_range_0` | 15 | figures above |
 | `idd_blocks_slow_cold_range_1` | 15 | figures above |
 | `idd_blocks_fast_hot_range_0` | 14 | figures above |
 | `idd_blocks_fast_hot_range_1` | 14 | figures above |
