@@ -1,9 +1,4 @@
-"""The model's bench: block simulations for its parameters, the whole circuit on transistors, and the comparison.
-
-Run by sign-off as a command bench with the seven leaves in its cells, once a corner. It prints
-vref_error_mv, the largest difference between the model and the transistors from -20 C to 85 C,
-with the model's VREF at 27 C and its box-method TC, and exits non-zero when a simulation fails.
-"""
+"""Block simulations for the model's parameters, and the model against the whole circuit on transistors."""
 
 import math
 import sys
