@@ -40,7 +40,7 @@ The clamp replica's cascode was in triode
    At ss, 2.7 V, 85 C the replica cascode had 0.103 V across it against a VDSAT of 0.161 V, because VCAS = VCORE + VGS(replica) = 2.083 V while its source sat at VGPC + VSG = 2.186 V. The replica source now drives VCAS directly. Its current only sets a VGS, so the cascode bought nothing. ``make crossings`` prints the worst saturation margin of every analog device at each crossing.
 
 Supply rejection through the Miller capacitor
-   Rejection at 1 kHz had 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), and the supply gain rose 20 dB a decade from 10 Hz. D2 follows DREF, which is fed from the amplifier's resistor bias and so moves 0.16 V per volt of supply, and the Miller capacitor's current for that swing must come from the core as an imbalance. Feeding DREF from a copy of the core current removed the ripple (62 dB) but closed a second, positive loop through the amplifier's reference input, and the core's margin fell to 30 degrees, so it was dropped. With the class-AB follower and a 20 pF Miller capacitor it was 53.5 dB or more at the locked corners, and after the buffer's damping capacitor (below) it is 50.9 dB or more (runs/signoff_run.md), with the crossings in runs/crossings.md. The path is reduced, not removed, and a DREF current that tracks neither the supply nor the core loop would remove it.
+   Rejection at 1 kHz had 1.2 dB of margin (46.2 dB at ss, 2.7 V, 85 C on the 2.048 V range), and the supply gain rose 20 dB a decade from 10 Hz. D2 follows DREF, which is fed from the amplifier's resistor bias and so moves 0.16 V per volt of supply, and the Miller capacitor's current for that swing must come from the core as an imbalance. Feeding DREF from a copy of the core current removed the ripple (62 dB) but closed a second, positive loop through the amplifier's reference input, and the core's margin fell to 30 degrees, so it was dropped. With the class-AB follower and a 20 pF Miller capacitor it was 53.5 dB or more at the locked corners, and after the buffer's damping capacitor (below) it is 50.9 dB or more (runs/signoff_run.md), and 50.3 dB or more at the crossings (runs/crossings.md). The path is reduced, not removed, and a DREF current that tracks neither the supply nor the core loop would remove it.
 
 Self-heating
    npn13G2 instances carry ``selft=0``. Each unit dissipates well under 1 uW, so self-heating is a few mK, and the thermal node stalls the model at zero current. With self-heating on, the ordinary operating point of the whole circuit at fast_hot stops with 'The temperature limiting function received NaN', although the settling transient before it converges, and a plain operating point of the fast_hot deck stops the same way at 27 C, 60 C and 75 C, and at 85 C with typical bipolars. This matters for the extracted core (below).

@@ -139,7 +139,7 @@ Review of the first cut
      - medium
      - Class-AB follower and a 20 pF Miller capacitor. The DREF path is reduced, not removed.
      - psrr rows; ``make crossings``
-     - 53.5 dB or more at the locked corners (runs/signoff_run.md), 52.8 dB or more at the crossings (runs/crossings.md)
+     - 50.9 dB or more at the locked corners (runs/signoff_run.md) and 50.3 dB or more at the crossings (runs/crossings.md), with the damping capacitor of case C11
    * - C7
      - The curvature loop's margin is printed from H/(1 - H), about 8 degrees above a Tian probe.
      - medium
@@ -169,4 +169,4 @@ Review of the first cut
      - high
      - 1 pF of cap_cmim from VREF to gate_p.
      - row buffer_z_peaking (bufz bench, at most 1.5 at every corner, both ranges, both loads and three load currents); ``make crossings``; load steps in ``make datasheet-runs``
-     - see runs/signoff_run.md, runs/crossings.md and runs/datasheet_runs.md
+     - closed: the ratio is 1.04 or less at every corner, load and range (runs/signoff_run.md) and at every crossing (runs/crossings.md), and the load steps recover without ringing (runs/datasheet_runs.md). Supply rejection near 1 MHz fell to 12 dB, stated in the datasheet
