@@ -86,10 +86,11 @@ def record(out, folder, with_fault):
             if figures["vref_error_mv"] > ROW_LIMIT_MV:
                 missed.append(f"{core} {corner}")
 
+    target, cores_run = ("model-runs", "on the schematic core and on the core") if with_fault else ("model-extracted", "on the core")
     lines = ["# Model against the transistors", "",
-             "Made by `make model-runs` (scripts/model_run.py), which runs the model bench "
+             f"Made by `make {target}` (scripts/model_run.py), which runs the model bench "
              "(`python3 -m caduceusref.model_bench`, the command of the model row) at the locked corners "
-             "on the schematic core and on the core that `signoff extract signoff/bgr_core.toml bgr_core` writes "
+             f"{cores_run} that `signoff extract signoff/bgr_core.toml bgr_core` writes "
              "from the drawn layout, with selft=0 put back on its npn13G2 lines. The sigma is the model's standard "
              "deviation of VREF at 27 C from the kit's mismatch parameters. Noise figures are the model's, "
              "from block .noise runs, 1 Hz to 1 kHz in uVrms and 0.1 Hz to 10 Hz in uVpp.", "",
