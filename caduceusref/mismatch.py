@@ -248,15 +248,19 @@ def _file_parameters(kit_file):
     return kit_file.parameters([line for line in kit_file.lines if line.split()[0].lower() == ".param"])
 
 
+def _lone_instance(kit_file, cell, letter, what):
+    """The subcircuit's parameters and its one instance line of the given letter."""
+    block = kit_file.block(".subckt", ".ends", cell)
+    devices = [line for line in block if line[0].lower() == letter]
+    if len(devices) != 1:
+        kit_file.fail(f"{cell} holds {len(devices)} {what}, not one")
+    return kit_file.parameters(block), devices[0]
+
+
 def read_npn(folder):
     mismatch = _File(folder, HBT_MISMATCH)
-    block = mismatch.block(".subckt", ".ends", "npn13G2")
-    parameters = mismatch.parameters(block)
-
-    devices = [line for line in block if line[0].lower() == "q"]
-    if len(devices) != 1:
-        mismatch.fail(f"npn13G2 holds {len(devices)} bipolar instances, not one")
-    device = assignments(devices[0])
+    parameters, line = _lone_instance(mismatch, "npn13G2", "q", "bipolar instances")
+    device = assignments(line)
     if "area" not in device:
         mismatch.fail("the npn13G2 instance has no area, so its mismatch draw is not found")
     area_name = device["area"].lower()
@@ -272,7 +276,7 @@ def read_npn(folder):
         mismatch.fail(f"{what} has the sigma '{draw.variation}', not a number, so its scaling is not read here")
     area_sigma = float(draw.variation) / mismatch.divisor(draw, parameters, what)
 
-    model_name = positional(devices[0])[-1]
+    model_name = positional(line)[-1]
     card = mismatch.model(model_name)
     ideality = mismatch.value(card, "nf", f"npn13G2 model {model_name}")
 
@@ -283,14 +287,9 @@ def read_npn(folder):
 
 def read_rppd(folder):
     mismatch = _File(folder, RES_MISMATCH)
-    block = mismatch.block(".subckt", ".ends", "rppd")
-    parameters = mismatch.parameters(block)
-
-    devices = [line for line in block if line[0].lower() == "n"]
-    if len(devices) != 1:
-        mismatch.fail(f"rppd holds {len(devices)} compact-model instances, not one")
-    device = assignments(devices[0])
-    card = mismatch.model(positional(devices[0])[-1])
+    parameters, line = _lone_instance(mismatch, "rppd", "n", "compact-model instances")
+    device = assignments(line)
+    card = mismatch.model(positional(line)[-1])
 
     if device.get("w", "").lower() != "weff" or device.get("l", "").lower() != "leff":
         mismatch.fail("the rppd instance is not given W=weff and L=leff")

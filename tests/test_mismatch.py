@@ -131,24 +131,22 @@ def test_npn_sigma_is_per_instance_whatever_the_emitters(kit):
     assert mismatch.vbe_sigma(kit, 16, temperature_c=127.0) == pytest.approx(1.05 * VT_27C * 400.15 / 300.15 * 0.05)
 
 
-def test_rppd_unit_by_hand(kit):
-    width, length = 2.0 + 0.01, 8.0
+def rppd_by_hand(drawn_width, length):
+    """The case kit's rppd sigma for a drawn width and length, worked out by hand."""
+    width = drawn_width + 0.01
     sheet = 0.04 / math.sqrt(width * length)
     across = 0.02 / math.sqrt(length) / (width + 0.02)
     along = 0.01 / math.sqrt(width) / length
     body = 200.0 * length / (width + 0.02)
-    expected = math.sqrt(sheet**2 + across**2 + along**2) * body / (body + 2 * 40.0 / 2.0)
-    assert mismatch.rppd_unit_sigma(kit, 2.0, 8.0) == pytest.approx(expected, rel=1e-12)
+    return math.sqrt(sheet**2 + across**2 + along**2) * body / (body + 2 * 40.0 / drawn_width)
+
+
+def test_rppd_unit_by_hand(kit):
+    assert mismatch.rppd_unit_sigma(kit, 2.0, 8.0) == pytest.approx(rppd_by_hand(2.0, 8.0), rel=1e-12)
 
 
 def test_rppd_width_and_length_are_not_swapped(kit):
-    width, length = 8.0 + 0.01, 2.0
-    sheet = 0.04 / math.sqrt(width * length)
-    across = 0.02 / math.sqrt(length) / (width + 0.02)
-    along = 0.01 / math.sqrt(width) / length
-    body = 200.0 * length / (width + 0.02)
-    expected = math.sqrt(sheet**2 + across**2 + along**2) * body / (body + 2 * 40.0 / 8.0)
-    assert mismatch.rppd_unit_sigma(kit, 8.0, 2.0) == pytest.approx(expected, rel=1e-12)
+    assert mismatch.rppd_unit_sigma(kit, 8.0, 2.0) == pytest.approx(rppd_by_hand(8.0, 2.0), rel=1e-12)
     assert mismatch.rppd_unit_sigma(kit, 8.0, 2.0) != pytest.approx(mismatch.rppd_unit_sigma(kit, 2.0, 8.0), rel=0.05)
 
 
