@@ -149,8 +149,9 @@ def resistor_strings(context, core):
 def bias_blocks(context, core, units, strings):
     """The loads with the core amplifier, the curvature bias and the buffer, with the core replaced by sources.
 
-    The collectors sink the ideal PTAT current VT ln 8 / R1 of each group, and VCORE, VTAP and E3 are
-    held where the model's first estimate puts them, so every block sits at its own operating point.
+    Each collector sinks the ideal PTAT current VT ln 8 / R1 of its group. VTAP is held at the 1.024 V
+    target, VCORE at the tap ratio above it, and E3 one Q3 unit's VBE below the divider's VBG, so every
+    block sits near its own operating point.
     """
     ptat = np.array([model.ptat_term(t) for t in TEMPERATURES_C]) / strings["r1"]
     per_unit = ptat / core.groups["q1"].units

@@ -103,7 +103,7 @@ The curvature loop's margin read high
    The first cut measured the curvature loop as T = H/(1 - H) from an AC source in series with the OTA's VTAP input, which read about 8 degrees above a Tian probe. R_Z now has its own leaf, curv_rz, and the OTA's sense gate (VSENSE) and its copy mirror's output (RZ) are separate ports of curv_bias, because a break in the wire to R_Z alone read no loop gain: the OTA senses and drives the same node. corepm breaks the loop between the two ports with the same double injection as the core loop and prints only that figure, 63.6 degrees at tt where H/(1 - H) read 69.
 
 The output stage rang while sourcing
-   The datasheet's load step (0.5 mA in 100 ns, 100 pF) left VREF ringing near 3.7 MHz for about 4 us, from 0.76 V to 1.18 V at tt. An AC current into VREF showed the cause: while the buffer sources 0.5 mA, its output impedance peaks at 3.1 kohm near 3.7 MHz, 7.2 times the load capacitor's impedance there, and only while sourcing. The PMOS output device's gate_p hangs behind the floating class-AB pair, and the loop through the device's own gate-drain capacitance is lightly damped at that current. Four times the floating pair's current moved the peak to 6.8 MHz and made it sharper, and a resistor in series with the Miller capacitor made it worse. 1 pF of cap_cmim from VREF to gate_p damps it, so the output impedance stays within 1.04 times the load capacitor's at every corner, load and range, at a cost of 2 degrees of the main loop's margin (65.4 degrees worst) and 2.6 dB of supply rejection at 1 kHz (50.9 dB worst, slow_cold on the 2.048 V range, runs/signoff_run.md). The capacitor ties gate_p to VREF rather than to VDD at high frequency, so rejection near 1 MHz fell from 36 dB to 12 dB (runs/datasheet_runs.md). A capacitor from gate_p to VDD kept the rejection but left a peak of four times the capacitor's impedance, and 0.5 pF to VREF left a peak of 1.2 with 16 dB at 1 MHz, so the stage's damping was chosen over rejection far above the EEG band. The peaking is now a row of its own, buffer_z_peaking.
+   The datasheet's load step (0.5 mA in 100 ns, 100 pF) left VREF ringing near 3.7 MHz between 0.76 V and 1.18 V at tt, and it settled to 0.1 % only 3.7 us after the edge. An AC current into VREF showed the cause: while the buffer sources 0.5 mA, its output impedance peaks at 3.1 kohm near 3.7 MHz, 7.2 times the load capacitor's impedance there, and only while sourcing. The PMOS output device's gate_p hangs behind the floating class-AB pair, so a local loop from VREF through gate_p and the PMOS back to VREF, which the buffer_pm probe does not break, is the likely seat of the resonance. The fixes tried below bear that out without isolating the loop. Four times the floating pair's current moved the peak to 6.8 MHz and made it sharper, and a resistor in series with the Miller capacitor made it worse. 1 pF of cap_cmim from VREF to gate_p damps it, so the output impedance stays within 1.04 times the load capacitor's at every corner, load and range, at a cost of 2 degrees of the main loop's margin (65.4 degrees worst) and 2.6 dB of supply rejection at 1 kHz (50.9 dB worst, slow_cold on the 2.048 V range, runs/signoff_run.md). The capacitor ties gate_p to VREF rather than to VDD at high frequency, so rejection near 1 MHz fell from 36 dB to 12 dB (runs/datasheet_runs.md). A capacitor from gate_p to VDD kept the rejection but left a peak of four times the capacitor's impedance, and 0.5 pF to VREF left a peak of 1.2 with 16 dB at 1 MHz, so the stage's damping was chosen over rejection far above the EEG band. The peaking is now a row of its own, buffer_z_peaking.
 
 Buffer input well
    With the input pair's well on its source, the gate-to-well capacitance coupled the tail swing into the 500 kohm tap (49 degrees). With the well on VDD it coupled ripple into the divider midpoint (51 dB at gain 2). The well now follows the tail through 250 kohm of rppd and is held by 5.4 pF, which gives 63 degrees and more than 90 dB.

@@ -165,7 +165,7 @@ Review of the first cut
      - startup rows; ``make crossings``
      - closed
    * - C11
-     - A 0.5 mA load step with 100 pF on VREF rings near 3.7 MHz for several microseconds, between 0.76 V and 1.18 V at tt. While the buffer sources 0.5 mA, the output impedance peaks at 7.2 times the load capacitor's impedance, because the output device's own loop through gate_p is lightly damped. The buffer_pm probe breaks only the main loop, so it read 75 degrees there.
+     - A 0.5 mA load step with 100 pF on VREF rings near 3.7 MHz for several microseconds, between 0.76 V and 1.18 V at tt. While the buffer sources 0.5 mA, the output impedance peaks at 7.2 times the load capacitor's impedance. A capacitor from VREF to gate_p damps it, so the resonance lies in a local loop through the output PMOS's gate. The buffer_pm probe breaks only the main loop, so it read 78 degrees at tt there.
      - high
      - 1 pF of cap_cmim from VREF to gate_p.
      - row buffer_z_peaking (bufz bench, at most 1.5 at every corner, both ranges, both loads and three load currents); ``make crossings``; load steps in ``make datasheet-runs``
