@@ -314,6 +314,20 @@ def where(item):
     return f"`{item.name}`"
 
 
+STEP_HEADER = "| Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |"
+STEP_RULE = "|---|---|---|---|---|---|---|"
+
+
+def step_rows(items, done, edge_prefix, peak_digits):
+    """Rows of a step table: each edge's peak deviation, its settled shift and its settling time."""
+    rows = []
+    for item in items:
+        for edge, (before, final, peak, settle) in done[item].items():
+            rows.append(f"| {where(item)} | {item.corner} | {range_volts(item.range_level)} | {edge_prefix}{edge} | "
+                        f"{peak * 1e3:+.{peak_digits}f} | {(final - before) * 1e3:+.3f} | {settle * 1e6:.2f} |")
+    return rows
+
+
 def record(results, minutes, workers, not_run):
     done = {item: figures for item, (figures, _, cause) in results.items() if cause is None}
     seconds = {item: spent for item, (_, spent, _) in results.items()}
@@ -380,23 +394,16 @@ def record(results, minutes, workers, not_run):
 
     lines += ["", "## Load steps", "", deck_line("load_step") + f" {LOAD_STEP['i_step'] * 1e3:g} mA sourced and then sunk, each edge "
               f"{LOAD_STEP['t_edge'] * 1e9:g} ns, {LOAD_STEP['t_hold'] * 1e6:g} us apart. The shift is the settled value after the "
-              "edge less the value before it. VREF swings across its final value several times after each edge, so the run at tt "
-              f"on the 1.024 V range is repeated with the time step held to {FINE_STEP_S * 1e9:g} ns (`{Run('load_step', 'tt', 0, (), 'fine').name}`) "
-              "to show that the ringing is the circuit's and not the step's.", "",
-              "| Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |", "|---|---|---|---|---|---|---|"]
-    for item in rows_of("load_step"):
-        for edge, (before, final, peak, settle) in done[item].items():
-            lines.append(f"| {where(item)} | {item.corner} | {range_volts(item.range_level)} | {edge} | {peak * 1e3:+.2f} | "
-                         f"{(final - before) * 1e3:+.3f} | {settle * 1e6:.2f} |")
+              "edge less the value before it. The run at tt on the 1.024 V range is repeated with the time step held to "
+              f"{FINE_STEP_S * 1e9:g} ns (`{Run('load_step', 'tt', 0, (), 'fine').name}`) to show that the response does not "
+              "depend on the simulator's step.", "", STEP_HEADER, STEP_RULE]
+    lines += step_rows(rows_of("load_step"), done, "", 2)
 
     lines += ["", "## Supply steps", "", deck_line("supply_step") + f" VDD steps from {SUPPLY_STEP['vdd_low']:g} V to "
               f"{SUPPLY_STEP['vdd_high']:g} V in {SUPPLY_STEP['t_edge'] * 1e6:g} us and back, {SUPPLY_STEP['t_hold'] * 1e6:g} us "
               "apart, with RANGE driven from the supply. The corner's models and temperature apply, not its supply.", "",
-              "| Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |", "|---|---|---|---|---|---|---|"]
-    for item in rows_of("supply_step"):
-        for edge, (before, final, peak, settle) in done[item].items():
-            lines.append(f"| {where(item)} | {item.corner} | {range_volts(item.range_level)} | VDD {edge} | {peak * 1e3:+.3f} | "
-                         f"{(final - before) * 1e3:+.3f} | {settle * 1e6:.2f} |")
+              STEP_HEADER, STEP_RULE]
+    lines += step_rows(rows_of("supply_step"), done, "VDD ", 3)
 
     lines += ["", "## Supply current by block", "", deck_line("idd_blocks") + " The leaves are wired as in circuits/caduceusref.spice, "
               "each leaf's VDD through its own 0 V source in the bench, at the operating point with no load. bgr_core and curv_rz "

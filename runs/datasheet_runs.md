@@ -2,7 +2,7 @@
 
 Curves and figures of the datasheet on the schematic of all seven leaves, transistors throughout, 100 pF on VREF, VDD fed through 1 ohm and RANGE through 1 kohm. Each run is one deck of benches/datasheet/ at one corner, with the models, temperature and supply of scripts/kit.py. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). The curve tables stay in build/datasheet/ and are drawn by `make datasheet-plots` (scripts/datasheet_plots.py).
 
-Made by `make datasheet-runs` (scripts/datasheet_runs.py), 32 runs in 4.3 minutes, at most 2 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
+Made by `make datasheet-runs` (scripts/datasheet_runs.py), 32 runs in 4.2 minutes, at most 2 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
 
 ## Supply rejection
 
@@ -55,7 +55,7 @@ Deck benches/datasheet/range_switch.sp. RANGE rises at 150 us and falls at 300 u
 
 ## Load steps
 
-Deck benches/datasheet/load_step.sp. 0.5 mA sourced and then sunk, each edge 100 ns, 100 us apart. The shift is the settled value after the edge less the value before it. VREF swings across its final value several times after each edge, so the run at tt on the 1.024 V range is repeated with the time step held to 10 ns (`load_step_tt_range_0_fine`) to show that the ringing is the circuit's and not the step's.
+Deck benches/datasheet/load_step.sp. 0.5 mA sourced and then sunk, each edge 100 ns, 100 us apart. The shift is the settled value after the edge less the value before it. The run at tt on the 1.024 V range is repeated with the time step held to 10 ns (`load_step_tt_range_0_fine`) to show that the response does not depend on the simulator's step.
 
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
@@ -126,37 +126,37 @@ The RANGE pin draws less than 1 pA in these runs.
 
 | Run | Wall time (s) | Result |
 |---|---|---|
-| `psrr_sweep_tt_range_0` | 16 | figures above |
+| `psrr_sweep_tt_range_0` | 15 | figures above |
 | `psrr_sweep_tt_range_1` | 15 | figures above |
-| `psrr_sweep_slow_cold_range_0` | 15 | figures above |
-| `psrr_sweep_slow_cold_range_1` | 15 | figures above |
+| `psrr_sweep_slow_cold_range_0` | 17 | figures above |
+| `psrr_sweep_slow_cold_range_1` | 16 | figures above |
 | `psrr_sweep_fast_hot_range_0` | 15 | figures above |
-| `psrr_sweep_fast_hot_range_1` | 15 | figures above |
-| `noise_density_tt_range_0` | 15 | figures above |
-| `noise_density_tt_range_1` | 18 | figures above |
+| `psrr_sweep_fast_hot_range_1` | 16 | figures above |
+| `noise_density_tt_range_0` | 14 | figures above |
+| `noise_density_tt_range_1` | 15 | figures above |
 | `startup_wave_slow_cold_range_0` | 6 | figures above |
 | `startup_wave_slow_cold_range_1` | 6 | figures above |
 | `range_switch_tt` | 9 | figures above |
 | `range_switch_slow_cold` | 10 | figures above |
 | `range_switch_fast_hot` | 9 | figures above |
-| `load_step_tt_range_0` | 11 | figures above |
+| `load_step_tt_range_0` | 10 | figures above |
 | `load_step_tt_range_1` | 10 | figures above |
-| `load_step_slow_cold_range_0` | 12 | figures above |
-| `load_step_slow_cold_range_1` | 12 | figures above |
-| `load_step_fast_hot_range_0` | 11 | figures above |
-| `load_step_fast_hot_range_1` | 11 | figures above |
-| `load_step_tt_range_0_fine` | 144 | figures above |
-| `supply_step_tt_range_0` | 8 | figures above |
-| `supply_step_tt_range_1` | 9 | figures above |
-| `supply_step_slow_cold_range_0` | 9 | figures above |
-| `supply_step_slow_cold_range_1` | 9 | figures above |
+| `load_step_slow_cold_range_0` | 11 | figures above |
+| `load_step_slow_cold_range_1` | 11 | figures above |
+| `load_step_fast_hot_range_0` | 10 | figures above |
+| `load_step_fast_hot_range_1` | 10 | figures above |
+| `load_step_tt_range_0_fine` | 138 | figures above |
+| `supply_step_tt_range_0` | 7 | figures above |
+| `supply_step_tt_range_1` | 7 | figures above |
+| `supply_step_slow_cold_range_0` | 8 | figures above |
+| `supply_step_slow_cold_range_1` | 8 | figures above |
 | `supply_step_fast_hot_range_0` | 8 | figures above |
-| `supply_step_fast_hot_range_1` | 8 | figures above |
-| `idd_blocks_tt_range_0` | 16 | figures above |
+| `supply_step_fast_hot_range_1` | 7 | figures above |
+| `idd_blocks_tt_range_0` | 14 | figures above |
 | `idd_blocks_tt_range_1` | 15 | figures above |
 | `idd_blocks_slow_cold_range_0` | 15 | figures above |
 | `idd_blocks_slow_cold_range_1` | 15 | figures above |
-| `idd_blocks_fast_hot_range_0` | 14 | figures above |
+| `idd_blocks_fast_hot_range_0` | 15 | figures above |
 | `idd_blocks_fast_hot_range_1` | 14 | figures above |
 
 ## Failed and not run
