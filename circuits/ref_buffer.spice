@@ -58,7 +58,7 @@ xmn_stp vbp_ab vbn VSS VSS sg13_hv_nmos w=5u l=20u  $ 1 uA, mirrors xmn_ref
 * output stage
 xmp_out VREF gate_p VDD VDD sg13_hv_pmos w=90u l=1u ng=18  $ sources 0.5 mA at 2.048 V from 2.7 V with VSG 1.3 V at ss, -20 C
 xmn_out VREF gate_n VSS VSS sg13_hv_nmos w=35u l=1u ng=7  $ sinks 0.5 mA at 1.024 V, gm 0.39 mS at quiescent
-xcm VREF gate_n cap_cmim w=113u l=113u  $ 19 pF, crossover 135 kHz at gain 1, on gate_n because moving part of it behind the floating pair lost 15 deg while sourcing
+xcm VREF gate_n cap_cmim w=113u l=113u  $ 19 pF, crossover near 150 kHz at gain 1 at tt, on gate_n because moving part of it behind the floating pair lost 15 deg while sourcing
 xcm_p VREF gate_p cap_cmim w=26u l=26u  $ 1 pF, damps the ringing near 3.7 MHz that the output stage showed while sourcing 0.5 mA
 
 * estimated wire loads
