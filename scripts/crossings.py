@@ -83,6 +83,8 @@ class Row:
         return True
 
     def judge(self, value):
+        if not math.isfinite(value):
+            return f"{self.figure} is not a number"
         if self.low is not None and value < self.low:
             return f"{self.figure} {value:.4g} below {self.low:g}"
         if self.high is not None and value > self.high:
@@ -139,10 +141,12 @@ def read_figures(path):
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line)
         if match:
+            # a garbled figure is kept as NaN, so that it is judged and refused rather than taken as printed
             try:
-                figures.setdefault(match[1], []).append(spiceio.parse_number(match[2], str(path)))
+                value = spiceio.parse_number(match[2], str(path))
             except SpiceDataError:
-                pass
+                value = math.nan
+            figures.setdefault(match[1], []).append(value)
         elif MESSAGE.search(line) and not line.lstrip().startswith(("*", "Note")):
             messages.append(line.strip())
     return figures, messages
@@ -227,9 +231,12 @@ def collect(bench, corner, out, figure_names, rows, done):
                 figures.setdefault(name, []).extend(values)
             messages += said
         failures = []
+        where = logs[0].relative_to(ROOT) if logs[0].is_relative_to(ROOT) else logs[0]
         for name in figure_names:
             if name not in figures:
-                failures.append(f"no {name} printed ({first_cause(messages) or 'see ' + str(logs[0].relative_to(ROOT))})")
+                failures.append(f"no {name} printed ({first_cause(messages) or f'see {where}'})")
+            elif not all(math.isfinite(value) for value in figures[name]):
+                failures.append(f"{name} printed as something that is not a number ({where})")
         if not failures:
             failures += [message for message in messages if "away from the target" in message]
         result = Result(corner, bench, parameters, figures, failures)
@@ -540,6 +547,8 @@ def mismatch_row(folder, rows):
     failures = [message for message in messages if "away from the target" in message]
     if first is None or second is None or idle is None:
         failures.append("the run stopped before its measurements")
+    elif not all(math.isfinite(value) for value in (first, second, idle, first_settle or 0.0, restart or 0.0)):
+        failures.append("a figure of the run is not a number")
     elif abs(first - second) > SETTLE_BAND * abs(second):
         failures.append("VREF at 399 us and at 680 us differ by more than 0.1 %")
     for row in rows:

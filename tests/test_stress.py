@@ -53,7 +53,8 @@ def test_missing_include_fails(tmp_path):
 
 def test_reference_netlist_holds_every_kit_device():
     devices = stress.reference_devices()
-    assert sum(device.kind == "npn" for device in devices) == 192
+    # 64 units of each of q1, q2 and q3, and the dummies of the ring, each nx=8 one as eight single emitters
+    assert sum(device.kind == "npn" for device in devices) == 192 + 52 + 8 * 8
     assert any(device.name == "xdut.xloads.xmp_replica" for device in devices)
 
 
@@ -239,3 +240,32 @@ def test_run_log_figures_and_messages(tmp_path):
     assert messages == ["first start ended away from the target at 0.54 V"]
     with pytest.raises(SpiceDataError, match="no such file"):
         crossings.read_figures(tmp_path / "none.log")
+
+
+def crossing_run(tmp_path, log_text, bench="psrr", corner="ss_2v7_hot"):
+    folder = tmp_path / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log_text)
+    row = crossings.Row("psrr", bench, "psrr_db", low=45)
+    return crossings.collect(bench, corner, tmp_path, ["psrr_db"], [row], None)[0]
+
+
+def test_crossing_figure_that_is_met_passes(tmp_path):
+    assert not crossing_run(tmp_path, "psrr_db = 52.1\n").failures
+
+
+def test_garbled_crossing_figure_fails(tmp_path):
+    run = crossing_run(tmp_path, "psrr_db = 5x2.1\n")
+    assert any("not a number" in failure for failure in run.failures)
+
+
+def test_nan_crossing_figure_fails(tmp_path):
+    run = crossing_run(tmp_path, "psrr_db = nan\n")
+    assert any("not a number" in failure for failure in run.failures)
+    assert crossings.Row("psrr", "psrr", "psrr_db", low=45).judge(float("nan"))
+    assert crossings.Row("noise", "noise", "vn_uv", high=20).judge(float("nan"))
+
+
+def test_missing_crossing_figure_fails(tmp_path):
+    run = crossing_run(tmp_path, "vref_op_v = 1.03\n")
+    assert any("no psrr_db printed" in failure for failure in run.failures)
