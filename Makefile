@@ -8,7 +8,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: deps sim test pytest layout layout-picture kitrules signoff core rc-sweep tc-crossings extracted-tc model-extracted model-runs crossings stress startup-mismatch datasheet-runs datasheet-plots clean
+.PHONY: deps sim test pytest layout layout-picture kitrules extracted wiring signoff core rc-sweep tc-crossings model-runs crossings stress startup-mismatch datasheet-runs datasheet-plots clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -27,10 +27,10 @@ sim: deps
 	@echo "caduceusref at tt (3.3 V, 27 C), transistors, schematic:"
 	@cat build/typical.txt
 
-# every test: the package's own, the drawn core and its kit rules, the sign-off of each configuration, then the open list
-test: deps pytest kitrules signoff
-	$(MAKE) extracted-tc EXTRACTED_TC_RECORD=build/extracted_tc.md
-	$(MAKE) model-extracted MODEL_RECORD=build/model_extracted.md
+# every test: the package's own, the drawn core, its kit rules and its wiring, the sign-off of each configuration, then the open list
+test: deps pytest kitrules
+	$(MAKE) wiring WIRING_RECORD=build/core_wiring.md
+	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -47,7 +47,20 @@ layout-picture:
 kitrules: layout
 	$(PYTHON) -m caduceusref.kitrules build/gds/bgr_core.gds
 
-signoff: layout
+# the drawn core extracted for sign-off, with selft=0 put back on every npn13G2: with its wiring resistance
+# for signoff/bgr_core.toml, and with capacitance only for signoff/caduceusref.toml
+extracted: layout
+	$(PYTHON) -m caduceusref.extraction signoff/bgr_core.toml bgr_core build/extracted_rc/bgr_core.spice
+	$(PYTHON) -m caduceusref.extraction signoff/caduceusref.toml bgr_core build/extracted_c/bgr_core.spice
+
+# the resistance that the drawn wiring adds to R1, R2 and RC, from the extraction with resistance, which fails at
+# 0.05 % of either ratio, and the coupling of the core's sensitive nets
+WIRING_RECORD ?= runs/core_wiring.md
+wiring: extracted
+	$(PYTHON) -m caduceusref.wiring circuits/bgr_core.spice build/extracted_rc/bgr_core.spice \
+		--coupling build/extracted_c/bgr_core.spice --out $(WIRING_RECORD)
+
+signoff: extracted
 	@mkdir -p build
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -64,16 +77,6 @@ rc-sweep:
 
 tc-crossings:
 	$(PYTHON) scripts/rc_sweep.py --table crossings --out runs/tc_crossings.md
-
-# tc on the extracted core with selft=0 put back, which stands in at fast_hot where signoff's extracted core cannot run
-EXTRACTED_TC_RECORD ?= runs/extracted_tc.md
-extracted-tc: layout
-	$(PYTHON) scripts/rc_sweep.py --table extracted --out $(EXTRACTED_TC_RECORD)
-
-# the model row's bench on the extracted core with selft=0 put back, at the locked corners
-MODEL_RECORD ?= runs/model_extracted.md
-model-extracted: layout
-	$(PYTHON) scripts/model_run.py --record extracted --out $(MODEL_RECORD)
 
 # the model on the schematic and extracted cores, and on a copy with the planted fault r2_units_swapped
 model-runs: layout

@@ -28,42 +28,31 @@ CELL = "bgr_core"
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 METAL5_TEXT = (67, 25)
-EMITTER_WINDOW = (33, 0)
+METAL4_TEXT = (50, 25)
+METAL2_TEXT = (10, 25)
 VIA_SIZE = 0.19
+VIA_PITCH = 0.48
+VIA_MARGIN = 0.06
 PAD = 0.44
+GRID = 0.005
 
 # transistor array grid
 SLOT = 7.1
 ROW = 10.0
-BUS_PITCH = 1.2
-BUS_WIDTH = 0.3
 STUB_WIDTH = 0.3
 STRAP_WIDTH = 0.3
 TAP_OFFSET = {"C": -0.7, "E": 0.0, "B": 0.7}
 TAP_PAD_Y = 2.35
 TIE_SIDE = 1.0
 
-# resistor strings
-RES_PITCH = 3.0
-RES_DUMMIES = 2
-TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.4
-TRACK_GAP = 1.2
-
-# Metal5 trunks, one a net: the string-only nets left of the block, the array's nets between the divider and the array
-OUTER_TRUNKS = ["VSS", "VCORE", "VTAP"]
-ARRAY_TRUNKS = ["VBG", "E3", "e", "e2", "C1", "C2", "C3"]
-TRUNK_PITCH = 2.0
-TRUNK_WIDTH = 1.0
-PORTS = ["VCORE", "VBG", "VTAP", "C1", "C2", "C3", "E3", "VSS"]
-
-# group of each matched transistor: collector, base and emitter nets
-GROUPS = {
-    "q1": ("C1", "VBG", "e"),
-    "q2": ("C2", "VBG", "e2"),
-    "q3": ("C3", "VBG", "E3"),
-}
-ROW_BUS = ["VBG", "e", "C1", "C3", "E3", "e2", "C2"]
+# Metal4 buses of a row, as offsets from its centre: C1 and C2, e and e2 sit in mirrored places,
+# and a VSS shield on every row boundary keeps C1 and C2 from facing the next row's buses
+ROW_BUS = {"C1": -3.6, "e": -2.4, "E3": -1.2, "VBG": 0.0, "C3": 1.2, "e2": 2.4, "C2": 3.6}
+EMITTER_BUS_WIDTH = 0.6
+BUS_WIDTH = 0.3
+SHIELD_WIDTH = 0.5
+# a dummy row keeps the active rows' buses, the collector places on VCORE and the rest on VSS
+DUMMY_BUS = {net: "VCORE" if net.startswith("C") else "VSS" for net in ROW_BUS}
 
 # left halves of the active rows, outer slot first; each row is mirrored about the array's centre line
 HALF_ROWS = {
@@ -73,6 +62,43 @@ HALF_ROWS = {
     "d": ["q2", "q3", "q1", "q2", "q1", "q3"],
 }
 ROW_ORDER = ["a", "c", "b", "d", "d", "b", "c", "a"]
+
+# group of each matched transistor: collector, base and emitter nets
+GROUPS = {
+    "q1": ("C1", "VBG", "e"),
+    "q2": ("C2", "VBG", "e2"),
+    "q3": ("C3", "VBG", "E3"),
+}
+
+# Metal5 trunks between the divider and the array, left to right, with their widths
+TRUNKS = [("VTAP", 1.0), ("VCORE", 1.0), ("VBG", 1.0), ("C3", 1.0), ("E3", 2.5), ("VSS", 2.0),
+          ("C1", 1.0), ("e", 2.5), ("e2", 2.5), ("C2", 1.0)]
+TRUNK_GAP = 1.0
+# ports labelled at the top of their trunks; E3 and VSS are labelled where the precision currents meet
+TOP_PORTS = ["VCORE", "VBG", "VTAP", "C1", "C2", "C3"]
+
+# resistor strings
+RES_PITCH = 3.0
+RES_DUMMIES = 2
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+TRACK_GAP = 1.2
+
+# matched string: heads, straps and the pads of a group's ends, as distances from the resistor body
+HEAD = (0.13, 0.43)
+STRAP_REACH = 0.8
+END_PAD_REACH = 3.0
+END_PAD_WIDTH = 1.6
+# the gaps on both sides of r1 are widened for the e and e2 lines, mirrored so that both sides look alike
+LINE_GAP = 3.0
+LINE_WIDTH = 2.0
+LINK_WIDTH = 3.0
+# E3's jog runs above those of e and e2
+E3_RISE = LINK_WIDTH + 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 class Drawing:
@@ -91,35 +117,44 @@ class Drawing:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
         return self.cells[key]
 
-    def dummy(self, cell):
-        """The device's own geometry without its emitter window, so it is no transistor to LVS or ngspice.
-
-        An npn13G2 with every terminal on VSS sits at exactly zero bias, where the kit's model gives NaN
-        (or a singular matrix with selft=0) and the operating point of the whole reference fails.
-        """
-        copy = self.layout.create_cell(f"{cell.name}_dummy")
-        copy.copy_tree(cell)
-        copy.flatten(True)
-        copy.shapes(self.layer(EMITTER_WINDOW)).clear()
-        return copy
-
     def place(self, cell, x, y):
         # DTrans(x, y) with numbers is a rotation code, not a shift, so always pass a vector
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def box(self, spec, x0, y0, x1, y1):
-        self.top.shapes(self.layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.top.shapes(self.layer(spec)).insert(
+            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
 
     def via(self, level, x, y):
         half = VIA_SIZE / 2
+        x, y = snap(x), snap(y)
         self.box(VIA[level], x - half, y - half, x + half, y + half)
 
+    def via_array(self, level, x0, y0, x1, y1):
+        """As many vias as fit in the box with the array's margin, centred, and one at least."""
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        columns = max(1, math.floor((x1 - x0 - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1)
+        rows = max(1, math.floor((y1 - y0 - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1)
+        first_x = (x0 + x1) / 2 - (columns - 1) * VIA_PITCH / 2
+        first_y = (y0 + y1) / 2 - (rows - 1) * VIA_PITCH / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.via(level, first_x + i * VIA_PITCH, first_y + j * VIA_PITCH)
+
     def stack(self, x, y, low, high):
-        """Vias from metal low up to metal high at one point, with a pad on every metal between."""
+        """Single vias from metal low up to metal high at one point, with a pad on every metal between."""
         for level in range(low, high + 1):
             self.box(METAL[level], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         for level in range(low, high):
             self.via(level, x, y)
+
+    def stack_area(self, x0, y0, x1, y1, low, high):
+        """Via arrays from metal low up to metal high over a box, with that box on every metal between."""
+        for level in range(low, high + 1):
+            self.box(METAL[level], x0, y0, x1, y1)
+        for level in range(low, high):
+            self.via_array(level, x0, y0, x1, y1)
 
     def label(self, spec, text, x, y):
         self.top.shapes(self.layer(spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
@@ -128,27 +163,34 @@ class Drawing:
 class Trunks:
     """Vertical Metal5 trunks; a horizontal line reaches its own net's trunk and no further."""
 
-    def __init__(self, drawing):
+    def __init__(self, drawing, x0):
         self.drawing = drawing
         self.x = {}
-
-    def add(self, nets, x0):
-        """Places trunks from x0 rightwards and returns the right edge of the group."""
-        for k, net in enumerate(nets):
-            self.x[net] = x0 + (k + 0.5) * TRUNK_PITCH
-        return x0 + len(nets) * TRUNK_PITCH
+        self.width = {}
+        self.low = {}
+        x = x0
+        for net, width in TRUNKS:
+            x += TRUNK_GAP
+            self.x[net] = x + width / 2
+            self.width[net] = width
+            x += width
+        self.right = x
 
     def join(self, net, layer, y, x_end, width, x_begin=None):
-        """A line on a metal from the trunk to x_end (and back to x_begin), with the vias up to the trunk."""
-        x = self.x[net]
-        ends = [x - PAD / 2, x + PAD / 2, x_end] + ([] if x_begin is None else [x_begin])
+        """A line on a metal from the trunk to x_end (and back to x_begin), with via arrays up to the trunk."""
+        x, half = self.x[net], self.width[net] / 2
+        ends = [x - half, x + half, x_end] + ([] if x_begin is None else [x_begin])
         self.drawing.box(METAL[layer], min(ends), y - width / 2, max(ends), y + width / 2)
-        self.drawing.stack(x, y, layer, 5)
+        self.drawing.stack_area(x - half, y - width / 2, x + half, y + width / 2, layer, 5)
+        self.low[net] = min(self.low.get(net, y - width / 2), y - width / 2)
 
-    def draw(self, y0, y1):
+    def draw(self, y1):
         for net, x in self.x.items():
-            self.drawing.box(METAL[5], x - TRUNK_WIDTH / 2, y0, x + TRUNK_WIDTH / 2, y1)
-            if net in PORTS:
+            if net not in self.low:
+                raise SystemExit(f"trunk {net} has no connection")
+            half = self.width[net] / 2
+            self.drawing.box(METAL[5], x - half, self.low[net], x + half, y1)
+            if net in TOP_PORTS:
                 self.drawing.label(METAL5_TEXT, net, x, y1 - 1.0)
 
 
@@ -171,14 +213,6 @@ def mirrored(counts, centre=()):
     return left + list(centre) + left[::-1]
 
 
-def matched_order():
-    counts = {"r1": core.R1_UNITS, "r2": core.R2_UNITS, "rc": core.RC_UNITS}
-    odd = [group for group, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        raise SystemExit(f"a mirror-symmetric string holds one odd group at most, got {odd}")
-    return mirrored(counts, centre=odd)
-
-
 def divider_order():
     counts = {"rb1": core.RB1_UNITS, "rb2": core.RB2_UNITS, "rt1": core.RT1_UNITS, "rt2": core.RT2_UNITS}
     # odd groups leave one unit each, which takes the middle of the string
@@ -186,11 +220,19 @@ def divider_order():
     return mirrored(counts, centre=centre)
 
 
-def draw_array(drawing, trunks, x0, y0, vss_y):
-    """The npn13G2 array with its dummy ring and tie strips; returns its top edge.
+def matched_blocks():
+    """The matched string as mirrored blocks, outer first: half of r2, half of rc, all of r1 at the centre.
 
-    The left side of the tie ring runs down to vss_y, a tie strip of the matched string below, for its VSS.
+    r1 is the one odd group, so it alone can take the centre whole; the other two are halved about it.
     """
+    if core.R1_UNITS % 2 == 0 or core.R2_UNITS % 2 or core.RC_UNITS % 2:
+        raise SystemExit("the matched string holds r1 whole at its centre, so r1 must be odd and r2 and rc even")
+    half_r2, half_rc = core.R2_UNITS // 2, core.RC_UNITS // 2
+    return [("r2", half_r2), ("rc", half_rc), ("r1", core.R1_UNITS), ("rc", half_rc), ("r2", half_r2)]
+
+
+def draw_array(drawing, trunks, x0, y0):
+    """The npn13G2 array with its dummy ring, tie strips and Metal5 VSS ring; returns its right and top edges."""
     q1_units, q2_units, q3_units = core.Q1_UNITS, core.Q2_UNITS, core.Q3_UNITS
     per_row = {group: sum(1 for g in HALF_ROWS["a"] if g == group) * 2 for group in GROUPS}
     rows = q2_units // per_row["q2"]
@@ -200,7 +242,6 @@ def draw_array(drawing, trunks, x0, y0, vss_y):
 
     unit = drawing.pcell("npn13G2", Nx=1)
     wide = drawing.pcell("npn13G2", Nx=core.Q2_NX)
-    dummies = {unit: drawing.dummy(unit), wide: drawing.dummy(wide)}
     emitter_span = {unit: 0.0, wide: (core.Q2_NX - 1) * 1.85}
     slots = {unit: 1, wide: math.ceil(wide.dbbox().width() / SLOT)}
     bbox_centre_y = unit.dbbox().center().y
@@ -209,6 +250,9 @@ def draw_array(drawing, trunks, x0, y0, vss_y):
     layout_rows = [(False, active[0])] + [(True, half) for half in active] + [(False, active[-1])]
     width_slots = 2 + 2 * sum(slots[wide] if group == "q2" else 1 for group in active[0])
     right = x0 + width_slots * SLOT
+    top = y0 + len(layout_rows) * ROW
+    ring_left = (x0 - 2 * TIE_SIDE, x0 - TIE_SIDE)
+    ring_right = (right + TIE_SIDE, right + 2 * TIE_SIDE)
 
     # tie strips on every row boundary, and side ties between them
     strip = drawing.pcell("ptap1", w=f"{width_slots * SLOT + 4 * TIE_SIDE:g}u", l="1u")
@@ -217,41 +261,74 @@ def draw_array(drawing, trunks, x0, y0, vss_y):
         y = y0 + boundary * ROW
         drawing.place(strip, x0 - 2 * TIE_SIDE, y - 0.5)
         if boundary < len(layout_rows):
-            for x in (x0 - 2 * TIE_SIDE, right + TIE_SIDE):
+            for x in (ring_left[0], ring_right[0]):
                 drawing.place(side, x, y + TIE_SIDE)
-    drawing.box(METAL[1], x0 - 2 * TIE_SIDE + 0.16, vss_y, x0 - TIE_SIDE - 0.16, y0 + len(layout_rows) * ROW)
-    drawing.box(METAL[1], right + TIE_SIDE + 0.16, y0, right + 2 * TIE_SIDE - 0.16, y0 + len(layout_rows) * ROW)
+    for x_low, x_high in (ring_left, ring_right):
+        drawing.box(METAL[1], x_low + 0.16, y0, x_high - 0.16, top)
 
+    # Metal5 ring over the tie ring, reaching down to Metal1 and the shields at every row boundary
+    for x_low, x_high in (ring_left, ring_right):
+        drawing.box(METAL[5], x_low, y0 - 0.5, x_high, top + 0.5)
+    for y in (y0, top):
+        drawing.box(METAL[5], ring_left[0], y - 0.5, ring_right[1], y + 0.5)
+    for boundary in range(len(layout_rows) + 1):
+        y = y0 + boundary * ROW
+        trunks.join("VSS", 4, y, ring_right[1], SHIELD_WIDTH)
+        for x_low, x_high in (ring_left, ring_right):
+            drawing.stack_area(x_low + 0.16, y - 0.3, x_high - 0.16, y + 0.3, 1, 5)
+
+    dummy_count = {unit: 0, wide: 0}
+    end_columns = []
     for row, (is_active, half) in enumerate(layout_rows):
         centre_y = y0 + (row + 0.5) * ROW
         origin_y = centre_y - bbox_centre_y
-        sequence = ["dummy1"] + half + half[::-1] + ["dummy1"]
+        sequence = ["dummy"] + half + half[::-1] + ["dummy"]
         slot = 0
-        for group in sequence:
+        for index, group in enumerate(sequence):
             cell = wide if group == "q2" else unit
-            is_dummy = not is_active or group == "dummy1"
             centre_x = x0 + (slot + slots[cell] / 2) * SLOT
-            origin_x = centre_x - emitter_span[cell] / 2
-            drawing.place(dummies[cell] if is_dummy else cell, origin_x, origin_y)
-            left, right_pin = origin_x - 0.975, origin_x + emitter_span[cell] + 0.975
-            if is_dummy:
-                # collector and base contacts of a dummy go to the tie strips
-                drawing.box(METAL[1], left, centre_y - ROW / 2 + 0.3, right_pin, centre_y + ROW / 2 - 0.3)
+            drawing.place(cell, centre_x - emitter_span[cell] / 2, origin_y)
+            if group == "dummy":
+                # a dummy gets an active unit's metal; at a row's end its stubs join the ring's column lines
+                dummy_count[cell] += 1
+                end_columns.append(centre_x)
+                draw_taps(drawing, {"C": None, "B": None, "E": None}, centre_x, origin_y, centre_y)
             else:
-                draw_taps(drawing, GROUPS[group], centre_x, origin_y, centre_y)
+                # in a dummy row the buses at the group's places carry VCORE and VSS
+                dummy_count[cell] += not is_active
+                draw_taps(drawing, dict(zip("CBE", GROUPS[group])), centre_x, origin_y, centre_y)
             slot += slots[cell]
 
-        if is_active:
-            for index, net in enumerate(ROW_BUS):
-                y = centre_y + (index - (len(ROW_BUS) - 1) / 2) * BUS_PITCH
-                trunks.join(net, 4, y, right - SLOT, BUS_WIDTH)
-    return y0 + len(layout_rows) * ROW
+        for net, offset in ROW_BUS.items():
+            width = EMITTER_BUS_WIDTH if net in ("e", "e2", "E3") else BUS_WIDTH
+            trunk = net if is_active else DUMMY_BUS[net]
+            end = right - SLOT if is_active else right
+            trunks.join(trunk, 4, centre_y + offset, end, width)
+
+    if (dummy_count[unit], dummy_count[wide]) != (core.DUMMY_NX1_UNITS, core.DUMMY_NX8_UNITS):
+        raise SystemExit(f"the array draws {dummy_count[unit]} and {dummy_count[wide]} dummies, "
+                         f"the netlist holds {core.DUMMY_NX1_UNITS} and {core.DUMMY_NX8_UNITS}")
+
+    # column lines of the end dummies: collectors to the dummy rows' VCORE buses, bases and emitters to VSS
+    for x in sorted(set(end_columns)):
+        for terminal, offset in TAP_OFFSET.items():
+            line_x = x + offset
+            drawing.box(METAL[3], line_x - STUB_WIDTH / 2, y0 + 0.5, line_x + STUB_WIDTH / 2, top - 0.5)
+            for row in (0, len(layout_rows) - 1):
+                centre_y = y0 + (row + 0.5) * ROW
+                for net, offset_y in ROW_BUS.items():
+                    if (DUMMY_BUS[net] == "VCORE") == (terminal == "C"):
+                        drawing.via(3, line_x, centre_y + offset_y)
+                        break
+    return right + 2 * TIE_SIDE, top
 
 
 def draw_taps(drawing, nets, x, origin_y, centre_y):
-    """Collector, emitter and base of one matched device, each by a Metal3 stub to its own bus of the row."""
-    collector, base, emitter = nets
-    for terminal, net in (("C", collector), ("E", emitter), ("B", base)):
+    """Collector, base and emitter of one device, each by a Metal3 stub to the bus at its net's place in the row.
+
+    A net of None leaves the stub to a column line drawn over the whole array.
+    """
+    for terminal in ("C", "E", "B"):
         tap_x = x + TAP_OFFSET[terminal]
         if terminal == "E":
             pad_y = origin_y
@@ -262,12 +339,14 @@ def draw_taps(drawing, nets, x, origin_y, centre_y):
             drawing.box(METAL[1], tap_x - STRAP_WIDTH / 2, pin_edge, tap_x + STRAP_WIDTH / 2, pad_y + sign * 0.25)
             drawing.stack(tap_x, pad_y, 1, 2)
         drawing.via(2, tap_x, pad_y)
-        bus_y = centre_y + (ROW_BUS.index(net) - (len(ROW_BUS) - 1) / 2) * BUS_PITCH
+        if nets[terminal] is None:
+            continue
+        bus_y = centre_y + ROW_BUS[nets[terminal]]
         drawing.box(METAL[3], tap_x - STUB_WIDTH / 2, min(pad_y, bus_y) - 0.25, tap_x + STUB_WIDTH / 2, max(pad_y, bus_y) + 0.25)
         drawing.via(3, tap_x, bus_y)
 
 
-def draw_string(drawing, trunks, x0, y0, order, length, ends):
+def draw_divider(drawing, trunks, x0, y0, order, length, ends):
     """One row of rppd units in series groups, with dummies at both ends; returns its top and right edges.
 
     ends maps a group to its first and last net. Consecutive units of a group are joined alternately
@@ -320,7 +399,7 @@ def draw_string(drawing, trunks, x0, y0, order, length, ends):
         else:
             trunks.join(track.split()[1], 2, y, xs[-1] + 0.3, TRACK_WIDTH, x_begin=xs[0] - 0.3)
 
-    # ties along both sides of the string, outside its tracks
+    # ties along all four sides of the string, outside its tracks, joined on Metal1
     width = len(units) * RES_PITCH
     strip = drawing.pcell("ptap1", w=f"{width:g}u", l="1u")
     bottom = y0 - TRACK_GAP - len(tracks["bottom"]) * TRACK_PITCH - 1.5
@@ -328,7 +407,191 @@ def draw_string(drawing, trunks, x0, y0, order, length, ends):
     for y in (bottom, top):
         drawing.place(strip, x0 - 0.5, y)
         trunks.join("VSS", 1, y + 0.5, x0, 0.94)
-    return top + 1.0, x0 + width
+    column = drawing.pcell("ptap1", w="1u", l=f"{top - bottom - 1.0:g}u")
+    for x in (x0 - 2.5, x0 - 0.5 + width + 1.0):
+        drawing.place(column, x, bottom + 1.0)
+        drawing.box(METAL[1], x + 0.08, bottom + 0.5, x + 0.92, top + 0.5)
+        for x_end in (x0 - 0.5, x0 - 0.5 + width):
+            for y in (bottom, top):
+                drawing.box(METAL[1], min(x + 0.08, x_end), y + 0.08, max(x + 0.92, x_end), y + 0.92)
+    return top + 1.0, x0 - 0.5 + width + 2.0
+
+
+class MatchedString:
+    """R1, R2 and RC as one row of identical rppd units in mirrored blocks, every unit wired alike.
+
+    Neighbouring units of a block are joined by the same short Metal1 strap, alternately at the top and the
+    bottom, so the wiring of a block scales with its unit count. Only a group's ends and the two links between
+    the halves of rc and r2 are drawn apart from that, on via arrays and wide metal.
+    """
+
+    def __init__(self, drawing, x_centre, y0):
+        self.drawing = drawing
+        self.length = core.MATCHED_UNIT_L_UM
+        self.y0 = y0
+        self.unit = drawing.pcell("rppd", w=f"{core.RPPD_WIDTH_UM:g}u", l=f"{self.length:g}u")
+
+        self.groups = []
+        for group, count in matched_blocks():
+            self.groups += [group] * count
+        r1 = [k for k, group in enumerate(self.groups) if group == "r1"]
+        self.r1_first, self.r1_last = r1[0], r1[-1]
+        # positions of the active units, the two gaps beside r1 widened for the e and e2 lines
+        offsets = []
+        x = 0.0
+        for k in range(len(self.groups)):
+            if k in (self.r1_first, self.r1_last + 1):
+                x += LINE_GAP - (RES_PITCH - core.RPPD_WIDTH_UM)
+            offsets.append(x)
+            x += RES_PITCH
+        centre = (offsets[self.r1_first] + offsets[self.r1_last] + core.RPPD_WIDTH_UM) / 2
+        self.x = [x_centre - centre + offset for offset in offsets]
+        self.dummies = [self.x[0] - (RES_DUMMIES - k) * RES_PITCH for k in range(RES_DUMMIES)] + \
+                       [self.x[-1] + (k + 1) * RES_PITCH for k in range(RES_DUMMIES)]
+
+    def head(self, k, side):
+        """Top or bottom contact head of active unit k, as its Metal1 box edges (x0, x1, inner y, outer y)."""
+        x = self.x[k]
+        if side == "top":
+            return x + 0.02, x + core.RPPD_WIDTH_UM - 0.02, self.y0 + self.length + HEAD[0], self.y0 + self.length + HEAD[1]
+        return x + 0.02, x + core.RPPD_WIDTH_UM - 0.02, self.y0 - HEAD[0], self.y0 - HEAD[1]
+
+    def outward(self, side, reach):
+        return self.y0 + self.length + reach if side == "top" else self.y0 - reach
+
+    def chain(self, units, entry):
+        """Straps along units in order, entered at side entry of the first; returns the exit side of the last."""
+        side = entry
+        for first, second in zip(units, units[1:]):
+            side = "bottom" if side == "top" else "top"
+            x0, _, inner, _ = self.head(min(first, second), side)
+            _, x1, _, _ = self.head(max(first, second), side)
+            self.drawing.box(METAL[1], x0, inner, x1, self.outward(side, STRAP_REACH))
+        return "bottom" if side == "top" else "top"
+
+    def end_pad(self, k, side, toward=0.0):
+        """Metal1 and Metal2 over a via array at a group's end, widened by toward (+ right, - left)."""
+        x0, x1, inner, _ = self.head(k, side)
+        x0, x1 = (x0, x1 + toward) if toward > 0 else (x0 + toward, x1)
+        outer = self.outward(side, END_PAD_REACH)
+        self.drawing.stack_area(x0, inner, x1, outer, 1, 2)
+        return x0, x1, inner, outer
+
+    def draw(self, trunks, jog_y, line_top):
+        drawing = self.drawing
+        for x in self.x + self.dummies:
+            drawing.place(self.unit, x, self.y0)
+
+        r1 = list(range(self.r1_first, self.r1_last + 1))
+        rc = [k for k, group in enumerate(self.groups) if group == "rc"]
+        r2 = [k for k, group in enumerate(self.groups) if group == "r2"]
+        rc_left, rc_right = [k for k in rc if k < self.r1_first], [k for k in rc if k > self.r1_last]
+        r2_left, r2_right = [k for k in r2 if k < self.r1_first], [k for k in r2 if k > self.r1_last]
+
+        # r1 from e2 at the bottom of its right end to e at the top of its left end
+        if self.chain(r1[::-1], "bottom") != "top":
+            raise SystemExit("r1 must leave its left end at the top")
+        # rc from E3 at the top of its right end, through both halves, to e beside r1
+        rc_link_side = self.chain(rc_right[::-1], "top")
+        if self.chain(rc_left, rc_link_side) != "top":
+            raise SystemExit("rc must end at the top beside r1")
+        # r2 from e to the inner end of its left half, out to the left end, over to its right half and VSS
+        r2_link_side = self.chain(r2_left[::-1], "top")
+        r2_end = self.chain(r2_right, r2_link_side)
+
+        gap_left = (self.x[self.r1_first - 1] + core.RPPD_WIDTH_UM + self.x[self.r1_first]) / 2
+        gap_right = (self.x[self.r1_last] + core.RPPD_WIDTH_UM + self.x[self.r1_last + 1]) / 2
+        line_bottom = self.outward("bottom", END_PAD_REACH)
+
+        # node e: rc's and r1's top heads on one Metal1 plate across the left gap, where e, r1, rc and r2 meet
+        x0, _, inner, _ = self.head(rc_left[-1], "top")
+        _, x1, _, _ = self.head(self.r1_first, "top")
+        plate_top = self.outward("top", END_PAD_REACH)
+        drawing.box(METAL[1], x0, inner, x1, plate_top)
+        self.line(gap_left, line_bottom, jog_y, via_low=inner, via_high=plate_top)
+        trunks.join("e", 4, jog_y, gap_left - LINE_WIDTH / 2, LINK_WIDTH)
+
+        # node e2: r1's right end, by its own line in the right gap
+        pad = self.end_pad(self.r1_last, "bottom", toward=gap_right - self.x[self.r1_last] - core.RPPD_WIDTH_UM + LINE_WIDTH / 2)
+        self.line(gap_right, line_bottom, jog_y)
+        trunks.join("e2", 4, jog_y, gap_right + LINE_WIDTH / 2, LINK_WIDTH)
+        for net in ("e", "e2"):
+            drawing.label(METAL4_TEXT, net, trunks.x[net], jog_y)
+
+        # r2's start: via arrays on rc's end at node e, then Metal3 and Metal4 over to the inner end of r2's left half
+        link_bottom, link_top = line_top - LINK_WIDTH, line_top
+        x0, x1, inner, _ = self.head(rc_left[-1], "top")
+        drawing.via_array(1, x0, inner, x1, plate_top)
+        a0, a1, _, _ = self.end_pad(r2_left[-1], "top")
+        for c0, c1 in ((x0, x1), (a0, a1)):
+            drawing.stack_area(c0, inner, c1, link_top, 2, 4)
+        for level in (3, 4):
+            drawing.box(METAL[level], a1, link_bottom, x0, link_top)
+        drawing.via_array(3, a1 + 0.3, link_bottom, x0 - 0.3, link_top)
+
+        # E3 at the top of rc's right end, its jog on Metal3 and Metal4
+        k = rc_right[-1]
+        a0, a1, inner, outer = self.end_pad(k, "top")
+        e3_y = jog_y + E3_RISE
+        drawing.stack_area(a0, inner, a1, e3_y + LINK_WIDTH / 2, 2, 3)
+        drawing.stack_area(a0, e3_y - LINK_WIDTH / 2, a1, e3_y + LINK_WIDTH / 2, 3, 4)
+        trunks.join("E3", 4, e3_y, a1, LINK_WIDTH)
+        trunk_x, half = trunks.x["E3"], trunks.width["E3"] / 2
+        drawing.box(METAL[3], trunk_x - half, e3_y - LINK_WIDTH / 2, a1, e3_y + LINK_WIDTH / 2)
+        drawing.via_array(3, trunk_x - half, e3_y - LINK_WIDTH / 2, trunk_x + half, e3_y + LINK_WIDTH / 2)
+        drawing.label(METAL4_TEXT, "E3", trunk_x, e3_y)
+
+        # links between the halves of rc and of r2, on Metal2, Metal3 and Metal4 tracks below the string
+        for number, (a, b, side) in enumerate([(rc_right[0], rc_left[0], rc_link_side),
+                                               (r2_left[0], r2_right[0], r2_link_side)]):
+            if side != "bottom":
+                raise SystemExit("the links between halves run below the string")
+            track = line_bottom - 1.0 - (number + 0.5) * LINK_WIDTH - number * 1.0
+            ends = []
+            for k in (a, b):
+                p0, p1, inner, outer = self.end_pad(k, "bottom")
+                drawing.box(METAL[2], p0, inner, p1, track - LINK_WIDTH / 2)
+                ends += [p0, p1]
+            drawing.stack_area(min(ends), track - LINK_WIDTH / 2, max(ends), track + LINK_WIDTH / 2, 2, 4)
+
+        # VSS at the top of r2's right end, carried up to the array's Metal5 ring
+        if r2_end != "top":
+            raise SystemExit("r2 must end at the top")
+        k = r2_right[-1]
+        a0, a1, inner, outer = self.end_pad(k, "top")
+        self.vss_x = (a0, a1)
+        drawing.label(METAL2_TEXT, "VSS", (a0 + a1) / 2, (inner + outer) / 2)
+
+        # dummies: both heads on the tie strips
+        return self.ties()
+
+    def line(self, x, y_low, y_high, via_low=None, via_high=None):
+        """A Metal2 line in a gap beside r1, up to its jog, with a via array onto Metal1 between via_low and via_high."""
+        drawing = self.drawing
+        x0, x1 = x - LINE_WIDTH / 2, x + LINE_WIDTH / 2
+        drawing.stack_area(x0, y_low, x1, y_high - LINK_WIDTH / 2, 2, 3)
+        if via_low is not None:
+            drawing.box(METAL[1], x0, via_low, x1, via_high)
+            drawing.via_array(1, x0, via_low, x1, via_high)
+        drawing.stack_area(x0, y_high - LINK_WIDTH / 2, x1, y_high + LINK_WIDTH / 2, 2, 4)
+
+    def ties(self):
+        """Tie strips along both sides of the string, with the dummies' heads on them; returns (bottom, top)."""
+        drawing = self.drawing
+        left = self.dummies[0] - 1.5
+        right = self.dummies[-1] + core.RPPD_WIDTH_UM + 1.5
+        top = self.outward("top", END_PAD_REACH + 0.6)
+        bottom = self.outward("bottom", END_PAD_REACH + 1.0 + 2 * LINK_WIDTH + 1.0 + 1.6)
+        strip = drawing.pcell("ptap1", w=f"{right - left:g}u", l="1u")
+        for y in (bottom, top):
+            drawing.place(strip, left, y)
+        for x in self.dummies:
+            drawing.box(METAL[1], x + 0.02, self.outward("top", HEAD[0]), x + core.RPPD_WIDTH_UM - 0.02, top + 0.5)
+            drawing.box(METAL[1], x + 0.02, bottom + 0.5, x + core.RPPD_WIDTH_UM - 0.02, self.outward("bottom", HEAD[0]))
+        for x in (left + 0.08, right - 0.92):
+            drawing.box(METAL[1], x, bottom + 0.08, x + 0.84, top + 0.92)
+        self.top_strip = top
+        return bottom, top + 1.0
 
 
 def render(gds, image):
@@ -351,19 +614,36 @@ def main():
     arguments = parser.parse_args()
 
     drawing = Drawing()
-    # the divider sits between the outer trunks and the array's trunks, the matched string under all three
-    trunks = Trunks(drawing)
-    x0 = trunks.add(OUTER_TRUNKS, 1.0) + 6.0
-    divider_units = core.RB1_UNITS + core.RB2_UNITS + core.RT1_UNITS + core.RT2_UNITS + 2 * RES_DUMMIES
-    array_x0 = trunks.add(ARRAY_TRUNKS, x0 + divider_units * RES_PITCH + 4.0) + 4.0 + 2 * TIE_SIDE
 
-    matched_top, _ = draw_string(drawing, trunks, x0, 14.0, matched_order(), core.MATCHED_UNIT_L_UM,
-                                 {"r1": ("e2", "e"), "r2": ("e", "VSS"), "rc": ("E3", "e")})
-    divider_top, _ = draw_string(
-        drawing, trunks, x0, matched_top + 10.0, divider_order(), core.DIVIDER_UNIT_L_UM,
+    # the divider on the left, the trunks between it and the array, the matched string under the trunks
+    divider_x0 = 4.0
+    divider_units = core.RB1_UNITS + core.RB2_UNITS + core.RT1_UNITS + core.RT2_UNITS + 2 * RES_DUMMIES
+    trunks = Trunks(drawing, divider_x0 + divider_units * RES_PITCH + 3.0)
+    array_x0 = trunks.right + 2.0 + 2 * TIE_SIDE
+
+    string_y0 = 16.0
+    matched = MatchedString(drawing, (trunks.x["e"] + trunks.x["e2"]) / 2, string_y0)
+    line_top = matched.outward("top", END_PAD_REACH + 0.6 + 1.0 + 0.6 + LINK_WIDTH)
+    jog_y = line_top + 0.6 + LINK_WIDTH / 2
+    matched.draw(trunks, jog_y, line_top)
+
+    divider_y0 = jog_y + E3_RISE + LINK_WIDTH / 2 + 1.0 + 12.0
+    divider_top, _ = draw_divider(
+        drawing, trunks, divider_x0, divider_y0, divider_order(), core.DIVIDER_UNIT_L_UM,
         {"rb1": ("VCORE", "VBG"), "rb2": ("VBG", "VSS"), "rt1": ("VCORE", "VTAP"), "rt2": ("VTAP", "VSS")})
-    array_top = draw_array(drawing, trunks, array_x0, matched_top + 4.0, matched_top - 0.5)
-    trunks.draw(0.0, max(divider_top, array_top) + 3.0)
+    array_right, array_top = draw_array(drawing, trunks, array_x0, divider_y0 + 0.5)
+
+    # r2's return: up from its pad to the array's Metal5 ring
+    a0, a1 = matched.vss_x
+    ring_y = divider_y0 + 0.5
+    drawing.box(METAL[2], a0, matched.outward("top", HEAD[0]), a1, ring_y)
+    drawing.box(METAL[1], a0, matched.top_strip + 0.08, a1, matched.top_strip + 0.92)
+    drawing.via_array(1, a0, matched.top_strip + 0.08, a1, matched.top_strip + 0.92)
+    drawing.stack_area(a0, ring_y - 0.45, a1, ring_y + 0.45, 2, 5)
+    if not (array_x0 < a0 and a1 < array_right):
+        raise SystemExit("r2's end must lie under the array to return to VSS there")
+
+    trunks.draw(max(divider_top, array_top) + 3.0)
 
     arguments.gds.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(arguments.gds))

@@ -13,11 +13,16 @@ RPPD_WIDTH_UM = 2.0
 RPPD_HEAD_OHM = 35.0
 RPPD_OHM_PER_UM = 129.2
 
-# r1, r2 and rc share one unit, so they can be drawn as one interdigitated string
-MATCHED_UNIT_L_UM = 2.14
-R1_UNITS = 22
-R2_UNITS = 76
-RC_UNITS = 39
+# r1, r2 and rc share one unit of about 620 ohm, long enough that its contacts are a twentieth of it
+MATCHED_UNIT_L_UM = 4.54
+R1_UNITS = 11
+R2_UNITS = 38
+RC_UNITS = 18
+
+# dummies of the array's ring, as drawn by layout/bgr_core.py: one nx=1 at each end of the 16 active rows,
+# and a dummy row at the top and the bottom that repeats its neighbour's 8 nx=1 and 4 nx=8 between two more ends
+DUMMY_NX1_UNITS = 2 * 16 + 2 * (2 + 8)
+DUMMY_NX8_UNITS = 2 * 4
 
 # base divider and tap share a second, longer unit of about 25 kohm
 DIVIDER_UNIT_L_UM = 193.2
@@ -54,6 +59,11 @@ def netlist(r2_units=R2_UNITS, rc_units=RC_UNITS, r1_units=R1_UNITS, unit_l_um=M
     lines += [f"xq2_{k} C2 VBG e2 VSS npn13G2 Nx={Q2_NX} selft=0" for k in range(1, Q2_UNITS + 1)]
     lines += ["", "* q3, the curvature transistor at the density of q1"]
     lines += [f"xq3_{k} C3 VBG E3 VSS npn13G2 Nx=1 selft=0" for k in range(1, Q3_UNITS + 1)]
+    lines += ["", "* dummies, collector on vcore so that the model has an operating point, base and emitter on vss",
+              f"* each nx={Q2_NX} dummy is written as the {Q2_NX} single emitters that the extraction finds in it, because the",
+              f"* nx={Q2_NX} model with every terminal but its collector on vss gives no operating point at fast_hot"]
+    dummies = DUMMY_NX1_UNITS + Q2_NX * DUMMY_NX8_UNITS
+    lines += [f"xqd_{k} VCORE VSS VSS VSS npn13G2 Nx=1 selft=0" for k in range(1, dummies + 1)]
     lines += ["", "* r1, delta vbe of 54.7 mV at 8 uA"]
     lines += string("xr1", "e2", "e", r1_units, "r1", unit_l_um, "matched unit")
     lines += ["", "* r2, centred for equal and opposite tilts at slow_cold and fast_hot (runs/rc_sweep.md)"]
