@@ -17,7 +17,8 @@ buffer follows VTAP:
 Every parameter comes from a block simulation at the corner (caduceusref.model_bench): the
 base-emitter voltage and base current of a Q1, Q2 and Q3 unit against collector current, the core's
 resistor strings, the collector current ratio that the loads and the core amplifier hold, I_Z per
-volt of VTAP, and the buffer's gain and offset.
+volt of VTAP, and the buffer's gain and offset. A voltage can be added at VCORE and at VTAP, where the
+noise of the core and of the tap enters, so that the model's sensitivities carry them to VREF.
 """
 
 import math
@@ -106,6 +107,8 @@ class CoreParameters:
     iz_per_volt: float
     buffer_gain: float
     buffer_offset_v: float
+    vcore_offset_v: float = 0.0
+    vtap_offset_v: float = 0.0
 
 
 @dataclass
@@ -177,8 +180,8 @@ def solve_core(p):
         # divider, tap and buffer
         base_current = (p.q1_units * p.q1.base(q1_current) + p.q2_units * p.q2.base(q2_current)
                         + p.q3_units * p.q3.base(q3_current))
-        vcore = vbg * (1 + p.rb1 / p.rb2) + p.rb1 * base_current
-        previous, vtap = vtap, vcore * p.rt2 / (p.rt1 + p.rt2)
+        vcore = vbg * (1 + p.rb1 / p.rb2) + p.rb1 * base_current + p.vcore_offset_v
+        previous, vtap = vtap, vcore * p.rt2 / (p.rt1 + p.rt2) + p.vtap_offset_v
         iz = p.iz_per_volt * vtap
         if previous is not None and abs(vtap - previous) < CURVATURE_TOLERANCE_V:
             break
@@ -198,9 +201,11 @@ def vref_curve(parameters):
     return [solve_core(p) for p in parameters]
 
 
-def sensitivity(p, change, step):
-    """dVREF per unit of a parameter change at one temperature: change(p, step) returns the changed parameters."""
-    return (solve_core(change(p, step)).vref - solve_core(change(p, -step)).vref) / (2 * step)
+def sensitivity(p, change, step, output="vref"):
+    """d(output) per unit of a parameter change at one temperature: change(p, step) returns the changed parameters.
+
+    output names a field of CoreSolution, VREF unless told."""
+    return (getattr(solve_core(change(p, step)), output) - getattr(solve_core(change(p, -step)), output)) / (2 * step)
 
 
 class ShiftedUnit:
@@ -237,3 +242,13 @@ def scale_iz(p, step):
 
 def add_buffer_offset(p, step):
     return replace(p, buffer_offset_v=p.buffer_offset_v + step)
+
+
+def add_vcore_offset(p, step):
+    """A voltage added to VCORE after the divider, as a noise source of the core would add it."""
+    return replace(p, vcore_offset_v=p.vcore_offset_v + step)
+
+
+def add_vtap_offset(p, step):
+    """A voltage added to VTAP after the tap, as the tap's own noise would add it."""
+    return replace(p, vtap_offset_v=p.vtap_offset_v + step)

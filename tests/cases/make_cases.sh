@@ -17,7 +17,7 @@ trap 'rm -rf "$scratch"' EXIT
     done
 } > "$scratch/.spiceinit"
 
-for case in divider_tc resistor_noise rppd_reversed device_stress mos_margin noise_blocks rppd_typical rppd_mismatch_off; do
+for case in divider_tc resistor_noise rppd_reversed device_stress mos_margin noise_model_blocks rppd_typical rppd_mismatch_off; do
     mkdir "$scratch/$case"
     cp "$cases/$case/$case.sp" "$scratch/$case/"
     (cd "$scratch/$case" && SPICE_USERINIT_DIR="$scratch" ngspice -b "$case.sp" > ngspice.log 2>&1) || {
