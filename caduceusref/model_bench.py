@@ -10,8 +10,9 @@ from caduceusref import blocks, corenet, mismatch, model, noise_model, spiceio, 
 from caduceusref.blocks import BlockSimError
 from caduceusref.spiceio import SpiceDataError
 
-TEMPERATURES_C = np.arange(-20.0, 85.0 + 1e-9, 5.0)
-SWEEP = "dc temp -20 85 5"
+# a grid of 1 C, so that 27 C and every corner's temperature are points of it
+TEMPERATURES_C = np.arange(-20.0, 85.0 + 1e-9, 1.0)
+SWEEP = "dc temp -20 85 1"
 
 # unit currents, ten a decade, wide enough for every corner's collector and curvature currents
 UNIT_CURRENTS_A = 10.0 ** np.linspace(-7.7, -5.7, 21)
@@ -60,8 +61,17 @@ class Bias:
     iz_per_volt: np.ndarray
     buffer_gain: np.ndarray
     buffer_offset_v: np.ndarray
+    buffer_gain_2v048: np.ndarray
     gm_over_i: dict
-    ratio_per_d2_volt: float
+    ratio_per_d2_volt: np.ndarray
+
+
+def temperature_index(temp_c):
+    """The index of a temperature on the model's grid, which must hold it exactly."""
+    matches = np.flatnonzero(np.abs(TEMPERATURES_C - temp_c) < 1e-9)
+    if matches.size != 1:
+        raise ValueError(f"{temp_c:g} C is not a point of the model's temperature grid")
+    return int(matches[0])
 
 
 def device_probe(path, quantity):
@@ -76,7 +86,7 @@ def sweep_table(path, columns):
     if data[0, 0] > data[-1, 0]:
         data = data[::-1]
     if data.shape[0] != TEMPERATURES_C.size or np.max(np.abs(data[:, 0] - TEMPERATURES_C)) > 1e-6:
-        raise SpiceDataError(f"{path}: the sweep is not -20 C to 85 C in steps of 5 C")
+        raise SpiceDataError(f"{path}: the sweep is not -20 C to 85 C in steps of 1 C")
     return data[:, 1:]
 
 
@@ -162,6 +172,7 @@ def bias_blocks(context, core, units, strings):
     lines = [
         "vsupply vdd 0 {vdd}",
         "vrange range 0 0",
+        "vrange_on range_on 0 {vdd}",
         f"bc1 c1 0 i = {_pwl_of_temperature(ptat)}",
         f"bc2 c2 0 i = {_pwl_of_temperature(ptat)}",
         f"bc3 c3 0 i = {_pwl_of_temperature(ptat)}",
@@ -180,27 +191,32 @@ def bias_blocks(context, core, units, strings):
         "xrz vsense 0 curv_rz",
         "xbuffer vdd 0 vtap vref vref range vbp vgpc ref_buffer",
         "xbuffer_low vdd 0 vtap_low vref_low vref_low range vbp vgpc ref_buffer",
+        "xbuffer_2v048 vdd 0 vtap vref_2v048 vref_2v048 range_on vbp vgpc ref_buffer",
+        "xbuffer_2v048_low vdd 0 vtap_low vref_2v048_low vref_2v048_low range_on vbp vgpc ref_buffer",
         "cload vref 0 100p",
         "cload_low vref_low 0 100p",
+        "cload_2v048 vref_2v048 0 100p",
+        "cload_2v048_low vref_2v048_low 0 100p",
         ".control",
         f"option temp={MISMATCH_C:g}",
         "op",
         "print " + " ".join(device_probe(path, q) for path in GM_OVER_I_DEVICES.values() for q in ("gm", "ids"))
-        + " i(vd2) > devices.txt",
-        f"alter vd2_offset dc = {D2_STEP_V}",
-        "op",
-        "print i(vd2) > devices_d2.txt",
-        "alter vd2_offset dc = 0",
+        + " > devices.txt",
         "set wr_singlescale", "set wr_vecnames", SWEEP,
         "let iz = -i(bve3)",
-        "wrdata bias.txt i(vd2) iz v(vref) v(vref_low)",
+        "wrdata bias.txt i(vd2) iz v(vref) v(vref_low) v(vref_2v048) v(vref_2v048_low)",
+        f"alter vd2_offset dc = {D2_STEP_V}",
+        SWEEP,
+        "wrdata bias_d2.txt i(vd2)",
         ".endc",
     ]
     blocks.run_deck(context, "bias", "model block: loads, core amplifier, curvature bias and buffer around a forced core",
                     "\n".join(lines))
 
-    data = sweep_table(context.folder / "bias.txt", 4)
+    data = sweep_table(context.folder / "bias.txt", 6)
     gain = (data[:, 2] - data[:, 3]) / TAP_STEP_V
+    gain_2v048 = (data[:, 4] - data[:, 5]) / TAP_STEP_V
+    stepped = sweep_table(context.folder / "bias_d2.txt", 1)[:, 0]
 
     # gm/I of the matched groups, and the collector ratio's change per volt of offset at D2
     values = dict(spiceio.read_values(context.folder / "devices.txt"))
@@ -213,17 +229,14 @@ def bias_blocks(context, core, units, strings):
         if not (math.isfinite(gm) and math.isfinite(ids)) or gm <= 0 or ids == 0:
             raise SpiceDataError(f"devices.txt: {path} has no operating point (gm {gm}, ids {ids})")
         gm_over_i[group] = gm / abs(ids)
-    stepped = dict(spiceio.read_values(context.folder / "devices_d2.txt"))
-    if "i(vd2)" not in values or "i(vd2)" not in stepped:
-        raise SpiceDataError("devices.txt or devices_d2.txt holds no i(vd2)")
-    nominal = int(np.argmin(np.abs(TEMPERATURES_C - MISMATCH_C)))
-    ratio_per_d2_volt = -(stepped["i(vd2)"] - values["i(vd2)"]) / ptat[nominal] / D2_STEP_V
+    ratio_per_d2_volt = -(stepped - data[:, 0]) / ptat / D2_STEP_V
 
     return Bias(
         collector_ratio=1 - data[:, 0] / ptat,
         iz_per_volt=data[:, 1] / VTAP_TARGET_V,
         buffer_gain=gain,
         buffer_offset_v=data[:, 2] - gain * VTAP_TARGET_V,
+        buffer_gain_2v048=gain_2v048,
         gm_over_i=gm_over_i,
         ratio_per_d2_volt=ratio_per_d2_volt,
     )
@@ -232,7 +245,7 @@ def bias_blocks(context, core, units, strings):
 def whole_circuit(context):
     """VREF of the whole circuit on the 1.024 V range, -20 C to 85 C, from its settled operating point."""
     root = blocks.ROOT
-    sweep = "dc temp 85 -20 -5" if context.temp > 50 else SWEEP
+    sweep = "dc temp 85 -20 -1" if context.temp > 50 else SWEEP
     lines = [
         "vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})",
         "rsupply vdd_src vdd 1",
@@ -268,7 +281,7 @@ def parameters(core, units, strings, bias):
     ]
 
 
-def mismatch_budget(point, bias):
+def mismatch_budget(point, bias, index):
     """The standard deviation of VREF at 27 C from the kit's mismatch draws and the model's own sensitivities."""
     solution = model.solve_core(point)
     sensitivities = {}
@@ -282,7 +295,7 @@ def mismatch_budget(point, bias):
         sensitivities[name] = model.sensitivity(point, model.scale_resistor(name), 1e-3)
     ratio = model.sensitivity(point, model.scale_collector_ratio, 1e-4)
     sensitivities["loads_mirror"] = ratio
-    sensitivities["amp_pair"] = ratio * bias.ratio_per_d2_volt
+    sensitivities["amp_pair"] = ratio * bias.ratio_per_d2_volt[index]
     iz = model.sensitivity(point, model.scale_iz, 1e-3)
     sensitivities.update(curv_sink=iz, curv_copy=iz, rz=-iz, curv_pair=iz / solution.vtap, curv_load=iz / solution.vtap)
 
@@ -309,17 +322,23 @@ def main():
 
     spiceio.write_table(context.folder / "model_vref.txt", ["temp", "vref_model", "vref_transistors"],
                         [TEMPERATURES_C, modelled, transistors])
-    nominal = int(np.argmin(np.abs(TEMPERATURES_C - MISMATCH_C)))
-    terms = solutions[nominal]
+    nominal = temperature_index(MISMATCH_C)
     with open(context.folder / "model_terms.txt", "w") as terms_file:
-        for name, value in vars(terms).items():
+        for name, value in vars(solutions[nominal]).items():
             terms_file.write(f"{name} = {value:.9g}\n")
 
-    spectrum = noise_model.noise_spectrum(context)
+    # the noise at the corner's own temperature, where the whole circuit and the blocks run
+    corner = temperature_index(context.temp)
+    gains = {0: points[corner].buffer_gain, 1: bias.buffer_gain_2v048[corner]}
+    spectrum = noise_model.noise_spectrum(context, points[corner], gains, bias.ratio_per_d2_volt[corner])
     spiceio.write_table(context.folder / "model_noise.txt", ["frequency", "density_model", "density_model_2v048"],
                         [spectrum.frequency] + [spectrum.ranges[r].density for r in noise_model.RANGES])
+    spiceio.write_table(context.folder / "transistor_noise.txt",
+                        ["frequency", "density_transistors", "density_transistors_2v048"],
+                        [spectrum.frequency] + [spectrum.ranges[r].transistor_density for r in noise_model.RANGES])
+    (context.folder / "model_noise_blocks.md").write_text(noise_model.block_table(spectrum) + "\n")
 
-    budget = mismatch_budget(points[nominal], bias)
+    budget = mismatch_budget(points[nominal], bias, nominal)
     (context.folder / "model_budget.md").write_text(mismatch.table(budget) + "\n")
 
     box = tc.box_tc(TEMPERATURES_C, modelled)
@@ -333,6 +352,8 @@ def main():
         suffix = "" if range_pin == 0 else "_2v048"
         print(f"model_noise_uv{suffix} = {result.rms_uv:.6g}")
         print(f"model_noise_pp_uv{suffix} = {result.peak_to_peak_uv:.6g}")
+        print(f"transistor_noise_uv{suffix} = {result.transistor_rms_uv:.6g}")
+        print(f"transistor_noise_pp_uv{suffix} = {result.transistor_peak_to_peak_uv:.6g}")
 
 
 if __name__ == "__main__":

@@ -17,8 +17,9 @@ from kit import CORNERS, ROOT, header, prepare  # noqa: E402
 
 LEAVES = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
 LOCKED = ["tt", "slow_cold", "fast_hot"]
-FIGURES = ["vref_error_mv", "model_vref_27c_v", "model_tc_ppm", "transistor_tc_ppm", "model_sigma_mv", "model_noise_uv",
-           "model_noise_pp_uv", "model_noise_uv_2v048", "model_noise_pp_uv_2v048"]
+NOISE_FIGURES = [f"{source}_noise{kind}_uv{suffix}" for suffix in ("", "_2v048") for source in ("model", "transistor")
+                 for kind in ("", "_pp")]
+FIGURES = ["vref_error_mv", "model_vref_27c_v", "model_tc_ppm", "transistor_tc_ppm", "model_sigma_mv"] + NOISE_FIGURES
 ROW_LIMIT_MV = 1.0
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -92,25 +93,44 @@ def record(out, folder, with_fault):
              "(`python3 -m caduceusref.model_bench`, the command of the model row) at the locked corners "
              f"{cores_run} that `signoff extract signoff/bgr_core.toml bgr_core` writes "
              "from the drawn layout, with selft=0 put back on its npn13G2 lines. The sigma is the model's standard "
-             "deviation of VREF at 27 C from the kit's mismatch parameters. Noise figures are the model's, "
-             "from block .noise runs, 1 Hz to 1 kHz in uVrms and 0.1 Hz to 10 Hz in uVpp.", "",
+             "deviation of VREF at 27 C from the kit's mismatch parameters.", "",
              "| core | corner | largest error, mV | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C "
-             "| sigma at 27 C, mV | noise, uVrms | noise 0.1 to 10 Hz, uVpp | noise at 2.048 V, uVrms "
-             "| noise 0.1 to 10 Hz at 2.048 V, uVpp |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| sigma at 27 C, mV |",
+             "|---|---|---|---|---|---|---|"]
     for core, corner, f in rows:
         lines.append(f"| {core} | {corner} | {f['vref_error_mv']:.4f} | {f['model_vref_27c_v']:.6f} | "
-                     f"{f['model_tc_ppm']:.2f} | {f['transistor_tc_ppm']:.2f} | {f['model_sigma_mv']:.2f} | {f['model_noise_uv']:.2f} | "
-                     f"{f['model_noise_pp_uv']:.1f} | {f['model_noise_uv_2v048']:.2f} | {f['model_noise_pp_uv_2v048']:.1f} |")
+                     f"{f['model_tc_ppm']:.2f} | {f['transistor_tc_ppm']:.2f} | {f['model_sigma_mv']:.2f} |")
     lines += ["", f"The model row allows {ROW_LIMIT_MV:g} mV. "
               + (f"Missed: {', '.join(missed)}." if missed else "Every run above meets it.")]
+
+    lines += ["", "## Noise, model and transistors", "",
+              "The model's noise is composed from block .noise runs: each block alone at the whole circuit's operating "
+              "point, its density carried to VREF by the model's sensitivities at the corner's temperature and summed "
+              "in power (caduceusref/noise_model.py). The transistors' noise is the .noise of the whole circuit at VREF "
+              "in the same run. Both are integrated from 1 Hz to 1 kHz in uVrms, and from 0.1 Hz to 10 Hz in uVpp as "
+              "6.6 times the rms, with 100 pF on VREF.", "",
+              "| core | corner | range | model, uVrms | transistors, uVrms | model less transistors | model, uVpp "
+              "| transistors, uVpp |",
+              "|---|---|---|---|---|---|---|---|"]
+    for core, corner, f in rows:
+        for suffix, label in (("", "1.024 V"), ("_2v048", "2.048 V")):
+            model_uv, transistor_uv = f[f"model_noise_uv{suffix}"], f[f"transistor_noise_uv{suffix}"]
+            lines.append(f"| {core} | {corner} | {label} | {model_uv:.3f} | {transistor_uv:.3f} | "
+                         f"{100 * (model_uv / transistor_uv - 1):+.2f} % | {f[f'model_noise_pp_uv{suffix}']:.1f} | "
+                         f"{f[f'transistor_noise_pp_uv{suffix}']:.1f} |")
+    shown_core = "extracted"
+    for corner in LOCKED:
+        lines += ["", f"### Noise by block, {shown_core} core, {corner}", "",
+                  "Each block's transfer to VREF from the model, its rms at VREF from 1 Hz to 1 kHz and its share of "
+                  "the composed power (model_noise_blocks.md of the run).", "",
+                  (folder / shown_core / corner / "model_noise_blocks.md").read_text().rstrip()]
 
     # the terms of the brokaw relation and the mismatch budget, extracted core at tt
     tt = folder / "extracted" / "tt"
     terms = dict(line.split(" = ") for line in (tt / "model_terms.txt").read_text().splitlines())
-    lines += ["", "## Terms at 25 C, extracted core, tt", "",
-              "The model's terms of VBG = VBE1 + PTAT term + curvature term, and what follows it, at the grid point "
-              "nearest 27 C (model_terms.txt of the run).", "",
+    lines += ["", "## Terms at 27 C, extracted core, tt", "",
+              "The model's terms of VBG = VBE1 + PTAT term + curvature term, and what follows it, at 27 C "
+              "(model_terms.txt of the run).", "",
               "| Term | Value |", "|---|---|"]
     lines += [f"| {name} | {float(value):.6g} |" for name, value in terms.items()]
     lines += ["", "## Mismatch budget at 27 C, extracted core, tt", "",
