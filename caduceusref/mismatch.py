@@ -25,12 +25,6 @@ MOS_PARAMETERS = "sg13g2_moshv_mismatch.lib"
 MOS_MISMATCH = "sg13g2_moshv_mod_mismatch.lib"
 MOS_STAT = "sg13g2_moshv_stat.lib"
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
-KELVIN = 273.15
-
-# VBG per unit of collector ratio error IC2/IC1 - 1 set by the loads mirror, at tt
-VBG_PER_COLLECTOR_RATIO_V = 0.49
-
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -60,7 +54,6 @@ class Draw:
 @dataclass(frozen=True)
 class Bipolar:
     area_sigma: float
-    ideality: float
     process_is_sigma: float
 
 
@@ -69,9 +62,6 @@ class Resistor:
     sheet_sigma_um: float
     width_sigma_um15: float
     length_sigma_um15: float
-    sheet_offset_um: float
-    width_offset_um15: float
-    length_offset_um15: float
     width_bias_um: float
     model_xw_um: float
     head_ohm_um: float
@@ -276,13 +266,9 @@ def read_npn(folder):
         mismatch.fail(f"{what} has the sigma '{draw.variation}', not a number, so its scaling is not read here")
     area_sigma = float(draw.variation) / mismatch.divisor(draw, parameters, what)
 
-    model_name = positional(line)[-1]
-    card = mismatch.model(model_name)
-    ideality = mismatch.value(card, "nf", f"npn13G2 model {model_name}")
-
     stat = _File(folder, HBT_STAT)
     process = _process_sigma(stat, _file_parameters(stat), "vbic_is", "npn13G2 saturation current")
-    return Bipolar(area_sigma=area_sigma, ideality=ideality, process_is_sigma=process)
+    return Bipolar(area_sigma=area_sigma, process_is_sigma=process)
 
 
 def read_rppd(folder):
@@ -307,7 +293,7 @@ def read_rppd(folder):
         draw = mismatch.draw(device[name], what)
         nominal = mismatch.number(draw.nominal, what)
         variation = mismatch.number(draw.variation, f"{what} sigma") / mismatch.divisor(draw, parameters, what)
-        draws[name] = (nominal, variation * nominal if draw.function == "gauss" else variation)
+        draws[name] = variation * nominal if draw.function == "gauss" else variation
 
     smm_rsh = mismatch.value(card, "smm_rsh", "rppd model") / 100
     smm_w = mismatch.value(card, "smm_w", "rppd model")
@@ -338,12 +324,9 @@ def read_rppd(folder):
     stat = _File(folder, RES_STAT)
     process = _process_sigma(stat, _file_parameters(stat), "rsh_rppd", "rppd sheet resistance")
     return Resistor(
-        sheet_sigma_um=smm_rsh * draws["nsmm_rsh"][1],
-        width_sigma_um15=smm_w * draws["nsmm_w"][1],
-        length_sigma_um15=smm_l * draws["nsmm_l"][1],
-        sheet_offset_um=smm_rsh * draws["nsmm_rsh"][0],
-        width_offset_um15=smm_w * draws["nsmm_w"][0],
-        length_offset_um15=smm_l * draws["nsmm_l"][0],
+        sheet_sigma_um=smm_rsh * draws["nsmm_rsh"],
+        width_sigma_um15=smm_w * draws["nsmm_w"],
+        length_sigma_um15=smm_l * draws["nsmm_l"],
         width_bias_um=width_bias,
         model_xw_um=model_xw,
         head_ohm_um=head,
@@ -408,18 +391,10 @@ def read_kit(folder=None):
 
 # device sigmas
 
-def thermal_voltage(temperature_c=27.0):
-    return BOLTZMANN_OVER_Q * (temperature_c + KELVIN)
-
-
 def npn_is_sigma(kit, instances=1):
     """Relative saturation current of instances in parallel. Each instance draws its own area, whatever its Nx."""
     _check_count(instances, "instances")
     return kit.npn.area_sigma / math.sqrt(instances)
-
-
-def vbe_sigma(kit, instances=1, temperature_c=27.0):
-    return kit.npn.ideality * thermal_voltage(temperature_c) * npn_is_sigma(kit, instances)
 
 
 def rppd_unit_sigma(kit, w_um, l_um):
@@ -439,21 +414,6 @@ def rppd_unit_sigma(kit, w_um, l_um):
     body = rppd.sheet_ohm * l_um / effective_width
     heads = rppd.heads * rppd.head_ohm_um / w_um
     return math.sqrt(sheet**2 + across**2 + along**2) * body / (body + heads)
-
-
-def rppd_unit_offset(kit, w_um, l_um):
-    """Relative shift of one unit's mean under mismatch, where the kit centres its draws of deviations away from 0."""
-    _check_geometry(w_um, l_um)
-    rppd = kit.rppd
-    width = w_um + rppd.width_bias_um
-    effective_width = width + rppd.model_xw_um
-    sheet = math.expm1(rppd.sheet_offset_um / math.sqrt(width * l_um))
-    across = rppd.width_offset_um15 / math.sqrt(l_um)
-    along = rppd.length_offset_um15 / math.sqrt(width)
-    body = rppd.sheet_ohm * l_um / effective_width
-    heads = rppd.heads * rppd.head_ohm_um / w_um
-    shifted = body * (1 + sheet) * (l_um + along) / l_um * effective_width / (effective_width + across)
-    return (shifted - body) / (body + heads)
 
 
 def rppd_string_sigma(kit, w_um, l_um, units):
@@ -616,9 +576,14 @@ def _uniform(devices, group, path):
 
 
 def core_units(path=CIRCUITS / "bgr_core.spice"):
-    """Unit count and geometry of q1, q2 and q3 (by collector port) and of each resistor string of bgr_core."""
+    """Unit count and geometry of q1, q2 and q3 (by collector port) and of each resistor string of bgr_core.
+
+    Dummy npn13G2 units, with base and emitter on VSS, are left out."""
     groups = {name: [] for name in list(CORE_BIPOLARS.values()) + list(CORE_STRINGS)}
     for device in read_leaf(path).values():
+        if device.model == "npn13g2" and {node.lower() for node in device.nodes[1:3]} == {"vss"}:
+            # a dummy, its base and emitter on VSS, carries no current and draws nothing that moves VREF
+            continue
         if device.model == "npn13g2":
             group = CORE_BIPOLARS.get(device.nodes[0].lower())
             if group is None:
@@ -647,12 +612,6 @@ def core_units(path=CIRCUITS / "bgr_core.spice"):
     return units
 
 
-def vref_per_vbg(units):
-    """VTAP over VBG through the base divider and the tap, which sets VREF on the 1.024 V range."""
-    base = (units["rb1"].count + units["rb2"].count) / units["rb2"].count
-    return base * units["rt2"].count / (units["rt1"].count + units["rt2"].count)
-
-
 def matched(path, names):
     """The common geometry (w, l, ng, m) of devices that must be drawn alike."""
     devices = read_leaf(path)
@@ -668,16 +627,6 @@ def loads_mirror_sigma(kit, gm_over_i, circuits=CIRCUITS):
     """Relative error of the collector ratio IC2/IC1 that the PMOS mirror of bgr_loads sets."""
     w, l, ng, m = matched(Path(circuits) / "bgr_loads.spice", ["xmp_mirror_a", "xmp_mirror_b"])
     return mirror_ratio_sigma(kit, "pmos", w, l, gm_over_i, ng, m)
-
-
-def loads_mirror_vbg_sigma(kit, gm_over_i, volts_per_ratio=VBG_PER_COLLECTOR_RATIO_V, circuits=CIRCUITS):
-    return volts_per_ratio * loads_mirror_sigma(kit, gm_over_i, circuits)
-
-
-def buffer_pair_vref_sigma(kit, gm_over_i, gain=1.0, circuits=CIRCUITS):
-    """VREF from the input offset of the buffer's pair, which the loop adds to VTAP and multiplies by its gain."""
-    w, l, ng, m = matched(Path(circuits) / "ref_buffer.spice", ["xmp_in_fb", "xmp_in_tap"])
-    return gain * pair_offset_sigma(kit, "pmos", w, l, gm_over_i, ng, m)
 
 
 # budget
