@@ -8,7 +8,7 @@ operating point, and gives its noise in the quantity through which the model see
 | core, bipolars and resistors of bgr_core | VCORE | collectors, and I_Z into E3; an ideal loop holds IC2/IC1 |
 | tap, RT1 and RT2 of bgr_core | VTAP | every other port of bgr_core |
 | PMOS mirror, bgr_loads | relative IC2/IC1 | collector currents, VCORE and D2 |
-| core amplifier, bgr_amp | D2 against its reference | an ideal follower from VCORE to D2 |
+| core amplifier, bgr_amp | D2 against its reference, and the current into D2 over IC2 | an ideal follower from VCORE to D2 |
 | curvature bias, curv_bias and curv_rz | relative I_Z | VTAP, its bias and E3 |
 | buffer, ref_buffer | VREF | VTAP and its bias |
 
@@ -67,20 +67,24 @@ IZ_STEP = 1e-3
 # relative slack when comparing frequency grids, above wrdata's 9 digits
 GRID_TOLERANCE = 1e-7
 
-BLOCKS = ("core", "tap", "loads", "amp", "curv", "buffer")
+BLOCKS = ("core", "tap", "loads", "amp", "amp_current", "curv", "buffer")
 BLOCK_NAMES = {
     "core": "core bipolars and resistors",
     "tap": "tap",
     "loads": "PMOS mirror",
-    "amp": "core amplifier",
+    "amp": "core amplifier, referred to D2",
+    "amp_current": "core amplifier, current into D2",
     "curv": "curvature bias",
     "buffer": "buffer",
 }
+# the blocks ahead of the buffer, each run in a deck of its own; the amplifier's deck gives two outputs
+BLOCK_DECKS = ("core", "tap", "loads", "amp", "curv")
 QUANTITIES = {
     "core": "VCORE, V",
     "tap": "VTAP, V",
     "loads": "IC2/IC1, relative",
     "amp": "D2, V",
+    "amp_current": "IC2/IC1, relative",
     "curv": "I_Z, relative",
     "buffer": "VREF, V",
 }
@@ -152,6 +156,7 @@ def transfers(point, gain, ratio_per_d2_volt):
         "tap": gain * vtap(model.add_vtap_offset, VOLT_STEP),
         "loads": gain * ratio,
         "amp": gain * ratio * ratio_per_d2_volt / point.collector_ratio,
+        "amp_current": gain * ratio,
         "curv": gain * vtap(model.scale_iz, IZ_STEP),
         "buffer": model.sensitivity(point, model.add_buffer_offset, VOLT_STEP),
     }
@@ -369,20 +374,15 @@ def sweep():
     return f"dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
 
 
-def noise_lines(output, source, noise_file, op_file):
-    """Operating point, its node voltages, and the .noise density at output; ngspice's default solver, as KLU breaks .noise."""
-    return [
-        ".control",
-        "op",
-        "set numdgt=10",
-        f"print all > {op_file}",
-        f"noise {output} {source} {sweep()}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "setplot noise1",
-        f"wrdata {noise_file} onoise_spectrum",
-        ".endc",
-    ]
+def noise_lines(op_file, *runs):
+    """Operating point and its node voltages, then for each (output, source, file) the .noise density at output.
+
+    ngspice's default solver is kept, as KLU breaks .noise, and each run adds two plots, the density first."""
+    lines = [".control", "op", "set numdgt=10", f"print all > {op_file}", "set wr_singlescale", "set wr_vecnames"]
+    for index, (output, source, noise_file) in enumerate(runs):
+        lines += [f"noise {output} {source} {sweep()}", f"setplot noise{2 * index + 1}",
+                  f"wrdata {noise_file} onoise_spectrum"]
+    return lines + [".endc"]
 
 
 def whole_deck(range_pin, probes):
@@ -431,7 +431,7 @@ def core_deck(whole, currents):
         f"bloop vcore 0 v = {volts(whole, 'vcore')} + {CORE_LOOP_V_PER_A:g} * ({ratio:.12g} * i(vc1) - i(vc2))",
         "xcore vcore vbg vtap c1 c2 c3 e3 0 bgr_core",
         *nodesets(whole, ["xcore"], ["vbg", "vtap", "e3"]),
-        *noise_lines("v(vcore)", "vc1", BLOCK_NOISE.format("core"), BLOCK_OP.format("core")),
+        *noise_lines(BLOCK_OP.format("core"), ("v(vcore)", "vc1", BLOCK_NOISE.format("core"))),
     ])
 
 
@@ -446,7 +446,7 @@ def tap_deck(whole):
         f"ve3 e3 0 dc {volts(whole, 'e3')}",
         "xcore vcore vbg vtap c1 c2 c3 e3 0 bgr_core",
         *nodesets(whole, ["xcore"], ["vtap"]),
-        *noise_lines("v(vtap)", "vcore", BLOCK_NOISE.format("tap"), BLOCK_OP.format("tap")),
+        *noise_lines(BLOCK_OP.format("tap"), ("v(vtap)", "vcore", BLOCK_NOISE.format("tap"))),
     ])
 
 
@@ -463,11 +463,11 @@ def loads_deck(whole, currents):
         f"hratio ratio 0 vd2 {1 / currents['c2']:.10g}",
         "xloads vdd 0 vcore c1 c2 c3 vgp d2 vgpc vcas vbp bgr_loads",
         *nodesets(whole, ["xloads"], ["vgp", "vgpc", "vcas", "vbp", "c1", "c2", "c3"]),
-        *noise_lines("v(ratio)", "vsupply", BLOCK_NOISE.format("loads"), BLOCK_OP.format("loads")),
+        *noise_lines(BLOCK_OP.format("loads"), ("v(ratio)", "vsupply", BLOCK_NOISE.format("loads"))),
     ])
 
 
-def amp_deck(whole, vcore_current):
+def amp_deck(whole, currents, vcore_current):
     shift = float(volts(whole, "d2")) - float(volts(whole, "vcore"))
     return "\n".join([
         "* D2 follows VCORE through a noiseless source, so VCORE carries the noise referred to D2",
@@ -476,9 +476,12 @@ def amp_deck(whole, vcore_current):
         f"iothers 0 vcore dc {vcore_current:.10g}",
         "efollow d2_follow 0 vcore 0 1",
         f"vshift d2 d2_follow dc {shift:.10g}",
+        "* the current that the amplifier drives into D2, through its miller capacitor, over IC2",
+        f"hcurrent d2_current 0 vshift {1 / currents['c2']:.10g}",
         "xamp vdd 0 d2 vcore nbias dref bgr_amp",
         *nodesets(whole, ["xamp"], ["vcore", "nbias", "dref"]),
-        *noise_lines("v(vcore)", "vsupply", BLOCK_NOISE.format("amp"), BLOCK_OP.format("amp")),
+        *noise_lines(BLOCK_OP.format("amp"), ("v(vcore)", "vsupply", BLOCK_NOISE.format("amp")),
+                     ("v(d2_current)", "vsupply", BLOCK_NOISE.format("amp_current"))),
     ])
 
 
@@ -495,7 +498,7 @@ def curv_deck(whole, currents):
         "xcurv vdd 0 vtap e3 vbp vgpc vsense vsense curv_bias",
         "xrz vsense 0 curv_rz",
         *nodesets(whole, ["xcurv", "xrz"], ["vsense"]),
-        *noise_lines("v(iz)", "vsupply", BLOCK_NOISE.format("curv"), BLOCK_OP.format("curv")),
+        *noise_lines(BLOCK_OP.format("curv"), ("v(iz)", "vsupply", BLOCK_NOISE.format("curv"))),
     ])
 
 
@@ -511,7 +514,7 @@ def buffer_deck(range_pin, whole):
         "xbuffer vdd 0 vtap vref vref range vbp vgpc ref_buffer",
         f"cload vref 0 {LOAD}",
         *nodesets(whole, ["xbuffer"]),
-        *noise_lines("v(vref)", "vtap", BUFFER_NOISE.format(range_pin), BUFFER_OP.format(range_pin)),
+        *noise_lines(BUFFER_OP.format(range_pin), ("v(vref)", "vtap", BUFFER_NOISE.format(range_pin))),
     ])
 
 
@@ -520,7 +523,7 @@ def run_blocks(context):
     folder = context.folder
 
     # an earlier run's outputs are removed first, because a deck that fails to write one would otherwise pass on it
-    names = [BLOCK_NOISE.format(block) for block in BLOCKS] + [BLOCK_OP.format(block) for block in BLOCKS]
+    names = [BLOCK_NOISE.format(block) for block in BLOCKS] + [BLOCK_OP.format(deck) for deck in BLOCK_DECKS]
     for range_pin in RANGES:
         names += [name.format(range_pin) for name in (BUFFER_NOISE, BUFFER_OP, WHOLE_NOISE, WHOLE_OP, WHOLE_CURRENTS)]
     for name in names:
@@ -543,7 +546,8 @@ def run_blocks(context):
         "core": ("bgr_core block: noise at VCORE inside an ideal loop", lambda: core_deck(whole, currents)),
         "tap": ("bgr_core block: the tap's noise at VTAP", lambda: tap_deck(whole)),
         "loads": ("bgr_loads block: noise of the collector ratio", lambda: loads_deck(whole, currents)),
-        "amp": ("bgr_amp block: noise referred to D2", lambda: amp_deck(whole, vcore_current(folder))),
+        "amp": ("bgr_amp block: noise referred to D2, and its current into D2",
+                lambda: amp_deck(whole, currents, vcore_current(folder))),
         "curv": ("curv_bias and curv_rz block: noise of I_Z", lambda: curv_deck(whole, currents)),
     }
     for block, (title, deck) in decks.items():

@@ -16,8 +16,8 @@ GRID = np.logspace(-1, 5, 61)
 UNIT_DENSITY = math.sqrt(4 * 1.380649e-23 * 300.15)
 
 # the case's transfers, and the ohms of each block's resistor times its transfer squared
-CASE_TRANSFERS = {"core": 1.0, "tap": 0.5, "loads": -3.0, "amp": 2.0, "curv": 1 / 3, "buffer": 1.0}
-CASE_POWER_OHMS = {"core": 10e3, "tap": 10e3, "loads": 9e3, "amp": 10e3, "curv": 10e3, "buffer": 51e3}
+CASE_TRANSFERS = {"core": 1.0, "tap": 0.5, "loads": -3.0, "amp": 2.0, "amp_current": 0.5, "curv": 1 / 3, "buffer": 1.0}
+CASE_POWER_OHMS = {"core": 10e3, "tap": 10e3, "loads": 9e3, "amp": 10e3, "amp_current": 1e3, "curv": 10e3, "buffer": 50e3}
 CASE_FILES = sorted(noise_model.block_files(0).values()) + [noise_model.WHOLE_NOISE.format(0)]
 
 
@@ -184,13 +184,14 @@ def test_transfers_of_an_ideal_core_by_hand():
     assert found["loads"] == pytest.approx(1.8 * per_ratio, rel=1e-4)
     assert found["loads"] < -0.9
     assert found["amp"] == pytest.approx(1.8 * per_ratio * 1e-3, rel=1e-4)
+    assert found["amp_current"] == found["loads"]
     assert abs(found["curv"]) < 1e-9
     assert found["buffer"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_the_range_gain_carries_every_block_but_the_buffer():
     one, two = (noise_model.transfers(ideal_point(), gain, 1e-3) for gain in (1.0, 2.0))
-    for block in ("core", "tap", "loads", "amp"):
+    for block in ("core", "tap", "loads", "amp", "amp_current"):
         assert two[block] == pytest.approx(2 * one[block], rel=1e-9)
     assert two["buffer"] == one["buffer"]
 
@@ -272,10 +273,14 @@ def test_loads_and_curvature_decks_scale_their_currents():
 
 
 def test_amplifier_follows_vcore_at_its_offset():
-    deck = noise_model.amp_deck(WHOLE, 3e-7).splitlines()
+    deck = noise_model.amp_deck(WHOLE, CURRENTS_OP, 3e-7).splitlines()
     assert "efollow d2_follow 0 vcore 0 1" in deck
     assert "vshift d2 d2_follow dc 0.7644" in deck
     assert "iothers 0 vcore dc 3e-07" in deck
+    assert "hcurrent d2_current 0 vshift 123456.7901" in deck
+    assert deck.index("noise v(vcore) vsupply dec 10 0.1 100000") + 1 == deck.index("setplot noise1")
+    assert deck.index("noise v(d2_current) vsupply dec 10 0.1 100000") + 1 == deck.index("setplot noise3")
+    assert "wrdata noise_amp_current.txt onoise_spectrum" in deck
 
 
 def test_whole_and_buffer_decks():
