@@ -15,12 +15,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import CORNERS, ROOT, header, prepare  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from caduceusref import spiceio  # noqa: E402
+
 LEAVES = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
 LOCKED = ["tt", "slow_cold", "fast_hot"]
 NOISE_FIGURES = [f"{source}_noise{kind}_uv{suffix}" for suffix in ("", "_2v048") for source in ("model", "transistor")
                  for kind in ("", "_pp")]
 FIGURES = ["vref_error_mv", "model_vref_27c_v", "model_tc_ppm", "transistor_tc_ppm", "model_sigma_mv"] + NOISE_FIGURES
 ROW_LIMIT_MV = 1.0
+# the model's transfers are static, so its density is compared with the transistors' up to the top of the rms band
+AGREEMENT_HZ = 1e3
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -76,6 +81,18 @@ def fault_figures(patch, folder):
     return {name: float(value) for name, value in FIGURE_LINE.findall(done.stdout)}
 
 
+def density_agreement(run):
+    """Largest relative difference of the model's density from the transistors' up to 1 kHz, and at the top of the
+    sweep, on each range, from the tables of one run."""
+    _, model = spiceio.read_table(run / "model_noise.txt", scale="frequency", columns=2)
+    _, transistors = spiceio.read_table(run / "transistor_noise.txt", scale="frequency", columns=2)
+    if model.shape != transistors.shape or not (model[:, 0] == transistors[:, 0]).all():
+        raise SystemExit(f"{run}: the model's and the transistors' noise tables are not on one grid")
+    ratio = model[:, 1:] / transistors[:, 1:] - 1
+    band = model[:, 0] <= AGREEMENT_HZ * (1 + 1e-9)
+    return abs(ratio[band]).max(), model[-1, 0], ratio[-1]
+
+
 def record(out, folder, with_fault):
     rows, missed = [], []
     cores = {"schematic": (ROOT / "circuits" / "bgr_core.spice").read_text()}
@@ -116,9 +133,19 @@ def record(out, folder, with_fault):
         for suffix, label in (("", "1.024 V"), ("_2v048", "2.048 V")):
             model_uv, transistor_uv = f[f"model_noise_uv{suffix}"], f[f"transistor_noise_uv{suffix}"]
             lines.append(f"| {core} | {corner} | {label} | {model_uv:.3f} | {transistor_uv:.3f} | "
-                         f"{100 * (model_uv / transistor_uv - 1):+.2f} % | {f[f'model_noise_pp_uv{suffix}']:.1f} | "
+                         f"{100 * (model_uv / transistor_uv - 1):+.3f} % | {f[f'model_noise_pp_uv{suffix}']:.1f} | "
                          f"{f[f'transistor_noise_pp_uv{suffix}']:.1f} |")
     shown_core = "extracted"
+    worst, top_hz, top = density_agreement(folder / shown_core / "tt")
+    lines += ["", f"Up to 1 kHz the composed density and the transistors' differ by at most {100 * worst:.2f} % at any "
+              f"frequency of the sweep ({shown_core} core, tt, both ranges). The blocks hold the same devices at the "
+              "same operating point, and each transfer is the model's static derivative, which the circuit's loops "
+              "follow while they have gain. What the blocks leave out (the start-up circuit, the bias lines VBP and "
+              "VGPC where they reach other blocks, and the loads' clamp replica into VCORE) is below 0.01 % of the "
+              "power in the noise bench's per-device shares at tt. Above 1 kHz the core loop and the buffer run out "
+              f"of gain and the static transfers no longer hold, so at {top_hz / 1e3:g} kHz the model reads "
+              f"{100 * top[0]:+.0f} % on the 1.024 V range and {100 * top[1]:+.0f} % on the 2.048 V range against "
+              "the transistors."]
     for corner in LOCKED:
         lines += ["", f"### Noise by block, {shown_core} core, {corner}", "",
                   "Each block's transfer to VREF from the model, its rms at VREF from 1 Hz to 1 kHz and its share of "

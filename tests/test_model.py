@@ -217,3 +217,13 @@ def test_failed_block_simulation_raises(tmp_path):
         blocks.run_deck(context, "broken", "a deck with an unknown subcircuit", "x1 a 0 nokit_device\n.op")
     log = blocks.run_deck(context, "divider", "a resistor divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op")
     assert "error" not in log.lower()
+
+
+def test_budget_and_corner_temperatures_are_points_of_the_grid():
+    for temp_c in (model_bench.MISMATCH_C, -20.0, 27.0, 85.0):
+        assert model_bench.TEMPERATURES_C[model_bench.temperature_index(temp_c)] == temp_c
+    assert model_bench.MISMATCH_C == 27.0
+    with pytest.raises(ValueError, match="27.5 C is not a point"):
+        model_bench.temperature_index(27.5)
+    with pytest.raises(ValueError):
+        model_bench.temperature_index(90.0)
