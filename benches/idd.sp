@@ -16,6 +16,8 @@ cload vref 0 100p
 * the reading waits out the 200 us start-up limit
 option method=gear
 save i(vsupply) v(vref)
+* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
+option klu
 tran 10n 220u 0 10n
 meas tran idd_a avg i(vsupply) from=200u to=220u
 meas tran vref_v avg v(vref) from=200u to=220u

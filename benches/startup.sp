@@ -25,6 +25,8 @@ shold vcore 0 hold 0 hold_switch
 .control
 option method=gear
 save v(vref) i(vstart)
+* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
+option klu
 tran 10n 680u 0 10n
 
 * each start is judged against its value about 400 us after it began, well past the 200 us limit

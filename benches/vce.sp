@@ -16,6 +16,8 @@ cload vref 0 100p
 * settled by a transient from power-up, because the bench's corner and temperature have no nodeset of their own
 option method=gear
 save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.e3)
+* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
+option klu
 tran 10n 150u 0 10n
 meas tran vref_v avg v(vref) from=140u to=150u
 echo vref_settled_v = $&vref_v

@@ -87,11 +87,20 @@ LVS refused the estimated wire loads
 The first wiring carried 9.7 pF
    The array's buses were 0.7 um apart and ran across the divider string to trunks at the far left, which gave 1.0 pF to 1.6 pF on every array net. The trunks now stand beside the array, the buses are 0.3 um wide and each device's stub ends on its own bus, which brought the total to 6.5 pF. VBG, e and e2 still carry 0.53 pF to 0.69 pF each (``signoff extract``).
 
-A dummy at zero bias stopped the operating point
-   With its terminals all on VSS, a single npn13G2 sits at exactly zero bias, where the kit's model gives NaN with self-heating on and a singular matrix with ``selft=0``. One such dummy in the extracted core stopped the operating point of the whole reference at tt. The array's dummies are drawn as the kit's npn13G2 geometry without the emitter window, so they keep the neighbourhood of the edge devices but are no transistors for LVS or the extracted netlist.
+The matched string's wiring moved R2/R1 by 1 %
+   The first drawn string interleaved R1, R2 and RC unit by unit, so consecutive units of a group were joined by Metal2 links of every length, each with two single vias, about 18 ohm a link against a 311 ohm unit whose contacts were already 35 ohm of it. R1 ran across the whole string and R2 returned to VSS through 426 um of 0.4 um Metal2. Extracted with its resistance, the core added about 8 % to each of R1, R2 and RC, unevenly, and R2/R1 fell by about 1 %: tc read 34.9, 2.4 and 59.5 ppm/C at tt, slow_cold and fast_hot against 7.4, 28.2 and 29.7 with capacitance only, so fast_hot missed 40 ppm/C. A capacitance-only extraction could not show it. The unit is now 622 ohm (l 4.54 um), the groups are mirrored blocks whose neighbouring units share one short Metal1 strap, the same on every unit, and only the group ends and two links between halves are drawn apart, on via arrays and 3 um metal. R1 (11 units) takes the centre, which needs R2 and RC even, so RC went from 19.5 equivalent units to 18 and the core was centred again on the schematic (``make rc-sweep``). The wiring now moves R2/R1 by {GAIN_ERROR} and R2/RC by {CURVATURE_ERROR} (``make wiring``, runs/core_wiring.md), and tc on the core extracted with resistance is within {TC_DELTA} ppm/C of the schematic's at every corner (runs/signoff_bgr_core.md).
 
-The extracted core runs with self-heating on
-   signoff's extraction writes every npn13G2 as ``npn13g2 nx=1`` without the schematic's ``selft=0``, so the extracted core has self-heating on, and at fast_hot its operating point stops on NaN in the model's temperature limiting (above). rshunt, gmin and the stepping counts did not help, nor did operating-point guesses for the emitter nets. The item stays open with a reason that starts with 'tool:', and ``make extracted-tc`` (runs/extracted_tc.md) runs the tc curve on signoff's extracted core with ``selft=0`` put back, at the three corners, as the stand-in.
+The extraction joins a group's emitters at one point
+   signoff's extraction gives no npn13G2 emitter its own node in the resistor network. It joins the 64 emitters of a group at one point, the first emitter label of the net, which on the first redraw was a device in row 13, 128 um of 0.6 um bus from its trunk for Q1 and 139 um for Q2. That put 45.5 ohm and 54.9 ohm behind Q1 and Q2 in the model of the extraction, which no real device sees alone. e, e2 and E3 are now labelled at the feet of their trunks, where the array's buses, drawn alike for both groups, have already joined, so the extraction sees the mirrored jogs and lines from there to the string.
+
+Full dummies of nx=8 stopped the operating point at fast_hot
+   Full dummies, collector on VCORE and base and emitter on VSS, left tc unchanged at tt and slow_cold, but the whole circuit's operating point at fast_hot failed in gmin stepping with the eight nx=8 dummies in the schematic. The extraction finds each drawn nx=8 dummy as eight single emitters, so the schematic now writes each as eight nx=1 instances, which LVS matches to the drawn device and which gives fast_hot 23.70 ppm/C, the figure without dummies.
+
+The first dummies had no emitter window
+   With its terminals all on VSS, a single npn13G2 sits at exactly zero bias, where the kit's model gives NaN with self-heating on and a singular matrix with ``selft=0``, and one such dummy in the extracted core stopped the operating point of the whole reference at tt. The first dummies were therefore drawn without the emitter window, the layer that sets the emitter area that dummies exist to protect, and with a solid Metal1 plate where active units have straps. Every dummy is now the kit's full device with an active unit's metal, its collector on VCORE.
+
+The extracted core ran with self-heating on
+   signoff's extraction writes every npn13G2 without the schematic's ``selft=0``, so the extracted core had self-heating on, and at fast_hot its operating point stopped on NaN in the model's temperature limiting. rshunt, gmin and the stepping counts did not help. Both configurations now take the extraction that ``make extracted`` writes, signoff's own with ``selft=0`` put back on every npn13G2 (caduceusref/extraction.py), through the ``extracted`` key, and pex checks it against the schematic and Magic's capacitance.
 
 Curvature bias and buffer
 -------------------------

@@ -194,32 +194,6 @@ class Trunks:
                 self.drawing.label(METAL5_TEXT, net, x, y1 - 1.0)
 
 
-def spread(counts, length):
-    """Orders the groups over length places so that each keeps close to its share along the row."""
-    placed = {group: 0 for group in counts}
-    order = []
-    for _ in range(length):
-        group = min((group for group in counts if placed[group] < counts[group]),
-                    key=lambda group: ((placed[group] + 0.5) / counts[group], group))
-        placed[group] += 1
-        order.append(group)
-    return order
-
-
-def mirrored(counts, centre=()):
-    """A mirror-symmetric order of the groups, each count halved on either side of the centre places."""
-    half = {group: count // 2 for group, count in counts.items() if count // 2}
-    left = spread(half, sum(half.values()))
-    return left + list(centre) + left[::-1]
-
-
-def divider_order():
-    counts = {"rb1": core.RB1_UNITS, "rb2": core.RB2_UNITS, "rt1": core.RT1_UNITS, "rt2": core.RT2_UNITS}
-    # odd groups leave one unit each, which takes the middle of the string
-    centre = [group for group in ("rb2", "rb1", "rt1", "rt2") if counts[group] % 2]
-    return mirrored(counts, centre=centre)
-
-
 def matched_blocks():
     """The matched string as mirrored blocks, outer first: half of r2, half of rc, all of r1 at the centre.
 
@@ -346,75 +320,80 @@ def draw_taps(drawing, nets, x, origin_y, centre_y):
         drawing.via(3, tap_x, bus_y)
 
 
-def draw_divider(drawing, trunks, x0, y0, order, length, ends):
-    """One row of rppd units in series groups, with dummies at both ends; returns its top and right edges.
+def draw_divider(drawing, trunks, x0, y0):
+    """The base divider and the tap as one serpentine of identical rppd units; returns its top edge.
 
-    ends maps a group to its first and last net. Consecutive units of a group are joined alternately
-    at the top and the bottom, on one Metal2 track a group and side, and the free ends go to net tracks.
+    From VSS at the left the chain runs through RT2, RT1, RB1 and RB2 back to VSS at the right, every pair of
+    neighbours joined by the same Metal1 strap, alternately at the bottom and the top. VTAP, VCORE and VBG are the
+    straps where one group meets the next, so every unit is wired alike and no link runs beside another.
     """
+    length = core.DIVIDER_UNIT_L_UM
     unit = drawing.pcell("rppd", w=f"{core.RPPD_WIDTH_UM:g}u", l=f"{length:g}u")
-    units = ["dummy"] * RES_DUMMIES + order + ["dummy"] * RES_DUMMIES
-    x_of = [x0 + k * RES_PITCH for k in range(len(units))]
-    for x in x_of:
+    chain = [("VSS", core.RT2_UNITS), ("VTAP", core.RT1_UNITS), ("VCORE", core.RB1_UNITS), ("VBG", core.RB2_UNITS)]
+    units = sum(count for _, count in chain)
+    x_of = [x0 + (RES_DUMMIES + k) * RES_PITCH for k in range(units)]
+    dummies = [x0 + k * RES_PITCH for k in range(RES_DUMMIES)] + \
+              [x0 + (RES_DUMMIES + units + k) * RES_PITCH for k in range(RES_DUMMIES)]
+    for x in x_of + dummies:
         drawing.place(unit, x, y0)
 
-    # every connection as (side, track, unit index)
-    links = []
-    for group, (first, last) in ends.items():
-        chain = [k for k, g in enumerate(units) if g == group]
-        links.append(("bottom", f"net {first}", chain[0]))
-        for i in range(len(chain) - 1):
-            side = "top" if i % 2 == 0 else "bottom"
-            links += [(side, f"link {group}", chain[i]), (side, f"link {group}", chain[i + 1])]
-        links.append(("top" if len(chain) % 2 else "bottom", f"net {last}", chain[-1]))
-    for k, group in enumerate(units):
-        if group == "dummy":
-            links += [("bottom", "net VSS", k), ("top", "net VSS", k)]
+    def head(x, side):
+        if side == "top":
+            return x + 0.02, x + core.RPPD_WIDTH_UM - 0.02, y0 + length + HEAD[0], y0 + length + STRAP_REACH
+        return x + 0.02, x + core.RPPD_WIDTH_UM - 0.02, y0 - STRAP_REACH, y0 - HEAD[0]
 
-    tracks = {"bottom": [], "top": []}
-    for side, track, _ in links:
-        if track not in tracks[side]:
-            tracks[side].append(track)
+    # a group boundary's net and the last unit before it; each is tapped by its own Metal2 track to its trunk
+    taps, position = [], 0
+    for (_, count), (net, _) in zip(chain, chain[1:]):
+        position += count
+        taps.append((net, position - 1))
+
+    side, tap_sides = "bottom", {}
+    for k in range(units - 1):
+        side = "top" if side == "bottom" else "bottom"
+        a0, _, low, high = head(x_of[k], side)
+        _, b1, _, _ = head(x_of[k + 1], side)
+        drawing.box(METAL[1], a0, low, b1, high)
+        for net, last in taps:
+            if last == k:
+                tap_sides[net] = (side, (x_of[k] + x_of[k + 1] + core.RPPD_WIDTH_UM) / 2)
+    end_side = "top" if side == "bottom" else "bottom"
+
     track_y = {}
-    for side, names in tracks.items():
-        for j, name in enumerate(names):
-            if side == "bottom":
-                track_y[side, name] = y0 - TRACK_GAP - j * TRACK_PITCH
-            else:
-                track_y[side, name] = y0 + length + TRACK_GAP + j * TRACK_PITCH
-
-    for side, track, k in links:
-        x = x_of[k] + core.RPPD_WIDTH_UM / 2
-        y = track_y[side, track]
-        pin = y0 - 0.28 if side == "bottom" else y0 + length + 0.28
-        drawing.box(METAL[1], x - 0.2, pin, x + 0.2, y + (0.2 if y > pin else -0.2))
+    for side in ("bottom", "top"):
+        nets = [net for net, (s, _) in tap_sides.items() if s == side]
+        for j, net in enumerate(nets):
+            offset = TRACK_GAP + j * TRACK_PITCH
+            track_y[net] = y0 - offset if side == "bottom" else y0 + length + offset
+    for net, (side, x) in tap_sides.items():
+        y = track_y[net]
+        inner = y0 - HEAD[0] if side == "bottom" else y0 + length + HEAD[0]
+        drawing.box(METAL[1], x - 0.2, inner, x + 0.2, y + (0.2 if side == "top" else -0.2))
         drawing.via(1, x, y)
+        trunks.join(net, 2, y, x - 0.3, TRACK_WIDTH)
 
-    # link segments join consecutive members; net tracks run to their trunk
-    for (side, track), y in track_y.items():
-        xs = sorted(x_of[k] + core.RPPD_WIDTH_UM / 2 for s, t, k in links if (s, t) == (side, track))
-        if track.startswith("link"):
-            for a, b in zip(xs[0::2], xs[1::2]):
-                drawing.box(METAL[2], a - 0.3, y - TRACK_WIDTH / 2, b + 0.3, y + TRACK_WIDTH / 2)
-        else:
-            trunks.join(track.split()[1], 2, y, xs[-1] + 0.3, TRACK_WIDTH, x_begin=xs[0] - 0.3)
-
-    # ties along all four sides of the string, outside its tracks, joined on Metal1
-    width = len(units) * RES_PITCH
+    # ties along all four sides, outside the tracks; VSS ends and dummies on them
+    count = {side: sum(1 for s, _ in tap_sides.values() if s == side) for side in ("bottom", "top")}
+    width = (len(x_of) + len(dummies)) * RES_PITCH
     strip = drawing.pcell("ptap1", w=f"{width:g}u", l="1u")
-    bottom = y0 - TRACK_GAP - len(tracks["bottom"]) * TRACK_PITCH - 1.5
-    top = y0 + length + TRACK_GAP + len(tracks["top"]) * TRACK_PITCH + 0.5
+    bottom = y0 - TRACK_GAP - count["bottom"] * TRACK_PITCH - 1.5
+    top = y0 + length + TRACK_GAP + count["top"] * TRACK_PITCH + 0.5
     for y in (bottom, top):
         drawing.place(strip, x0 - 0.5, y)
         trunks.join("VSS", 1, y + 0.5, x0, 0.94)
+    ends = [(x_of[0], "bottom"), (x_of[-1], end_side)]
+    for x, side in ends + [(x, side) for x in dummies for side in ("bottom", "top")]:
+        if side == "bottom":
+            drawing.box(METAL[1], x + 0.02, bottom + 0.5, x + core.RPPD_WIDTH_UM - 0.02, y0 - HEAD[0])
+        else:
+            drawing.box(METAL[1], x + 0.02, y0 + length + HEAD[0], x + core.RPPD_WIDTH_UM - 0.02, top + 0.5)
     column = drawing.pcell("ptap1", w="1u", l=f"{top - bottom - 1.0:g}u")
     for x in (x0 - 2.5, x0 - 0.5 + width + 1.0):
         drawing.place(column, x, bottom + 1.0)
         drawing.box(METAL[1], x + 0.08, bottom + 0.5, x + 0.92, top + 0.5)
-        for x_end in (x0 - 0.5, x0 - 0.5 + width):
-            for y in (bottom, top):
-                drawing.box(METAL[1], min(x + 0.08, x_end), y + 0.08, max(x + 0.92, x_end), y + 0.92)
-    return top + 1.0, x0 - 0.5 + width + 2.0
+        for y in (bottom, top):
+            drawing.box(METAL[1], min(x + 0.08, x0 - 0.5), y + 0.08, max(x + 0.92, x0 - 0.5 + width), y + 0.92)
+    return top + 1.0
 
 
 class MatchedString:
@@ -628,9 +607,7 @@ def main():
     matched.draw(trunks, jog_y, line_top)
 
     divider_y0 = jog_y + E3_RISE + LINK_WIDTH / 2 + 1.0 + 12.0
-    divider_top, _ = draw_divider(
-        drawing, trunks, divider_x0, divider_y0, divider_order(), core.DIVIDER_UNIT_L_UM,
-        {"rb1": ("VCORE", "VBG"), "rb2": ("VBG", "VSS"), "rt1": ("VCORE", "VTAP"), "rt2": ("VTAP", "VSS")})
+    divider_top = draw_divider(drawing, trunks, divider_x0, divider_y0)
     array_right, array_top = draw_array(drawing, trunks, array_x0, divider_y0 + 0.5)
 
     # r2's return: up from its pad to the array's Metal5 ring

@@ -3,13 +3,9 @@
 
 `--table sweep` steps RC and R2 over whole units at tt, slow_cold and fast_hot, which chooses the curvature ratio
 and centres the tilt between the two locked corners. `--table crossings` runs the passives crossings (resistors at
-one extreme, bipolars at the other) for a few centrings of the core, each recorded as an attempt. `--table extracted`
-runs the locked corners on the core that signoff extracts from the drawn layout, with selft=0 put back on every
-npn13G2 as the schematic has it, and exits non-zero where a curve misses the specification's 40 ppm/C."""
+one extreme, bipolars at the other) for a few centrings of the core, each recorded as an attempt."""
 
 import argparse
-import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -34,14 +30,14 @@ CONDITIONS = {
 LOCKED = ["tt", "slow_cold", "fast_hot"]
 CROSSINGS = [name for name in CONDITIONS if name not in LOCKED]
 
-SWEEP_RC_UNITS = [24, 28, 32, 35, 37, 39, 41, 48, 60]
-SWEEP_R2_UNITS = [75, 76, 77]
+SWEEP_RC_UNITS = [16, 17, 18, 19, 20]
+SWEEP_R2_UNITS = [37, 38, 39]
 
 # attempts at the passives crossings, in order: name, r1, r2 and rc units, unit length in um
 ATTEMPTS = [
-    ("1: centred on the locked corners, 622 ohm unit", 11, 38, 18, 4.54),
+    ("1: centred on the locked corners, 622 ohm unit (netlist)", 11, 38, 18, 4.54),
     ("2: RC one unit up, tilt moved toward the crossings", 11, 38, 19, 4.54),
-    ("3: 310 ohm unit, RC set to balance the crossings (netlist)", 22, 76, 39, 2.14),
+    ("3: 311 ohm unit, RC set to balance the crossings", 22, 76, 39, 2.14),
 ]
 
 
@@ -110,7 +106,8 @@ def sweep_table(folder):
     unit = gen_bgr_core.unit_ohm(gen_bgr_core.MATCHED_UNIT_L_UM)
     lines = ["# RC and R2 sweep of bgr_core", "",
              f"Made by `make rc-sweep` (scripts/rc_sweep.py) on the schematic of the whole circuit, 1.024 V range, no load. "
-             f"R1 is {gen_bgr_core.R1_UNITS} units of {unit:.0f} ohm; R2 and RC are whole units of the same rppd. "
+             f"R1 is {gen_bgr_core.R1_UNITS} units of {unit:.0f} ohm; R2 and RC are whole units of the same rppd, and the "
+             "drawn string, which holds R1 whole at its centre and halves the other two, takes even counts of R2 and RC only. "
              "Each cell gives the box-method figure in ppm/C and, in brackets, the end-point slope, whose sign tells "
              "whether VREF rises (+) or falls (-) with temperature. The netlist's choice is marked with *.", "",
              "| R2 units | RC units | RC (kohm) | tt | slow_cold | fast_hot | worst locked | VREF at 27 C, tt (V) | I(Q3) at -20 C, tt (uA) | I(Q3) at 85 C, tt (uA) |",
@@ -144,56 +141,18 @@ def crossings_table(folder):
     return lines
 
 
-TC_LIMIT_PPM = 40.0
-
-
-def extracted_table(folder):
-    """The extracted core from signoff, whose npn13G2 lines lose the schematic's selft=0, with it put back."""
-    done = subprocess.run(["signoff", "extract", "signoff/bgr_core.toml", "bgr_core", "--to", str(folder), "--out", str(folder / "extract")],
-                          cwd=ROOT, capture_output=True, text=True)
-    extracted = folder / "bgr_core.spice"
-    if done.returncode != 0 or not extracted.is_file():
-        raise SystemExit(f"signoff extract failed:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
-    text, count = re.subn(r"^(x\S+ .* npn13g2 .*)$", r"\1 selft=0", extracted.read_text(), flags=re.MULTILINE | re.IGNORECASE)
-    expected = gen_bgr_core.Q1_UNITS + gen_bgr_core.Q2_UNITS + gen_bgr_core.Q3_UNITS
-    if count != expected:
-        raise SystemExit(f"the extracted core holds {count} npn13G2 lines, not {expected}")
-    top = top_level(folder, "extracted", text)
-    results = evaluate(folder, [("extracted", top, condition, False) for condition in LOCKED])
-    lines = ["# Temperature coefficient on the extracted core", "",
-             "Made by `make extracted-tc` (scripts/rc_sweep.py): the whole circuit with the core that "
-             "`signoff extract signoff/bgr_core.toml bgr_core` writes from build/gds/bgr_core.gds, wiring "
-             "capacitance included, and selft=0 put back on its 192 npn13G2 instances as the schematic has them. "
-             "1.024 V range, no load.", "",
-             "| Corner | tc (ppm/C) | end-point slope (ppm/C) | VREF at 27 C (V) | Limit | Status |", "|---|---|---|---|---|---|"]
-    missed = False
-    for condition, (box, slope, vref, *_ ) in zip(LOCKED, results):
-        status = "met" if box <= TC_LIMIT_PPM else "missed"
-        missed |= box > TC_LIMIT_PPM
-        lines.append(f"| {condition} | {box:.2f} | {slope:+.2f} | {vref:.4f} | {TC_LIMIT_PPM:g} | {status} |")
-    return lines, missed
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", choices=["sweep", "crossings", "extracted"], required=True)
+    parser.add_argument("--table", choices=["sweep", "crossings"], required=True)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         prepare(folder)
-        missed = False
-        if arguments.table == "sweep":
-            lines = sweep_table(folder)
-        elif arguments.table == "crossings":
-            lines = crossings_table(folder)
-        else:
-            lines, missed = extracted_table(folder)
+        lines = sweep_table(folder) if arguments.table == "sweep" else crossings_table(folder)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if missed:
-        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,22 +1,21 @@
 # Core layout
 
-The Brokaw core bgr_core is drawn by `layout/bgr_core.py`, a klayout.db script that places the kit's npn13G2, rppd and ptap1 PCells and wires them with straight buses on a fixed grid. It imports `scripts/gen_bgr_core.py` for the device counts and unit sizes, so the drawing follows the netlist. It writes build/gds/bgr_core.gds, which is never committed, and renders doc/bgr_core_layout.png.
+The Brokaw core bgr_core is drawn by `layout/bgr_core.py`, a klayout.db script that places the kit's npn13G2, rppd and ptap1 PCells and wires them on a fixed grid. It imports `scripts/gen_bgr_core.py` for the device counts and unit sizes, so the drawing follows the netlist, and it stops if the two disagree. It writes build/gds/bgr_core.gds, which is never committed, and renders doc/bgr_core_layout.png.
 
     python3 layout/bgr_core.py              # GDS and picture (make layout-picture)
     python3 layout/bgr_core.py --no-image   # GDS only (make layout)
 
 ## Floor plan
 
-The matched resistor string runs along the bottom of the block. Above it the divider string sits on the left and the npn13G2 array on the right. Metal5 trunks, one a net, carry the nets between the three parts: VSS, VCORE and VTAP at the left edge, and VBG, E3, e, e2, C1, C2 and C3 between the divider and the array, so that the array's buses stay short. Every port is labelled on its trunk's Metal5 at the top edge.
+The divider string sits on the left and the npn13G2 array on the right. Between them a channel of Metal5 trunks, one a net, carries the nets from the divider and the array's rows. The matched R1, R2 and RC string runs under the channel, centred on it, so that the trunks of e and e2 come straight down to it. No trunk crosses a matched unit.
 
-| Port | Layer | Connects |
+| Port | Layer | Where it is labelled |
 |---|---|---|
-| VCORE | Metal5 | RB1 and RT1 |
-| VBG | Metal5 | every base, RB1 and RB2 |
-| VTAP | Metal5 | RT1 and RT2 |
-| C1, C2, C3 | Metal5 | collectors of Q1, Q2 and Q3 |
-| E3 | Metal5 | emitters of Q3, RC |
-| VSS | Metal5 and the tie rings on Metal1 | substrate ties, R2, RB2, RT2, dummies |
+| VCORE, VBG, VTAP, C1, C2, C3 | Metal5 | top of the net's trunk |
+| E3 | Metal4 | foot of its trunk, at the jog to the string |
+| VSS | Metal2 | R2's return at the right end of the matched string |
+
+VSS is labelled where R2 returns, so the port of the core is the point at which its precision current leaves it, and the level above must join its ground there. From that point a Metal2 riser reaches the Metal5 ring over the array's ties, and the ring meets the VSS trunk through the VSS shields of every row boundary. The divider's ends, its ties and the string's ties reach the same trunk.
 
 ## Transistor array
 
@@ -29,25 +28,39 @@ The array has 16 active rows on a grid of 7.1 um slots and 10 um rows. Each row 
 | c | Q2 Q1 Q3 Q2 Q3 Q1 |
 | d | Q2 Q3 Q1 Q2 Q1 Q3 |
 
-The rows run a c b d d b c a twice from the bottom, which is mirrored about the horizontal centre line as well. Q1, Q2 and Q3 therefore share one centroid, the centre of the array, and Q3 sits on it like the other two. Q2's ratio to Q1 rests on the model's scaling with Nx, because the simulator takes the 1:8 ratio as a multi-emitter device.
+The rows run a c b d d b c a twice from the bottom, which is mirrored about the horizontal centre line as well. Q1, Q2 and Q3 therefore share one centroid, the centre of the array. Q2's ratio to Q1 rests on the model's scaling with Nx, because the simulator takes the 1:8 ratio as a multi-emitter device.
 
-A ring of dummies surrounds the active rows. Each row ends in an Nx = 1 dummy on both sides, and a dummy row at the top and the bottom repeats the pattern of the row next to it, so both widths have dummies at the edges. A dummy is the kit's npn13G2 geometry without its emitter window, with its collector, base and emitter contacts tied to the substrate ties. It is therefore no transistor, and neither LVS nor the extracted netlist sees it. An npn13G2 instance with all four terminals on VSS sits at exactly zero bias, where the kit's model gives NaN in its self-heating network (a singular matrix with selft=0), and one such instance in the extracted core was enough to stop the operating point of the whole reference at tt.
+A ring of dummies surrounds the active rows. Each row ends in an Nx = 1 dummy on both sides, and a dummy row at the top and the bottom repeats the pattern of the row next to it, so both widths have dummies at the edges. Every dummy is the kit's full npn13G2, emitter window included, with an active unit's straps, pads and stubs. Its collector is on VCORE and its base and emitter on VSS, as the schematic has it, because an npn13G2 with every terminal on VSS gives the model no operating point. The end dummies' stubs are columns of Metal3 over the whole array, tied to the dummy rows' buses.
 
-Every row boundary carries a ptap1 strip across the array, and ptap1 segments close the ring at both sides. The left side of the ring runs down to a tie strip of the matched string, which reaches the VSS trunk.
+Each row has seven Metal4 buses at a pitch of 1.2 um, from the bottom C1, e, E3, VBG, C3, e2 and C2, so that C1 and C2, and e and e2, sit in mirrored places. The emitter buses are 0.6 um wide and the others 0.3 um. A 0.5 um VSS shield runs on every row boundary, so no bus faces the next row's. In the dummy rows the buses at the collector places carry VCORE and the rest VSS. A device's collector and base are brought out by short Metal1 straps and a via stack, its emitter directly from the PCell's Metal2, and each rises by its own Metal3 stub to the bus of its net.
 
-Each row has seven Metal4 buses at a pitch of 1.2 um (VBG, e, C1, C3, E3, e2, C2 from the bottom). The collector and base of a device are brought out by short Metal1 straps and a via stack, its emitter directly from the PCell's Metal2, and each rises by its own Metal3 stub to the bus of its net. The buses end on their trunks.
+Every row boundary carries a ptap1 strip across the array, and ptap1 segments close the ring at both sides. A Metal5 ring runs over the tie ring and reaches down to it, and to the shields, at every row boundary.
 
-## Resistor strings
+## Matched string
 
-Both strings are rows of identical rppd units (w 2 um) at a pitch of 3 um, with two dummy units at each end whose terminals are both on VSS. Consecutive units of a group are joined alternately at the top and the bottom, on one Metal2 track a group and side, and the free ends of each group go to the tracks of their nets.
+R1 (11 units), R2 (38) and RC (18) are one row of identical rppd units (w 2 um, l 4.54 um, 622 ohm) at a pitch of 3 um, in mirrored blocks: half of R2, half of RC, all of R1, half of RC, half of R2. R1 has the one odd count, so it takes the centre whole, and each group's centroid is the string's centre. Two dummy units at each end have both heads on the tie strips above and below the string.
 
-The matched string holds R1 (22 units), R2 (76) and RC (39) of l = 2.14 um. RC has the one odd count, so an RC unit takes the centre, and the rest is an interdigitated order that is mirror-symmetric about it. All three groups share the string's centre.
+Neighbouring units of a block are joined by the same short Metal1 strap across the head of both units, alternately at the top and the bottom, so the wiring of a block is the same few ohms on every unit and scales with the unit count. Only a group's ends and the links between the halves of RC and of R2 are drawn apart from that, on via arrays and metal 3 um wide:
 
-The divider string holds RB1 (3), RB2 (21), RT1 (5) and RT2 (45) of l = 193.2 um. All four counts are odd, so one unit of each takes the middle four places and the rest is mirrored about them. The centroids then lie within 0.5 um of the string's centre (RB1 -0.5 um, RB2 -0.21 um, RT1 +0.3 um, RT2 +0.1 um).
+| Net | Where it meets the string |
+|---|---|
+| e | one Metal1 plate over the heads of R1's left end and RC's inner end, where Q1's line lands and R2 starts |
+| e2 | R1's right end, by its own line in the widened gap beside R1 |
+| E3 | RC's outer right end |
+| R2's start | via arrays on RC's end at node e, then Metal3 and Metal4 to the inner end of R2's left half |
+| VSS | R2's outer right end, the core's VSS port |
+
+The gaps on both sides of R1 are 3 um wide and carry the 2 um lines of e and e2, mirrored so that both sides of R1 look alike. The links between the halves run below the string on Metal2, Metal3 and Metal4.
+
+`make wiring` reads the extraction with resistance and writes runs/core_wiring.md: the resistance that the wiring adds to R1, R2 and RC, the error that it makes in R2/R1 and R2/RC, which must stay under 0.05 %, and the capacitance between the core's sensitive nets. The extraction joins the 64 emitters of a group at one point, the net's label. e and e2 are labelled at the feet of their trunks and E3 at the foot of its own, so the record and the tc row see the jogs, lines, via arrays and contacts from there to the string. The buses and trunks above are drawn alike for Q1 and Q2 and are not in that model.
+
+## Divider string
+
+The divider string holds RB1 (3), RB2 (21), RT1 (5) and RT2 (45) of l = 193.2 um at a pitch of 3 um, with two dummy units at each end. All four counts are odd, so one unit of each takes the middle four places and the rest is mirrored about them. Consecutive units of a group are joined alternately at the top and the bottom, on one Metal2 track a group and side, and the free ends of each group go to the tracks of their nets. Ptap1 strips tie it along all four sides.
 
 ## Checks
 
-`signoff run signoff/bgr_core.toml` runs DRC, LVS and extraction on the drawn core, then the tc bench on the extracted core at every corner, and plants the layout fault in tests/faults/, which LVS catches. The extraction carries no `selft=0`, and at fast_hot the extracted core's operating point stops with self-heating on, so that run gives no figure and the item is listed in signoff/pending. `make extracted-tc` runs the same curve on the extracted core with `selft=0` put back as the stand-in (runs/extracted_tc.md). The kit's rules LU.b and the spacing beside wide metal are also measured by the project's own script:
+`signoff run signoff/bgr_core.toml` runs DRC, LVS and the extraction with resistance and capacitance on the drawn core, then the tc bench on that extraction at every corner, and plants tests/faults/dummy_collectors_on_vss.patch, which LVS catches. The extraction that the tc row simulates is written by `make extracted` (python3 -m caduceusref.extraction), which runs `signoff extract` and puts `selft=0` back on every npn13G2, because the extraction drops instance parameters. signoff/caduceusref.toml takes the same layout extracted with capacitance only. The kit's rules LU.b and the spacing beside wide metal are also measured by the project's own script:
 
     python3 -m caduceusref.kitrules build/gds/bgr_core.gds
 
