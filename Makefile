@@ -78,8 +78,8 @@ rc-sweep:
 tc-crossings:
 	$(PYTHON) scripts/rc_sweep.py --table crossings --out runs/tc_crossings.md
 
-# the model on the schematic and extracted cores, and on a copy with the planted fault r2_units_swapped
-model-runs: layout
+# the model on the schematic and extracted cores, and on a copy with the planted fault r2_half_miscounted
+model-runs: extracted
 	$(PYTHON) scripts/model_run.py --record full --out runs/model_runs.md
 
 # benches at crossings of the specification's ranges, with the saturation margin, recorded in runs/

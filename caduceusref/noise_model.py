@@ -56,8 +56,9 @@ OP_MATCH_V = 2e-3
 # and the current that a held port carries this close to the whole circuit's
 CURRENT_MATCH = 0.01
 
-# the ideal core loop moves VCORE by 1 V per nA of IC2 - r IC1, a loop gain near 1e5
-CORE_LOOP_V_PER_A = 1e9
+# the ideal core loop moves VCORE by 1 V per 0.1 uA of IC2 - r IC1, a loop gain near 1e3, which holds the noise
+# to 0.1 %; at a gain near 1e5 the extracted core's operating point at fast_hot took six minutes of source stepping
+CORE_LOOP_V_PER_A = 1e7
 
 # steps of the model's central differences
 VOLT_STEP = 1e-4

@@ -99,6 +99,9 @@ Full dummies of nx=8 stopped the operating point at fast_hot
 The first dummies had no emitter window
    With its terminals all on VSS, a single npn13G2 sits at exactly zero bias, where the kit's model gives NaN with self-heating on and a singular matrix with ``selft=0``, and one such dummy in the extracted core stopped the operating point of the whole reference at tt. The first dummies were therefore drawn without the emitter window, the layer that sets the emitter area that dummies exist to protect, and with a solid Metal1 plate where active units have straps. Every dummy is now the kit's full device with an active unit's metal, its collector on VCORE.
 
+Transients on the extracted core took five times as long
+   A start-up run of the whole reference at tt took 18 CPU-minutes with the core extracted with capacitance only, against about 4.5 minutes on the schematic. The time steps were the same (10,146 in the first 100 us against 10,154 with the coupling capacitors removed), but each step cost five times as much: Sparse 1.3 slowed on the 649 coupling capacitors between the resistor strings' strap nodes, and dropping those alone brought 100 us from 163 s to 46 s. KLU ran the same 100 us in 32 s and gave the same settling to 0.02 us. Every transient now runs on KLU (the settling transient of the operating-point benches, startup, idd and vce), and the solver goes back to Sparse after it, because KLU breaks .noise. The divider, first interleaved with Metal2 links beside each other, is now one serpentine of strapped units, which did not change the time but leaves no link beside another.
+
 The extracted core ran with self-heating on
    signoff's extraction writes every npn13G2 without the schematic's ``selft=0``, so the extracted core had self-heating on, and at fast_hot its operating point stopped on NaN in the model's temperature limiting. rshunt, gmin and the stepping counts did not help. Both configurations now take the extraction that ``make extracted`` writes, signoff's own with ``selft=0`` put back on every npn13G2 (caduceusref/extraction.py), through the ``extracted`` key, and pex checks it against the schematic and Magic's capacitance.
 

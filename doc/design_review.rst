@@ -170,3 +170,97 @@ Review of the first cut
      - 1 pF of cap_cmim from VREF to gate_p.
      - row buffer_z_peaking (bufz bench, at most 1.5 at every corner, both ranges, both loads and three load currents); ``make crossings``; load steps in ``make datasheet-runs``
      - closed: the ratio is 1.04 or less at every corner, load and range (runs/signoff_run.md) and at every crossing (runs/crossings.md), and the load steps recover without ringing (runs/datasheet_runs.md). Supply rejection near 1 MHz fell to 12 dB, stated in the datasheet
+
+Review of the drawn core
+------------------------
+
+The drawn core, its extraction, the model code and the records were read, and cases that no bench ran were run. The findings below carry the same columns as the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The matched string's wiring added about 8 % to R1, R2 and RC, unevenly: single vias and 0.4 um Metal2 links of every length between interleaved units of 311 ohm, R1 across the whole string and R2 back to VSS through 426 um of Metal2. R2/R1 fell by about 1 %, and tc on the core extracted with its resistance read 34.9, 2.4 and 59.5 ppm/C at tt, slow_cold and fast_hot, so fast_hot missed 40 ppm/C.
+     - high
+     - A 622 ohm unit (l 4.54 um, contacts a twentieth of it) in mirrored blocks: half of R2, half of RC, R1 whole at the centre, half of RC, half of R2. Neighbouring units share one short Metal1 strap, the same on every unit, so the wiring scales with the unit count. Group ends and the two links between halves are on via arrays and 3 um metal, node e is one Metal1 plate, e and e2 arrive by mirrored lines beside R1, and R2 returns at the core's VSS port. R2 and RC are even for the layout, so the core was centred again on the schematic: R1, R2 and RC are 11, 38 and 18 units.
+     - tc row of signoff/bgr_core.toml on the extraction with resistance; ``make wiring`` (runs/core_wiring.md), which fails when R2/R1 or R2/RC moves by 0.05 % and runs in CI; ``make rc-sweep`` (runs/rc_sweep.md)
+     - {D1_STATUS}
+   * - D2
+     - signoff's extraction drops instance parameters, so the extracted core ran with self-heating on and stopped at fast_hot, and the extracted core's tc and every row of signoff/caduceusref.toml were judged on the schematic or by stand-ins.
+     - high
+     - ``make extracted`` runs ``signoff extract`` and puts ``selft=0`` back on every npn13G2 (caduceusref/extraction.py), and both configurations take that file through their ``extracted`` key: signoff/bgr_core.toml with resistance and capacitance, signoff/caduceusref.toml with capacitance only. A fault's build remakes it in its copy. The stand-ins ``make extracted-tc`` and ``make model-extracted`` are retired.
+     - tests/test_extraction.py (a line given selft=0, a line that has it, a continued line, a file with no npn13G2, which fails); pex of both configurations; every row of signoff/caduceusref.toml
+     - {D2_STATUS}
+   * - D3
+     - The dummies kept every layer of the npn13G2 but EmWind, the layer that sets the emitter area that dummies protect, and carried a solid Metal1 plate where active units have straps.
+     - medium
+     - Every dummy is the kit's full npn13G2 with an active unit's straps, pads and stubs, its collector on VCORE and its base and emitter on VSS, and the schematic holds them with ``selft=0``. The nx=8 dummies are written in the schematic as the eight single emitters that the extraction finds, because the nx=8 model with every other terminal on VSS gave no operating point at fast_hot.
+     - LVS of both configurations; the planted layout fault tests/faults/dummy_collectors_on_vss.patch, which LVS catches; tc on the schematic with and without dummies
+     - {D3_STATUS}
+   * - D4
+     - C1 and C2 saw different neighbours: the bus order VBG, e, C1, C3, E3, e2, C2 left C2 outermost, 2.5 um from the next row's VBG bus, so VBG coupled 57 fF into C2 and 7 fF into C1, and e 172 fF into C1 against e2 229 fF into C2.
+     - medium
+     - The row buses are C1, e, E3, VBG, C3, e2, C2, so C1 and C2, and e and e2, sit in mirrored places, and a VSS shield runs on every row boundary. The channel holds VSS beside C1 and the VSS ring beside C2.
+     - coupling table in runs/core_wiring.md (``make wiring``); corepm and psrr rows on the extracted core
+     - {D4_STATUS}
+   * - D5
+     - The array's ring reached VSS only through about 260 um of the string's Metal1 tie strip, the divider string was tied only at its two ends, 193 um apart, and the array's Metal5 trunks crossed five matched units.
+     - low
+     - A Metal5 ring over the array's ties meets the VSS trunk through the shield of every row boundary and reaches down to the ties there. The divider is tied on all four sides, and is now one serpentine of strapped units tapped where its groups meet, with no link beside another. The trunks end above the matched string.
+     - DRC and LVS of signoff/bgr_core.toml; ``make kitrules`` in CI
+     - closed: DRC clean, LVS match, LU.b and the wide-metal spacing met (make kitrules)
+   * - A1
+     - The model's noise was the transistor circuit: a .noise run of the whole reference up to the tap plus the buffer, so it equalled the noise bench to four digits.
+     - medium
+     - Each block's own noise comes from a block-level .noise run at the whole circuit's operating point (core, tap, mirror, amplifier with its Miller current, curvature bias, buffer), taken through the model's own transfer to VREF and summed in power. The record sets it beside the transistors' .noise with each block's share.
+     - tests/test_noise_model.py (known block densities and transfers, garbled or missing block files, a doubled transfer); ``make model-runs`` (runs/model_runs.md)
+     - {A1_STATUS}
+   * - A2
+     - scripts/crossings.py counted a figure that failed to parse as printed, and NaN passed both comparisons.
+     - medium
+     - A garbled figure is read as NaN, and NaN or a missing figure fails.
+     - tests/test_stress.py (a garbled value, NaN, a missing figure)
+     - closed
+   * - A3
+     - caduceusref/mismatch.py held code that the model never called, with a typed-in 0.49 V per unit of mirror ratio whose only test compared it with itself.
+     - low
+     - The unused code and its tests are removed, and every sensitivity comes from the model.
+     - tests/test_mismatch.py
+     - closed
+   * - A4
+     - The mismatch budget said to be at 27 C was taken at 25 C, the nearest point of a 5 C grid.
+     - low
+     - The model bench runs on a 1 C grid, so 27 C and each corner's temperature are points of it.
+     - model row; runs/model_runs.md
+     - closed
+   * - A5
+     - signoff/pending said that the extraction writes every npn13G2 as nx=1, and the README named runs/model_extracted.md, which CI wrote to build/.
+     - low
+     - Both went with the stand-ins of case D2. Every figure from an extracted core now says whether the extraction held capacitance only or resistance and capacitance.
+     - README and datasheet tables
+     - closed
+   * - H1
+     - With RANGE held at VDD/2 the supply current was 186.5 uA at tt and 254.6 uA at fast_hot, and the decoder switched near 1.55 V with no hysteresis, so a floating or slow RANGE took the reference over its supply-current limit.
+     - medium
+     - RANGE enters ref_buffer through a Schmitt trigger on long devices, which bounds the current through its stacks to about 1 uA at any level and switches with hysteresis.
+     - rows range_mid_supply and range_mid_vref of signoff/caduceusref.toml (range_mid bench, RANGE at VDD/2 through 1 kohm); the RANGE input's thresholds in ``make datasheet-runs``
+     - {H1_STATUS}
+   * - H2
+     - The datasheet advised a decoupling capacitor at VREF for a switched-capacitor load, but the buffer's phase margin is 34 degrees with 1 nF and 11 degrees with 10 nF.
+     - medium
+     - The datasheet gives the phase margin against the load capacitor from 10 pF to 10 nF at the three corners as a curve, and its advice and load range follow that curve.
+     - ``make datasheet-runs`` (runs/datasheet_runs.md) and its figure in the datasheet
+     - {H2_STATUS}
+   * - H3
+     - No bench measured how far VREF overshoots during start-up; a 10 us start at tt peaked near 1.34 V on the 1.024 V range.
+     - low
+     - The startup bench prints the peak above the settled value for each start, at every corner and range, and the datasheet gives it.
+     - startup bench (figure printed, no limit in the specification)
+     - {H3_STATUS}

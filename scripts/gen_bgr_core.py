@@ -66,9 +66,9 @@ def netlist(r2_units=R2_UNITS, rc_units=RC_UNITS, r1_units=R1_UNITS, unit_l_um=M
     lines += [f"xqd_{k} VCORE VSS VSS VSS npn13G2 Nx=1 selft=0" for k in range(1, dummies + 1)]
     lines += ["", "* r1, delta vbe of 54.7 mV at 8 uA"]
     lines += string("xr1", "e2", "e", r1_units, "r1", unit_l_um, "matched unit")
-    lines += ["", "* r2, centred for equal and opposite tilts at slow_cold and fast_hot (runs/rc_sweep.md)"]
+    lines += ["", "* r2, centred between the tilts of slow_cold and fast_hot over whole units (runs/rc_sweep.md)"]
     lines += string("xr2", "e", "VSS", r2_units, "r2", unit_l_um, "matched unit")
-    lines += ["", "* rc, curvature ratio chosen by the rc sweep (runs/rc_sweep.md)"]
+    lines += ["", "* rc, curvature ratio chosen by the rc sweep among the even counts that the drawn string takes (runs/rc_sweep.md)"]
     lines += string("xrc", "E3", "e", rc_units, "rc", unit_l_um, "matched unit")
     lines += ["", "* base divider, about 2 uA"]
     lines += string("xrb1", "VCORE", "VBG", RB1_UNITS, "rb", DIVIDER_UNIT_L_UM, "divider unit")

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs the model bench outside sign-off: one corner, or a record of the locked corners on the schematic core,
-on the core that signoff extracts from the drawn layout (with selft=0 put back, as make extracted-tc does),
-and on a copy of the project with a planted fault."""
+on the drawn core extracted with capacitance as sign-off takes it (make extracted), and on a copy of the project
+with a planted fault."""
 
 import argparse
 import os
@@ -29,16 +29,14 @@ AGREEMENT_HZ = 1e3
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def extracted_core(folder):
-    done = subprocess.run(["signoff", "extract", "signoff/bgr_core.toml", "bgr_core", "--to", str(folder),
-                           "--out", str(folder / "extract")], cwd=ROOT, capture_output=True, text=True)
-    extracted = folder / "bgr_core.spice"
-    if done.returncode != 0 or not extracted.is_file():
-        raise SystemExit(f"signoff extract failed:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
-    text, count = re.subn(r"^(x\S+ .* npn13g2 .*)$", r"\1 selft=0", extracted.read_text(), flags=re.MULTILINE | re.IGNORECASE)
-    if count == 0:
-        raise SystemExit("the extracted core holds no npn13G2 line")
-    return text
+EXTRACTED = ROOT / "build" / "extracted_c" / "bgr_core.spice"
+
+
+def extracted_core():
+    """The drawn core as signoff/caduceusref.toml simulates it, written by make extracted."""
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"{EXTRACTED.relative_to(ROOT)} is missing: run make extracted first")
+    return EXTRACTED.read_text()
 
 
 def run_corner(corner, core_text, folder):
@@ -96,21 +94,20 @@ def density_agreement(run):
 def record(out, folder, with_fault):
     rows, missed = [], []
     cores = {"schematic": (ROOT / "circuits" / "bgr_core.spice").read_text()}
-    cores["extracted"] = extracted_core(folder / "extract")
-    for core in (["schematic", "extracted"] if with_fault else ["extracted"]):
+    cores["extracted"] = extracted_core()
+    for core in ["schematic", "extracted"]:
         for corner in LOCKED:
             figures = run_corner(corner, cores[core], folder / core / corner)
             rows.append((core, corner, figures))
             if figures["vref_error_mv"] > ROW_LIMIT_MV:
                 missed.append(f"{core} {corner}")
 
-    target, cores_run = ("model-runs", "on the schematic core and on the core") if with_fault else ("model-extracted", "on the core")
     lines = ["# Model against the transistors", "",
-             f"Made by `make {target}` (scripts/model_run.py), which runs the model bench "
+             "Made by `make model-runs` (scripts/model_run.py), which runs the model bench "
              "(`python3 -m caduceusref.model_bench`, the command of the model row) at the locked corners "
-             f"{cores_run} that `signoff extract signoff/bgr_core.toml bgr_core` writes "
-             "from the drawn layout, with selft=0 put back on its npn13G2 lines. The sigma is the model's standard "
-             "deviation of VREF at 27 C from the kit's mismatch parameters.", "",
+             "on the schematic core and on the drawn core extracted with capacitance and selft=0 put back on its "
+             "npn13G2 lines, the netlist that `make extracted` writes and signoff/caduceusref.toml simulates. "
+             "The sigma is the model's standard deviation of VREF at 27 C from the kit's mismatch parameters.", "",
              "| core | corner | largest error, mV | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C "
              "| sigma at 27 C, mV |",
              "|---|---|---|---|---|---|---|"]
@@ -164,10 +161,10 @@ def record(out, folder, with_fault):
               "Standard deviation of VREF on the 1.024 V range from the kit's mismatch parameters and the model's "
               "sensitivities (model_budget.md of the run).", "", (tt / "model_budget.md").read_text().rstrip()]
     if with_fault:
-        patch = "tests/faults/r2_units_swapped.patch"
+        patch = "tests/faults/r2_half_miscounted.patch"
         fault = fault_figures(patch, folder)
         clean = rows[0][2]
-        lines += ["", "## With the planted fault r2_units_swapped", "",
+        lines += ["", "## With the planted fault r2_half_miscounted", "",
                   f"The same bench at tt on a copy of the project with {patch} applied and the core remade:", "",
                   "| | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C | largest error, mV |",
                   "|---|---|---|---|---|",
@@ -185,7 +182,7 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--core", choices=["schematic", "extracted"], default="schematic")
     parser.add_argument("--out", type=Path, required=True, help="run folder, or the record with --record")
-    parser.add_argument("--record", choices=["extracted", "full"], help="every locked corner, written as a record")
+    parser.add_argument("--record", choices=["full"], help="every locked corner, written as a record")
     arguments = parser.parse_args()
 
     if arguments.record:
@@ -196,7 +193,7 @@ def main():
     if not arguments.corner:
         parser.error("--corner is needed without --record")
     folder = arguments.out.resolve() / arguments.core / arguments.corner
-    core = extracted_core(folder) if arguments.core == "extracted" else (ROOT / "circuits" / "bgr_core.spice").read_text()
+    core = extracted_core() if arguments.core == "extracted" else (ROOT / "circuits" / "bgr_core.spice").read_text()
     figures = run_corner(arguments.corner, core, folder)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.9g}")
