@@ -258,7 +258,7 @@ def test_missing_current_fails(tmp_path):
 
 def test_core_deck_holds_the_ratio_and_i_z_of_the_whole_circuit():
     deck = noise_model.core_deck(WHOLE, CURRENTS_OP).splitlines()
-    assert "bloop vcore 0 v = 1.1356 + 1e+09 * (1.0125 * i(vc1) - i(vc2))" in deck
+    assert "bloop vcore 0 v = 1.1356 + 1e+07 * (1.0125 * i(vc1) - i(vc2))" in deck
     assert "iz e3 0 dc 8e-06" in deck
     assert "noise v(vcore) vc1 dec 10 0.1 100000" in deck
 
