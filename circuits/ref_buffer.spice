@@ -3,11 +3,20 @@
 
 .subckt ref_buffer VDD VSS VTAP VREF VSENSE RANGE VGP VGPC
 
+* range input
+* schmitt trigger on long devices, so that RANGE held at any level draws about 1 uA at most
+xmp_schmitt_a schmitt_p RANGE VDD VDD sg13_hv_pmos w=0.5u l=20u  $ long, bounds the current through the upper stack near 1 uA
+xmp_schmitt_b schmitt_out RANGE schmitt_p VDD sg13_hv_pmos w=0.5u l=20u  $ same as xmp_schmitt_a
+xmn_schmitt_b schmitt_out RANGE schmitt_n VSS sg13_hv_nmos w=0.3u l=20u  $ long, bounds the current through the lower stack near 1 uA
+xmn_schmitt_a schmitt_n RANGE VSS VSS sg13_hv_nmos w=0.3u l=20u  $ same as xmn_schmitt_b
+xmp_schmitt_fb schmitt_p schmitt_out VSS VDD sg13_hv_pmos w=0.5u l=50u  $ weak against the stack, sets the falling threshold near 0.39 VDD
+xmn_schmitt_fb schmitt_n schmitt_out VDD VSS sg13_hv_nmos w=0.3u l=50u  $ weak against the stack, sets the rising threshold near 0.54 VDD
+
 * range decode
-xmp_inv_a range_b RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u  $ static logic, size irrelevant
-xmn_inv_a range_b RANGE VSS VSS sg13_hv_nmos w=1u l=0.6u  $ 0.6 um, the least length at which the kit rates the nmos for the full supply
-xmp_inv_b range_on range_b VDD VDD sg13_hv_pmos w=2u l=0.5u
-xmn_inv_b range_on range_b VSS VSS sg13_hv_nmos w=1u l=0.6u
+xmp_inv_a range_on schmitt_out VDD VDD sg13_hv_pmos w=2u l=0.5u  $ static logic, size irrelevant
+xmn_inv_a range_on schmitt_out VSS VSS sg13_hv_nmos w=1u l=0.6u  $ 0.6 um, the least length at which the kit rates the nmos for the full supply
+xmp_inv_b range_b range_on VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmn_inv_b range_b range_on VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 * feedback divider
 xrf1 VSENSE mid VSS rppd w=0.5u l=960u  $ 500k, 1 uA at 1.024 V, current enters terminal 1
@@ -62,6 +71,9 @@ xcm VREF gate_n cap_cmim w=113u l=113u  $ 19 pF, crossover near 150 kHz at gain 
 xcm_p VREF gate_p cap_cmim w=26u l=26u  $ 1 pF, damps the ringing near 3.7 MHz that the output stage showed while sourcing 0.5 mA
 
 * estimated wire loads
+cw_schmitt_p schmitt_p VSS 5f
+cw_schmitt_n schmitt_n VSS 5f
+cw_schmitt_out schmitt_out VSS 5f
 cw_range_b range_b VSS 5f
 cw_range_on range_on VSS 5f
 cw_mid mid VSS 10f
