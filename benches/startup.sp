@@ -34,17 +34,24 @@ let first_outside = abs(v(vref) - first_final_v) - 0.001*first_final_v
 let second_outside = abs(v(vref) - second_final_v) - 0.001*second_final_v
 meas tran first_settle_s when first_outside=0 cross=last from=0 to=399u
 meas tran second_settle_s when second_outside=0 cross=last from=410u to=680u
+meas tran first_peak_v max v(vref) from=0 to=399u
+meas tran second_peak_v max v(vref) from=410u to=680u
 
-* a start that ends away from its target has no settle time, so none is printed
+* a start that ends away from its target has no settle time or peak, so none is printed
+* each peak is the highest VREF of its start, in percent above the value that the start settled to
 if abs(first_final_v/target_v - 1) < 0.02
   let first_settle = first_settle_s*1e6
   echo settle_us = $&first_settle
+  let first_peak = (first_peak_v/first_final_v - 1)*100
+  echo peak_pct = $&first_peak
 else
   echo first start ended away from the target at $&first_final_v V
 end
 if abs(second_final_v/target_v - 1) < 0.02
   let second_settle = (second_settle_s - 410e-6)*1e6
   echo settle_us = $&second_settle
+  let second_peak = (second_peak_v/second_final_v - 1)*100
+  echo restart_peak_pct = $&second_peak
 else
   echo second start ended away from the target at $&second_final_v V
 end
