@@ -5,7 +5,7 @@
 + ns_amp_dref_low=0 ns_amp_fold_out=0 ns_amp_fold_ref=0 ns_amp_mir=0 ns_amp_pbias=0 ns_amp_pcas=0
 + ns_amp_tail=0 ns_amp_gp=0 ns_amp_gn=0 ns_amp_follow_replica=0 ns_amp_vfollow=0 ns_buffer_d1=0
 + ns_buffer_fb=0 ns_buffer_gate_n=0 ns_buffer_gate_p=0 ns_buffer_mid=0 ns_buffer_range_b=0 ns_buffer_range_on=0
-+ ns_buffer_tail=0 ns_buffer_vbn=0 ns_buffer_vbn_ab=0 ns_buffer_vbp_ab=0 ns_buffer_vref_c=0 ns_buffer_vstn=0
++ ns_buffer_schmitt_n=0 ns_buffer_schmitt_out=0 ns_buffer_schmitt_p=0 ns_buffer_tail=0 ns_buffer_vbn=0 ns_buffer_vbn_ab=0 ns_buffer_vbp_ab=0 ns_buffer_vref_c=0 ns_buffer_vstn=0
 + ns_buffer_vstn_c=0 ns_buffer_vstp=0 ns_buffer_well=0 ns_curv_dref=0 ns_curv_ota_d=0 ns_curv_pcas_copy=0
 + ns_curv_pcas_ref=0 ns_curv_tail=0 ns_curv_vgn=0 ns_curv_vgp_mirror=0 ns_loads_nbp=0
 + ns_loads_pa=0 ns_loads_pb=0 ns_start_kick=0 ns_start_run=0 ns_start_run_b=0
@@ -39,6 +39,9 @@
 .nodeset v(xdut.xbuffer.mid)={ns_buffer_mid}
 .nodeset v(xdut.xbuffer.range_b)={ns_buffer_range_b}
 .nodeset v(xdut.xbuffer.range_on)={ns_buffer_range_on}
+.nodeset v(xdut.xbuffer.schmitt_n)={ns_buffer_schmitt_n}
+.nodeset v(xdut.xbuffer.schmitt_out)={ns_buffer_schmitt_out}
+.nodeset v(xdut.xbuffer.schmitt_p)={ns_buffer_schmitt_p}
 .nodeset v(xdut.xbuffer.tail)={ns_buffer_tail}
 .nodeset v(xdut.xbuffer.vbn)={ns_buffer_vbn}
 .nodeset v(xdut.xbuffer.vbn_ab)={ns_buffer_vbn_ab}

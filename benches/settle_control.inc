@@ -62,6 +62,12 @@ let settled = v(xdut.xbuffer.range_b)[last]
 alterparam ns_buffer_range_b = $&settled
 let settled = v(xdut.xbuffer.range_on)[last]
 alterparam ns_buffer_range_on = $&settled
+let settled = v(xdut.xbuffer.schmitt_n)[last]
+alterparam ns_buffer_schmitt_n = $&settled
+let settled = v(xdut.xbuffer.schmitt_out)[last]
+alterparam ns_buffer_schmitt_out = $&settled
+let settled = v(xdut.xbuffer.schmitt_p)[last]
+alterparam ns_buffer_schmitt_p = $&settled
 let settled = v(xdut.xbuffer.tail)[last]
 alterparam ns_buffer_tail = $&settled
 let settled = v(xdut.xbuffer.vbn)[last]
