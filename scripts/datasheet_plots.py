@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from datasheet_runs import ROOT, run_folder
+import datasheet_runs
+from datasheet_runs import CLOADS, MARGIN_FLOOR_DEG, ROOT, SERIES_OHM, run_folder, si_value
 
 sys.path.insert(0, str(ROOT))
 from caduceusref import spiceio  # noqa: E402
@@ -35,6 +36,7 @@ FOOTER_CHARACTERS = 120
 
 # bounds that a table's values must respect, so that a wrong unit is refused rather than drawn
 VREF_RANGE_V = (0.5, 2.5)
+MARGIN_RANGE_DEG = (-180.0, 180.0)
 DENSITY_LIMIT = 1e-3
 
 
@@ -101,6 +103,23 @@ def startup_curves():
     for level in (0, 1):
         path = run_folder("startup_wave", "slow_cold", level) / "startup_wave.txt"
         curves[level] = read_curve(path, "time", ["time", "v(vref)", "v(vdd)"])
+    return curves
+
+
+def margin_curves():
+    """The phase margin against the load capacitor of each corner, range and series resistor, keyed by (variant, corner, level)."""
+    curves = {}
+    capacitance = [si_value(name) for name in CLOADS]
+    for variant in SERIES_OHM:
+        for corner in CORNERS:
+            for level in (0, 1):
+                folder = run_folder("bufpm_cload", corner, level)
+                path = (folder.with_name(f"{folder.name}_{variant}") if variant else folder) / "pm_curve.txt"
+                data = read_curve(path, "cload", ["cload", "pm_deg", "crossover_hz"], capacitance[0], capacitance[-1])
+                low, high = MARGIN_RANGE_DEG
+                if np.any(data[:, 1] < low) or np.any(data[:, 1] > high):
+                    raise SpiceDataError(f"{shown(path)}: a margin outside {low:g} to {high:g} deg")
+                curves[variant, corner, level] = data
     return curves
 
 
@@ -191,6 +210,27 @@ def draw_startup(curves, out, stop_us=80):
     save(figure, out / "startup.png", transistor_source("startup_wave", "slow_cold") + " 10 us supply ramp, 100 pF on VREF.")
 
 
+def draw_margin(curves, out):
+    variants = list(SERIES_OHM)
+    figure, axes = new_figure(rows=len(variants))
+    for axis, variant in zip(axes, variants):
+        for (name, corner, level), data in curves.items():
+            if name != variant:
+                continue
+            axis.semilogx(data[:, 0] * 1e12, data[:, 1], CORNER_STYLES[corner], color=RANGE_COLOURS[level],
+                          linewidth=1.6 if corner == "tt" else 1.0, label=f"{range_label(level)}, {corner}")
+        axis.axhline(MARGIN_FLOOR_DEG, color="0.4", linewidth=0.8)
+        series = SERIES_OHM[variant]
+        axis.set_title("capacitor directly on VREF" if series < 1 else f"capacitor behind {series:g} ohm in series", fontsize=9)
+        axis.set_ylabel("Phase margin (deg)")
+        axis.set_ylim(0, 90)
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[-1].set_xlabel("Load capacitor (pF)")
+    axes[-1].set_xlim(si_value(CLOADS[0]) * 1e12, si_value(CLOADS[-1]) * 1e12)
+    save(figure, out / "buffer_pm_vs_cload.png", transistor_source("bufpm_cload", "tt, slow_cold and fast_hot") + " No load.")
+
+
 def draw_vref_temperature(tables, out, label):
     figure, (top, bottom) = new_figure(rows=2)
     for corner, data in tables.items():
@@ -226,6 +266,7 @@ def main():
         if arguments.figures in ("all", "transistors"):
             psrr = psrr_curves()
             startup = startup_curves()
+            margin = margin_curves()
     except SpiceDataError as error:
         sys.exit(f"error: {error} (make datasheet-runs writes the transistor tables)")
     try:
@@ -241,6 +282,7 @@ def main():
             draw_psrr(psrr, arguments.out)
             draw_noise(noise, arguments.out)
             draw_startup(startup, arguments.out)
+            draw_margin(margin, arguments.out)
         if arguments.figures in ("all", "model"):
             draw_vref_temperature(vref_tables, arguments.out, arguments.model_label)
             draw_noise(noise, arguments.out, model_noise, "noise_density_model.png",

@@ -43,6 +43,14 @@ SUPPLY_STEP = {"t_max": STEP_S, "t_step": 150e-6, "t_edge": 1e-6, "t_hold": 100e
 PSRR_POINTS_HZ = [10, 100, 1e3, 10e3, 100e3, 1e6]
 NOISE_POINTS_HZ = [0.1, 1, 10, 100, 1e3, 10e3, 100e3]
 NOISE_BANDS_HZ = [(0.1, 10), (1, 1e3), (10, 100e3)]
+# load capacitors of the phase-margin sweep, as the deck's foreach names them, and the series resistors tried
+CLOADS = ["10p", "22p", "47p", "100p", "220p", "470p", "1n", "2.2n", "4.7n", "10n"]
+SERIES_OHM = {"": 1e-3, "riso_1k": 1e3}
+MARGIN_FLOOR_DEG = 45.0
+
+# RANGE ramps of the range input's run, and the time after a switch in which the supply current is not read
+RANGE_RAMP = {"t_max": STEP_S, "t_up": 100e-6, "t_ramp": 1e-3, "t_down": 1.3e-3, "t_stop": 2.5e-3}
+RANGE_GUARD_S = 50e-6
 LEAVES = ["loads", "amp", "start", "curv", "buffer"]
 LEAF_CELLS = {"loads": "bgr_loads", "amp": "bgr_amp", "start": "bgr_start", "curv": "curv_bias", "buffer": "ref_buffer"}
 
@@ -93,6 +101,9 @@ def plan():
     runs.append(Run("load_step", "tt", 0, tuple(fine.items()), "fine"))
     runs += [Run("supply_step", corner, level, tuple(SUPPLY_STEP.items())) for corner in ("tt", "slow_cold", "fast_hot") for level in (0, 1)]
     runs += [Run("idd_blocks", corner, level) for corner in ("tt", "slow_cold", "fast_hot") for level in (0, 1)]
+    runs += [Run("range_input", corner, None, tuple(RANGE_RAMP.items())) for corner in ("tt", "slow_cold", "fast_hot")]
+    runs += [Run("bufpm_cload", corner, level, (("riso", ohm),), variant) for variant, ohm in SERIES_OHM.items()
+             for corner in ("tt", "slow_cold", "fast_hot") for level in (0, 1)]
     return runs
 
 
@@ -194,6 +205,63 @@ def edge_response(time_s, vref, start_s, end_s):
     return before, final, peak, settle_time(time_s, vref, start_s, end_s, final)
 
 
+def si_value(text):
+    """The float of a capacitor value as the deck writes it, such as 2.2n."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)([pnu])", text)
+    if not match:
+        raise SpiceDataError(f"'{text}' is not a capacitance such as 2.2n")
+    return float(match[1]) * {"p": 1e-12, "n": 1e-9, "u": 1e-6}[match[2]]
+
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Phase margin and crossover of a loop gain, at its first fall through 0 dB, interpolated in log frequency."""
+    if gain_db[0] <= 0:
+        raise SpiceDataError(f"the loop gain is {gain_db[0]:.1f} dB at {frequency[0]:g} Hz, not above 0 dB")
+    falls = np.flatnonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))
+    if not falls.size:
+        raise SpiceDataError(f"the loop gain stays above 0 dB up to {frequency[-1]:g} Hz")
+    index = int(falls[0])
+    fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    crossover = 10 ** (math.log10(frequency[index]) + fraction * math.log10(frequency[index + 1] / frequency[index]))
+    phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
+    return 180.0 + phase, crossover
+
+
+def capacitance_at_margin(capacitance, margin_deg, floor_deg=MARGIN_FLOOR_DEG):
+    """The load capacitance above which the margin first falls below the floor, interpolated in log capacitance.
+    None when it never falls below it; refused when it is below it at the smallest capacitance."""
+    order = np.argsort(capacitance)
+    capacitance, margin_deg = np.asarray(capacitance, dtype=float)[order], np.asarray(margin_deg, dtype=float)[order]
+    if margin_deg[0] < floor_deg:
+        raise SpiceDataError(f"the margin is {margin_deg[0]:.1f} deg already at {capacitance[0]:g} F")
+    below = np.flatnonzero(margin_deg < floor_deg)
+    if not below.size:
+        return None
+    index = int(below[0]) - 1
+    fraction = (margin_deg[index] - floor_deg) / (margin_deg[index] - margin_deg[index + 1])
+    return float(10 ** (math.log10(capacitance[index]) + fraction * math.log10(capacitance[index + 1] / capacitance[index])))
+
+
+def switching_time(time_s, decoded, threshold):
+    """The time at which the decoded signal crosses threshold, refused unless it crosses exactly once."""
+    crossings = np.flatnonzero(np.diff(decoded > threshold))
+    if crossings.size != 1:
+        raise SpiceDataError(f"the decoded range crosses {threshold:g} V {crossings.size} times, not once")
+    index = int(crossings[0])
+    fraction = (threshold - decoded[index]) / (decoded[index + 1] - decoded[index])
+    return float(time_s[index] + fraction * (time_s[index + 1] - time_s[index]))
+
+
+def added_current(time_s, current, start_s, switch_s, stop_s, before, after, guard_s=RANGE_GUARD_S):
+    """Largest supply current above the rail value on the same side of the switching point, leaving out the guard
+    after it, in which the buffer charges the load capacitor to the other range."""
+    early = (time_s >= start_s) & (time_s <= switch_s)
+    late = (time_s >= switch_s + guard_s) & (time_s <= stop_s)
+    if np.count_nonzero(early) < 3 or np.count_nonzero(late) < 3:
+        raise SpiceDataError(f"fewer than 3 points on a side of the switching point at {switch_s * 1e6:.1f} us")
+    return max(float(np.max(current[early] - before)), float(np.max(current[late] - after)))
+
+
 def read_transient(item, name, columns):
     _, data = spiceio.read_table(item.folder / name, scale="time", columns=columns)
     if not np.all(np.diff(data[:, 0]) > 0):
@@ -275,6 +343,50 @@ def measure_idd(item, log):
     return figures
 
 
+def measure_range_input(item, log):
+    vdd = CORNERS[item.corner][1]
+    data = read_transient(item, "range_input.txt", 4)
+    time_s, current, vref, level, decoded = data[:, 0], -data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    times = dict(item.parameters)
+    up, down, stop = times["t_up"], times["t_down"], times["t_stop"]
+
+    figures = {"vdd": vdd}
+    rails = {}
+    for name, end_s, target in (("low", up, 1.024), ("high", down, 2.048), ("low again", stop, 1.024)):
+        value = settled_value(time_s, vref, end_s)
+        if abs(value / target - 1) > 0.02:
+            raise RunFailed(f"VREF is {value:.4f} V at {end_s * 1e6:g} us, away from {target:.3f} V")
+        rails[name] = float(np.mean(current[(time_s >= end_s - FINAL_WINDOW_S) & (time_s <= end_s)]))
+    figures["rails"] = (rails["low"], rails["high"])
+
+    for edge, start_s, end_s, before, after in (("rise", up, down, rails["low"], rails["high"]),
+                                                ("fall", down, stop, rails["high"], rails["low again"])):
+        ramp = (time_s >= start_s) & (time_s <= start_s + times["t_ramp"])
+        switch_s = switching_time(time_s[ramp], decoded[ramp], vdd / 2)
+        figures[edge] = float(np.interp(switch_s, time_s, level))
+        figures[f"{edge}_added"] = added_current(time_s, current, start_s, switch_s, end_s, before, after)
+    if figures["rise"] <= figures["fall"]:
+        raise SpiceDataError(f"RANGE switches up at {figures['rise']:.3f} V, not above the {figures['fall']:.3f} V where it switches down")
+    return figures
+
+
+def measure_bufpm_cload(item, log):
+    capacitance, margin, crossover = [], [], []
+    for name in CLOADS:
+        path = item.folder / f"loop_gain_{name}.txt"
+        _, data = spiceio.read_table(path, scale="frequency", columns=2)
+        try:
+            pm, unity = phase_margin(data[:, 0], data[:, 1], data[:, 2])
+        except SpiceDataError as error:
+            raise SpiceDataError(f"{path.name}: {error}") from None
+        capacitance.append(si_value(name))
+        margin.append(pm)
+        crossover.append(unity)
+    spiceio.write_table(item.folder / "pm_curve.txt", ["cload", "pm_deg", "crossover_hz"], [capacitance, margin, crossover])
+    return {"cload": capacitance, "pm": margin, "crossover": crossover, "floor_at": capacitance_at_margin(capacitance, margin),
+            "series": dict(item.parameters)["riso"], "vref_op": echoed(log, "vref_op_v")}
+
+
 MEASURES = {
     "psrr_sweep": measure_psrr,
     "noise_density": measure_noise,
@@ -283,6 +395,8 @@ MEASURES = {
     "load_step": measure_load_step,
     "supply_step": measure_supply_step,
     "idd_blocks": measure_idd,
+    "bufpm_cload": measure_bufpm_cload,
+    "range_input": measure_range_input,
 }
 
 
@@ -418,6 +532,37 @@ def record(results, minutes, workers, not_run):
         largest = max(abs(done[item]["range_pin"]) for item in rows_of("idd_blocks"))
         drawn = "less than 1 pA" if largest < 1e-6 else f"{largest * 1e3:.3g} nA at most"
         lines += ["", f"The RANGE pin draws {drawn} in these runs."]
+
+    lines += ["", "## RANGE input", "", deck_line("range_input") + f" RANGE held low through start-up, then ramped through 1 kohm "
+              f"to VDD in {RANGE_RAMP['t_ramp'] * 1e3:g} ms from {RANGE_RAMP['t_up'] * 1e6:g} us, held, and ramped back from "
+              f"{RANGE_RAMP['t_down'] * 1e6:g} us. A threshold is the RANGE level at which the decoded range signal in ref_buffer "
+              "(range_on) crosses half the supply. The added current is the largest supply current above that with RANGE held at "
+              f"the rail on the same side of the threshold, leaving out the {RANGE_GUARD_S * 1e6:g} us after each switch, in which "
+              "the buffer charges the load capacitor to the new range.", "",
+              "| Run | Corner | VDD (V) | Rising threshold (V) | Rising, of VDD | Falling threshold (V) | Falling, of VDD | Hysteresis (mV) | "
+              "Largest added current (uA) | Supply current, RANGE low and high (uA) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for item in rows_of("range_input"):
+        figures = done[item]
+        vdd = figures["vdd"]
+        low, high = figures["rails"]
+        lines.append(f"| {where(item)} | {item.corner} | {vdd:g} | {figures['rise']:.3f} | {figures['rise'] / vdd:.3f} | {figures['fall']:.3f} | "
+                     f"{figures['fall'] / vdd:.3f} | {(figures['rise'] - figures['fall']) * 1e3:.0f} | "
+                     f"{max(figures['rise_added'], figures['fall_added']) * 1e6:.2f} | {low * 1e6:.2f} and {high * 1e6:.2f} |")
+
+    lines += ["", "## Buffer phase margin against the load capacitor", "", deck_line("bufpm_cload") + " Loop gain by a Tian probe "
+              "between VREF and the buffer's inverting input, as in the bufpm bench, no load. The operating point is solved with "
+              "100 pF, and each capacitor is set by alter before its two ac runs. The margin is taken where the loop gain first falls "
+              "through 0 dB. In the runs with a series resistor the capacitor sits behind it, and VREF, where the loop is closed, "
+              f"stays on the buffer's side. The last column is the capacitance above which the margin falls below {MARGIN_FLOOR_DEG:g} deg.", "",
+              "| Run | Corner | Range | Series resistor | " + " | ".join(f"{name}F (deg)" for name in CLOADS) + f" | Below {MARGIN_FLOOR_DEG:g} deg above |",
+              "|---|---|---|---|" + "---|" * (len(CLOADS) + 1)]
+    for item in rows_of("bufpm_cload"):
+        figures = done[item]
+        series = "none" if figures["series"] < 1 else f"{figures['series']:g} ohm"
+        floor = f"{figures['floor_at'] * 1e12:.0f} pF" if figures["floor_at"] is not None else f"none up to {CLOADS[-1]}F"
+        lines.append(f"| {where(item)} | {item.corner} | {range_volts(item.range_level)} | {series} | "
+                     + " | ".join(f"{value:.1f}" for value in figures["pm"]) + f" | {floor} |")
 
     lines += ["", "## Run times", "", "| Run | Wall time (s) | Result |", "|---|---|---|"]
     lines += [f"| {where(item)} | {seconds[item]:.0f} | {'failed' if item not in done else 'figures above'} |" for item in results]

@@ -92,3 +92,43 @@ def test_repeated_temperature_is_refused(tmp_path):
                 [temperatures, np.full(temperatures.size, 1.02), np.full(temperatures.size, 1.02)])
     with pytest.raises(SpiceDataError, match="monotonic"):
         datasheet_plots.model_vref_tables(folder)
+
+
+def margin_tables(build):
+    """Synthetic pm_curve.txt tables of every bufpm_cload run, falling 15 deg a decade from a corner's own start."""
+    capacitance = np.array([datasheet_plots.si_value(name) for name in datasheet_plots.CLOADS])
+    for variant in datasheet_plots.SERIES_OHM:
+        for corner, start in (("tt", 75.0), ("slow_cold", 70.0), ("fast_hot", 78.0)):
+            for level in (0, 1):
+                folder = build / "bufpm_cload" / f"{corner}_range_{level}{'_' + variant if variant else ''}"
+                folder.mkdir(parents=True)
+                margin = start - 15 * np.log10(capacitance / capacitance[0])
+                write_table(folder / "pm_curve.txt", ["cload", "pm_deg", "crossover_hz"], [capacitance, margin, np.full(capacitance.size, 150e3)])
+
+
+def test_margin_tables_draw_a_small_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet_plots.datasheet_runs, "BUILD", tmp_path / "build")
+    margin_tables(tmp_path / "build")
+    curves = datasheet_plots.margin_curves()
+    assert len(curves) == 2 * 3 * len(datasheet_plots.SERIES_OHM)
+    assert curves["", "slow_cold", 1][-1, 1] == pytest.approx(25.0)
+    datasheet_plots.draw_margin(curves, tmp_path)
+    assert 0 < (tmp_path / "buffer_pm_vs_cload.png").stat().st_size < datasheet_plots.SIZE_LIMIT_BYTES
+
+
+def test_margin_table_short_of_10_nf_or_in_radians_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet_plots.datasheet_runs, "BUILD", tmp_path / "build")
+    margin_tables(tmp_path / "build")
+    path = tmp_path / "build" / "bufpm_cload" / "fast_hot_range_0" / "pm_curve.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SpiceDataError, match="ends at"):
+        datasheet_plots.margin_curves()
+
+    capacitance = np.array([datasheet_plots.si_value(name) for name in datasheet_plots.CLOADS])
+    write_table(path, ["cload", "pm_deg", "crossover_hz"], [capacitance, np.full(capacitance.size, 1.2) * 1e3, np.full(capacitance.size, 150e3)])
+    with pytest.raises(SpiceDataError, match="margin outside"):
+        datasheet_plots.margin_curves()
+    path.unlink()
+    with pytest.raises(SpiceDataError, match="no such file"):
+        datasheet_plots.margin_curves()
