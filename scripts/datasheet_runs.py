@@ -48,9 +48,9 @@ CLOADS = ["10p", "22p", "47p", "100p", "220p", "470p", "1n", "2.2n", "4.7n", "10
 SERIES_OHM = {"": 1e-3, "riso_1k": 1e3}
 MARGIN_FLOOR_DEG = 45.0
 
-# RANGE ramps of the range input's run, and the time after a switch in which the supply current is not read
+# RANGE ramps of the range input's run, and the times before and after a switch in which the supply current is not read
 RANGE_RAMP = {"t_max": STEP_S, "t_up": 100e-6, "t_ramp": 1e-3, "t_down": 1.3e-3, "t_stop": 2.5e-3}
-RANGE_GUARD_S = 50e-6
+RANGE_GUARD_S = (5e-6, 50e-6)
 LEAVES = ["loads", "amp", "start", "curv", "buffer"]
 LEAF_CELLS = {"loads": "bgr_loads", "amp": "bgr_amp", "start": "bgr_start", "curv": "curv_bias", "buffer": "ref_buffer"}
 
@@ -254,9 +254,9 @@ def switching_time(time_s, decoded, threshold):
 
 def added_current(time_s, current, start_s, switch_s, stop_s, before, after, guard_s=RANGE_GUARD_S):
     """Largest supply current above the rail value on the same side of the switching point, leaving out the guard
-    after it, in which the buffer charges the load capacitor to the other range."""
-    early = (time_s >= start_s) & (time_s <= switch_s)
-    late = (time_s >= switch_s + guard_s) & (time_s <= stop_s)
+    about it, in which the decoder's edges pass and the buffer charges the load capacitor to the other range."""
+    early = (time_s >= start_s) & (time_s <= switch_s - guard_s[0])
+    late = (time_s >= switch_s + guard_s[1]) & (time_s <= stop_s)
     if np.count_nonzero(early) < 3 or np.count_nonzero(late) < 3:
         raise SpiceDataError(f"fewer than 3 points on a side of the switching point at {switch_s * 1e6:.1f} us")
     return max(float(np.max(current[early] - before)), float(np.max(current[late] - after)))
@@ -365,6 +365,8 @@ def measure_range_input(item, log):
         switch_s = switching_time(time_s[ramp], decoded[ramp], vdd / 2)
         figures[edge] = float(np.interp(switch_s, time_s, level))
         figures[f"{edge}_added"] = added_current(time_s, current, start_s, switch_s, end_s, before, after)
+        window = (time_s >= switch_s - RANGE_GUARD_S[0]) & (time_s <= switch_s + RANGE_GUARD_S[1])
+        figures[f"{edge}_peak"] = float(np.max(current[window]))
     if figures["rise"] <= figures["fall"]:
         raise SpiceDataError(f"RANGE switches up at {figures['rise']:.3f} V, not above the {figures['fall']:.3f} V where it switches down")
     return figures
@@ -537,18 +539,20 @@ def record(results, minutes, workers, not_run):
               f"to VDD in {RANGE_RAMP['t_ramp'] * 1e3:g} ms from {RANGE_RAMP['t_up'] * 1e6:g} us, held, and ramped back from "
               f"{RANGE_RAMP['t_down'] * 1e6:g} us. A threshold is the RANGE level at which the decoded range signal in ref_buffer "
               "(range_on) crosses half the supply. The added current is the largest supply current above that with RANGE held at "
-              f"the rail on the same side of the threshold, leaving out the {RANGE_GUARD_S * 1e6:g} us after each switch, in which "
-              "the buffer charges the load capacitor to the new range.", "",
+              f"the rail on the same side of the threshold, leaving out the {RANGE_GUARD_S[0] * 1e6:g} us before and the "
+              f"{RANGE_GUARD_S[1] * 1e6:g} us after each switch, in which the decoder's edges pass and the buffer charges the load "
+              "capacitor to the new range. The largest supply current inside that window is given as the switching peak.", "",
               "| Run | Corner | VDD (V) | Rising threshold (V) | Rising, of VDD | Falling threshold (V) | Falling, of VDD | Hysteresis (mV) | "
-              "Largest added current (uA) | Supply current, RANGE low and high (uA) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "Largest added current (uA) | Supply current, RANGE low and high (uA) | Switching peak (uA) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in rows_of("range_input"):
         figures = done[item]
         vdd = figures["vdd"]
         low, high = figures["rails"]
         lines.append(f"| {where(item)} | {item.corner} | {vdd:g} | {figures['rise']:.3f} | {figures['rise'] / vdd:.3f} | {figures['fall']:.3f} | "
                      f"{figures['fall'] / vdd:.3f} | {(figures['rise'] - figures['fall']) * 1e3:.0f} | "
-                     f"{max(figures['rise_added'], figures['fall_added']) * 1e6:.2f} | {low * 1e6:.2f} and {high * 1e6:.2f} |")
+                     f"{max(figures['rise_added'], figures['fall_added']) * 1e6:.2f} | {low * 1e6:.2f} and {high * 1e6:.2f} | "
+                     f"{max(figures['rise_peak'], figures['fall_peak']) * 1e6:.0f} |")
 
     lines += ["", "## Buffer phase margin against the load capacitor", "", deck_line("bufpm_cload") + " Loop gain by a Tian probe "
               "between VREF and the buffer's inverting input, as in the bufpm bench, no load. The operating point is solved with "
@@ -579,6 +583,8 @@ def record(results, minutes, workers, not_run):
 NOT_RUN = [
     "Output noise density at slow_cold and fast_hot was not run. The sign-off noise rows cover those corners from 1 Hz to 1 kHz.",
     "Start-up waveforms at tt and fast_hot were not run. The sign-off startup row covers all three corners.",
+    "The phase margin against the load capacitor was run with no load current, and with no series resistor or 1 kohm only. "
+    "The sign-off buffer_pm row covers 0.5 mA either way at 10 pF and 100 pF.",
     "Nothing here runs on the extracted core or under mismatch.",
 ]
 

@@ -176,10 +176,10 @@ def test_switching_time_and_added_current_of_a_ramp():
     assert datasheet_runs.added_current(time_s, current, 0, switch_s, 1.2e-3, low, low) == pytest.approx(2.5e-6, rel=0.01)
 
 
-def test_charging_after_the_switch_is_left_out():
+def test_switching_transient_is_left_out():
     time_s = np.linspace(0, 1.2e-3, 6001)
     switch_s = 534.8e-6
-    current = np.where(time_s > switch_s, 114e-6, 112e-6) + np.where((time_s > switch_s) & (time_s < switch_s + 20e-6), 7e-6, 0.0)
+    current = np.where(time_s > switch_s, 114e-6, 112e-6) + np.where((time_s > switch_s - 2e-6) & (time_s < switch_s + 20e-6), 160e-6, 0.0)
     assert datasheet_runs.added_current(time_s, current, 0, switch_s, 1.2e-3, 112e-6, 114e-6) == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(SpiceDataError, match="fewer than 3 points"):
         datasheet_runs.added_current(time_s, current, 0, switch_s, switch_s + 30e-6, 112e-6, 114e-6)
