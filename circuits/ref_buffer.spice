@@ -9,8 +9,8 @@ xmp_schmitt_a schmitt_p RANGE VDD VDD sg13_hv_pmos w=0.5u l=20u  $ long, bounds 
 xmp_schmitt_b schmitt_out RANGE schmitt_p VDD sg13_hv_pmos w=0.5u l=20u  $ same as xmp_schmitt_a
 xmn_schmitt_b schmitt_out RANGE schmitt_n VSS sg13_hv_nmos w=0.3u l=20u  $ long, bounds the current through the lower stack near 1 uA
 xmn_schmitt_a schmitt_n RANGE VSS VSS sg13_hv_nmos w=0.3u l=20u  $ same as xmn_schmitt_b
-xmp_schmitt_fb schmitt_p schmitt_out VSS VDD sg13_hv_pmos w=0.5u l=50u  $ weak against the stack, sets the falling threshold near 0.39 VDD
-xmn_schmitt_fb schmitt_n schmitt_out VDD VSS sg13_hv_nmos w=0.3u l=50u  $ weak against the stack, sets the rising threshold near 0.54 VDD
+xmp_schmitt_fb VSS schmitt_out schmitt_p VDD sg13_hv_pmos w=0.5u l=50u  $ weak against the stack, sets the falling threshold near 0.39 VDD
+xmn_schmitt_fb VDD schmitt_out schmitt_n VSS sg13_hv_nmos w=0.3u l=50u  $ weak against the stack, sets the rising threshold near 0.54 VDD
 
 * range decode
 xmp_inv_a range_on schmitt_out VDD VDD sg13_hv_pmos w=2u l=0.5u  $ static logic, size irrelevant
