@@ -24,6 +24,8 @@ Block diagram
 
 The error amplifier bgr_amp senses the collector current balance at d2 and drives vcore, from which the base divider sets vbg and the tap gives vtap near 1.024 V. The buffer follows vtap on the 1.024 V range and doubles it on the 2.048 V range. RANGE switches the buffer's inverting input between VREF and the midpoint of its feedback divider, where no current flows, so both gains are exact.
 
+RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). With RANGE held at half the supply from power-up, VREF settled on the 2.048 V range at all three corners, within the VREF rows' error band, and the supply current rose by less than 0.5 uA (range_mid bench, ``signoff sim signoff/caduceusref.toml range_mid --corner CORNER -j 1``).
+
 Pins
 ----
 
@@ -41,8 +43,8 @@ Pins
      - supply
      - ground and substrate
    * - RANGE
-     - static digital input
-     - low for 1.024 V, high for 2.048 V, CMOS levels on VDD, buffered by an inverter inside the IP
+     - digital input
+     - low for 1.024 V, high for 2.048 V, CMOS levels on VDD, into a Schmitt trigger inside the IP
    * - VREF
      - analog output
      - 1.024 V or 2.048 V
@@ -74,18 +76,23 @@ Operating conditions
      - 100
      - 100
      - pF
+   * - Load capacitance behind a 1 kohm series resistor, no dc load
+     - 10
+     -
+     - 10000
+     - pF
    * - DC load current on VREF, either way
      -
      -
      - 0.5
      - mA
 
-The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating, and the largest npn13G2 collector-emitter voltage is 0.94 V during start-up, against a 1.4 V rating.
+The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating, and the largest npn13G2 collector-emitter voltage is 0.94 V during start-up, against a 1.4 V rating.
 
 Electrical characteristics
 --------------------------
 
-On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``extracted tc`` is runs/extracted_tc.md (``make extracted-tc``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), and ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``).
+On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``extracted tc`` is runs/extracted_tc.md (``make extracted-tc``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``), and ``bench`` is ``signoff sim signoff/caduceusref.toml BENCH --corner CORNER -j 1``, one bench at each of the three corners on the schematic, for the rows that the last whole sign-off run predates.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +242,30 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 200
      - us
      - schematic, signoff
+   * - VREF peak above its final value during start-up
+     - 10 us supply ramp, 1.024 V range
+     - 20.0
+     - 30.9
+     - 30.9
+     -
+     - %
+     - schematic, bench (startup)
+   * - VREF peak above its final value during start-up
+     - 10 us supply ramp, 2.048 V range
+     - 3.26
+     - 3.66
+     - 3.80
+     -
+     - %
+     - schematic, bench (startup)
+   * - VREF peak above its final value on restart
+     - after VCORE is held at 0 V with VDD up, both ranges
+     - 0
+     - 0.64
+     - 1.06
+     -
+     - %
+     - schematic, bench (startup)
    * - Start-up circuit current once running
      - both ranges
      - 22.9
@@ -251,6 +282,22 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 45
      - deg
      - schematic, signoff
+   * - Load capacitor at which the buffer phase margin falls to 45 deg
+     - capacitor directly on VREF, no load, both ranges
+     - 487
+     - 540
+     - 2023
+     -
+     - pF
+     - schematic, sheet
+   * - Buffer phase margin, capacitor behind 1 kohm
+     - 10 pF to 10 nF, no load, both ranges
+     - 53.4
+     - 55.3
+     - 86.6
+     -
+     - deg
+     - schematic, sheet
    * - Output impedance over the load capacitor's, largest
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
      - 0.82
@@ -283,6 +330,22 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 130 at tt
      - uA
      - schematic, signoff and sheet
+   * - Supply current, RANGE held at VDD/2
+     - through 1 kohm, no load
+     - 84.5
+     - 114.6
+     - 148.8
+     - 130 at tt
+     - uA
+     - schematic, bench (range_mid)
+   * - VREF error, RANGE held at VDD/2
+     - from the nearer of 1.024 V and 2.048 V, no load
+     - -0.899
+     - -0.207
+     - 0.444
+     - ±2 (±0.5 at tt)
+     - %
+     - schematic, bench (range_mid)
    * - Largest npn13G2 collector-emitter voltage
      - VDD 3.6 V, -20 C and 85 C
      - 0.67
@@ -293,19 +356,51 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - schematic, signoff
    * - RANGE switching time to 0.1 %
      - RANGE rises
-     - 13.7
-     - 17.4
-     - 22.0
+     - 13.8
+     - 17.5
+     - 22.2
      -
      - us
      - schematic, sheet
    * - RANGE switching time to 0.1 %
      - RANGE falls
-     - 7.0
-     - 9.4
-     - 12.5
+     - 7.2
+     - 9.6
+     - 12.8
      -
      - us
+     - schematic, sheet
+   * - RANGE rising threshold
+     - RANGE ramped from 0 V to VDD in 1 ms, as a share of VDD
+     - 0.524
+     - 0.541
+     - 0.570
+     -
+     - VDD
+     - schematic, sheet
+   * - RANGE falling threshold
+     - RANGE ramped from 0 V to VDD in 1 ms, as a share of VDD
+     - 0.386
+     - 0.393
+     - 0.396
+     -
+     - VDD
+     - schematic, sheet
+   * - RANGE hysteresis
+     -
+     - 470
+     - 488
+     - 496
+     -
+     - mV
+     - schematic, sheet
+   * - Supply current added by RANGE between the rails
+     - largest over the ramps, against RANGE at the rail on the same side
+     - 0.49
+     - 0.88
+     - 1.03
+     -
+     - uA
      - schematic, sheet
    * - Area of the drawn core
      - bgr_core, 434 um by 237 um
@@ -316,7 +411,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - um2
      - layout, core
 
-Every row of the specification is met at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 7.40 ppm/C and 21.09 uVrms. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C start within 38.0 us and restart after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md).
+Every row of the specification is met at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 7.40 ppm/C and 21.09 uVrms. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C start within 38.0 us and restart after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md). During a start-up from a 10 us supply ramp VREF rises past its final value before it settles, by up to 30.9 % on the 1.024 V range (1.338 V at tt) and 3.80 % on the 2.048 V range. The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -359,7 +454,7 @@ From runs/datasheet_runs.md (schematic, no load). bgr_core and curv_rz draw thei
 Transient response
 ~~~~~~~~~~~~~~~~~~
 
-From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with a 100 ns edge moves VREF by about a third of its value before the buffer's class-AB stage takes the current, and VREF then recovers without ringing. A supply step disturbs VREF through the supply rejection near 1 MHz, which is about 12 dB. A load that draws charge in fast steps, such as a switched-capacitor ADC input, needs its own decoupling capacitor at VREF.
+From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with a 100 ns edge moves VREF by about a third of its value before the buffer's class-AB stage takes the current, and VREF then recovers without ringing. A supply step disturbs VREF through the supply rejection near 1 MHz, which is about 12 dB.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +488,13 @@ From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with
      - -48.3 mV
      - 8.6 us
      - 9.3 us
+
+Load capacitance
+~~~~~~~~~~~~~~~~
+
+The buffer is compensated for the specification's 10 pF to 100 pF on VREF, where its phase margin is at least 65.4 deg. A larger capacitor directly on VREF adds a pole inside the buffer's loop, and the margin falls below 45 deg above 487 pF (fast_hot, 1.024 V range, no load). The 1.024 V range is the worse one, because its loop gain is twice that of the 2.048 V range. At 10 nF the margin is only 10.4 deg (runs/datasheet_runs.md).
+
+A switched-capacitor load, such as an ADC's reference input, and any capacitor above the specified 100 pF must therefore not be placed directly on VREF. Placed behind a 1 kohm series resistor, with VREF itself on the buffer's side, a capacitor from 10 pF to 10 nF keeps a margin of at least 53.4 deg at the three corners on both ranges, no load. The capacitor then supplies the load's fast charge, and the resistor carries its average current, which lowers the voltage at the capacitor by 1 mV for each uA. The arrangement therefore suits loads of small average current. Other resistor values and the 0.5 mA loads were not run.
 
 Untrimmed error by block
 ------------------------
@@ -454,6 +556,10 @@ Output noise density, transistors on both ranges at tt (runs/datasheet_runs.md) 
 Supply rejection against frequency on both ranges at the three corners (runs/datasheet_runs.md):
 
 .. image:: psrr_vs_frequency.png
+
+Buffer phase margin against the load capacitor on both ranges at the three corners, no load, with the capacitor directly on VREF and behind 1 kohm (runs/datasheet_runs.md):
+
+.. image:: buffer_pm_vs_cload.png
 
 Start-up on both ranges at slow_cold, the slowest corner, from a 10 us supply ramp (runs/datasheet_runs.md):
 

@@ -2,7 +2,7 @@
 
 Curves and figures of the datasheet on the schematic of all seven leaves, transistors throughout, 100 pF on VREF, VDD fed through 1 ohm and RANGE through 1 kohm. Each run is one deck of benches/datasheet/ at one corner, with the models, temperature and supply of scripts/kit.py. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). The curve tables stay in build/datasheet/ and are drawn by `make datasheet-plots` (scripts/datasheet_plots.py).
 
-Made by `make datasheet-runs` (scripts/datasheet_runs.py), 32 runs in 4.2 minutes, at most 2 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
+Made by `make datasheet-runs` (scripts/datasheet_runs.py), 47 runs in 17.0 minutes, at most 1 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
 
 ## Supply rejection
 
@@ -46,12 +46,12 @@ Deck benches/datasheet/range_switch.sp. RANGE rises at 150 us and falls at 300 u
 
 | Run | Corner | Edge | VREF before (V) | VREF after (V) | Overshoot past the value after (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `range_switch_tt` | tt | RANGE rises | 1.0219 | 2.0438 | 0.00 | 17.42 |
-| `range_switch_tt` | tt | RANGE falls | 2.0438 | 1.0219 | 3.16 | 9.35 |
-| `range_switch_slow_cold` | slow_cold | RANGE rises | 1.0285 | 2.0571 | 0.00 | 22.01 |
-| `range_switch_slow_cold` | slow_cold | RANGE falls | 2.0571 | 1.0285 | 1.84 | 12.51 |
-| `range_switch_fast_hot` | fast_hot | RANGE rises | 1.0148 | 2.0296 | 0.00 | 13.71 |
-| `range_switch_fast_hot` | fast_hot | RANGE falls | 2.0296 | 1.0148 | 6.97 | 6.97 |
+| `range_switch_tt` | tt | RANGE rises | 1.0219 | 2.0438 | 0.00 | 17.54 |
+| `range_switch_tt` | tt | RANGE falls | 2.0438 | 1.0219 | 3.09 | 9.55 |
+| `range_switch_slow_cold` | slow_cold | RANGE rises | 1.0285 | 2.0571 | 0.00 | 22.16 |
+| `range_switch_slow_cold` | slow_cold | RANGE falls | 2.0571 | 1.0285 | 1.82 | 12.76 |
+| `range_switch_fast_hot` | fast_hot | RANGE rises | 1.0148 | 2.0296 | 0.00 | 13.83 |
+| `range_switch_fast_hot` | fast_hot | RANGE falls | 2.0296 | 1.0148 | 6.98 | 7.18 |
 
 ## Load steps
 
@@ -60,25 +60,25 @@ Deck benches/datasheet/load_step.sp. 0.5 mA sourced and then sunk, each edge 100
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
 | `load_step_tt_range_0` | tt | 1.024 V | source on | -317.44 | -0.117 | 2.82 |
-| `load_step_tt_range_0` | tt | 1.024 V | source off | +233.15 | +0.117 | 3.70 |
-| `load_step_tt_range_0` | tt | 1.024 V | sink on | +375.97 | +0.385 | 5.00 |
+| `load_step_tt_range_0` | tt | 1.024 V | source off | +233.14 | +0.117 | 3.70 |
+| `load_step_tt_range_0` | tt | 1.024 V | sink on | +375.96 | +0.385 | 5.00 |
 | `load_step_tt_range_0` | tt | 1.024 V | sink off | -333.71 | -0.385 | 6.27 |
-| `load_step_tt_range_1` | tt | 2.048 V | source on | -311.19 | -0.220 | 7.47 |
+| `load_step_tt_range_1` | tt | 2.048 V | source on | -311.20 | -0.220 | 7.47 |
 | `load_step_tt_range_1` | tt | 2.048 V | source off | +230.73 | +0.220 | 6.30 |
 | `load_step_tt_range_1` | tt | 2.048 V | sink on | +376.38 | +0.765 | 11.73 |
 | `load_step_tt_range_1` | tt | 2.048 V | sink off | -342.15 | -0.765 | 11.91 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source on | -318.57 | -0.090 | 3.55 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source off | +236.89 | +0.090 | 4.33 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source on | -318.66 | -0.090 | 3.55 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source off | +236.87 | +0.090 | 4.33 |
 | `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink on | +377.94 | +0.331 | 6.88 |
 | `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink off | -327.19 | -0.331 | 7.75 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source on | -313.18 | -0.169 | 9.00 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source off | +234.68 | +0.169 | 7.53 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source on | -312.94 | -0.169 | 9.00 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source off | +234.65 | +0.169 | 7.53 |
 | `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink on | +376.75 | +0.659 | 14.52 |
 | `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink off | -333.70 | -0.659 | 14.66 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source on | -320.80 | -0.173 | 2.20 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source off | +232.87 | +0.173 | 3.21 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink on | +381.02 | +0.469 | 3.47 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink off | -347.64 | -0.469 | 5.06 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source on | -320.61 | -0.173 | 2.20 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source off | +232.85 | +0.173 | 3.21 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink on | +381.06 | +0.469 | 3.47 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink off | -347.63 | -0.469 | 5.06 |
 | `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source on | -315.08 | -0.330 | 6.18 |
 | `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source off | +231.68 | +0.330 | 5.21 |
 | `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink on | +383.89 | +0.931 | 9.42 |
@@ -95,17 +95,17 @@ Deck benches/datasheet/supply_step.sp. VDD steps from 3 V to 3.6 V in 1 us and b
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
 | `supply_step_tt_range_0` | tt | 1.024 V | VDD up | +58.184 | +0.019 | 8.29 |
-| `supply_step_tt_range_0` | tt | 1.024 V | VDD down | -48.301 | -0.019 | 8.57 |
-| `supply_step_tt_range_1` | tt | 2.048 V | VDD up | +64.531 | +0.039 | 8.83 |
-| `supply_step_tt_range_1` | tt | 2.048 V | VDD down | -53.064 | -0.039 | 9.32 |
-| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD up | +73.408 | +0.017 | 8.97 |
-| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD down | -53.342 | -0.017 | 9.33 |
+| `supply_step_tt_range_0` | tt | 1.024 V | VDD down | -48.302 | -0.019 | 8.57 |
+| `supply_step_tt_range_1` | tt | 2.048 V | VDD up | +64.530 | +0.039 | 8.83 |
+| `supply_step_tt_range_1` | tt | 2.048 V | VDD down | -53.086 | -0.039 | 9.32 |
+| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD up | +73.395 | +0.017 | 8.97 |
+| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD down | -53.378 | -0.017 | 9.33 |
 | `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD up | +78.973 | +0.035 | 10.97 |
-| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD down | -57.161 | -0.035 | 11.62 |
-| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD up | +47.606 | +0.022 | 7.62 |
-| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD down | -43.034 | -0.022 | 7.85 |
-| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD up | +54.659 | +0.043 | 7.01 |
-| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD down | -48.853 | -0.043 | 7.34 |
+| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD down | -57.135 | -0.035 | 11.62 |
+| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD up | +47.637 | +0.022 | 7.62 |
+| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD down | -42.936 | -0.022 | 7.86 |
+| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD up | +54.650 | +0.043 | 7.01 |
+| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD down | -48.847 | -0.043 | 7.34 |
 
 ## Supply current by block
 
@@ -122,45 +122,90 @@ Deck benches/datasheet/idd_blocks.sp. The leaves are wired as in circuits/caduce
 
 The RANGE pin draws less than 1 pA in these runs.
 
+## RANGE input
+
+Deck benches/datasheet/range_input.sp. RANGE held low through start-up, then ramped through 1 kohm to VDD in 1 ms from 100 us, held, and ramped back from 1300 us. A threshold is the RANGE level at which the decoded range signal in ref_buffer (range_on) crosses half the supply. The added current is the largest supply current above that with RANGE held at the rail on the same side of the threshold, leaving out the 5 us before and the 50 us after each switch, in which the decoder's edges pass and the buffer charges the load capacitor to the new range. The largest supply current inside that window is given as the switching peak.
+
+| Run | Corner | VDD (V) | Rising threshold (V) | Rising, of VDD | Falling threshold (V) | Falling, of VDD | Hysteresis (mV) | Largest added current (uA) | Supply current, RANGE low and high (uA) | Switching peak (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `range_input_tt` | tt | 3.3 | 1.785 | 0.541 | 1.296 | 0.393 | 488 | 0.88 | 112.34 and 114.26 | 287 |
+| `range_input_slow_cold` | slow_cold | 2.7 | 1.538 | 0.570 | 1.068 | 0.396 | 470 | 0.49 | 82.77 and 84.33 | 166 |
+| `range_input_fast_hot` | fast_hot | 3.6 | 1.885 | 0.524 | 1.389 | 0.386 | 496 | 1.03 | 146.14 and 148.35 | 373 |
+
+## Buffer phase margin against the load capacitor
+
+Deck benches/datasheet/bufpm_cload.sp. Loop gain by a Tian probe between VREF and the buffer's inverting input, as in the bufpm bench, no load. The operating point is solved with 100 pF, and each capacitor is set by alter before its two ac runs. The margin is taken where the loop gain first falls through 0 dB. In the runs with a series resistor the capacitor sits behind it, and VREF, where the loop is closed, stays on the buffer's side. The last column is the capacitance above which the margin falls below 45 deg.
+
+| Run | Corner | Range | Series resistor | 10pF (deg) | 22pF (deg) | 47pF (deg) | 100pF (deg) | 220pF (deg) | 470pF (deg) | 1nF (deg) | 2.2nF (deg) | 4.7nF (deg) | 10nF (deg) | Below 45 deg above |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `bufpm_cload_tt_range_0` | tt | 1.024 V | none | 73.3 | 72.4 | 70.6 | 66.9 | 59.2 | 47.4 | 34.4 | 23.5 | 16.1 | 11.0 | 540 pF |
+| `bufpm_cload_tt_range_1` | tt | 2.048 V | none | 85.1 | 84.6 | 83.7 | 81.7 | 77.4 | 69.3 | 56.8 | 42.3 | 30.6 | 21.8 | 1903 pF |
+| `bufpm_cload_slow_cold_range_0` | slow_cold | 1.024 V | none | 74.0 | 73.1 | 71.3 | 67.5 | 59.7 | 47.9 | 35.0 | 24.0 | 16.4 | 11.3 | 557 pF |
+| `bufpm_cload_slow_cold_range_1` | slow_cold | 2.048 V | none | 86.6 | 86.2 | 85.2 | 83.2 | 78.8 | 70.6 | 58.0 | 43.4 | 31.5 | 22.5 | 2023 pF |
+| `bufpm_cload_fast_hot_range_0` | fast_hot | 1.024 V | none | 72.1 | 71.2 | 69.3 | 65.4 | 57.6 | 45.6 | 32.8 | 22.2 | 15.2 | 10.4 | 487 pF |
+| `bufpm_cload_fast_hot_range_1` | fast_hot | 2.048 V | none | 83.0 | 82.6 | 81.6 | 79.6 | 75.1 | 66.8 | 54.2 | 40.1 | 28.8 | 20.5 | 1671 pF |
+| `bufpm_cload_tt_range_0_riso_1k` | tt | 1.024 V | 1000 ohm | 73.3 | 72.4 | 70.7 | 67.2 | 61.5 | 56.2 | 55.3 | 60.3 | 68.3 | 75.1 | none up to 10nF |
+| `bufpm_cload_tt_range_1_riso_1k` | tt | 2.048 V | 1000 ohm | 85.1 | 84.6 | 83.7 | 81.8 | 77.8 | 71.9 | 66.4 | 65.3 | 69.6 | 76.7 | none up to 10nF |
+| `bufpm_cload_slow_cold_range_0_riso_1k` | slow_cold | 1.024 V | 1000 ohm | 74.0 | 73.1 | 71.3 | 67.8 | 61.7 | 55.5 | 53.4 | 57.2 | 65.3 | 73.4 | none up to 10nF |
+| `bufpm_cload_slow_cold_range_1_riso_1k` | slow_cold | 2.048 V | 1000 ohm | 86.6 | 86.2 | 85.2 | 83.3 | 79.2 | 72.8 | 66.4 | 63.7 | 66.8 | 73.9 | none up to 10nF |
+| `bufpm_cload_fast_hot_range_0_riso_1k` | fast_hot | 1.024 V | 1000 ohm | 72.1 | 71.2 | 69.4 | 65.9 | 60.4 | 56.0 | 56.5 | 62.5 | 70.2 | 75.7 | none up to 10nF |
+| `bufpm_cload_fast_hot_range_1_riso_1k` | fast_hot | 2.048 V | 1000 ohm | 83.0 | 82.6 | 81.6 | 79.7 | 75.7 | 70.0 | 65.6 | 65.9 | 71.2 | 78.0 | none up to 10nF |
+
 ## Run times
 
 | Run | Wall time (s) | Result |
 |---|---|---|
-| `psrr_sweep_tt_range_0` | 15 | figures above |
-| `psrr_sweep_tt_range_1` | 15 | figures above |
-| `psrr_sweep_slow_cold_range_0` | 17 | figures above |
-| `psrr_sweep_slow_cold_range_1` | 16 | figures above |
-| `psrr_sweep_fast_hot_range_0` | 15 | figures above |
-| `psrr_sweep_fast_hot_range_1` | 16 | figures above |
-| `noise_density_tt_range_0` | 14 | figures above |
-| `noise_density_tt_range_1` | 15 | figures above |
-| `startup_wave_slow_cold_range_0` | 6 | figures above |
-| `startup_wave_slow_cold_range_1` | 6 | figures above |
-| `range_switch_tt` | 9 | figures above |
-| `range_switch_slow_cold` | 10 | figures above |
-| `range_switch_fast_hot` | 9 | figures above |
-| `load_step_tt_range_0` | 10 | figures above |
-| `load_step_tt_range_1` | 10 | figures above |
-| `load_step_slow_cold_range_0` | 11 | figures above |
-| `load_step_slow_cold_range_1` | 11 | figures above |
-| `load_step_fast_hot_range_0` | 10 | figures above |
-| `load_step_fast_hot_range_1` | 10 | figures above |
-| `load_step_tt_range_0_fine` | 138 | figures above |
-| `supply_step_tt_range_0` | 7 | figures above |
-| `supply_step_tt_range_1` | 7 | figures above |
-| `supply_step_slow_cold_range_0` | 8 | figures above |
-| `supply_step_slow_cold_range_1` | 8 | figures above |
-| `supply_step_fast_hot_range_0` | 8 | figures above |
-| `supply_step_fast_hot_range_1` | 7 | figures above |
-| `idd_blocks_tt_range_0` | 14 | figures above |
-| `idd_blocks_tt_range_1` | 15 | figures above |
-| `idd_blocks_slow_cold_range_0` | 15 | figures above |
-| `idd_blocks_slow_cold_range_1` | 15 | figures above |
-| `idd_blocks_fast_hot_range_0` | 15 | figures above |
-| `idd_blocks_fast_hot_range_1` | 14 | figures above |
+| `psrr_sweep_tt_range_0` | 18 | figures above |
+| `psrr_sweep_tt_range_1` | 19 | figures above |
+| `psrr_sweep_slow_cold_range_0` | 18 | figures above |
+| `psrr_sweep_slow_cold_range_1` | 18 | figures above |
+| `psrr_sweep_fast_hot_range_0` | 18 | figures above |
+| `psrr_sweep_fast_hot_range_1` | 17 | figures above |
+| `noise_density_tt_range_0` | 17 | figures above |
+| `noise_density_tt_range_1` | 21 | figures above |
+| `startup_wave_slow_cold_range_0` | 9 | figures above |
+| `startup_wave_slow_cold_range_1` | 8 | figures above |
+| `range_switch_tt` | 13 | figures above |
+| `range_switch_slow_cold` | 14 | figures above |
+| `range_switch_fast_hot` | 13 | figures above |
+| `load_step_tt_range_0` | 18 | figures above |
+| `load_step_tt_range_1` | 13 | figures above |
+| `load_step_slow_cold_range_0` | 16 | figures above |
+| `load_step_slow_cold_range_1` | 14 | figures above |
+| `load_step_fast_hot_range_0` | 13 | figures above |
+| `load_step_fast_hot_range_1` | 13 | figures above |
+| `load_step_tt_range_0_fine` | 163 | figures above |
+| `supply_step_tt_range_0` | 9 | figures above |
+| `supply_step_tt_range_1` | 10 | figures above |
+| `supply_step_slow_cold_range_0` | 10 | figures above |
+| `supply_step_slow_cold_range_1` | 10 | figures above |
+| `supply_step_fast_hot_range_0` | 9 | figures above |
+| `supply_step_fast_hot_range_1` | 8 | figures above |
+| `idd_blocks_tt_range_0` | 17 | figures above |
+| `idd_blocks_tt_range_1` | 19 | figures above |
+| `idd_blocks_slow_cold_range_0` | 18 | figures above |
+| `idd_blocks_slow_cold_range_1` | 18 | figures above |
+| `idd_blocks_fast_hot_range_0` | 16 | figures above |
+| `idd_blocks_fast_hot_range_1` | 18 | figures above |
+| `range_input_tt` | 44 | figures above |
+| `range_input_slow_cold` | 43 | figures above |
+| `range_input_fast_hot` | 42 | figures above |
+| `bufpm_cload_tt_range_0` | 24 | figures above |
+| `bufpm_cload_tt_range_1` | 23 | figures above |
+| `bufpm_cload_slow_cold_range_0` | 25 | figures above |
+| `bufpm_cload_slow_cold_range_1` | 24 | figures above |
+| `bufpm_cload_fast_hot_range_0` | 24 | figures above |
+| `bufpm_cload_fast_hot_range_1` | 23 | figures above |
+| `bufpm_cload_tt_range_0_riso_1k` | 25 | figures above |
+| `bufpm_cload_tt_range_1_riso_1k` | 24 | figures above |
+| `bufpm_cload_slow_cold_range_0_riso_1k` | 22 | figures above |
+| `bufpm_cload_slow_cold_range_1_riso_1k` | 22 | figures above |
+| `bufpm_cload_fast_hot_range_0_riso_1k` | 21 | figures above |
+| `bufpm_cload_fast_hot_range_1_riso_1k` | 21 | figures above |
 
 ## Failed and not run
 
 - Output noise density at slow_cold and fast_hot was not run. The sign-off noise rows cover those corners from 1 Hz to 1 kHz.
 - Start-up waveforms at tt and fast_hot were not run. The sign-off startup row covers all three corners.
+- The phase margin against the load capacitor was run with no load current, and with no series resistor or 1 kohm only. The sign-off buffer_pm row covers 0.5 mA either way at 10 pF and 100 pF.
 - Nothing here runs on the extracted core or under mismatch.
