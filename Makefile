@@ -1,7 +1,7 @@
 # caduceusref: circuits, benches and the measurement package
 
 CONFIG := signoff/caduceusref.toml
-BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce
+BENCHES := vref tc mismatch noise psrr startup bufpm bufz corepm idd vce range_mid
 PYTHON ?= python3
 
 # pipefail, so that a sign-off verdict is not lost in the pipe through tee
@@ -17,7 +17,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
 # whole reference at the typical corner, with the table of its rows
-sim: deps
+sim: deps extracted
 	@mkdir -p build
 	@rm -f build/typical.txt
 	@for bench in $(BENCHES); do \

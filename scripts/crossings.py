@@ -50,6 +50,7 @@ NOT_ANALOG = [
     (r"\.xstart\.xmp_sense$", "run detector, pulled to the supply once the core runs"),
     (r"\.xm[np]_inv_[ab]$", "logic inverter of bgr_start or ref_buffer"),
     (r"\.xbuffer\.xm[np]_sel_\w+$", "RANGE switch, carries no dc current"),
+    (r"\.xbuffer\.xm[np]_schmitt_\w+$", "RANGE Schmitt trigger, logic"),
 ]
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
