@@ -15,6 +15,8 @@ cload vref 0 100p
 * settled by a transient from power-up, as in the idd bench, because the range input then holds the state that power-up gave it
 option method=gear
 save i(vsupply) v(vref) v(range)
+* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
+option klu
 tran 10n 220u 0 10n
 meas tran idd_a avg i(vsupply) from=200u to=220u
 meas tran vref_v avg v(vref) from=200u to=220u

@@ -1,15 +1,15 @@
 # Model against the transistors
 
-Made by `make model-runs` (scripts/model_run.py), which runs the model bench (`python3 -m caduceusref.model_bench`, the command of the model row) at the locked corners on the schematic core and on the core that `signoff extract signoff/bgr_core.toml bgr_core` writes from the drawn layout, with selft=0 put back on its npn13G2 lines. The sigma is the model's standard deviation of VREF at 27 C from the kit's mismatch parameters.
+Made by `make model-runs` (scripts/model_run.py), which runs the model bench (`python3 -m caduceusref.model_bench`, the command of the model row) at the locked corners on the schematic core and on the drawn core extracted with capacitance and selft=0 put back on its npn13G2 lines, the netlist that `make extracted` writes and signoff/caduceusref.toml simulates. The sigma is the model's standard deviation of VREF at 27 C from the kit's mismatch parameters.
 
 | core | corner | largest error, mV | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C | sigma at 27 C, mV |
 |---|---|---|---|---|---|---|
-| schematic | tt | 0.0262 | 1.021908 | 7.41 | 7.40 | 4.54 |
-| schematic | slow_cold | 0.0207 | 1.029935 | 28.20 | 28.23 | 4.56 |
-| schematic | fast_hot | 0.0280 | 1.016653 | 29.68 | 29.69 | 4.53 |
-| extracted | tt | 0.0262 | 1.021908 | 7.41 | 7.40 | 4.54 |
-| extracted | slow_cold | 0.0207 | 1.029935 | 28.20 | 28.23 | 4.56 |
-| extracted | fast_hot | 0.0280 | 1.016653 | 29.68 | 29.69 | 4.53 |
+| schematic | tt | 0.0259 | 1.022084 | 2.25 | 2.24 | 4.58 |
+| schematic | slow_cold | 0.0203 | 1.029750 | 32.51 | 32.54 | 4.60 |
+| schematic | fast_hot | 0.0279 | 1.017241 | 23.69 | 23.70 | 4.57 |
+| extracted | tt | 0.0259 | 1.022084 | 2.25 | 2.24 | 4.58 |
+| extracted | slow_cold | 0.0203 | 1.029750 | 32.51 | 32.54 | 4.60 |
+| extracted | fast_hot | 0.0279 | 1.017241 | 23.69 | 23.70 | 4.57 |
 
 The model row allows 1 mV. Every run above meets it.
 
@@ -19,20 +19,20 @@ The model's noise is composed from block .noise runs: each block alone at the wh
 
 | core | corner | range | model, uVrms | transistors, uVrms | model less transistors | model, uVpp | transistors, uVpp |
 |---|---|---|---|---|---|---|---|
-| schematic | tt | 1.024 V | 9.375 | 9.375 | +0.001 % | 51.6 | 51.6 |
-| schematic | tt | 2.048 V | 19.323 | 19.323 | +0.002 % | 104.1 | 104.1 |
-| schematic | slow_cold | 1.024 V | 8.620 | 8.620 | -0.003 % | 46.6 | 46.6 |
-| schematic | slow_cold | 2.048 V | 17.830 | 17.830 | -0.001 % | 94.1 | 94.1 |
-| schematic | fast_hot | 1.024 V | 10.269 | 10.269 | +0.006 % | 57.7 | 57.7 |
-| schematic | fast_hot | 2.048 V | 21.094 | 21.093 | +0.006 % | 116.2 | 116.2 |
-| extracted | tt | 1.024 V | 9.375 | 9.375 | +0.001 % | 51.6 | 51.6 |
-| extracted | tt | 2.048 V | 19.323 | 19.323 | +0.002 % | 104.1 | 104.1 |
-| extracted | slow_cold | 1.024 V | 8.620 | 8.620 | -0.003 % | 46.6 | 46.6 |
-| extracted | slow_cold | 2.048 V | 17.830 | 17.830 | -0.001 % | 94.1 | 94.1 |
-| extracted | fast_hot | 1.024 V | 10.269 | 10.269 | +0.006 % | 57.7 | 57.7 |
-| extracted | fast_hot | 2.048 V | 21.094 | 21.093 | +0.006 % | 116.2 | 116.2 |
+| schematic | tt | 1.024 V | 9.412 | 9.424 | -0.133 % | 51.9 | 51.9 |
+| schematic | tt | 2.048 V | 19.395 | 19.419 | -0.124 % | 104.7 | 104.7 |
+| schematic | slow_cold | 1.024 V | 8.657 | 8.671 | -0.161 % | 46.9 | 46.9 |
+| schematic | slow_cold | 2.048 V | 17.902 | 17.929 | -0.149 % | 94.6 | 94.7 |
+| schematic | fast_hot | 1.024 V | 10.308 | 10.319 | -0.106 % | 58.0 | 58.0 |
+| schematic | fast_hot | 2.048 V | 21.169 | 21.190 | -0.100 % | 116.8 | 116.8 |
+| extracted | tt | 1.024 V | 9.412 | 9.424 | -0.133 % | 51.9 | 51.9 |
+| extracted | tt | 2.048 V | 19.395 | 19.419 | -0.124 % | 104.7 | 104.7 |
+| extracted | slow_cold | 1.024 V | 8.657 | 8.671 | -0.161 % | 46.9 | 46.9 |
+| extracted | slow_cold | 2.048 V | 17.902 | 17.929 | -0.149 % | 94.6 | 94.7 |
+| extracted | fast_hot | 1.024 V | 10.308 | 10.319 | -0.106 % | 58.0 | 58.0 |
+| extracted | fast_hot | 2.048 V | 21.169 | 21.190 | -0.100 % | 116.8 | 116.8 |
 
-Up to 1 kHz the composed density and the transistors' differ by at most 0.01 % at any frequency of the sweep (extracted core, tt, both ranges). The blocks hold the same devices at the same operating point, and each transfer is the model's static derivative, which the circuit's loops follow while they have gain. What the blocks leave out (the start-up circuit, the bias lines VBP and VGPC where they reach other blocks, and the loads' clamp replica into VCORE) is below 0.01 % of the power in the noise bench's per-device shares at tt. Above 1 kHz the core loop and the buffer run out of gain and the static transfers no longer hold, so at 100 kHz the model reads -20 % on the 1.024 V range and +22 % on the 2.048 V range against the transistors.
+Up to 1 kHz the composed density and the transistors' differ by at most 0.33 % at any frequency of the sweep (extracted core, tt, both ranges). The blocks hold the same devices at the same operating point, and each transfer is the model's static derivative, which the circuit's loops follow while they have gain. What the blocks leave out (the start-up circuit, the bias lines VBP and VGPC where they reach other blocks, and the loads' clamp replica into VCORE) is below 0.01 % of the power in the noise bench's per-device shares at tt. Above 1 kHz the core loop and the buffer run out of gain and the static transfers no longer hold, so at 100 kHz the model reads -21 % on the 1.024 V range and +21 % on the 2.048 V range against the transistors.
 
 ### Noise by block, extracted core, tt
 
@@ -40,15 +40,15 @@ Each block's transfer to VREF from the model, its rms at VREF from 1 Hz to 1 kHz
 
 | Block | Quantity | 1.024 V: V at VREF per unit | uVrms | share | 2.048 V: V at VREF per unit | uVrms | share |
 |---|---|---|---|---|---|---|---|
-| core bipolars and resistors | VCORE, V | 0.8653 | 4.190 | 20.0 % | 1.731 | 8.380 | 18.8 % |
-| tap | VTAP, V | 0.9615 | 1.316 | 2.0 % | 1.923 | 2.632 | 1.9 % |
-| PMOS mirror | IC2/IC1, relative | -0.4688 | 6.158 | 43.2 % | -0.9376 | 12.317 | 40.6 % |
-| core amplifier, referred to D2 | D2, V | -1.275e-06 | 0.000 | 0.0 % | -2.55e-06 | 0.000 | 0.0 % |
-| core amplifier, current into D2 | IC2/IC1, relative | -0.4688 | 0.069 | 0.0 % | -0.9376 | 0.138 | 0.0 % |
-| curvature bias | I_Z, relative | -0.03939 | 1.439 | 2.4 % | -0.07878 | 2.878 | 2.2 % |
-| buffer | VREF, V | 1 | 5.346 | 32.5 % | 1 | 11.669 | 36.5 % |
-| model, composed | |  | 9.375 | 100 % |  | 19.323 | 100 % |
-| transistors, .noise of the whole circuit | |  | 9.375 | |  | 19.323 | |
+| core bipolars and resistors | VCORE, V | 0.8632 | 4.198 | 19.9 % | 1.726 | 8.396 | 18.7 % |
+| tap | VTAP, V | 0.9591 | 1.313 | 1.9 % | 1.918 | 2.625 | 1.8 % |
+| PMOS mirror | IC2/IC1, relative | -0.4714 | 6.189 | 43.3 % | -0.9429 | 12.378 | 40.7 % |
+| core amplifier, referred to D2 | D2, V | -1.282e-06 | 0.000 | 0.0 % | -2.565e-06 | 0.000 | 0.0 % |
+| core amplifier, current into D2 | IC2/IC1, relative | -0.4714 | 0.069 | 0.0 % | -0.9429 | 0.138 | 0.0 % |
+| curvature bias | I_Z, relative | -0.04183 | 1.528 | 2.6 % | -0.08367 | 3.056 | 2.5 % |
+| buffer | VREF, V | 1 | 5.345 | 32.3 % | 1 | 11.668 | 36.2 % |
+| model, composed | |  | 9.412 | 100 % |  | 19.395 | 100 % |
+| transistors, .noise of the whole circuit | |  | 9.424 | |  | 19.419 | |
 
 ### Noise by block, extracted core, slow_cold
 
@@ -56,15 +56,15 @@ Each block's transfer to VREF from the model, its rms at VREF from 1 Hz to 1 kHz
 
 | Block | Quantity | 1.024 V: V at VREF per unit | uVrms | share | 2.048 V: V at VREF per unit | uVrms | share |
 |---|---|---|---|---|---|---|---|
-| core bipolars and resistors | VCORE, V | 0.8693 | 4.001 | 21.6 % | 1.739 | 8.002 | 20.1 % |
-| tap | VTAP, V | 0.9659 | 1.269 | 2.2 % | 1.932 | 2.538 | 2.0 % |
-| PMOS mirror | IC2/IC1, relative | -0.396 | 5.608 | 42.3 % | -0.792 | 11.216 | 39.6 % |
-| core amplifier, referred to D2 | D2, V | -2.506e-06 | 0.000 | 0.0 % | -5.011e-06 | 0.000 | 0.0 % |
-| core amplifier, current into D2 | IC2/IC1, relative | -0.396 | 0.077 | 0.0 % | -0.792 | 0.154 | 0.0 % |
-| curvature bias | I_Z, relative | -0.03505 | 1.255 | 2.1 % | -0.07011 | 2.510 | 2.0 % |
-| buffer | VREF, V | 1 | 4.861 | 31.8 % | 1 | 10.734 | 36.3 % |
-| model, composed | |  | 8.620 | 100 % |  | 17.830 | 100 % |
-| transistors, .noise of the whole circuit | |  | 8.620 | |  | 17.830 | |
+| core bipolars and resistors | VCORE, V | 0.8672 | 4.007 | 21.4 % | 1.734 | 8.013 | 20.0 % |
+| tap | VTAP, V | 0.9636 | 1.266 | 2.1 % | 1.927 | 2.532 | 2.0 % |
+| PMOS mirror | IC2/IC1, relative | -0.3984 | 5.643 | 42.5 % | -0.7969 | 11.286 | 39.8 % |
+| core amplifier, referred to D2 | D2, V | -2.521e-06 | 0.000 | 0.0 % | -5.041e-06 | 0.000 | 0.0 % |
+| core amplifier, current into D2 | IC2/IC1, relative | -0.3984 | 0.077 | 0.0 % | -0.7969 | 0.155 | 0.0 % |
+| curvature bias | I_Z, relative | -0.03742 | 1.340 | 2.4 % | -0.07484 | 2.680 | 2.2 % |
+| buffer | VREF, V | 1 | 4.861 | 31.5 % | 1 | 10.734 | 36.0 % |
+| model, composed | |  | 8.657 | 100 % |  | 17.902 | 100 % |
+| transistors, .noise of the whole circuit | |  | 8.671 | |  | 17.929 | |
 
 ### Noise by block, extracted core, fast_hot
 
@@ -72,15 +72,15 @@ Each block's transfer to VREF from the model, its rms at VREF from 1 Hz to 1 kHz
 
 | Block | Quantity | 1.024 V: V at VREF per unit | uVrms | share | 2.048 V: V at VREF per unit | uVrms | share |
 |---|---|---|---|---|---|---|---|
-| core bipolars and resistors | VCORE, V | 0.8611 | 4.406 | 18.4 % | 1.722 | 8.811 | 17.5 % |
-| tap | VTAP, V | 0.9567 | 1.364 | 1.8 % | 1.913 | 2.728 | 1.7 % |
-| PMOS mirror | IC2/IC1, relative | -0.5592 | 6.822 | 44.1 % | -1.118 | 13.644 | 41.8 % |
-| core amplifier, referred to D2 | D2, V | -1.397e-06 | 0.000 | 0.0 % | -2.794e-06 | 0.000 | 0.0 % |
-| core amplifier, current into D2 | IC2/IC1, relative | -0.5592 | 0.061 | 0.0 % | -1.118 | 0.121 | 0.0 % |
-| curvature bias | I_Z, relative | -0.0439 | 1.646 | 2.6 % | -0.08781 | 3.292 | 2.4 % |
-| buffer | VREF, V | 1 | 5.909 | 33.1 % | 1 | 12.758 | 36.6 % |
-| model, composed | |  | 10.269 | 100 % |  | 21.094 | 100 % |
-| transistors, .noise of the whole circuit | |  | 10.269 | |  | 21.092 | |
+| core bipolars and resistors | VCORE, V | 0.8589 | 4.419 | 18.4 % | 1.718 | 8.838 | 17.4 % |
+| tap | VTAP, V | 0.9543 | 1.361 | 1.7 % | 1.909 | 2.722 | 1.7 % |
+| PMOS mirror | IC2/IC1, relative | -0.5621 | 6.849 | 44.2 % | -1.124 | 13.698 | 41.9 % |
+| core amplifier, referred to D2 | D2, V | -1.404e-06 | 0.000 | 0.0 % | -2.807e-06 | 0.000 | 0.0 % |
+| core amplifier, current into D2 | IC2/IC1, relative | -0.5621 | 0.061 | 0.0 % | -1.124 | 0.121 | 0.0 % |
+| curvature bias | I_Z, relative | -0.04637 | 1.738 | 2.8 % | -0.09274 | 3.477 | 2.7 % |
+| buffer | VREF, V | 1 | 5.909 | 32.9 % | 1 | 12.759 | 36.3 % |
+| model, composed | |  | 10.308 | 100 % |  | 21.169 | 100 % |
+| transistors, .noise of the whole circuit | |  | 10.319 | |  | 21.190 | |
 
 ## Terms at 27 C, extracted core, tt
 
@@ -89,19 +89,19 @@ The model's terms of VBG = VBE1 + PTAT term + curvature term, and what follows i
 | Term | Value |
 |---|---|
 | temp_c | 27 |
-| q1_current | 1.25211e-07 |
-| q2_current | 1.25211e-07 |
-| q3_current | 1.24544e-07 |
-| vbe1 | 0.610374 |
+| q1_current | 1.25493e-07 |
+| q2_current | 1.25493e-07 |
+| q3_current | 1.24636e-07 |
+| vbe1 | 0.610433 |
 | delta_vbe | 0.0550335 |
 | ptat_v | 0.38017 |
-| curvature_v | 0.000275522 |
-| vbg | 0.990819 |
-| base_current | 4.28122e-08 |
-| vcore | 1.13558 |
-| vtap | 1.02202 |
-| iz | 7.97253e-06 |
-| vref | 1.02191 |
+| curvature_v | 0.00038277 |
+| vbg | 0.990986 |
+| base_current | 4.28816e-08 |
+| vcore | 1.13577 |
+| vtap | 1.02219 |
+| iz | 7.9739e-06 |
+| vref | 1.02208 |
 
 ## Mismatch budget at 27 C, extracted core, tt
 
@@ -109,21 +109,21 @@ Standard deviation of VREF on the 1.024 V range from the kit's mismatch paramete
 
 | Block | Sigma of VREF (mV) | Share of variance |
 |---|---|---|
-| core bipolars | 4.431 | 95.2 % |
-| core resistor ratios | 0.799 | 3.1 % |
-| buffer input pair | 0.421 | 0.9 % |
-| loads mirror | 0.386 | 0.7 % |
-| curvature bias | 0.118 | 0.1 % |
-| divider and tap ratios | 0.076 | 0.0 % |
+| core bipolars | 4.471 | 95.3 % |
+| core resistor ratios | 0.794 | 3.0 % |
+| buffer input pair | 0.421 | 0.8 % |
+| loads mirror | 0.388 | 0.7 % |
+| curvature bias | 0.125 | 0.1 % |
+| divider and tap ratios | 0.075 | 0.0 % |
 | core amplifier | 0.000 | 0.0 % |
 | buffer divider | 0.000 | 0.0 % |
-| all | 4.541 | 100 % |
+| all | 4.579 | 100 % |
 
-## With the planted fault r2_units_swapped
+## With the planted fault r2_half_miscounted
 
-The same bench at tt on a copy of the project with tests/faults/r2_units_swapped.patch applied and the core remade:
+The same bench at tt on a copy of the project with tests/faults/r2_half_miscounted.patch applied and the core remade:
 
 | | model VREF at 27 C, V | model TC, ppm/C | transistor TC, ppm/C | largest error, mV |
 |---|---|---|---|---|
-| clean | 1.021908 | 7.41 | 7.40 | 0.0262 |
-| fault | 0.977168 | 182.67 | 182.72 | 0.0259 |
+| clean | 1.022084 | 2.25 | 2.24 | 0.0259 |
+| fault | 0.982412 | 157.15 | 157.20 | 0.0256 |
