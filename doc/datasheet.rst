@@ -3,7 +3,7 @@ caduceusref datasheet
 
 caduceusref is a buffered, curvature-corrected Brokaw bandgap voltage reference on IHP SG13G2. It gives 1.024 V, or 2.048 V with the RANGE pin high, to the ADC of a wearable EEG and ECG acquisition chip, where low-frequency noise and drift matter most. The core runs two npn13G2 groups of 64 units at a 1:8 emitter ratio with cascoded PMOS collector loads, and a third group of 64 units, biased at a temperature-independent current, cancels the T ln T bow of the base-emitter voltage. A class-AB buffer drives up to 100 pF and 0.5 mA either way. The reference is untrimmed, and every figure below is taken before trim.
 
-Each figure names its source: the transistors on the schematic of all seven leaves, the transistors with the core extracted from its layout, or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt.
+Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other six leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of all seven leaves, or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt.
 
 Block diagram
 -------------
@@ -92,7 +92,7 @@ The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, 
 Electrical characteristics
 --------------------------
 
-On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``extracted tc`` is runs/extracted_tc.md (``make extracted-tc``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``), and ``bench`` is ``signoff sim signoff/caduceusref.toml BENCH --corner CORNER -j 1``, one bench at each of the three corners on the schematic, for the rows that the last whole sign-off run predates.
+On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``wiring`` is runs/core_wiring.md (``make wiring``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``), and ``bench`` is ``signoff sim signoff/caduceusref.toml BENCH --corner CORNER -j 1``, one bench at each of the three corners on the schematic, for the rows that the last whole sign-off run predates.
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +540,7 @@ The model evaluates the Brokaw relation at each temperature,
 
     VBG = VBE1 + (R2/R1) (1 + IE1/IE2) dVBE + (R2/RC) (VBE1 - VBE3),
 
-with dVBE = VBE1 - VBE2 near VT ln 8, then the divider, the tap and the buffer. Its parameters come from block simulations at the same corner on the netlists that sign-off uses: VBE and base current of one Q1, Q2 and Q3 unit against collector current and temperature, the core's resistor strings, the collector current ratio that the loads hold, I_Z per volt of VTAP, and the buffer's gain and offset. At tt with the core extracted and near 27 C, VBE1 is 0.613 V, dVBE 54.6 mV, the PTAT term 0.378 V and the curvature term -0.02 mV, which gives VBG 0.991 V, VCORE 1.136 V and VREF 1.0219 V (runs/model_runs.md). The curvature term is small at 27 C by design and grows toward both ends of the range. The model's noise spectrum is composed from a .noise run of the reference up to the tap and one of the buffer alone.
+with dVBE = VBE1 - VBE2 near VT ln 8, then the divider, the tap and the buffer. Its parameters come from block simulations at the same corner on the netlists that sign-off uses: VBE and base current of one Q1, Q2 and Q3 unit against collector current and temperature, the core's resistor strings, the collector current ratio that the loads hold, I_Z per volt of VTAP, and the buffer's gain and offset. At tt with the core extracted and near 27 C, VBE1 is 0.613 V, dVBE 54.6 mV, the PTAT term 0.378 V and the curvature term -0.02 mV, which gives VBG 0.991 V, VCORE 1.136 V and VREF 1.0219 V (runs/model_runs.md). The curvature term is small at 27 C by design and grows toward both ends of the range. The model's noise spectrum is composed from block .noise runs: each block alone at the whole circuit's operating point (the core, the tap, the PMOS mirror, the amplifier, the curvature bias and the buffer), carried to VREF by the model's own sensitivities and summed in power. From 1 Hz to 1 kHz it is within 0.2 % of the transistors' .noise at every corner, and above that the two part, because the model's transfers are static (runs/model_runs.md).
 
 Curves
 ------
@@ -549,7 +549,7 @@ VREF against temperature at the three corners with the core extracted, model and
 
 .. image:: vref_vs_temperature.png
 
-Output noise density, transistors on both ranges at tt (runs/datasheet_runs.md) and the model with the core extracted (runs/model_runs.md):
+Output noise density, transistors on both ranges at tt (runs/datasheet_runs.md) and the model composed from block .noise runs with the core extracted (runs/model_runs.md):
 
 .. image:: noise_density_model.png
 
@@ -565,13 +565,13 @@ Start-up on both ranges at slow_cold, the slowest corner, from a 10 us supply ra
 
 .. image:: startup.png
 
-Layout of the core, 434 um by 237 um, with the npn13G2 array and its dummy ring at the right, the divider and tap string at the left and the matched R1, R2 and RC string along the bottom (``make layout-picture``):
+Layout of the core, 427 um by 246 um, with the divider and tap string at the left, the npn13G2 array and its dummy ring at the right, the trunks between them and the matched R1, R2 and RC string under the trunks (``make layout-picture``):
 
 .. image:: bgr_core_layout.png
 
 Limitations
 -----------
 
-The temperature coefficient at the passives crossings, with resistors at one extreme and bipolars at the other, reaches 44.9 ppm/C at the worse crossing (runs/tc_crossings.md), above the 40 ppm/C that the locked corners meet. The two crossings tilt the curve in opposite directions by about 87 ppm/C, so no single untrimmed centring holds both. A one-temperature trim of R2 is the remedy, and the trim DAC is later work.
+The temperature coefficient at the passives crossings, with resistors at one extreme and bipolars at the other, reaches 48.1 ppm/C at the worse crossing with the netlist's centring (runs/tc_crossings.md), above the 40 ppm/C that the locked corners meet. The two crossings tilt the curve in opposite directions by about 88 ppm/C, so no single untrimmed centring holds both, and the best of three centrings gave 44.9 ppm/C with a shorter unit that the drawn string no longer uses. A one-temperature trim of R2 is the remedy, and the trim DAC is later work.
 
-The extracted core is judged by sign-off at tt and slow_cold only. signoff's extraction drops the schematic's ``selft=0``, and at fast_hot the npn13G2 model with self-heating gives no operating point. The same extraction with ``selft=0`` put back meets the temperature coefficient and the model row at all three corners (runs/extracted_tc.md, runs/model_runs.md).
+The rows of signoff/caduceusref.toml take the core extracted with capacitance only, and its other six leaves are not drawn yet, so those rows see neither the core's wiring resistance nor any wiring of the other leaves. The core's wiring resistance moves the temperature coefficient by 0.4 ppm/C or less (runs/signoff_bgr_core.md) and R2/R1 by 0.026 % (runs/core_wiring.md). The extraction joins each bipolar group's 64 emitters at one point, the label of its net at the foot of its trunk, so it does not hold the array's emitter buses, which are drawn alike for Q1 and Q2.

@@ -88,7 +88,7 @@ The first wiring carried 9.7 pF
    The array's buses were 0.7 um apart and ran across the divider string to trunks at the far left, which gave 1.0 pF to 1.6 pF on every array net. The trunks now stand beside the array, the buses are 0.3 um wide and each device's stub ends on its own bus, which brought the total to 6.5 pF. VBG, e and e2 still carry 0.53 pF to 0.69 pF each (``signoff extract``).
 
 The matched string's wiring moved R2/R1 by 1 %
-   The first drawn string interleaved R1, R2 and RC unit by unit, so consecutive units of a group were joined by Metal2 links of every length, each with two single vias, about 18 ohm a link against a 311 ohm unit whose contacts were already 35 ohm of it. R1 ran across the whole string and R2 returned to VSS through 426 um of 0.4 um Metal2. Extracted with its resistance, the core added about 8 % to each of R1, R2 and RC, unevenly, and R2/R1 fell by about 1 %: tc read 34.9, 2.4 and 59.5 ppm/C at tt, slow_cold and fast_hot against 7.4, 28.2 and 29.7 with capacitance only, so fast_hot missed 40 ppm/C. A capacitance-only extraction could not show it. The unit is now 622 ohm (l 4.54 um), the groups are mirrored blocks whose neighbouring units share one short Metal1 strap, the same on every unit, and only the group ends and two links between halves are drawn apart, on via arrays and 3 um metal. R1 (11 units) takes the centre, which needs R2 and RC even, so RC went from 19.5 equivalent units to 18 and the core was centred again on the schematic (``make rc-sweep``). The wiring now moves R2/R1 by {GAIN_ERROR} and R2/RC by {CURVATURE_ERROR} (``make wiring``, runs/core_wiring.md), and tc on the core extracted with resistance is within {TC_DELTA} ppm/C of the schematic's at every corner (runs/signoff_bgr_core.md).
+   The first drawn string interleaved R1, R2 and RC unit by unit, so consecutive units of a group were joined by Metal2 links of every length, each with two single vias, about 18 ohm a link against a 311 ohm unit whose contacts were already 35 ohm of it. R1 ran across the whole string and R2 returned to VSS through 426 um of 0.4 um Metal2. Extracted with its resistance, the core added about 8 % to each of R1, R2 and RC, unevenly, and R2/R1 fell by about 1 %: in the review of the drawn core, tc read 34.9, 2.4 and 59.5 ppm/C at tt, slow_cold and fast_hot against 7.4, 28.2 and 29.7 with capacitance only, so fast_hot missed 40 ppm/C. A capacitance-only extraction could not show it. The unit is now 622 ohm (l 4.54 um), the groups are mirrored blocks whose neighbouring units share one short Metal1 strap, the same on every unit, and only the group ends and two links between halves are drawn apart, on via arrays and 3 um metal. R1 (11 units) takes the centre, which needs R2 and RC even, so RC went from 19.5 equivalent units to 18 and the core was centred again on the schematic (``make rc-sweep``). The wiring now moves R2/R1 by +0.026 % and R2/RC by -0.002 % (``make wiring``, runs/core_wiring.md), and tc on the core extracted with resistance is within 0.4 ppm/C of the schematic's at every corner (runs/signoff_bgr_core.md).
 
 The extraction joins a group's emitters at one point
    signoff's extraction gives no npn13G2 emitter its own node in the resistor network. It joins the 64 emitters of a group at one point, the first emitter label of the net, which on the first redraw was a device in row 13, 128 um of 0.6 um bus from its trunk for Q1 and 139 um for Q2. That put 45.5 ohm and 54.9 ohm behind Q1 and Q2 in the model of the extraction, which no real device sees alone. e, e2 and E3 are now labelled at the feet of their trunks, where the array's buses, drawn alike for both groups, have already joined, so the extraction sees the mirrored jogs and lines from there to the string.

@@ -27,7 +27,7 @@ First review
      - high
      - I_Z is 8 uA in 64 Q3 units, made as 2 uA through R_Z mirrored by 4 in curv_bias. RC and R2 are chosen by a sweep on the schematic.
      - ``make rc-sweep`` (runs/rc_sweep.md), with tc_ppm and I(Q3) at -20 C and 85 C; the model row
-     - sweep made over whole units, RC 39 units with R2 76 units (7.4 ppm/C at tt, 29.7 ppm/C worst, runs/signoff_run.md); the model, which solves Q3's current at each temperature, meets the transistors within 0.028 mV at every corner with the core extracted (runs/model_runs.md)
+     - sweep made over whole units of the 622 ohm unit that the drawn string takes (case D1), RC 18 units with R2 38 units (2.2 ppm/C at tt, 32.5 ppm/C worst, runs/rc_sweep.md and runs/signoff_run.md); the model, which solves Q3's current at each temperature, meets the transistors within 0.028 mV at every corner with the core extracted (runs/model_runs.md)
    * - R3
      - A start-up that pulls the PMOS gates down with VBG at 0 V holds the loop in a second state.
      - high
@@ -121,13 +121,13 @@ Review of the first cut
      - high
      - R2 and RC are chosen over whole units so that slow_cold and fast_hot tilt equally. A one-temperature trim of R2 is the remedy for the passives crossings and is later work.
      - ``make rc-sweep`` (runs/rc_sweep.md); ``make tc-crossings`` (runs/tc_crossings.md); tc rows of both configurations
-     - 28.2 and 29.7 ppm/C at slow_cold and fast_hot, 7.4 ppm/C at tt. The passives crossings stay at 44.9 ppm/C after three attempts (listed)
+     - 32.5 and 23.7 ppm/C at slow_cold and fast_hot, 2.2 ppm/C at tt, on the even counts that the drawn string of case D1 takes (R2/RC 38/18; 38/19 would give 29.9 ppm/C worst but cannot be drawn about R1). The passives crossings stay out of reach, 48.1 ppm/C with this centring and 44.9 ppm/C at best over three attempts (listed)
    * - C4
      - R1, R2 and RC share no unit length, so they cannot be drawn as an interdigitated string.
      - high
      - One rppd unit of 311 ohm for R1 (22), R2 (76) and RC (39), one of 25 kohm for the base divider (3 over 21) and the tap (5 over 45). The matched string is drawn mirror-symmetric about an RC unit.
      - ``make rc-sweep`` over whole units; LVS of signoff/bgr_core.toml
-     - closed: LVS match, drawn in layout/bgr_core.py
+     - closed, and the unit then lengthened to 622 ohm (R1 11, R2 38, RC 18) by case D1: LVS match, drawn in layout/bgr_core.py
    * - C5
      - The clamp replica's cascode is in triode at ss, 2.7 V, 85 C (vds 0.103 V against vdsat 0.161 V).
      - medium
@@ -191,25 +191,25 @@ The drawn core, its extraction, the model code and the records were read, and ca
      - high
      - A 622 ohm unit (l 4.54 um, contacts a twentieth of it) in mirrored blocks: half of R2, half of RC, R1 whole at the centre, half of RC, half of R2. Neighbouring units share one short Metal1 strap, the same on every unit, so the wiring scales with the unit count. Group ends and the two links between halves are on via arrays and 3 um metal, node e is one Metal1 plate, e and e2 arrive by mirrored lines beside R1, and R2 returns at the core's VSS port. R2 and RC are even for the layout, so the core was centred again on the schematic: R1, R2 and RC are 11, 38 and 18 units.
      - tc row of signoff/bgr_core.toml on the extraction with resistance; ``make wiring`` (runs/core_wiring.md), which fails when R2/R1 or R2/RC moves by 0.05 % and runs in CI; ``make rc-sweep`` (runs/rc_sweep.md)
-     - {D1_STATUS}
+     - closed: the wiring moves R2/R1 by +0.026 % and R2/RC by -0.002 % (runs/core_wiring.md); tc with the wiring's resistance is 2.61, 32.19 and 24.09 ppm/C at tt, slow_cold and fast_hot (runs/signoff_bgr_core.md), within 0.4 ppm/C of 2.24, 32.54 and 23.70 with capacitance only (runs/signoff_run.md); the centring over even counts is in runs/rc_sweep.md
    * - D2
      - signoff's extraction drops instance parameters, so the extracted core ran with self-heating on and stopped at fast_hot, and the extracted core's tc and every row of signoff/caduceusref.toml were judged on the schematic or by stand-ins.
      - high
      - ``make extracted`` runs ``signoff extract`` and puts ``selft=0`` back on every npn13G2 (caduceusref/extraction.py), and both configurations take that file through their ``extracted`` key: signoff/bgr_core.toml with resistance and capacitance, signoff/caduceusref.toml with capacitance only. A fault's build remakes it in its copy. The stand-ins ``make extracted-tc`` and ``make model-extracted`` are retired.
      - tests/test_extraction.py (a line given selft=0, a line that has it, a continued line, a file with no npn13G2, which fails); pex of both configurations; every row of signoff/caduceusref.toml
-     - {D2_STATUS}
+     - closed: signoff/bgr_core.toml reads SIGNOFF PASS (runs/signoff_bgr_core.md) and every locked row of signoff/caduceusref.toml is met with the core extracted (runs/signoff_run.md); no tool row is left in signoff/pending
    * - D3
      - The dummies kept every layer of the npn13G2 but EmWind, the layer that sets the emitter area that dummies protect, and carried a solid Metal1 plate where active units have straps.
      - medium
      - Every dummy is the kit's full npn13G2 with an active unit's straps, pads and stubs, its collector on VCORE and its base and emitter on VSS, and the schematic holds them with ``selft=0``. The nx=8 dummies are written in the schematic as the eight single emitters that the extraction finds, because the nx=8 model with every other terminal on VSS gave no operating point at fast_hot.
      - LVS of both configurations; the planted layout fault tests/faults/dummy_collectors_on_vss.patch, which LVS catches; tc on the schematic with and without dummies
-     - {D3_STATUS}
+     - closed: LVS matches 52 nx=1 and 8 nx=8 full dummies; fast_hot gave 23.70 ppm/C on the schematic with the dummies as eight single emitters and without dummies alike (scratch runs of the tc bench, design notes)
    * - D4
      - C1 and C2 saw different neighbours: the bus order VBG, e, C1, C3, E3, e2, C2 left C2 outermost, 2.5 um from the next row's VBG bus, so VBG coupled 57 fF into C2 and 7 fF into C1, and e 172 fF into C1 against e2 229 fF into C2.
      - medium
      - The row buses are C1, e, E3, VBG, C3, e2, C2, so C1 and C2, and e and e2, sit in mirrored places, and a VSS shield runs on every row boundary. The channel holds VSS beside C1 and the VSS ring beside C2.
      - coupling table in runs/core_wiring.md (``make wiring``); corepm and psrr rows on the extracted core
-     - {D4_STATUS}
+     - closed: VBG now couples 8.5 fF into C1 and 11.6 fF into C2, and e 221 fF into C1 against e2 265 fF into C2, the rest of that difference from the collector pads above every device, so C1's stubs cross the e bus and C2's are short (runs/core_wiring.md); supply rejection 50.8 dB and core margin 61.6 degrees or more on the extracted core (runs/signoff_run.md)
    * - D5
      - The array's ring reached VSS only through about 260 um of the string's Metal1 tie strip, the divider string was tied only at its two ends, 193 um apart, and the array's Metal5 trunks crossed five matched units.
      - low
@@ -221,7 +221,7 @@ The drawn core, its extraction, the model code and the records were read, and ca
      - medium
      - Each block's own noise comes from a block-level .noise run at the whole circuit's operating point (core, tap, mirror, amplifier with its Miller current, curvature bias, buffer), taken through the model's own transfer to VREF and summed in power. The record sets it beside the transistors' .noise with each block's share.
      - tests/test_noise_model.py (known block densities and transfers, garbled or missing block files, a doubled transfer); ``make model-runs`` (runs/model_runs.md)
-     - {A1_STATUS}
+     - closed: 9.41 uVrms composed against 9.42 uVrms on the transistors at tt, within 0.2 % at every corner and range, each block's share given (runs/model_runs.md)
    * - A2
      - scripts/crossings.py counted a figure that failed to parse as printed, and NaN passed both comparisons.
      - medium
@@ -263,4 +263,4 @@ The drawn core, its extraction, the model code and the records were read, and ca
      - low
      - The startup bench prints the peak above the settled value for each start, at every corner and range, and the datasheet gives it.
      - startup bench (figure printed, no limit in the specification)
-     - {H3_STATUS}
+     - closed: on the 1.024 V range the start peaks 21 % to 33 % above its final value, 33.3 % at tt, and 3.0 % to 4.0 % on the 2.048 V range; a restart peaks at 1.1 % or less (startup bench, runs/signoff_run.md)

@@ -88,7 +88,6 @@ TRACK_GAP = 1.2
 HEAD = (0.13, 0.43)
 STRAP_REACH = 0.8
 END_PAD_REACH = 3.0
-END_PAD_WIDTH = 1.6
 # the gaps on both sides of r1 are widened for the e and e2 lines, mirrored so that both sides look alike
 LINE_GAP = 3.0
 LINE_WIDTH = 2.0

@@ -27,48 +27,49 @@ Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn
 |---|---|---|
 | VDD | supply | 2.7 V to 3.6 V |
 | VSS | supply | ground and substrate |
-| RANGE | input, CMOS levels on VDD | low gives 1.024 V, high gives 2.048 V |
+| RANGE | input, CMOS levels on VDD, into a Schmitt trigger | low gives 1.024 V, high gives 2.048 V |
 | VREF | output | 1.024 V or 2.048 V into 10 pF to 100 pF and up to 0.5 mA either way |
 
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, its source and its run, with the curves and the untrimmed error by block.
 
-The figures below come from `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) on the schematic of all seven leaves, transistors throughout, from `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) on the drawn and extracted core, and from the model bench on the extracted core (runs/model_runs.md). The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs).
+Every locked row is judged with the core drawn and extracted. `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) simulates the whole reference with bgr_core extracted with capacitance only and the six other leaves as transistor schematics, and `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) judges tc with the core extracted with resistance and capacitance, because the matched string and its emitter and return paths carry the core's precision currents. Both extractions come from `make extracted`, which puts back the `selft=0` that signoff's extraction drops. `make wiring` (runs/core_wiring.md) gives what the wiring adds to R1, R2 and RC, and the model runs are in runs/model_runs.md. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
-| VREF error, typical, both ranges and loads | within ±0.5 % | -0.22 % | tt, 0.5 mA sourced, 1.024 V | schematic, runs/signoff_run.md |
-| VREF error, every corner | within ±2 % | -0.91 % | fast_hot, 0.5 mA sourced, 2.048 V | schematic, runs/signoff_run.md |
-| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | 29.7 ppm/C | fast_hot | schematic, runs/signoff_run.md |
-| Temperature coefficient on the extracted core | 40 ppm/C | 28.2 ppm/C at tt and slow_cold, no value at fast_hot | slow_cold | extracted core, runs/signoff_bgr_core.md; fast_hot listed as a tool item |
-| Temperature coefficient on the extracted core, selft=0 put back | 40 ppm/C | 29.7 ppm/C | fast_hot | extracted core, runs/extracted_tc.md (stand-in) |
-| Temperature coefficient at typical (stretch) | 15 ppm/C | 7.4 ppm/C | tt | schematic, runs/signoff_run.md |
-| Standard deviation of VREF under mismatch | 6 mV | 4.28 mV | tt, 40 samples | schematic, runs/signoff_run.md |
-| Standard deviation of VREF, model | 6 mV | 4.51 mV | tt, kit mismatch parameters | model, runs/model_runs.md |
-| Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.3 uVrms | fast_hot | schematic, runs/signoff_run.md |
-| Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.1 uVrms | fast_hot | schematic, runs/signoff_run.md |
-| Output noise, 0.1 Hz to 10 Hz | none | 57.7 uVpp | fast_hot | model, runs/model_runs.md |
-| Supply rejection at 1 kHz, both ranges | 45 dB | 50.9 dB | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
-| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 39.3 us | slow_cold, 2.048 V | schematic, runs/signoff_run.md |
-| Start-up at ss, 2.7 V, 85 C | 200 us | 30.8 us | 1.024 V | schematic, runs/signoff_run.md |
-| Start-up circuit current once running | 100 nA | 51 nA | fast_hot | schematic, runs/signoff_run.md |
-| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 65.4 deg | fast_hot, 100 pF, no load | schematic, runs/signoff_run.md |
-| Output impedance over the load capacitor's (own row) | 1.5 | 1.04 | fast_hot, 100 pF, 0.5 mA sourced | schematic, runs/signoff_run.md |
-| Core loop and curvature loop phase margin | 45 deg | 61.7 deg | slow_cold | schematic, runs/signoff_run.md |
-| Core loop phase margin at ss, 2.7 V, 85 C | 45 deg | 64.0 deg | | schematic, runs/signoff_run.md |
-| Supply current, typical | 130 uA | 114.3 uA | tt, 2.048 V | schematic, runs/signoff_run.md |
-| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.84 V | slow_cold process, -20 C | schematic, runs/signoff_run.md |
-| Model against the transistors, -20 C to 85 C | 1 mV | 0.028 mV | fast_hot | model on the schematic, runs/signoff_run.md |
-| Model against the transistors, core extracted | 1 mV | 0.028 mV | fast_hot | model on the extracted core with selft=0 put back, runs/model_runs.md |
+| VREF error, typical, both ranges and loads | within ±0.5 % | -0.20 % | tt, 0.5 mA sourced, 1.024 V | core extracted (capacitance), runs/signoff_run.md |
+| VREF error, every corner | within ±2 % | -0.83 % | fast_hot, 0.5 mA sourced, 2.048 V | core extracted (capacitance), runs/signoff_run.md |
+| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | 32.5 ppm/C | slow_cold | core extracted (capacitance), runs/signoff_run.md |
+| Temperature coefficient with the core's wiring resistance | 40 ppm/C | 32.2 ppm/C | slow_cold | core extracted (resistance and capacitance), runs/signoff_bgr_core.md |
+| Temperature coefficient at typical (stretch) | 15 ppm/C | 2.2 ppm/C (2.6 with the wiring's resistance) | tt | core extracted, runs/signoff_run.md and runs/signoff_bgr_core.md |
+| Ratio error that the wiring makes in R2/R1 and R2/RC (own) | 0.05 % | +0.026 % | R2/R1 | core extracted (resistance), runs/core_wiring.md |
+| Standard deviation of VREF under mismatch | 6 mV | 4.15 mV | tt, 40 samples | core extracted (capacitance), runs/signoff_run.md |
+| Standard deviation of VREF, model | 6 mV | 4.58 mV | tt, kit mismatch parameters | model, runs/model_runs.md |
+| Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.3 uVrms | fast_hot | core extracted (capacitance), runs/signoff_run.md |
+| Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.2 uVrms | fast_hot | core extracted (capacitance), runs/signoff_run.md |
+| Output noise, 0.1 Hz to 10 Hz | none | 58.0 uVpp | fast_hot | model composed from block .noise runs, runs/model_runs.md |
+| Supply rejection at 1 kHz, both ranges | 45 dB | 50.8 dB | slow_cold, 2.048 V | core extracted (capacitance), runs/signoff_run.md |
+| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 39.9 us | slow_cold, 2.048 V | core extracted (capacitance), runs/signoff_run.md |
+| Start-up at ss, 2.7 V, 85 C (own) | 200 us | 31.2 us | 1.024 V | core extracted (capacitance), runs/signoff_run.md |
+| Start-up circuit current once running | 100 nA | 51 nA | fast_hot | core extracted (capacitance), runs/signoff_run.md |
+| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 65.4 deg | fast_hot, 100 pF, no load | core extracted (capacitance), runs/signoff_run.md |
+| Output impedance over the load capacitor's (own) | 1.5 | 1.04 | fast_hot, 100 pF, 0.5 mA sourced | core extracted (capacitance), runs/signoff_run.md |
+| Core loop and curvature loop phase margin | 45 deg | 61.6 deg | slow_cold | core extracted (capacitance), runs/signoff_run.md |
+| Core loop phase margin at ss, 2.7 V, 85 C (own) | 45 deg | 64.1 deg | | core extracted (capacitance), runs/signoff_run.md |
+| Supply current, typical | 130 uA | 114.4 uA | tt, 2.048 V | core extracted (capacitance), runs/signoff_run.md |
+| Supply current with RANGE held at VDD/2, typical (own) | 130 uA | 114.8 uA | tt | core extracted (capacitance), runs/signoff_run.md |
+| VREF error with RANGE held at VDD/2 (own) | within ±0.5 % at tt, ±2 % elsewhere | {RANGE_MID_WORST} | {RANGE_MID_WHERE} | core extracted (capacitance), runs/signoff_run.md |
+| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.84 V | slow_cold process, -20 C | core extracted (capacitance), runs/signoff_run.md |
+| Model against the transistors, -20 C to 85 C | 1 mV | 0.028 mV | fast_hot | model on the core extracted (capacitance), runs/signoff_run.md |
 
-The verdict of signoff/caduceusref.toml is SIGNOFF PASS: every row is met, and both planted circuit faults (tests/faults/r2_units_swapped.patch, tests/faults/feedback_divider_length.patch) are caught by the vref_typical row. The verdict of signoff/bgr_core.toml is SIGNOFF OPEN, because the extracted core's run at fast_hot stops on the npn13G2 model's self-heating, since the extraction carries no `selft=0` (signoff/pending gives the reason and the stand-in). The core's DRC is clean, LVS matches and the planted layout fault is caught by LVS. Off the locked corners, runs/crossings.md holds every bench at the crossings of the specification's ranges, runs/tc_crossings.md the passives crossings, runs/startup_mismatch.md start-up under mismatch and runs/stress.md the device voltages at 3.6 V.
+Rows marked own are the project's, each kept after a failure that it guards against (signoff/caduceusref.toml gives the reasons). signoff labels the rows of signoff/caduceusref.toml "on the schematic", because six of its seven leaves are not drawn yet; bgr_core in them is the extraction. The verdict of signoff/bgr_core.toml is SIGNOFF PASS, with DRC clean, LVS matched and the planted layout fault tests/faults/dummy_collectors_on_vss.patch caught by LVS. The verdict of signoff/caduceusref.toml is SIGNOFF OPEN, only on the five rows of the trim register's logic, which is not built yet (signoff/pending). Both planted circuit faults, tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch, are caught by the vref_typical row, and the first moves the model's VREF at 27 C from 1.0221 V to 0.9824 V (runs/model_runs.md). Off the locked corners, runs/crossings.md holds every bench at the crossings of the specification's ranges, runs/tc_crossings.md the passives crossings, runs/startup_mismatch.md start-up under mismatch and runs/stress.md the device voltages at 3.6 V.
 
 ## Core layout
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
-The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 434 um by 237 um (103,010 um2): the npn13G2 array with its dummy ring at the right, the divider string at the left and the matched R1, R2 and RC string along the bottom. layout/README.md gives the arrangement.
+The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 427 um by 246 um (105,310 um2): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 38 and 18 units of one 622 ohm rppd in mirrored blocks, every unit wired alike. layout/README.md gives the arrangement.
 
 ## Set-up and use
 
@@ -79,7 +80,7 @@ On a fresh machine two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole reference at tt and prints the table of its rows |
-| `make test` | runs the package's tests, draws the core and checks its kit rules, runs `signoff run` on each configuration in `signoff/`, runs the extracted-core stand-ins for tc and the model, then prints `signoff/pending` |
+| `make test` | runs the package's tests, draws the core and checks its kit rules, extracts it and checks what its wiring adds to R1, R2 and RC, runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -91,14 +92,14 @@ Other targets:
 | `make layout-picture` | the same, with doc/bgr_core_layout.png |
 | `make kitrules` | the project's own measurement of the kit's LU.b tie distance and wide-metal spacing on the drawn core |
 | `make core` | circuits/bgr_core.spice from scripts/gen_bgr_core.py |
-| `make extracted-tc` | runs/extracted_tc.md, tc on the extracted core with selft=0 put back |
+| `make extracted` | build/extracted_rc/bgr_core.spice and build/extracted_c/bgr_core.spice, the drawn core extracted for the two configurations with selft=0 put back (never committed) |
+| `make wiring` | runs/core_wiring.md, the resistance that the wiring adds to R1, R2 and RC, the ratio error that it makes (fails at 0.05 %) and the coupling of the core's sensitive nets |
 | `make rc-sweep` | runs/rc_sweep.md, R2 and RC over whole units at the three corners |
 | `make tc-crossings` | runs/tc_crossings.md, the passives crossings for three centrings |
 | `make crossings` | runs/crossings.md, every bench at the crossings of the specification's ranges, with the saturation margin |
 | `make stress` | runs/stress.md, the largest device voltages at 3.6 V against the kit's ratings |
 | `make startup-mismatch` | runs/startup_mismatch.md, start-up under 20 mismatch samples at slow_cold and at ss, 2.7 V, 85 C |
-| `make model-extracted` | runs/model_extracted.md, the model bench on the extracted core with selft=0 put back, at the three corners |
-| `make model-runs` | runs/model_runs.md, the model bench on the schematic and extracted cores, its terms and mismatch budget, and the planted fault r2_units_swapped |
+| `make model-runs` | runs/model_runs.md, the model bench on the schematic core and on the core extracted with capacitance, its noise by block against the transistors, its terms and mismatch budget, and the planted fault r2_half_miscounted |
 | `make datasheet-runs` | runs/datasheet_runs.md, the datasheet's curves and transient figures on the transistors, with their tables in build/datasheet/ (never committed) |
 | `make datasheet-plots` | the datasheet's figures in doc/, from build/datasheet/ and from the model bench's tables in `MODEL_RUNS` |
 
@@ -109,7 +110,7 @@ Other targets:
 | circuits/ | one leaf a file (bgr_core, bgr_loads, bgr_amp, bgr_start, curv_bias, curv_rz, ref_buffer) and the top level caduceusref.spice |
 | benches/ | one ngspice deck a measurement, run by `signoff`; benches/blocks/ holds block-level decks for design and benches/datasheet/ the decks of the datasheet's curves |
 | layout/ | the core's layout script and its notes |
-| caduceusref/ | the model of VREF (model.py) with its bench, block simulations, noise spectrum and mismatch budget, the temperature coefficient, the noise integration and the kit-rule check |
+| caduceusref/ | the model of VREF (model.py) with its bench, block simulations, noise spectrum and mismatch budget, the temperature coefficient, the noise integration, the kit-rule check, the extraction step and the wiring record |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
 | scripts/ | the core's netlist generator, the sweeps, the crossings, the stress bench, the model's runs outside sign-off, the datasheet's runs and figures and the writer of sign-off records, with a design-only configuration for the crossings |
 | doc/ | the datasheet, design notes, the design review, the layout picture and the datasheet figures |
@@ -118,4 +119,4 @@ Other targets:
 
 ## Open work
 
-`signoff/pending` lists what is not met, each with its reason and the runs that show it: the extracted core's self-heating at fast_hot (two tool items, with their stand-ins) and the temperature coefficient at the passives crossings, which is out of reach without trim after three recorded attempts. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
+`signoff/pending` lists what is not met or not built, each with its reason and the runs that show it: the five rows of the trim register's logic and flow, which come with the trim register, and the temperature coefficient at the passives crossings, which is out of reach without trim after three recorded attempts. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
