@@ -108,55 +108,63 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - Source, run
    * - VREF, 1.024 V range
      - no load
-     - 1.01481
-     - 1.02188
-     - 1.02855
+     - 1.01572
+     - 1.02206
+     - 1.02814
      -
      - V
-     - schematic, signoff
+     - extracted, signoff
    * - VREF error
      - both ranges, no load and 0.5 mA either way
-     - -0.915
-     - -0.218
-     - 0.477
+     - -0.826
+     - -0.201
+     - 0.436
      - ±2 (±0.5 at tt)
      - %
-     - schematic, signoff
+     - extracted, signoff
    * - VREF change with load
      - 0.5 mA sourced, then sunk, tt
      - -0.12
      -
-     - 0.39
+     - 0.38
      -
      - mV
-     - schematic, signoff (vref rows)
+     - extracted, signoff (vref rows)
    * - Temperature coefficient, box method, -20 C to 85 C
      - three corners
-     - 7.40
-     - 7.40
-     - 29.69
+     - 2.24
+     - 2.24
+     - 32.54
      - 40
      - ppm/C
-     - schematic, signoff
-   * - Temperature coefficient, extracted core
-     - selft=0 put back on the extracted npn13G2
-     - 7.40
-     - 7.40
-     - 29.69
+     - extracted, signoff
+   * - Temperature coefficient with the core's wiring resistance
+     - core extracted with resistance and capacitance
+     - 2.61
+     - 2.61
+     - 32.19
      - 40
      - ppm/C
-     - extracted, extracted tc
+     - extracted with resistance, core
+   * - Ratio error that the core's wiring makes
+     - R2/R1 and R2/RC, core extracted with resistance
+     - -0.002
+     -
+     - 0.026
+     - ±0.05 (own)
+     - %
+     - extracted with resistance, wiring
    * - Temperature coefficient, model
      - core extracted
-     - 7.41
-     - 7.41
-     - 29.68
+     - 2.25
+     - 2.25
+     - 32.51
      -
      - ppm/C
      - model, model
    * - Model against transistors, -20 C to 85 C
      - largest difference, core extracted
-     - 0.021
+     - 0.020
      - 0.026
      - 0.028
      - 1
@@ -165,43 +173,43 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
    * - Standard deviation of VREF at 27 C
      - 40 mismatch samples, tt
      -
-     - 4.28
+     - 4.15
      -
      - 6
      - mV
-     - schematic, signoff
+     - extracted, signoff
    * - Standard deviation of VREF at 27 C
      - kit mismatch parameters, tt
      -
-     - 4.51
+     - 4.58
      -
      - 6
      - mV
      - model, model
    * - Output noise, 1 Hz to 1 kHz
      - .noise
-     - 8.62
-     - 9.37
-     - 10.27
+     - 8.67
+     - 9.42
+     - 10.32
      - 20
      - uVrms
-     - schematic, signoff
+     - extracted, signoff
    * - Output noise, 1 Hz to 1 kHz, 2.048 V range
      - .noise (stretch row)
-     - 17.83
-     - 19.32
-     - 21.09
+     - 17.93
+     - 19.42
+     - 21.19
      - 30
      - uVrms
-     - schematic, signoff
+     - extracted, signoff
    * - Output noise, 0.1 Hz to 10 Hz
      - 6.6 times the rms, core extracted
-     - 46.6
-     - 51.6
-     - 57.7
+     - 46.9
+     - 51.9
+     - 58.0
      -
      - uVpp
-     - model, model
+     - model composed from block .noise runs, model
    * - Supply rejection at 1 kHz
      - 1.024 V range
      - 56.7
@@ -209,15 +217,15 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 60.6
      - 45
      - dB
-     - schematic, signoff
+     - extracted, signoff
    * - Supply rejection at 1 kHz
      - 2.048 V range
-     - 50.9
+     - 50.8
      - 53.3
      - 54.9
      - 45
      - dB
-     - schematic, signoff
+     - extracted, signoff
    * - Supply rejection, least from 10 Hz to 1 MHz
      - near 0.7 MHz to 1 MHz, both ranges
      - 11.8
@@ -228,36 +236,36 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - schematic, sheet
    * - Start-up to 0.1 % of final
      - 10 us supply ramp, both ranges
-     - 24.1
-     - 30.5
-     - 39.3
+     - 24.3
+     - 31.0
+     - 39.9
      - 200
      - us
-     - schematic, signoff
+     - extracted, signoff
    * - Restart to 0.1 % of final
      - after VCORE is held at 0 V with VDD up, both ranges
-     - 15.1
-     - 21.7
-     - 25.1
+     - 15.2
+     - 21.8
+     - 25.2
      - 200
      - us
-     - schematic, signoff
+     - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 1.024 V range
-     - 20.0
-     - 30.9
-     - 30.9
+     - 21.1
+     - 33.3
+     - 33.3
      -
      - %
-     - schematic, bench (startup)
+     - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 2.048 V range
-     - 3.26
-     - 3.66
-     - 3.80
+     - 3.57
+     - 3.94
+     - 4.05
      -
      - %
-     - schematic, bench (startup)
+     - extracted, signoff
    * - VREF peak above its final value on restart
      - after VCORE is held at 0 V with VDD up, both ranges
      - 0
@@ -265,7 +273,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 1.06
      -
      - %
-     - schematic, bench (startup)
+     - extracted, signoff
    * - Start-up circuit current once running
      - both ranges
      - 22.9
@@ -273,7 +281,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 51.2
      - 100
      - nA
-     - schematic, signoff
+     - extracted, signoff
    * - Buffer phase margin
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
      - 65.4
@@ -281,7 +289,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 89.3
      - 45
      - deg
-     - schematic, signoff
+     - extracted, signoff
    * - Load capacitor at which the buffer phase margin falls to 45 deg
      - capacitor directly on VREF, no load, both ranges
      - 487
@@ -302,18 +310,18 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
      - 0.82
      - 1.005
-     - 1.039
+     - 1.040
      - 1.5 (own row)
      -
-     - schematic, signoff
+     - extracted, signoff
    * - Core and curvature loop phase margin
      - both loops
-     - 61.7
+     - 61.6
      - 63.6
-     - 72.3
+     - 70.8
      - 45
      - deg
-     - schematic, signoff
+     - extracted, signoff
    * - Supply current
      - no load, 1.024 V range
      - 82.8
@@ -333,19 +341,19 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
    * - Supply current, RANGE held at VDD/2
      - through 1 kohm, no load
      - 84.5
-     - 114.6
-     - 148.8
+     - 114.8
+     - 149.3
      - 130 at tt
      - uA
-     - schematic, bench (range_mid)
+     - extracted, signoff (range_mid rows)
    * - VREF error, RANGE held at VDD/2
      - from the nearer of 1.024 V and 2.048 V, no load
-     - -0.899
-     - -0.207
-     - 0.444
+     - -0.809
+     - -0.190
+     - 0.404
      - ±2 (±0.5 at tt)
      - %
-     - schematic, bench (range_mid)
+     - extracted, signoff (range_mid rows)
    * - Largest npn13G2 collector-emitter voltage
      - VDD 3.6 V, -20 C and 85 C
      - 0.67
@@ -353,7 +361,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - 0.84
      - 1.2
      - V
-     - schematic, signoff
+     - extracted, signoff
    * - RANGE switching time to 0.1 %
      - RANGE rises
      - 13.8
@@ -403,15 +411,15 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - uA
      - schematic, sheet
    * - Area of the drawn core
-     - bgr_core, 434 um by 237 um
+     - bgr_core, 427 um by 246 um
      -
-     - 103,010
+     - 105,310
      -
      -
      - um2
      - layout, core
 
-Every row of the specification is met at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 7.40 ppm/C and 21.09 uVrms. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C start within 38.0 us and restart after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md). During a start-up from a 10 us supply ramp VREF rises past its final value before it settles, by up to 30.9 % on the 1.024 V range (1.338 V at tt) and 3.80 % on the 2.048 V range. The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
+Every row of the specification is met at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows, a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, are met with 2.24 ppm/C and 21.19 uVrms. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md), a run made on the core before its redraw with its 311 ohm unit and on the buffer before its Schmitt input, which has not been made again since. During a start-up from a 10 us supply ramp VREF rises past its final value before it settles, by up to 33.3 % on the 1.024 V range (1.363 V at tt) and 4.05 % on the 2.048 V range (runs/signoff_run.md). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
 
 Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -499,7 +507,7 @@ A switched-capacitor load, such as an ADC's reference input, and any capacitor a
 Untrimmed error by block
 ------------------------
 
-The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.51 mV at tt with the core extracted, beside 4.28 mV from the 40-sample transistor run (runs/model_runs.md, runs/signoff_run.md). The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
+The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.58 mV at tt with the core extracted, beside 4.15 mV from the 40-sample transistor run (runs/model_runs.md, runs/signoff_run.md). The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
 
 .. list-table::
    :header-rows: 1
@@ -509,28 +517,28 @@ The model gives the standard deviation of VREF at 27 C from the kit's mismatch p
      - Sigma of VREF (mV)
      - Share of variance
    * - core bipolars (Q1, Q2, Q3)
-     - 4.402
-     - 95.2 %
+     - 4.471
+     - 95.3 %
    * - core resistor ratios (R1, R2, RC)
      - 0.794
-     - 3.1 %
+     - 3.0 %
    * - buffer input pair and its loads
      - 0.421
-     - 0.9 %
+     - 0.8 %
    * - loads mirror
-     - 0.384
+     - 0.388
      - 0.7 %
    * - curvature bias
-     - 0.118
+     - 0.125
      - 0.1 %
    * - divider and tap ratios
-     - 0.076
+     - 0.075
      - below 0.1 %
    * - core amplifier
      - below 0.001
      - below 0.1 %
    * - all
-     - 4.511
+     - 4.579
      - 100 %
 
 The model
@@ -540,7 +548,7 @@ The model evaluates the Brokaw relation at each temperature,
 
     VBG = VBE1 + (R2/R1) (1 + IE1/IE2) dVBE + (R2/RC) (VBE1 - VBE3),
 
-with dVBE = VBE1 - VBE2 near VT ln 8, then the divider, the tap and the buffer. Its parameters come from block simulations at the same corner on the netlists that sign-off uses: VBE and base current of one Q1, Q2 and Q3 unit against collector current and temperature, the core's resistor strings, the collector current ratio that the loads hold, I_Z per volt of VTAP, and the buffer's gain and offset. At tt with the core extracted and near 27 C, VBE1 is 0.613 V, dVBE 54.6 mV, the PTAT term 0.378 V and the curvature term -0.02 mV, which gives VBG 0.991 V, VCORE 1.136 V and VREF 1.0219 V (runs/model_runs.md). The curvature term is small at 27 C by design and grows toward both ends of the range. The model's noise spectrum is composed from block .noise runs: each block alone at the whole circuit's operating point (the core, the tap, the PMOS mirror, the amplifier, the curvature bias and the buffer), carried to VREF by the model's own sensitivities and summed in power. From 1 Hz to 1 kHz it is within 0.2 % of the transistors' .noise at every corner, and above that the two part, because the model's transfers are static (runs/model_runs.md).
+with dVBE = VBE1 - VBE2 near VT ln 8, then the divider, the tap and the buffer. Its parameters come from block simulations at the same corner on the netlists that sign-off uses: VBE and base current of one Q1, Q2 and Q3 unit against collector current and temperature, the core's resistor strings, the collector current ratio that the loads hold, I_Z per volt of VTAP, and the buffer's gain and offset. At tt with the core extracted and at 27 C, VBE1 is 0.610 V, dVBE 55.0 mV, the PTAT term 0.380 V and the curvature term 0.38 mV, which gives VBG 0.991 V, VCORE 1.136 V and VREF 1.0221 V (runs/model_runs.md). The curvature term is small at 27 C by design and grows toward both ends of the range. The model's noise spectrum is composed from block .noise runs: each block alone at the whole circuit's operating point (the core, the tap, the PMOS mirror, the amplifier, the curvature bias and the buffer), carried to VREF by the model's own sensitivities and summed in power. From 1 Hz to 1 kHz it is within 0.2 % of the transistors' .noise at every corner, and above that the two part, because the model's transfers are static (runs/model_runs.md).
 
 Curves
 ------

@@ -256,6 +256,8 @@ cload vref 0 100p
 
 .control
 option method=gear
+* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
+option klu
 save {nodes}
 tran 10n {STOP_S * 1e6:g}u 0 10n
 set wr_singlescale

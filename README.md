@@ -59,11 +59,11 @@ Every locked row is judged with the core drawn and extracted. `signoff run signo
 | Core loop phase margin at ss, 2.7 V, 85 C (own) | 45 deg | 64.1 deg | | core extracted (capacitance), runs/signoff_run.md |
 | Supply current, typical | 130 uA | 114.4 uA | tt, 2.048 V | core extracted (capacitance), runs/signoff_run.md |
 | Supply current with RANGE held at VDD/2, typical (own) | 130 uA | 114.8 uA | tt | core extracted (capacitance), runs/signoff_run.md |
-| VREF error with RANGE held at VDD/2 (own) | within ±0.5 % at tt, ±2 % elsewhere | {RANGE_MID_WORST} | {RANGE_MID_WHERE} | core extracted (capacitance), runs/signoff_run.md |
+| VREF error with RANGE held at VDD/2 (own) | within ±0.5 % at tt, ±2 % elsewhere | -0.81 % (-0.19 % at tt) | fast_hot, 2.048 V | core extracted (capacitance), runs/signoff_run.md |
 | Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.84 V | slow_cold process, -20 C | core extracted (capacitance), runs/signoff_run.md |
 | Model against the transistors, -20 C to 85 C | 1 mV | 0.028 mV | fast_hot | model on the core extracted (capacitance), runs/signoff_run.md |
 
-Rows marked own are the project's, each kept after a failure that it guards against (signoff/caduceusref.toml gives the reasons). signoff labels the rows of signoff/caduceusref.toml "on the schematic", because six of its seven leaves are not drawn yet; bgr_core in them is the extraction. The verdict of signoff/bgr_core.toml is SIGNOFF PASS, with DRC clean, LVS matched and the planted layout fault tests/faults/dummy_collectors_on_vss.patch caught by LVS. The verdict of signoff/caduceusref.toml is SIGNOFF OPEN, only on the five rows of the trim register's logic, which is not built yet (signoff/pending). Both planted circuit faults, tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch, are caught by the vref_typical row, and the first moves the model's VREF at 27 C from 1.0221 V to 0.9824 V (runs/model_runs.md). Off the locked corners, runs/crossings.md holds every bench at the crossings of the specification's ranges, runs/tc_crossings.md the passives crossings, runs/startup_mismatch.md start-up under mismatch and runs/stress.md the device voltages at 3.6 V.
+Rows marked own are the project's, each kept after a failure that it guards against (signoff/caduceusref.toml gives the reasons). signoff labels the rows of signoff/caduceusref.toml "on the schematic", because six of its seven leaves are not drawn yet; bgr_core in them is the extraction. The verdict of signoff/bgr_core.toml is SIGNOFF PASS, with DRC clean, LVS matched and the planted layout fault tests/faults/dummy_collectors_on_vss.patch caught by LVS. The verdict of signoff/caduceusref.toml is SIGNOFF OPEN, only on the five rows of the trim register's logic, which is not built yet (signoff/pending). Both planted circuit faults, tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch, are caught by the vref_typical row, and the first moves the model's VREF at 27 C from 1.0221 V to 0.9824 V (runs/model_runs.md). Off the locked corners, runs/tc_crossings.md holds the passives crossings and runs/stress.md the device voltages at 3.6 V, both made on the redrawn core. runs/crossings.md (every bench at the crossings of the specification's ranges) and runs/startup_mismatch.md (start-up under mismatch) were made on the core before its redraw, with the 311 ohm unit and without full dummies, and on the buffer before its Schmitt input; they have not been made again since.
 
 ## Core layout
 
@@ -119,4 +119,4 @@ Other targets:
 
 ## Open work
 
-`signoff/pending` lists what is not met or not built, each with its reason and the runs that show it: the five rows of the trim register's logic and flow, which come with the trim register, and the temperature coefficient at the passives crossings, which is out of reach without trim after three recorded attempts. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
+`signoff/pending` lists what is not met or not built, each with its reason and the runs that show it: the five rows of the trim register's logic and flow, which come with the trim register, and the temperature coefficient at the passives crossings, which is out of reach without trim after three recorded attempts. `make crossings` and `make startup-mismatch` are still to be made again on the redrawn core and the buffer with its Schmitt input; their records in runs/ hold the circuit before both. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
