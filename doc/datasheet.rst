@@ -24,7 +24,7 @@ Block diagram
 
 The error amplifier bgr_amp senses the collector current balance at d2 and drives vcore, from which the base divider sets vbg and the tap gives vtap near 1.024 V. The buffer follows vtap on the 1.024 V range and doubles it on the 2.048 V range. RANGE switches the buffer's inverting input between VREF and the midpoint of its feedback divider, where no current flows, so both gains are exact.
 
-RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). With RANGE held at half the supply from power-up, VREF settled on the 2.048 V range at all three corners, within the VREF rows' error band, and the supply current rose by less than 0.5 uA (range_mid bench, ``signoff sim signoff/caduceusref.toml range_mid --corner CORNER -j 1``).
+RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). With RANGE held at half the supply from power-up, VREF settled on the 2.048 V range at all three corners, within the VREF rows' error band, and the supply current rose by less than 0.5 uA against the idd bench on that range (range_mid rows, runs/signoff_run.md).
 
 Pins
 ----
@@ -87,12 +87,12 @@ Operating conditions
      - 0.5
      - mA
 
-The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating, and the largest npn13G2 collector-emitter voltage is 0.94 V during start-up, against a 1.4 V rating.
+The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating. The largest npn13G2 collector-emitter voltage is 0.95 V during start-up, against a 1.4 V rating. The dummies of the array have their collectors on VCORE and their bases on their emitters, so the collector-base junction holds their whole voltage, up to 2.16 V while VCORE overshoots in a start at slow_cold, against a 3.8 V rating (runs/stress.md).
 
 Electrical characteristics
 --------------------------
 
-On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``wiring`` is runs/core_wiring.md (``make wiring``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``), and ``bench`` is ``signoff sim signoff/caduceusref.toml BENCH --corner CORNER -j 1``, one bench at each of the three corners on the schematic, for the rows that the last whole sign-off run predates.
+On the 1.024 V range with 100 pF and no load unless a condition says otherwise. The limit is the specification's where it sets one. Where a row spans several conditions, typical is the least favourable value at tt. Runs: ``signoff`` is runs/signoff_run.md (``signoff run signoff/caduceusref.toml``), ``model`` is runs/model_runs.md (``make model-runs``), ``wiring`` is runs/core_wiring.md (``make wiring``), ``sheet`` is runs/datasheet_runs.md (``make datasheet-runs``), ``core`` is runs/signoff_bgr_core.md (``signoff run signoff/bgr_core.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -292,9 +292,9 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - extracted, signoff
    * - Load capacitor at which the buffer phase margin falls to 45 deg
      - capacitor directly on VREF, no load, both ranges
-     - 487
-     - 540
-     - 2023
+     - 486
+     - 539
+     - 2022
      -
      - pF
      - schematic, sheet
@@ -324,20 +324,20 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
      - extracted, signoff
    * - Supply current
      - no load, 1.024 V range
-     - 82.8
-     - 112.3
-     - 146.1
+     - 82.7
+     - 112.5
+     - 146.6
      - 130 at tt
      - uA
-     - schematic, signoff and sheet
+     - extracted, signoff; schematic, sheet
    * - Supply current
      - no load, 2.048 V range
      - 84.3
-     - 114.3
-     - 148.4
+     - 114.4
+     - 148.8
      - 130 at tt
      - uA
-     - schematic, signoff and sheet
+     - extracted, signoff; schematic, sheet
    * - Supply current, RANGE held at VDD/2
      - through 1 kohm, no load
      - 84.5
@@ -373,7 +373,7 @@ On the 1.024 V range with 100 pF and no load unless a condition says otherwise. 
    * - RANGE switching time to 0.1 %
      - RANGE falls
      - 7.2
-     - 9.6
+     - 9.5
      - 12.8
      -
      - us
@@ -435,9 +435,9 @@ From runs/datasheet_runs.md (schematic, no load). bgr_core and curv_rz draw thei
      - tt, 2.048 V range (uA)
      - fast_hot, 2.048 V range (uA)
    * - bgr_loads
-     - 31.28
-     - 31.28
-     - 39.84
+     - 31.34
+     - 31.34
+     - 40.02
    * - bgr_amp
      - 34.10
      - 34.10
@@ -449,15 +449,15 @@ From runs/datasheet_runs.md (schematic, no load). bgr_core and curv_rz draw thei
    * - curv_bias
      - 5.04
      - 5.04
-     - 5.74
+     - 5.75
    * - ref_buffer
-     - 41.89
-     - 43.81
-     - 59.86
+     - 41.98
+     - 43.90
+     - 60.12
    * - all
-     - 112.34
-     - 114.26
-     - 148.35
+     - 112.49
+     - 114.41
+     - 148.80
 
 Transient response
 ~~~~~~~~~~~~~~~~~~
@@ -477,7 +477,7 @@ From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with
      - 2.8 us
      - 7.5 us
    * - 0.5 mA sourced, off
-     - +233 mV
+     - +232 mV
      - 3.7 us
      - 6.3 us
    * - 0.5 mA sunk, on
@@ -489,18 +489,18 @@ From runs/datasheet_runs.md (schematic, 100 pF on VREF). A 0.5 mA load step with
      - 6.3 us
      - 11.9 us
    * - VDD 3.0 V to 3.6 V in 1 us
-     - +58.2 mV
+     - +58.1 mV
      - 8.3 us
      - 8.8 us
    * - VDD 3.6 V to 3.0 V in 1 us
-     - -48.3 mV
+     - -48.2 mV
      - 8.6 us
      - 9.3 us
 
 Load capacitance
 ~~~~~~~~~~~~~~~~
 
-The buffer is compensated for the specification's 10 pF to 100 pF on VREF, where its phase margin is at least 65.4 deg. A larger capacitor directly on VREF adds a pole inside the buffer's loop, and the margin falls below 45 deg above 487 pF (fast_hot, 1.024 V range, no load). The 1.024 V range is the worse one, because its loop gain is twice that of the 2.048 V range. At 10 nF the margin is only 10.4 deg (runs/datasheet_runs.md).
+The buffer is compensated for the specification's 10 pF to 100 pF on VREF, where its phase margin is at least 65.4 deg. A larger capacitor directly on VREF adds a pole inside the buffer's loop, and the margin falls below 45 deg above 486 pF (fast_hot, 1.024 V range, no load). The 1.024 V range is the worse one, because its loop gain is twice that of the 2.048 V range. At 10 nF the margin is only 10.4 deg (runs/datasheet_runs.md).
 
 A switched-capacitor load, such as an ADC's reference input, and any capacitor above the specified 100 pF must therefore not be placed directly on VREF. Placed behind a 1 kohm series resistor, with VREF itself on the buffer's side, a capacitor from 10 pF to 10 nF keeps a margin of at least 53.4 deg at the three corners on both ranges, no load. The capacitor then supplies the load's fast charge, and the resistor carries its average current, which lowers the voltage at the capacitor by 1 mV for each uA. The arrangement therefore suits loads of small average current. Other resistor values and the 0.5 mA loads were not run.
 

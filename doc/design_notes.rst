@@ -96,6 +96,9 @@ The extraction joins a group's emitters at one point
 Full dummies of nx=8 stopped the operating point at fast_hot
    Full dummies, collector on VCORE and base and emitter on VSS, left tc unchanged at tt and slow_cold, but the whole circuit's operating point at fast_hot failed in gmin stepping with the eight nx=8 dummies in the schematic. The extraction finds each drawn nx=8 dummy as eight single emitters, so the schematic now writes each as eight nx=1 instances, which LVS matches to the drawn device and which gives fast_hot 23.70 ppm/C, the figure without dummies.
 
+The dummies' collectors follow VCORE through start-up
+   With their collectors on VCORE, the dummies see VCORE across collector and emitter, and VCORE overshoots to 2.16 V in a start at slow_cold, over the 1.4 V BVCEO of an npn13G2 with its base open. A dummy's base is on its emitter, so the voltage stands across its collector-base junction, rated 3.8 V (BVCBO). The stress record judges such a device's VCE as its VCB (``make stress``, runs/stress.md).
+
 The first dummies had no emitter window
    With its terminals all on VSS, a single npn13G2 sits at exactly zero bias, where the kit's model gives NaN with self-heating on and a singular matrix with ``selft=0``, and one such dummy in the extracted core stopped the operating point of the whole reference at tt. The first dummies were therefore drawn without the emitter window, the layer that sets the emitter area that dummies exist to protect, and with a solid Metal1 plate where active units have straps. Every dummy is now the kit's full device with an active unit's metal, its collector on VCORE.
 

@@ -63,7 +63,7 @@ First review
      - medium
      - Accepted as the top of the specification's supply range. Full-rail gate drive is kept to the RANGE inverters.
      - stress bench of the largest device voltages
-     - built (``make stress``, runs/stress.md): 3.6 V VGS and VGB on the RANGE and start-up inverters, and 3.6 V VGB on the range-select switches, against the 3.3 V rating, as accepted and stated in the datasheet; VCE at most 0.94 V during start-up
+     - built (``make stress``, runs/stress.md): 3.6 V VGS and VGB on the RANGE Schmitt trigger, the RANGE and start-up inverters and the range-select switches, against the 3.3 V rating, as accepted and stated in the datasheet; VCE at most 0.95 V during start-up, and the dummies' collector-base voltage at most 2.16 V against 3.8 V
 
 Second review
 -------------
@@ -250,14 +250,14 @@ The drawn core, its extraction, the model code and the records were read, and ca
      - With RANGE held at VDD/2 the supply current was 186.5 uA at tt and 254.6 uA at fast_hot, and the decoder switched near 1.55 V with no hysteresis, so a floating or slow RANGE took the reference over its supply-current limit.
      - medium
      - RANGE enters ref_buffer through a Schmitt trigger on long devices, which bounds the current through its stacks to about 1 uA at any level and switches with hysteresis.
-     - rows range_mid_supply and range_mid_vref of signoff/caduceusref.toml (range_mid bench, RANGE at VDD/2 through 1 kohm); the RANGE input's thresholds in ``make datasheet-runs``
-     - {H1_STATUS}
+     - rows supply_current_range_mid, vref_range_mid_typical and vref_range_mid of signoff/caduceusref.toml (range_mid bench, RANGE at VDD/2 through 1 kohm); the RANGE input's thresholds in ``make datasheet-runs``
+     - closed: with RANGE at VDD/2 the supply current is 114.8 uA at tt (84.5 and 149.3 uA at slow_cold and fast_hot) against 186.5 and 254.6 uA before, and VREF settles on one of its values within -0.81 % to +0.40 % (runs/signoff_run.md); the thresholds lie between 0.386 VDD and 0.570 VDD with 470 mV to 496 mV of hysteresis, and a slow ramp adds at most 1.03 uA (runs/datasheet_runs.md)
    * - H2
      - The datasheet advised a decoupling capacitor at VREF for a switched-capacitor load, but the buffer's phase margin is 34 degrees with 1 nF and 11 degrees with 10 nF.
      - medium
      - The datasheet gives the phase margin against the load capacitor from 10 pF to 10 nF at the three corners as a curve, and its advice and load range follow that curve.
      - ``make datasheet-runs`` (runs/datasheet_runs.md) and its figure in the datasheet
-     - {H2_STATUS}
+     - closed: with the capacitor directly on VREF the margin falls below 45 degrees above 486 pF at fast_hot on the 1.024 V range (1670 pF on the 2.048 V range) and is 10.4 degrees at 10 nF; behind 1 kohm it is 53.4 degrees or more from 10 pF to 10 nF at every corner and range (runs/datasheet_runs.md, schematic). The datasheet states the specified 10 pF to 100 pF directly on VREF, and 10 pF to 10 nF behind 1 kohm with no dc load
    * - H3
      - No bench measured how far VREF overshoots during start-up; a 10 us start at tt peaked near 1.34 V on the 1.024 V range.
      - low

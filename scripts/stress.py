@@ -210,6 +210,9 @@ def device_stresses(devices, time_s, waveforms):
     stresses = []
     for device in devices:
         for quantity, plus, minus in QUANTITIES[device.kind]:
+            # a dummy with its base on its emitter has no open-base breakdown: its VCE is its VCB, held to BVCBO
+            if quantity == "vce" and device.node("b") == device.node("e"):
+                continue
             difference = np.abs(voltage(device.node(plus)) - voltage(device.node(minus)))
             index = int(np.argmax(difference))
             stresses.append(Stress(quantity, device.name, float(difference[index]), float(time_s[index])))

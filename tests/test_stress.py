@@ -269,3 +269,15 @@ def test_nan_crossing_figure_fails(tmp_path):
 def test_missing_crossing_figure_fails(tmp_path):
     run = crossing_run(tmp_path, "vref_op_v = 1.03\n")
     assert any("no psrr_db printed" in failure for failure in run.failures)
+
+
+def test_dummy_with_base_on_emitter_is_held_to_bvcbo():
+    time_s = np.array([0.0, 1e-6, 2e-6])
+    waveforms = {"vcore": np.array([0.0, 2.2, 1.1]), "q1e": np.array([0.0, 0.4, 0.4]), "vbg": np.array([0.0, 1.0, 1.0])}
+    dummy = stress.Device("xdut.xcore.xqd_1", "npn13g2", ("vcore", "0", "0", "0"))
+    active = stress.Device("xdut.xcore.xq1_1", "npn13g2", ("vcore", "vbg", "q1e", "0"))
+    found = {(item.device, item.quantity): item.value for item in stress.device_stresses([dummy, active], time_s, waveforms)}
+    assert ("xdut.xcore.xqd_1", "vce") not in found
+    assert found[("xdut.xcore.xqd_1", "vcb")] == pytest.approx(2.2)
+    assert found[("xdut.xcore.xq1_1", "vce")] == pytest.approx(1.8)
+    assert found[("xdut.xcore.xq1_1", "vcb")] == pytest.approx(1.2)

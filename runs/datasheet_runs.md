@@ -2,7 +2,7 @@
 
 Curves and figures of the datasheet on the schematic of all seven leaves, transistors throughout, 100 pF on VREF, VDD fed through 1 ohm and RANGE through 1 kohm. Each run is one deck of benches/datasheet/ at one corner, with the models, temperature and supply of scripts/kit.py. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, bcs). The curve tables stay in build/datasheet/ and are drawn by `make datasheet-plots` (scripts/datasheet_plots.py).
 
-Made by `make datasheet-runs` (scripts/datasheet_runs.py), 47 runs in 17.0 minutes, at most 1 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
+Made by `make datasheet-runs` (scripts/datasheet_runs.py), 47 runs in 14.6 minutes, at most 2 at a time. One run is made again by `python3 scripts/datasheet_runs.py --only RUN`, with RUN from the tables' Run column. Operating-point decks settle the circuit by the transient of benches/settle_control.inc first and refuse an operating point away from the target. Transient decks start from a 10 us supply ramp, save only the nodes that they measure and hold the time step to 0.2 us at most. Settling times are to within 0.1 % of the value that VREF holds over the last 5 us before the next edge, counted from the start of the edge.
 
 ## Supply rejection
 
@@ -10,12 +10,12 @@ Deck benches/datasheet/psrr_sweep.sp. AC of VREF from 1 V on the supply, at the 
 
 | Run | Corner | Range | 10 Hz (dB) | 100 Hz (dB) | 1 kHz (dB) | 10 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Least (dB) | at | VREF (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `psrr_sweep_tt_range_0` | tt | 1.024 V | 92.1 | 79.0 | 59.1 | 39.1 | 21.3 | 12.2 | 12.0 | 794 kHz | 1.0219 |
-| `psrr_sweep_tt_range_1` | tt | 2.048 V | 86.0 | 73.1 | 53.3 | 33.4 | 19.9 | 12.1 | 12.0 | 891 kHz | 2.0438 |
-| `psrr_sweep_slow_cold_range_0` | slow_cold | 1.024 V | 96.4 | 76.7 | 56.7 | 36.7 | 20.5 | 12.3 | 11.9 | 708 kHz | 1.0286 |
-| `psrr_sweep_slow_cold_range_1` | slow_cold | 2.048 V | 90.6 | 70.9 | 50.9 | 31.0 | 19.9 | 12.0 | 11.8 | 794 kHz | 2.0571 |
-| `psrr_sweep_fast_hot_range_0` | fast_hot | 1.024 V | 78.1 | 76.2 | 60.6 | 40.7 | 21.8 | 12.3 | 12.3 | 891 kHz | 1.0148 |
-| `psrr_sweep_fast_hot_range_1` | fast_hot | 2.048 V | 72.2 | 70.4 | 54.9 | 35.0 | 19.6 | 12.4 | 12.4 | 1 MHz | 2.0296 |
+| `psrr_sweep_tt_range_0` | tt | 1.024 V | 91.6 | 78.9 | 59.1 | 39.1 | 21.3 | 12.2 | 12.0 | 794 kHz | 1.0221 |
+| `psrr_sweep_tt_range_1` | tt | 2.048 V | 85.6 | 73.1 | 53.3 | 33.4 | 19.8 | 12.1 | 12.0 | 891 kHz | 2.0441 |
+| `psrr_sweep_slow_cold_range_0` | slow_cold | 1.024 V | 96.4 | 76.7 | 56.7 | 36.7 | 20.5 | 12.3 | 11.8 | 708 kHz | 1.0281 |
+| `psrr_sweep_slow_cold_range_1` | slow_cold | 2.048 V | 90.6 | 70.8 | 50.8 | 31.0 | 19.9 | 12.0 | 11.8 | 794 kHz | 2.0563 |
+| `psrr_sweep_fast_hot_range_0` | fast_hot | 1.024 V | 77.7 | 76.0 | 60.6 | 40.7 | 21.8 | 12.3 | 12.3 | 891 kHz | 1.0157 |
+| `psrr_sweep_fast_hot_range_1` | fast_hot | 2.048 V | 71.8 | 70.1 | 54.8 | 35.0 | 19.6 | 12.4 | 12.4 | 1 MHz | 2.0314 |
 
 ## Output noise
 
@@ -23,13 +23,13 @@ Deck benches/datasheet/noise_density.sp. `.noise` of VREF, 20 points a decade, a
 
 | Run | Corner | Range | 0.1 Hz (nV/rtHz) | 1 Hz (nV/rtHz) | 10 Hz (nV/rtHz) | 100 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 10 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | VREF (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `noise_density_tt_range_0` | tt | 1.024 V | 13156 | 3613 | 1013 | 322 | 176 | 160 | 209 | 1.0219 |
-| `noise_density_tt_range_1` | tt | 2.048 V | 26464 | 7283 | 2050 | 663 | 376 | 341 | 268 | 2.0438 |
+| `noise_density_tt_range_0` | tt | 1.024 V | 13230 | 3634 | 1019 | 324 | 177 | 161 | 210 | 1.0221 |
+| `noise_density_tt_range_1` | tt | 2.048 V | 26613 | 7325 | 2062 | 666 | 377 | 342 | 269 | 2.0441 |
 
 | Run | 0.1 Hz to 10 Hz (uVrms) | 1 Hz to 1 kHz (uVrms) | 10 Hz to 100 kHz (uVrms) |
 |---|---|---|---|
-| `noise_density_tt_range_0` | 7.82 | 9.37 | 57.26 |
-| `noise_density_tt_range_1` | 15.77 | 19.32 | 98.34 |
+| `noise_density_tt_range_0` | 7.87 | 9.42 | 57.53 |
+| `noise_density_tt_range_1` | 15.86 | 19.41 | 98.76 |
 
 ## Start-up
 
@@ -37,8 +37,8 @@ Deck benches/datasheet/startup_wave.sp. VREF from a 10 us supply ramp, RANGE fol
 
 | Run | Corner | Range | Settled VREF (V) | Highest VREF (V) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|
-| `startup_wave_slow_cold_range_0` | slow_cold | 1.024 V | 1.0285 | 1.2345 | 36.9 |
-| `startup_wave_slow_cold_range_1` | slow_cold | 2.048 V | 2.0571 | 2.1243 | 39.3 |
+| `startup_wave_slow_cold_range_0` | slow_cold | 1.024 V | 1.0281 | 1.2384 | 37.1 |
+| `startup_wave_slow_cold_range_1` | slow_cold | 2.048 V | 2.0563 | 2.1284 | 39.7 |
 
 ## RANGE switching
 
@@ -46,12 +46,12 @@ Deck benches/datasheet/range_switch.sp. RANGE rises at 150 us and falls at 300 u
 
 | Run | Corner | Edge | VREF before (V) | VREF after (V) | Overshoot past the value after (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `range_switch_tt` | tt | RANGE rises | 1.0219 | 2.0438 | 0.00 | 17.54 |
-| `range_switch_tt` | tt | RANGE falls | 2.0438 | 1.0219 | 3.09 | 9.55 |
-| `range_switch_slow_cold` | slow_cold | RANGE rises | 1.0285 | 2.0571 | 0.00 | 22.16 |
-| `range_switch_slow_cold` | slow_cold | RANGE falls | 2.0571 | 1.0285 | 1.82 | 12.76 |
-| `range_switch_fast_hot` | fast_hot | RANGE rises | 1.0148 | 2.0296 | 0.00 | 13.83 |
-| `range_switch_fast_hot` | fast_hot | RANGE falls | 2.0296 | 1.0148 | 6.98 | 7.18 |
+| `range_switch_tt` | tt | RANGE rises | 1.0221 | 2.0441 | 0.00 | 17.52 |
+| `range_switch_tt` | tt | RANGE falls | 2.0441 | 1.0221 | 3.17 | 9.54 |
+| `range_switch_slow_cold` | slow_cold | RANGE rises | 1.0281 | 2.0563 | 0.00 | 22.16 |
+| `range_switch_slow_cold` | slow_cold | RANGE falls | 2.0563 | 1.0281 | 1.82 | 12.75 |
+| `range_switch_fast_hot` | fast_hot | RANGE rises | 1.0157 | 2.0314 | -0.00 | 13.80 |
+| `range_switch_fast_hot` | fast_hot | RANGE falls | 2.0314 | 1.0157 | 7.04 | 7.16 |
 
 ## Load steps
 
@@ -59,34 +59,34 @@ Deck benches/datasheet/load_step.sp. 0.5 mA sourced and then sunk, each edge 100
 
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `load_step_tt_range_0` | tt | 1.024 V | source on | -317.44 | -0.117 | 2.82 |
-| `load_step_tt_range_0` | tt | 1.024 V | source off | +233.14 | +0.117 | 3.70 |
-| `load_step_tt_range_0` | tt | 1.024 V | sink on | +375.96 | +0.385 | 5.00 |
-| `load_step_tt_range_0` | tt | 1.024 V | sink off | -333.71 | -0.385 | 6.27 |
-| `load_step_tt_range_1` | tt | 2.048 V | source on | -311.20 | -0.220 | 7.47 |
-| `load_step_tt_range_1` | tt | 2.048 V | source off | +230.73 | +0.220 | 6.30 |
-| `load_step_tt_range_1` | tt | 2.048 V | sink on | +376.38 | +0.765 | 11.73 |
-| `load_step_tt_range_1` | tt | 2.048 V | sink off | -342.15 | -0.765 | 11.91 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source on | -318.66 | -0.090 | 3.55 |
+| `load_step_tt_range_0` | tt | 1.024 V | source on | -317.26 | -0.117 | 2.81 |
+| `load_step_tt_range_0` | tt | 1.024 V | source off | +232.41 | +0.117 | 3.69 |
+| `load_step_tt_range_0` | tt | 1.024 V | sink on | +375.74 | +0.385 | 4.98 |
+| `load_step_tt_range_0` | tt | 1.024 V | sink off | -333.63 | -0.385 | 6.25 |
+| `load_step_tt_range_1` | tt | 2.048 V | source on | -311.02 | -0.220 | 7.46 |
+| `load_step_tt_range_1` | tt | 2.048 V | source off | +230.57 | +0.220 | 6.30 |
+| `load_step_tt_range_1` | tt | 2.048 V | sink on | +376.18 | +0.765 | 11.71 |
+| `load_step_tt_range_1` | tt | 2.048 V | sink off | -342.02 | -0.765 | 11.89 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source on | -318.19 | -0.090 | 3.55 |
 | `load_step_slow_cold_range_0` | slow_cold | 1.024 V | source off | +236.87 | +0.090 | 4.33 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink on | +377.94 | +0.331 | 6.88 |
-| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink off | -327.19 | -0.331 | 7.75 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source on | -312.94 | -0.169 | 9.00 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source off | +234.65 | +0.169 | 7.53 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink on | +376.75 | +0.659 | 14.52 |
-| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink off | -333.70 | -0.659 | 14.66 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source on | -320.61 | -0.173 | 2.20 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source off | +232.85 | +0.173 | 3.21 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink on | +381.06 | +0.469 | 3.47 |
-| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink off | -347.63 | -0.469 | 5.06 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source on | -315.08 | -0.330 | 6.18 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source off | +231.68 | +0.330 | 5.21 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink on | +383.89 | +0.931 | 9.42 |
-| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink off | -357.89 | -0.931 | 9.65 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | source on | -318.24 | -0.117 | 2.89 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | source off | +232.90 | +0.117 | 3.72 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | sink on | +375.81 | +0.385 | 5.11 |
-| `load_step_tt_range_0_fine` | tt | 1.024 V | sink off | -333.50 | -0.385 | 6.27 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink on | +377.97 | +0.331 | 6.88 |
+| `load_step_slow_cold_range_0` | slow_cold | 1.024 V | sink off | -327.21 | -0.331 | 7.74 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source on | -312.83 | -0.169 | 9.00 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | source off | +234.75 | +0.169 | 7.54 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink on | +376.77 | +0.659 | 14.53 |
+| `load_step_slow_cold_range_1` | slow_cold | 2.048 V | sink off | -333.70 | -0.659 | 14.67 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source on | -319.98 | -0.173 | 2.19 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | source off | +232.68 | +0.173 | 3.21 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink on | +380.59 | +0.469 | 3.45 |
+| `load_step_fast_hot_range_0` | fast_hot | 1.024 V | sink off | -347.30 | -0.469 | 5.04 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source on | -314.68 | -0.330 | 6.17 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | source off | +231.45 | +0.330 | 5.20 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink on | +383.48 | +0.931 | 9.40 |
+| `load_step_fast_hot_range_1` | fast_hot | 2.048 V | sink off | -357.63 | -0.931 | 9.63 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | source on | -318.11 | -0.117 | 2.88 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | source off | +232.77 | +0.117 | 3.72 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | sink on | +375.61 | +0.385 | 5.10 |
+| `load_step_tt_range_0_fine` | tt | 1.024 V | sink off | -333.37 | -0.385 | 6.25 |
 
 ## Supply steps
 
@@ -94,18 +94,18 @@ Deck benches/datasheet/supply_step.sp. VDD steps from 3 V to 3.6 V in 1 us and b
 
 | Run | Corner | Range | Edge | Peak deviation (mV) | Shift (mV) | Time to 0.1 % (us) |
 |---|---|---|---|---|---|---|
-| `supply_step_tt_range_0` | tt | 1.024 V | VDD up | +58.184 | +0.019 | 8.29 |
-| `supply_step_tt_range_0` | tt | 1.024 V | VDD down | -48.302 | -0.019 | 8.57 |
-| `supply_step_tt_range_1` | tt | 2.048 V | VDD up | +64.530 | +0.039 | 8.83 |
-| `supply_step_tt_range_1` | tt | 2.048 V | VDD down | -53.086 | -0.039 | 9.32 |
-| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD up | +73.395 | +0.017 | 8.97 |
-| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD down | -53.378 | -0.017 | 9.33 |
-| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD up | +78.973 | +0.035 | 10.97 |
-| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD down | -57.135 | -0.035 | 11.62 |
-| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD up | +47.637 | +0.022 | 7.62 |
-| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD down | -42.936 | -0.022 | 7.86 |
-| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD up | +54.650 | +0.043 | 7.01 |
-| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD down | -48.847 | -0.043 | 7.34 |
+| `supply_step_tt_range_0` | tt | 1.024 V | VDD up | +58.099 | +0.021 | 8.32 |
+| `supply_step_tt_range_0` | tt | 1.024 V | VDD down | -48.205 | -0.021 | 8.60 |
+| `supply_step_tt_range_1` | tt | 2.048 V | VDD up | +64.395 | +0.042 | 8.79 |
+| `supply_step_tt_range_1` | tt | 2.048 V | VDD down | -52.969 | -0.042 | 9.29 |
+| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD up | +73.368 | +0.019 | 9.01 |
+| `supply_step_slow_cold_range_0` | slow_cold | 1.024 V | VDD down | -53.264 | -0.019 | 9.37 |
+| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD up | +79.005 | +0.038 | 10.98 |
+| `supply_step_slow_cold_range_1` | slow_cold | 2.048 V | VDD down | -57.149 | -0.038 | 11.64 |
+| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD up | +47.411 | +0.023 | 7.63 |
+| `supply_step_fast_hot_range_0` | fast_hot | 1.024 V | VDD down | -42.775 | -0.023 | 7.86 |
+| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD up | +54.492 | +0.045 | 6.97 |
+| `supply_step_fast_hot_range_1` | fast_hot | 2.048 V | VDD down | -48.716 | -0.045 | 7.29 |
 
 ## Supply current by block
 
@@ -113,12 +113,12 @@ Deck benches/datasheet/idd_blocks.sp. The leaves are wired as in circuits/caduce
 
 | Run | Corner | Range | bgr_loads (uA) | bgr_amp (uA) | bgr_start (uA) | curv_bias (uA) | ref_buffer (uA) | VDD in all (uA) | VREF (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| `idd_blocks_tt_range_0` | tt | 1.024 V | 31.277 | 34.095 | 0.037 | 5.038 | 41.891 | 112.338 | 1.0219 |
-| `idd_blocks_tt_range_1` | tt | 2.048 V | 31.277 | 34.095 | 0.037 | 5.038 | 43.808 | 114.255 | 2.0438 |
-| `idd_blocks_slow_cold_range_0` | slow_cold | 1.024 V | 25.025 | 23.080 | 0.023 | 4.481 | 30.156 | 82.765 | 1.0286 |
-| `idd_blocks_slow_cold_range_1` | slow_cold | 2.048 V | 25.025 | 23.080 | 0.023 | 4.481 | 31.725 | 84.335 | 2.0571 |
-| `idd_blocks_fast_hot_range_0` | fast_hot | 1.024 V | 39.844 | 42.860 | 0.051 | 5.735 | 57.644 | 146.135 | 1.0148 |
-| `idd_blocks_fast_hot_range_1` | fast_hot | 2.048 V | 39.844 | 42.860 | 0.051 | 5.735 | 59.860 | 148.351 | 2.0296 |
+| `idd_blocks_tt_range_0` | tt | 1.024 V | 31.335 | 34.095 | 0.037 | 5.041 | 41.983 | 112.492 | 1.0221 |
+| `idd_blocks_tt_range_1` | tt | 2.048 V | 31.335 | 34.095 | 0.037 | 5.041 | 43.903 | 114.411 | 2.0441 |
+| `idd_blocks_slow_cold_range_0` | slow_cold | 1.024 V | 25.003 | 23.080 | 0.023 | 4.480 | 30.149 | 82.736 | 1.0281 |
+| `idd_blocks_slow_cold_range_1` | slow_cold | 2.048 V | 25.003 | 23.080 | 0.023 | 4.480 | 31.718 | 84.304 | 2.0563 |
+| `idd_blocks_fast_hot_range_0` | fast_hot | 1.024 V | 40.023 | 42.860 | 0.051 | 5.745 | 57.894 | 146.574 | 1.0157 |
+| `idd_blocks_fast_hot_range_1` | fast_hot | 2.048 V | 40.023 | 42.860 | 0.051 | 5.745 | 60.116 | 148.796 | 2.0314 |
 
 The RANGE pin draws less than 1 pA in these runs.
 
@@ -128,9 +128,9 @@ Deck benches/datasheet/range_input.sp. RANGE held low through start-up, then ram
 
 | Run | Corner | VDD (V) | Rising threshold (V) | Rising, of VDD | Falling threshold (V) | Falling, of VDD | Hysteresis (mV) | Largest added current (uA) | Supply current, RANGE low and high (uA) | Switching peak (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `range_input_tt` | tt | 3.3 | 1.785 | 0.541 | 1.296 | 0.393 | 488 | 0.88 | 112.34 and 114.26 | 287 |
-| `range_input_slow_cold` | slow_cold | 2.7 | 1.538 | 0.570 | 1.068 | 0.396 | 470 | 0.49 | 82.77 and 84.33 | 166 |
-| `range_input_fast_hot` | fast_hot | 3.6 | 1.885 | 0.524 | 1.389 | 0.386 | 496 | 1.03 | 146.14 and 148.35 | 373 |
+| `range_input_tt` | tt | 3.3 | 1.785 | 0.541 | 1.296 | 0.393 | 488 | 0.88 | 112.49 and 114.41 | 287 |
+| `range_input_slow_cold` | slow_cold | 2.7 | 1.538 | 0.570 | 1.068 | 0.396 | 470 | 0.49 | 82.74 and 84.30 | 166 |
+| `range_input_fast_hot` | fast_hot | 3.6 | 1.885 | 0.524 | 1.389 | 0.386 | 496 | 1.03 | 146.57 and 148.80 | 373 |
 
 ## Buffer phase margin against the load capacitor
 
@@ -138,70 +138,70 @@ Deck benches/datasheet/bufpm_cload.sp. Loop gain by a Tian probe between VREF an
 
 | Run | Corner | Range | Series resistor | 10pF (deg) | 22pF (deg) | 47pF (deg) | 100pF (deg) | 220pF (deg) | 470pF (deg) | 1nF (deg) | 2.2nF (deg) | 4.7nF (deg) | 10nF (deg) | Below 45 deg above |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `bufpm_cload_tt_range_0` | tt | 1.024 V | none | 73.3 | 72.4 | 70.6 | 66.9 | 59.2 | 47.4 | 34.4 | 23.5 | 16.1 | 11.0 | 540 pF |
-| `bufpm_cload_tt_range_1` | tt | 2.048 V | none | 85.1 | 84.6 | 83.7 | 81.7 | 77.4 | 69.3 | 56.8 | 42.3 | 30.6 | 21.8 | 1903 pF |
-| `bufpm_cload_slow_cold_range_0` | slow_cold | 1.024 V | none | 74.0 | 73.1 | 71.3 | 67.5 | 59.7 | 47.9 | 35.0 | 24.0 | 16.4 | 11.3 | 557 pF |
-| `bufpm_cload_slow_cold_range_1` | slow_cold | 2.048 V | none | 86.6 | 86.2 | 85.2 | 83.2 | 78.8 | 70.6 | 58.0 | 43.4 | 31.5 | 22.5 | 2023 pF |
-| `bufpm_cload_fast_hot_range_0` | fast_hot | 1.024 V | none | 72.1 | 71.2 | 69.3 | 65.4 | 57.6 | 45.6 | 32.8 | 22.2 | 15.2 | 10.4 | 487 pF |
-| `bufpm_cload_fast_hot_range_1` | fast_hot | 2.048 V | none | 83.0 | 82.6 | 81.6 | 79.6 | 75.1 | 66.8 | 54.2 | 40.1 | 28.8 | 20.5 | 1671 pF |
-| `bufpm_cload_tt_range_0_riso_1k` | tt | 1.024 V | 1000 ohm | 73.3 | 72.4 | 70.7 | 67.2 | 61.5 | 56.2 | 55.3 | 60.3 | 68.3 | 75.1 | none up to 10nF |
+| `bufpm_cload_tt_range_0` | tt | 1.024 V | none | 73.3 | 72.4 | 70.6 | 66.9 | 59.2 | 47.4 | 34.4 | 23.5 | 16.1 | 11.0 | 539 pF |
+| `bufpm_cload_tt_range_1` | tt | 2.048 V | none | 85.1 | 84.6 | 83.7 | 81.7 | 77.4 | 69.3 | 56.8 | 42.3 | 30.6 | 21.8 | 1902 pF |
+| `bufpm_cload_slow_cold_range_0` | slow_cold | 1.024 V | none | 74.0 | 73.1 | 71.3 | 67.5 | 59.7 | 47.9 | 35.0 | 24.0 | 16.4 | 11.3 | 556 pF |
+| `bufpm_cload_slow_cold_range_1` | slow_cold | 2.048 V | none | 86.6 | 86.2 | 85.2 | 83.2 | 78.8 | 70.6 | 58.0 | 43.4 | 31.5 | 22.5 | 2022 pF |
+| `bufpm_cload_fast_hot_range_0` | fast_hot | 1.024 V | none | 72.1 | 71.1 | 69.3 | 65.4 | 57.5 | 45.6 | 32.7 | 22.2 | 15.1 | 10.4 | 486 pF |
+| `bufpm_cload_fast_hot_range_1` | fast_hot | 2.048 V | none | 83.0 | 82.6 | 81.6 | 79.6 | 75.1 | 66.8 | 54.2 | 40.0 | 28.8 | 20.5 | 1670 pF |
+| `bufpm_cload_tt_range_0_riso_1k` | tt | 1.024 V | 1000 ohm | 73.3 | 72.4 | 70.7 | 67.2 | 61.4 | 56.2 | 55.3 | 60.3 | 68.4 | 75.1 | none up to 10nF |
 | `bufpm_cload_tt_range_1_riso_1k` | tt | 2.048 V | 1000 ohm | 85.1 | 84.6 | 83.7 | 81.8 | 77.8 | 71.9 | 66.4 | 65.3 | 69.6 | 76.7 | none up to 10nF |
 | `bufpm_cload_slow_cold_range_0_riso_1k` | slow_cold | 1.024 V | 1000 ohm | 74.0 | 73.1 | 71.3 | 67.8 | 61.7 | 55.5 | 53.4 | 57.2 | 65.3 | 73.4 | none up to 10nF |
 | `bufpm_cload_slow_cold_range_1_riso_1k` | slow_cold | 2.048 V | 1000 ohm | 86.6 | 86.2 | 85.2 | 83.3 | 79.2 | 72.8 | 66.4 | 63.7 | 66.8 | 73.9 | none up to 10nF |
-| `bufpm_cload_fast_hot_range_0_riso_1k` | fast_hot | 1.024 V | 1000 ohm | 72.1 | 71.2 | 69.4 | 65.9 | 60.4 | 56.0 | 56.5 | 62.5 | 70.2 | 75.7 | none up to 10nF |
-| `bufpm_cload_fast_hot_range_1_riso_1k` | fast_hot | 2.048 V | 1000 ohm | 83.0 | 82.6 | 81.6 | 79.7 | 75.7 | 70.0 | 65.6 | 65.9 | 71.2 | 78.0 | none up to 10nF |
+| `bufpm_cload_fast_hot_range_0_riso_1k` | fast_hot | 1.024 V | 1000 ohm | 72.1 | 71.2 | 69.4 | 65.9 | 60.3 | 56.0 | 56.5 | 62.5 | 70.2 | 75.7 | none up to 10nF |
+| `bufpm_cload_fast_hot_range_1_riso_1k` | fast_hot | 2.048 V | 1000 ohm | 83.0 | 82.6 | 81.6 | 79.6 | 75.7 | 70.0 | 65.6 | 66.0 | 71.3 | 78.0 | none up to 10nF |
 
 ## Run times
 
 | Run | Wall time (s) | Result |
 |---|---|---|
-| `psrr_sweep_tt_range_0` | 18 | figures above |
-| `psrr_sweep_tt_range_1` | 19 | figures above |
+| `psrr_sweep_tt_range_0` | 19 | figures above |
+| `psrr_sweep_tt_range_1` | 20 | figures above |
 | `psrr_sweep_slow_cold_range_0` | 18 | figures above |
-| `psrr_sweep_slow_cold_range_1` | 18 | figures above |
-| `psrr_sweep_fast_hot_range_0` | 18 | figures above |
+| `psrr_sweep_slow_cold_range_1` | 19 | figures above |
+| `psrr_sweep_fast_hot_range_0` | 17 | figures above |
 | `psrr_sweep_fast_hot_range_1` | 17 | figures above |
-| `noise_density_tt_range_0` | 17 | figures above |
-| `noise_density_tt_range_1` | 21 | figures above |
-| `startup_wave_slow_cold_range_0` | 9 | figures above |
-| `startup_wave_slow_cold_range_1` | 8 | figures above |
-| `range_switch_tt` | 13 | figures above |
+| `noise_density_tt_range_0` | 16 | figures above |
+| `noise_density_tt_range_1` | 17 | figures above |
+| `startup_wave_slow_cold_range_0` | 7 | figures above |
+| `startup_wave_slow_cold_range_1` | 7 | figures above |
+| `range_switch_tt` | 12 | figures above |
 | `range_switch_slow_cold` | 14 | figures above |
-| `range_switch_fast_hot` | 13 | figures above |
-| `load_step_tt_range_0` | 18 | figures above |
+| `range_switch_fast_hot` | 12 | figures above |
+| `load_step_tt_range_0` | 13 | figures above |
 | `load_step_tt_range_1` | 13 | figures above |
-| `load_step_slow_cold_range_0` | 16 | figures above |
-| `load_step_slow_cold_range_1` | 14 | figures above |
-| `load_step_fast_hot_range_0` | 13 | figures above |
-| `load_step_fast_hot_range_1` | 13 | figures above |
-| `load_step_tt_range_0_fine` | 163 | figures above |
-| `supply_step_tt_range_0` | 9 | figures above |
-| `supply_step_tt_range_1` | 10 | figures above |
-| `supply_step_slow_cold_range_0` | 10 | figures above |
-| `supply_step_slow_cold_range_1` | 10 | figures above |
-| `supply_step_fast_hot_range_0` | 9 | figures above |
-| `supply_step_fast_hot_range_1` | 8 | figures above |
+| `load_step_slow_cold_range_0` | 17 | figures above |
+| `load_step_slow_cold_range_1` | 16 | figures above |
+| `load_step_fast_hot_range_0` | 14 | figures above |
+| `load_step_fast_hot_range_1` | 14 | figures above |
+| `load_step_tt_range_0_fine` | 252 | figures above |
+| `supply_step_tt_range_0` | 13 | figures above |
+| `supply_step_tt_range_1` | 12 | figures above |
+| `supply_step_slow_cold_range_0` | 15 | figures above |
+| `supply_step_slow_cold_range_1` | 12 | figures above |
+| `supply_step_fast_hot_range_0` | 10 | figures above |
+| `supply_step_fast_hot_range_1` | 9 | figures above |
 | `idd_blocks_tt_range_0` | 17 | figures above |
-| `idd_blocks_tt_range_1` | 19 | figures above |
-| `idd_blocks_slow_cold_range_0` | 18 | figures above |
-| `idd_blocks_slow_cold_range_1` | 18 | figures above |
-| `idd_blocks_fast_hot_range_0` | 16 | figures above |
-| `idd_blocks_fast_hot_range_1` | 18 | figures above |
-| `range_input_tt` | 44 | figures above |
-| `range_input_slow_cold` | 43 | figures above |
-| `range_input_fast_hot` | 42 | figures above |
-| `bufpm_cload_tt_range_0` | 24 | figures above |
-| `bufpm_cload_tt_range_1` | 23 | figures above |
-| `bufpm_cload_slow_cold_range_0` | 25 | figures above |
-| `bufpm_cload_slow_cold_range_1` | 24 | figures above |
-| `bufpm_cload_fast_hot_range_0` | 24 | figures above |
-| `bufpm_cload_fast_hot_range_1` | 23 | figures above |
-| `bufpm_cload_tt_range_0_riso_1k` | 25 | figures above |
-| `bufpm_cload_tt_range_1_riso_1k` | 24 | figures above |
-| `bufpm_cload_slow_cold_range_0_riso_1k` | 22 | figures above |
-| `bufpm_cload_slow_cold_range_1_riso_1k` | 22 | figures above |
-| `bufpm_cload_fast_hot_range_0_riso_1k` | 21 | figures above |
-| `bufpm_cload_fast_hot_range_1_riso_1k` | 21 | figures above |
+| `idd_blocks_tt_range_1` | 31 | figures above |
+| `idd_blocks_slow_cold_range_0` | 46 | figures above |
+| `idd_blocks_slow_cold_range_1` | 38 | figures above |
+| `idd_blocks_fast_hot_range_0` | 36 | figures above |
+| `idd_blocks_fast_hot_range_1` | 35 | figures above |
+| `range_input_tt` | 92 | figures above |
+| `range_input_slow_cold` | 96 | figures above |
+| `range_input_fast_hot` | 77 | figures above |
+| `bufpm_cload_tt_range_0` | 49 | figures above |
+| `bufpm_cload_tt_range_1` | 54 | figures above |
+| `bufpm_cload_slow_cold_range_0` | 52 | figures above |
+| `bufpm_cload_slow_cold_range_1` | 54 | figures above |
+| `bufpm_cload_fast_hot_range_0` | 56 | figures above |
+| `bufpm_cload_fast_hot_range_1` | 62 | figures above |
+| `bufpm_cload_tt_range_0_riso_1k` | 56 | figures above |
+| `bufpm_cload_tt_range_1_riso_1k` | 58 | figures above |
+| `bufpm_cload_slow_cold_range_0_riso_1k` | 49 | figures above |
+| `bufpm_cload_slow_cold_range_1_riso_1k` | 54 | figures above |
+| `bufpm_cload_fast_hot_range_0_riso_1k` | 42 | figures above |
+| `bufpm_cload_fast_hot_range_1_riso_1k` | 51 | figures above |
 
 ## Failed and not run
 
