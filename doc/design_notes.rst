@@ -61,16 +61,16 @@ Core resistors and centring
 ---------------------------
 
 R1, R2 and RC shared no unit
-   The first cut gave each resistor its own length (R1 52.67 um, R2 184.22 um, RC 92.61 um), so they could not be drawn as one interdigitated string. They are now strings of one rppd unit (w 2 um, l 2.14 um, 311 ohm): R1 22 units, R2 76 and RC 39. The base divider and the tap are strings of a second unit of 25 kohm (l 193.2 um), with the tap at 5 over 45 units, so VTAP is exactly a tenth below VCORE. The nearest small common unit (1710 ohm, 4 : 14 : 7) moved R2 by +0.44 % and took slow_cold to 40.2 ppm/C, so the unit had to be small enough to centre the tilt.
+   The first cut gave each resistor its own length (R1 52.67 um, R2 184.22 um, RC 92.61 um), so they could not be drawn as one interdigitated string. They became strings of one rppd unit (w 2 um, l 2.14 um, 311 ohm): R1 22 units, R2 76 and RC 39, a unit later lengthened to 622 ohm for the drawn string's wiring (below). The base divider and the tap are strings of a second unit of 25 kohm (l 193.2 um), with the tap at 5 over 45 units, so VTAP is exactly a tenth below VCORE. The nearest small common unit (1710 ohm, 4 : 14 : 7) moved R2 by +0.44 % and took slow_cold to 40.2 ppm/C, so the unit had to be small enough to centre the tilt.
 
 The tilt was centred at tt
-   With R2 retuned for a flat curve at tt, slow_cold rose by 34.4 ppm/C and fast_hot fell by 21.1 ppm/C. A saturation-current or resistor corner shifts VBE by a term proportional to absolute temperature, so each corner tilts the whole curve. R2 and RC are now chosen over whole units so that the two locked corners tilt equally and in opposite directions: 28.2 ppm/C at slow_cold and 29.7 ppm/C at fast_hot, with 7.4 ppm/C at tt (``make rc-sweep``, runs/rc_sweep.md). One unit of R2 moves every corner by about 18 ppm/C and one unit of RC by about 3 ppm/C, so RC is the fine control of the tilt.
+   With R2 retuned for a flat curve at tt, slow_cold rose by 34.4 ppm/C and fast_hot fell by 21.1 ppm/C. A saturation-current or resistor corner shifts VBE by a term proportional to absolute temperature, so each corner tilts the whole curve. R2 and RC are now chosen over whole units so that the two locked corners tilt about equally and in opposite directions. With the 622 ohm unit and the even counts that the drawn string takes, that is 32.5 ppm/C at slow_cold and 23.7 ppm/C at fast_hot, with 2.2 ppm/C at tt (``make rc-sweep``, runs/rc_sweep.md). One unit of R2 moves every corner by about 36 ppm/C and one unit of RC by about 6 ppm/C, so RC is the fine control of the tilt.
 
 The unit's length moves the tilt
    A 310 ohm unit at the same ratios as the 622 ohm unit tilted slow_cold about 5 ppm/C further than the ratio alone predicts (runs/tc_crossings.md, attempt 3 against attempts 1 and 2). The contacts, at -950 ppm/K against +170 ppm/K in the body, are a larger share of a short unit, so R1 and with it the PTAT current change their temperature coefficient against R_Z. The centring is therefore made with the unit that is drawn, never scaled from another.
 
 The passives crossings miss 40 ppm/C
-   With resistors at bcs and bipolars at wcs the curve rises, and with the reverse it falls. Three centrings were run (``make tc-crossings``, runs/tc_crossings.md): 48.1, 46.4 and 44.9 ppm/C at the worse crossing. In each the two crossings lie about 87 ppm/C apart, because both shifts are proportional to absolute temperature, so no untrimmed centring brings both under 40 ppm/C. A one-temperature trim of R2, with the trim DAC that is later work, is the remedy. The best figure, 44.9 ppm/C, stays on the pending list.
+   With resistors at bcs and bipolars at wcs the curve rises, and with the reverse it falls. Three centrings were run (``make tc-crossings``, runs/tc_crossings.md): 48.1, 46.4 and 44.9 ppm/C at the worse crossing. In each the two crossings lie about 87 ppm/C apart, because both shifts are proportional to absolute temperature, so no untrimmed centring brings both under 40 ppm/C. A one-temperature trim of R2, with the trim DAC that is later work, is the remedy. The best figure was 44.9 ppm/C with the 311 ohm unit; the netlist holds the first centring, with the 622 ohm unit that the drawn string takes, at 48.1 ppm/C, and the pending list gives both.
 
 The 1:8 emitter ratio rests on the model's scaling of Nx
    Q2 is 64 instances of Nx = 8 rather than 512 single units, because 640 separate instances stopped transients. Each Q2 instance therefore draws one mismatch sample for eight emitters, and the ratio of 8 is exactly the kit model's scaling of Nx, which the layout reproduces only as far as the PCell's eight emitters match eight separate ones. An Nx = 8 unit is 19.65 um wide against 6.7 um for Q1 and Q3, so the array gives each group the same centroid with both widths and has dummies of each width at its edges.

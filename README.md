@@ -69,7 +69,7 @@ Rows marked own are the project's, each kept after a failure that it guards agai
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
-The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 427 um by 246 um (105,310 um2): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 38 and 18 units of one 622 ohm rppd in mirrored blocks, every unit wired alike. layout/README.md gives the arrangement.
+The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 427 um by 246 um (105,310 um2, runs/signoff_bgr_core.md): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 38 and 18 units of one 622 ohm rppd in mirrored blocks, every unit wired alike. layout/README.md gives the arrangement.
 
 ## Set-up and use
 
