@@ -64,7 +64,7 @@ def netlist(r2_units=R2_UNITS, rc_units=RC_UNITS, r1_units=R1_UNITS, unit_l_um=M
               f"* nx={Q2_NX} model with every terminal but its collector on vss gives no operating point at fast_hot"]
     dummies = DUMMY_NX1_UNITS + Q2_NX * DUMMY_NX8_UNITS
     lines += [f"xqd_{k} VCORE VSS VSS VSS npn13G2 Nx=1 selft=0" for k in range(1, dummies + 1)]
-    lines += ["", "* r1, delta vbe of 54.7 mV at 8 uA"]
+    lines += ["", "* r1, delta vbe of 55.0 mV at 8 uA"]
     lines += string("xr1", "e2", "e", r1_units, "r1", unit_l_um, "matched unit")
     lines += ["", "* r2, centred between the tilts of slow_cold and fast_hot over whole units (runs/rc_sweep.md)"]
     lines += string("xr2", "e", "VSS", r2_units, "r2", unit_l_um, "matched unit")
