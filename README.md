@@ -119,4 +119,4 @@ Other targets:
 
 ## Open work
 
-`signoff/pending` lists what is not met or not built, each with its reason and the runs that show it: the five rows of the trim register's logic and flow, which come with the trim register, and the temperature coefficient at the passives crossings, which is out of reach without trim after three recorded attempts. `make crossings` and `make startup-mismatch` are still to be made again on the redrawn core and the buffer with its Schmitt input; their records in runs/ hold the circuit before both. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
+`signoff/pending` lists what is not met or not built, each with its reason and the runs that show it: the five rows of the trim register's logic and flow and its planted logic fault, which come with the trim register, the trim DAC itself, and the temperature coefficient at the passives crossings, which is out of reach without trim after three recorded attempts. `make crossings` and `make startup-mismatch` are still to be made again on the redrawn core and the buffer with its Schmitt input; their records in runs/ hold the circuit before both. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
