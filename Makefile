@@ -1,14 +1,14 @@
 # caduceusref: circuits, benches and the measurement package
 
 CONFIG := signoff/caduceusref.toml
-BENCHES := vref tc mismatch noise psrr startup bufpm bufz corepm idd vce range_mid
+BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce range_mid
 PYTHON ?= python3
 
 # pipefail, so that a sign-off verdict is not lost in the pipe through tee
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: deps sim test pytest layout layout-picture kitrules extracted wiring signoff core rc-sweep tc-crossings model-runs crossings stress startup-mismatch datasheet-runs datasheet-plots clean
+.PHONY: deps sim test pytest layout layout-picture kitrules extracted wiring signoff core rc-sweep tc-crossings model-runs crossings stress startup-mismatch step-compare datasheet-runs datasheet-plots clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -16,15 +16,20 @@ deps:
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not name an IHP SG13G2 kit"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
-# whole reference at the typical corner, with the table of its rows
+# whole reference at the typical corner, each bench's rows printed as it finishes, then the table of all of them
+SIM_HEADING := caduceusref at tt (3.3 V, 27 C, mid trim code), bgr_core drawn and extracted with capacitance, every other leaf its transistor schematic
 sim: deps extracted
 	@mkdir -p build
 	@rm -f build/typical.txt
-	@for bench in $(BENCHES); do \
+	@echo "$(SIM_HEADING)"
+	@total=$(words $(BENCHES)); place=0; for bench in $(BENCHES); do \
+		place=$$((place + 1)); \
+		echo "bench $$place of $$total: $$bench"; \
 		signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
-		grep '^row ' build/sim_$$bench.log >> build/typical.txt; \
+		grep '^row ' build/sim_$$bench.log | tee -a build/typical.txt; \
 	done
-	@echo "caduceusref at tt (3.3 V, 27 C), transistors, schematic:"
+	@echo
+	@echo "$(SIM_HEADING):"
 	@cat build/typical.txt
 
 # every test: the package's own, the drawn core, its kit rules and its wiring, the sign-off of each configuration, then the open list
@@ -85,6 +90,10 @@ model-runs: extracted
 # benches at crossings of the specification's ranges, with the saturation margin, recorded in runs/
 crossings:
 	$(PYTHON) scripts/crossings.py --out runs/crossings.md
+
+# long transients at their committed maximum step and at coarser ones, recorded in runs/
+step-compare: extracted
+	$(PYTHON) scripts/step_compare.py --out runs/transient_steps.md
 
 # largest device voltages at 3.6 V through start-up, recorded in runs/
 stress:

@@ -1,6 +1,7 @@
 caduceusref whole circuit: phase margins of the core loop and the curvature ota loop
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 .include benches/caduceusref_open.inc
 
 * supply, range low
@@ -8,7 +9,7 @@ vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 rrange range 0 1k
 
-xdut vdd 0 range vref vref vcore vcore_amp curv_sense rz_sense vdd caduceusref_open
+xdut vdd 0 range vref vref vcore vcore_amp curv_sense rz_sense vdd vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref_open
 cload vref 0 100p
 
 * core loop broken between the amplifier output and vcore

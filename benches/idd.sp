@@ -1,6 +1,7 @@
 caduceusref whole circuit: supply current once settled
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 
 * supply ramp from 0 V in 10 us, range pin
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
@@ -8,7 +9,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
 
 .control
@@ -16,8 +17,7 @@ cload vref 0 100p
 * the reading waits out the 200 us start-up limit
 option method=gear
 save i(vsupply) v(vref)
-* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
-option klu
+.include benches/klu.inc
 tran 10n 220u 0 10n
 meas tran idd_a avg i(vsupply) from=200u to=220u
 meas tran vref_v avg v(vref) from=200u to=220u

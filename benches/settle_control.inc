@@ -1,8 +1,7 @@
 * settles the whole circuit by a transient from the supply ramp, then reloads it with the guesses of benches/settle.inc set to its last point
 * an ac or noise analysis after a transient operating point reads wrong, so the bench solves an ordinary operating point next
-* the transient runs on KLU, since Sparse takes five times as long over the extracted core's coupling capacitors,
-* and the solver goes back to Sparse for the analyses after it, because KLU breaks .noise
-option klu
+* the solver goes back to Sparse for the analyses after the transient, because KLU breaks .noise
+.include benches/klu.inc
 tran 20n 100u 99u 20n uic
 option sparse
 let last = length(time) - 1

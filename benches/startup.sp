@@ -1,6 +1,7 @@
 caduceusref whole circuit: start-up from a supply ramp and after a held core, start-up idle current
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 .include benches/caduceusref_open.inc
 
 * supply ramp from 0 V in 10 us
@@ -11,7 +12,7 @@ rrange range_src range 1k
 
 * start-up supply apart, for its idle current
 vstart vdd vdd_start 0
-xdut vdd 0 range vref vref vcore vcore curv_sense curv_sense vdd_start caduceusref_open
+xdut vdd 0 range vref vref vcore vcore curv_sense curv_sense vdd_start vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref_open
 cload vref 0 100p
 
 * second start: vcore held at 0 V from 400 us to 410 us, then released
@@ -25,8 +26,7 @@ shold vcore 0 hold 0 hold_switch
 .control
 option method=gear
 save v(vref) i(vstart)
-* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
-option klu
+.include benches/klu.inc
 tran 10n 680u 0 10n
 
 * each start is judged against its value about 400 us after it began, well past the 200 us limit

@@ -1,13 +1,14 @@
 caduceusref whole circuit: largest collector-emitter voltage of the core transistors
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 
 * supply ramp from 0 V in 10 us, range low
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 rrange range 0 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
 
 .csparam target_v=1.024
@@ -16,8 +17,7 @@ cload vref 0 100p
 * settled by a transient from power-up, because the bench's corner and temperature have no nodeset of their own
 option method=gear
 save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.e3)
-* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
-option klu
+.include benches/klu.inc
 tran 10n 150u 0 10n
 meas tran vref_v avg v(vref) from=140u to=150u
 echo vref_settled_v = $&vref_v

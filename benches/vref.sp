@@ -1,6 +1,7 @@
 caduceusref whole circuit: VREF error at the operating point, both ranges and loads
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 .include benches/settle.inc
 
 * supply and range pin
@@ -9,7 +10,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 
 * load, positive iload is sourced by the reference
 cload vref 0 100p

@@ -30,17 +30,16 @@ BENCHES = [
     ("corepm", {}, ["pm_deg"]),
     ("noise", {"range": ["0"]}, ["vn_uv"]),
     ("psrr", {"range": ["0", "1"]}, ["psrr_db"]),
-    ("bufpm", {"range": ["0"], "cload": ["100p"], "iload": ["0"]}, ["pm_deg"]),
-    ("bufz", {"range": ["0"], "cload": ["100p"], "iload": ["0.5m"]}, ["peaking"]),
+    ("bufpm", {"range": ["0"], "cload": ["100p"], "iload": ["0", "0.5m"]}, ["pm_deg", "peaking"]),
     ("vref", {"range": ["0"], "iload": ["0"]}, ["error_pct"]),
     ("margin", {}, ["margin_worst_v"]),
 ]
 
 # rows of one crossing in the record, operating point first; the runs go longest first
-TABLE_ORDER = ["vref", "tc", "noise", "psrr", "bufpm", "bufz", "corepm", "margin", "startup"]
+TABLE_ORDER = ["vref", "tc", "noise", "psrr", "bufpm", "corepm", "margin", "startup"]
 
 # every one of these starts from an operating point that must be the state that a start-up reaches
-OPERATING_POINT_BENCHES = {"vref", "tc", "noise", "psrr", "bufpm", "bufz", "corepm", "margin"}
+OPERATING_POINT_BENCHES = {"vref", "tc", "noise", "psrr", "bufpm", "corepm", "margin"}
 
 # agreement asked of two VREF readings of one settled state, the start-up row's band
 SETTLE_BAND = 1e-3
@@ -345,7 +344,7 @@ def crossings(out, output, only, workers, simulate):
              "Each bench of the sign-off run, run once at each crossing of process, supply, temperature and the passive and "
              "bipolar corners that the specification's ranges allow, on the schematic of the whole circuit. The blocks are "
              "covered as the sign-off benches cover them: bgr_core, bgr_loads and bgr_amp by vref, tc and the core loop of "
-             "corepm, curv_bias by corepm's curvature loop, bgr_start by startup, and ref_buffer by bufpm (100 pF, no load), bufz (100 pF, 0.5 mA sourced) "
+             "corepm, curv_bias by corepm's curvature loop, bgr_start by startup, and ref_buffer by bufpm (100 pF, no load and 0.5 mA sourced, its phase margin and output impedance) "
              "and psrr. The figures are judged against the locked rows that hold at every corner and the sign-off "
              "configuration's own rows that name no corners, and a stretch row is noted but fails nothing.", "",
              "Every bench that starts from an operating point must reach the state that a start-up reaches. Its VREF is held "
@@ -441,8 +440,9 @@ rsupply vdd_src vdd 1
 vrange range_src 0 0
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
+.include {ROOT}/benches/trim_code.inc
 
 .include {ROOT}/benches/settle.inc
 

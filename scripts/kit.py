@@ -15,7 +15,7 @@ CORNERS = {
 }
 
 
-def header(process, vdd, temp, passives, hbt=None):
+def header(process, vdd, temp, passives, hbt=None, vddd=1.2):
     """Model and corner lines; hbt names the bipolars' corner where it differs from the resistors' and capacitors'."""
     return "\n".join([
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
@@ -25,6 +25,7 @@ def header(process, vdd, temp, passives, hbt=None):
         ".option method=gear reltol=1e-4",
         f".temp {temp}",
         f".param vdd={vdd}",
+        f".param vddd={vddd}",
     ]) + "\n"
 
 

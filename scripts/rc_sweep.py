@@ -47,7 +47,8 @@ def top_level(folder, tag, core_text):
     core.write_text(core_text)
     text = (ROOT / "circuits" / "caduceusref.spice").read_text()
     text = text.replace(".include bgr_core.spice", f".include {core}")
-    for leaf in ("bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"):
+    for leaf in ("bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer", "trim_slope", "trim_level",
+                 "trim_ls", "vddd_ok"):
         text = text.replace(f".include {leaf}.spice", f".include {ROOT}/circuits/{leaf}.spice")
     top = folder / f"top_{tag}.spice"
     top.write_text(text)
@@ -69,7 +70,8 @@ def curve(folder, tag, top, condition, probe_q3=True):
 {header(process, vdd, start, passives, hbt)}.include {top}
 .include {ROOT}/benches/settle.inc
 vsupply vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
-xdut vdd 0 0 vref caduceusref
+xdut vdd 0 0 vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
+.include {ROOT}/benches/trim_code.inc
 cload vref 0 100p
 .control
 .include {ROOT}/benches/settle_control.inc

@@ -21,6 +21,7 @@ from caduceusref.spiceio import SpiceDataError  # noqa: E402
 
 CONFIG = "scripts/crossings.toml"
 TOP = ROOT / "circuits" / "caduceusref.spice"
+TRIM_PINS = "vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0".split()
 CELLS = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
 
 # kit devices and the order of their terminals
@@ -167,8 +168,8 @@ def flatten(subcircuits, cell, instance, nets):
 
 
 def reference_devices(top=TOP):
-    """The devices of caduceusref as a bench instantiates it: xdut vdd 0 range vref caduceusref."""
-    devices = flatten(read_subcircuits(top), "caduceusref", "xdut", ["vdd", "0", "range", "vref"])
+    """The devices of caduceusref as a bench instantiates it: xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref."""
+    devices = flatten(read_subcircuits(top), "caduceusref", "xdut", ["vdd", "0", "range", "vref"] + TRIM_PINS)
     if not devices:
         raise NetlistError(f"{top}: caduceusref holds no kit transistors")
     return devices
@@ -254,13 +255,13 @@ rsupply vdd_src vdd 1
 vrange range_src 0 pwl(0 0 10u {range_v})
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
+.include {ROOT / 'benches' / 'trim_code.inc'}
 
 .control
 option method=gear
-* KLU, since Sparse takes five times as long over the extracted core's coupling capacitors
-option klu
+.include {ROOT / 'benches' / 'klu.inc'}
 save {nodes}
 tran 10n {STOP_S * 1e6:g}u 0 10n
 set wr_singlescale

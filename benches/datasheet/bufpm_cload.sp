@@ -1,6 +1,7 @@
 caduceusref datasheet: buffer loop gain by a tian probe at VSENSE, load capacitor from 10 pF to 10 nF
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 .include benches/caduceusref_open.inc
 
 * supply and range pin
@@ -9,7 +10,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
-xdut vdd 0 range vref vsense vcore vcore curv_sense curv_sense vdd caduceusref_open
+xdut vdd 0 range vref vsense vcore vcore curv_sense curv_sense vdd vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref_open
 * load capacitor behind a series resistor, where riso of 1 mohm stands for none
 rseries vref vload {riso}
 cload vload 0 100p

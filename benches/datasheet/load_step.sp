@@ -1,6 +1,7 @@
 caduceusref datasheet: VREF after 0.5 mA load steps, sourced and sunk
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 
 * supply ramp from 0 V in 10 us, range pin
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
@@ -8,7 +9,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
 
 * positive iload is sourced by the reference: on and off, then the same sunk, each edge t_edge long

@@ -1,6 +1,7 @@
 caduceusref datasheet: supply rejection from 10 Hz to 1 MHz
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 
 * supply with the ac stimulus, and range pin
 vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
@@ -8,7 +9,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
 
 .include benches/settle.inc

@@ -1,6 +1,7 @@
 caduceusref datasheet: VREF after RANGE rises and after it falls
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 
 * supply ramp from 0 V in 10 us
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
@@ -10,7 +11,7 @@ rsupply vdd_src vdd 1
 vrange range_src 0 pwl(0 0 {t_rise} 0 {t_rise+10n} {vdd} {t_fall} {vdd} {t_fall+10n} 0)
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
 
 .csparam step_s={t_max}

@@ -1,6 +1,7 @@
 caduceusref datasheet: VREF after a supply step up and back down
 
 .include circuits/caduceusref.spice
+.include benches/trim_code.inc
 
 * supply ramp to vdd_low, then a step to vdd_high and back, each in t_edge
 vsupply vdd_src 0 pwl(0 0 10u {vdd_low} {t_step} {vdd_low} {t_step+t_edge} {vdd_high}
@@ -11,7 +12,7 @@ rsupply vdd_src vdd 1
 erange range_src 0 vdd_src 0 {range}
 rrange range_src range 1k
 
-xdut vdd 0 range vref caduceusref
+xdut vdd 0 range vref vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref
 cload vref 0 100p
 
 .csparam step_s={t_max}
