@@ -1,14 +1,15 @@
 """What the drawn wiring adds to R1, R2 and RC, read from a resistance-and-capacitance extraction of bgr_core.
 
-The core's resistors and wiring form a linear network between the emitters of Q1, Q2 and Q3, the E3 port
-and VSS. Current is fed into each group's emitters, shared equally among its units, and each group's
-emitter voltage is the mean over its units, which is what the group's VBE sees. From the four responses
-(Q1, Q2 and Q3 emitters, E3 port) come the resistances that set the core's two ratios, with Q1 and Q2
+The core's resistors and wiring form a linear network between the emitters of Q1, Q2 and Q3, the E3 and E
+ports and VSS. Current is fed into each group's emitters, shared equally among its units, and each group's
+emitter voltage is the mean over its units, which is what the group's VBE sees. From the responses
+(Q1, Q2 and Q3 emitters, E3 port, E port) come the resistances that set the core's ratios, with Q1 and Q2
 at equal currents and Q3 carrying the curvature bias I_Z, as in the running core:
 
     R1 = (Z21 - Z11) + (Z22 - Z12) + (Z23 - Z13) - (Z24 - Z14)    sets the PTAT current from delta VBE
     R2 = (Z11 + Z12 + Z13 - Z14) / 2                               turns it into VBG's PTAT term
     RC = Z33 - Z13                                                 carries the curvature current
+    R2E = Z15                                                      turns the slope trim's current into VBG
 
 Each is compared with the same figure on the schematic, whose wiring is ideal.
 
@@ -39,8 +40,12 @@ RPPD_HEAD_OHM_UM = 70.0
 RATIO_LIMIT_PCT = 0.05
 
 # nets whose coupling the record gives, the amplifier's inputs first
-SENSITIVE = ["C1", "C2", "C3", "VBG", "e", "e2", "E3", "VCORE", "VTAP", "VSS"]
+SENSITIVE = ["C1", "C2", "C3", "VBG", "E", "e2", "E3", "VCORE", "VTAP_HI", "VTAP_LO", "VSS"]
 LENGTH = re.compile(r"^([0-9.eE+-]+)(m|u)?$")
+
+PORTS = ("VCORE", "VBG", "VTAP_HI", "VTAP_LO", "C1", "C2", "C3", "E3", "E", "VSS")
+# each group by its collector port
+COLLECTORS = {"q1": "c1", "q2": "c2", "q3": "c3"}
 
 
 class WiringError(Exception):
@@ -67,34 +72,85 @@ class Network:
     emitters: dict
 
 
+def _statements(text):
+    """The logical lines of the core's subcircuit, its ports first."""
+    lines, ports, inside = [], None, False
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if lines and inside:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == corenet.CORE:
+            if ports is not None:
+                raise WiringError(f"the netlist defines {corenet.CORE} twice")
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside:
+            lines.append(line)
+    if ports is None:
+        raise WiringError(f"the netlist holds no subcircuit {corenet.CORE}")
+    if [port.upper() for port in ports] != list(PORTS):
+        raise WiringError(f"{corenet.CORE} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    return lines
+
+
 def read_network(text):
     """The core's resistors, wiring and emitter nodes from a netlist's text."""
-    core = corenet.read_core(text)
-    resistors = []
-    for resistor in core.resistors:
-        if resistor.body is None:
+    resistors, emitters = [], {group: set() for group in COLLECTORS}
+    for line in _statements(text):
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "c":
+            continue
+        if kind == "r":
+            if len(words) != 4:
+                raise WiringError(f"'{line}' is not a plain resistor")
             try:
-                ohm = float(resistor.model)
+                ohm = float(words[3])
             except ValueError:
-                raise WiringError(f"resistor {resistor.name} has no value in ohms: '{resistor.model}'") from None
+                raise WiringError(f"resistor {words[0]} has no value in ohms: '{words[3]}'") from None
+            plus, minus = words[1].lower(), words[2].lower()
+        elif kind == "x":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            model = nodes.pop() if nodes else ""
+            if model == corenet.BIPOLAR_MODEL and len(nodes) == 4:
+                for group, collector in COLLECTORS.items():
+                    if nodes[0] == collector:
+                        emitters[group].add(nodes[2])
+                continue
+            if model != corenet.RESISTOR_MODEL or len(nodes) != 3:
+                raise WiringError(f"'{line}' is neither an npn13G2 nor an rppd")
+            if "l" not in parameters or "w" not in parameters:
+                raise WiringError(f"rppd {words[0]} lacks l or w")
+            ohm = rppd_ohm(_micrometres(parameters["l"], line), _micrometres(parameters["w"], line))
+            plus, minus = nodes[0], nodes[1]
         else:
-            if "l" not in resistor.parameters or "w" not in resistor.parameters:
-                raise WiringError(f"rppd {resistor.name} lacks l or w")
-            line = f"{resistor.name} l={resistor.parameters['l']} w={resistor.parameters['w']}"
-            ohm = rppd_ohm(_micrometres(resistor.parameters["l"], line), _micrometres(resistor.parameters["w"], line))
+            raise WiringError(f"'{line}' is neither a kit device nor a plain resistor or capacitor")
         if not ohm > 0:
-            raise WiringError(f"resistor {resistor.name} has {ohm} ohm")
-        resistors.append((resistor.plus, resistor.minus, ohm))
+            raise WiringError(f"resistor {words[0]} has {ohm} ohm")
+        resistors.append((plus, minus, ohm))
+    for group, nets in emitters.items():
+        if len(nets) != 1:
+            raise WiringError(f"{group} has {'no unit' if not nets else 'units on several emitter nets'}, by its collector "
+                              f"{COLLECTORS[group].upper()}")
+    if len({next(iter(nets)) for nets in emitters.values()}) != 3:
+        raise WiringError("q1, q2 and q3 share an emitter net")
     # every unit of a group shares one emitter net, which the extraction joins to its wiring at one node
-    emitters = {group: [core.groups[group].emitter] for group in ("q1", "q2", "q3")}
-    return Network(resistors=resistors, emitters=emitters)
+    return Network(resistors=resistors, emitters={group: [nets.pop()] for group, nets in emitters.items()})
 
 
-def responses(network, ground="vss", port="e3"):
-    """Z[i][j]: the mean emitter voltage of group i (or the E3 port for i = 3) per ampere fed in at j."""
+def responses(network, ground="vss", ports=("e3", "e")):
+    """Z[i][j]: the mean emitter voltage of group i (or the E3 and E ports for i = 3, 4) per ampere fed in at j."""
     nodes = sorted({node for plus, minus, _ in network.resistors for node in (plus, minus)})
     index = {node: k for k, node in enumerate(nodes)}
-    terminals = [network.emitters[group] for group in ("q1", "q2", "q3")] + [[port]]
+    terminals = [network.emitters[group] for group in ("q1", "q2", "q3")] + [[port] for port in ports]
     for members in terminals + [[ground]]:
         for node in members:
             if node not in index:
@@ -120,7 +176,7 @@ def responses(network, ground="vss", port="e3"):
     position = {k: n for n, k in enumerate(keep)}
     reduced = matrix[keep][:, keep].tocsc()
 
-    response = np.zeros((4, 4))
+    response = np.zeros((len(terminals), len(terminals)))
     for j, members in enumerate(terminals):
         feed = np.zeros(len(keep))
         for node in members:
@@ -173,6 +229,7 @@ class Ratios:
     r1: float
     r2: float
     rc: float
+    r2e: float
 
     @property
     def gain(self):
@@ -182,15 +239,20 @@ class Ratios:
     def curvature(self):
         return self.r2 / self.rc
 
+    @property
+    def trim_gain(self):
+        return self.r2e / self.r1
+
 
 def ratios(response):
     z = response
     r1 = (z[1, 0] - z[0, 0]) + (z[1, 1] - z[0, 1]) + (z[1, 2] - z[0, 2]) - (z[1, 3] - z[0, 3])
     r2 = (z[0, 0] + z[0, 1] + z[0, 2] - z[0, 3]) / 2
     rc = z[2, 2] - z[0, 2]
-    if min(r1, r2, rc) <= 0:
-        raise WiringError(f"the network gives R1 {r1:.4g}, R2 {r2:.4g} and RC {rc:.4g} ohm")
-    return Ratios(r1, r2, rc)
+    r2e = z[0, 4]
+    if min(r1, r2, rc, r2e) <= 0:
+        raise WiringError(f"the network gives R1 {r1:.4g}, R2 {r2:.4g}, RC {rc:.4g} and R2E {r2e:.4g} ohm")
+    return Ratios(r1, r2, rc, r2e)
 
 
 @dataclass
@@ -200,12 +262,13 @@ class Comparison:
 
     @property
     def series(self):
-        return {name: getattr(self.extracted, name) - getattr(self.schematic, name) for name in ("r1", "r2", "rc")}
+        return {name: getattr(self.extracted, name) - getattr(self.schematic, name) for name in ("r1", "r2", "rc", "r2e")}
 
     @property
     def errors_pct(self):
         return {"R2/R1": 100 * (self.extracted.gain / self.schematic.gain - 1),
-                "R2/RC": 100 * (self.extracted.curvature / self.schematic.curvature - 1)}
+                "R2/RC": 100 * (self.extracted.curvature / self.schematic.curvature - 1),
+                "R2E/R1": 100 * (self.extracted.trim_gain / self.schematic.trim_gain - 1)}
 
     @property
     def met(self):
@@ -228,20 +291,22 @@ def report(comparison, source, totals=None):
         "",
         "R1, R2 and RC are the resistances that the core's loop sees between the emitters of Q1, Q2 and Q3 and VSS, each",
         "emitter group fed equally and read as the mean over its units, on the schematic (ideal wiring) and on the extraction",
-        "with its wiring resistance. Series is the difference, most of it the same few ohms on every unit. The ratios R2/R1",
-        "and R2/RC set the PTAT gain and the curvature correction, and the wiring may move neither by 0.05 % or more.",
-        "The extraction joins the 64 emitters of a group at one point, the label of its net: e, e2 and E3 are labelled at",
-        "the feet of their trunks, so the figures hold the jogs, lines, via arrays and contacts from there to the string,",
-        "and not the array's buses and trunks above, which are drawn alike for Q1 and Q2.",
+        "with its wiring resistance. R2E is the rise of Q1's emitters per ampere of slope trim into the E port. Series is",
+        "the difference, most of it the same few ohms on every unit. The ratios R2/R1, R2/RC and R2E/R1 set the PTAT gain,",
+        "the curvature correction and the slope trim's step, and the wiring may move none by 0.05 % or more.",
+        "The extraction joins the 64 emitters of a group at one point, the first label of its net: e, e2 and E3 are labelled",
+        "at the feet of their trunks, so the figures hold the jogs, lines, via arrays and contacts from there to the string,",
+        "and not the array's buses and trunks above, which are drawn alike for Q1 and Q2. The E port's label on the string",
+        "is not the first of its net, so the extraction feeds the trim at Q1's point.",
         "",
         "| Resistor | Schematic (ohm) | Extracted (ohm) | Series (ohm) | Series (%) |",
         "|---|---|---|---|---|",
     ]
-    for name in ("r1", "r2", "rc"):
+    for name in ("r1", "r2", "rc", "r2e"):
         before, after = getattr(comparison.schematic, name), getattr(comparison.extracted, name)
         lines.append(f"| {name.upper()} | {before:.2f} | {after:.2f} | {after - before:.3f} | {100 * (after / before - 1):.4f} |")
     lines += ["", "| Ratio | Schematic | Extracted | Error (%) | Limit (%) | Status |", "|---|---|---|---|---|---|"]
-    attributes = {"R2/R1": "gain", "R2/RC": "curvature"}
+    attributes = {"R2/R1": "gain", "R2/RC": "curvature", "R2E/R1": "trim_gain"}
     for name, error in comparison.errors_pct.items():
         attribute = attributes[name]
         status = "met" if abs(error) < RATIO_LIMIT_PCT else "missed"
@@ -264,7 +329,7 @@ def main(argv=None):
     try:
         comparison = compare(arguments.schematic.read_text(), arguments.extracted.read_text())
         totals = couplings(arguments.coupling.read_text()) if arguments.coupling else None
-    except (OSError, WiringError, corenet.NetlistError) as error:
+    except (OSError, WiringError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
     sources = [f"the extraction with resistance ({arguments.extracted})", f"the schematic ({arguments.schematic})"]

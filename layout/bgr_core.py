@@ -71,11 +71,11 @@ GROUPS = {
 }
 
 # Metal5 trunks between the divider and the array, left to right, with their widths
-TRUNKS = [("VTAP", 1.0), ("VCORE", 1.0), ("VBG", 1.0), ("C3", 1.0), ("E3", 2.5), ("VSS", 2.0),
+TRUNKS = [("VTAP_LO", 1.0), ("VTAP_HI", 1.0), ("VCORE", 1.0), ("VBG", 1.0), ("C3", 1.0), ("E3", 2.5), ("VSS", 2.0),
           ("C1", 1.0), ("e", 2.5), ("e2", 2.5), ("C2", 1.0)]
 TRUNK_GAP = 1.0
-# ports labelled at the top of their trunks; E3 and VSS are labelled where the precision currents meet
-TOP_PORTS = ["VCORE", "VBG", "VTAP", "C1", "C2", "C3"]
+# ports labelled at the top of their trunks; E3, E and VSS are labelled where the precision currents meet
+TOP_PORTS = ["VCORE", "VBG", "VTAP_HI", "VTAP_LO", "C1", "C2", "C3"]
 
 # resistor strings
 RES_PITCH = 3.0
@@ -193,15 +193,34 @@ class Trunks:
                 self.drawing.label(METAL5_TEXT, net, x, y1 - 1.0)
 
 
+def flip(side):
+    return "bottom" if side == "top" else "top"
+
+
+def exit_side(entry, units):
+    """The side at which a chain of units entered at entry leaves its last unit."""
+    return flip(entry) if units % 2 else entry
+
+
+def halves(count, link_below):
+    """Left and right halves of a mirrored group, the extra unit of an odd count on the side that puts the link below."""
+    options = [(count // 2, count - count // 2), (count - count // 2, count // 2)]
+    if min(options[0]) < 2:
+        raise SystemExit(f"a mirrored group needs at least two units a half, not {count} in all")
+    return next((option for option in options if link_below(*option)), options[0])
+
+
 def matched_blocks():
     """The matched string as mirrored blocks, outer first: half of r2, half of rc, all of r1 at the centre.
 
-    r1 is the one odd group, so it alone can take the centre whole; the other two are halved about it.
+    rc enters its right half at the top from E3 and r2 its left half at the top from e, so the halves' counts
+    decide on which side each link between halves and each far end lies.
     """
-    if core.R1_UNITS % 2 == 0 or core.R2_UNITS % 2 or core.RC_UNITS % 2:
-        raise SystemExit("the matched string holds r1 whole at its centre, so r1 must be odd and r2 and rc even")
-    half_r2, half_rc = core.R2_UNITS // 2, core.RC_UNITS // 2
-    return [("r2", half_r2), ("rc", half_rc), ("r1", core.R1_UNITS), ("rc", half_rc), ("r2", half_r2)]
+    if core.R1_UNITS % 2 == 0:
+        raise SystemExit("r1 runs from e2 at the bottom to e at the top, so its count must be odd")
+    rc_left, rc_right = halves(core.RC_UNITS, lambda left, right: exit_side("top", right) == "bottom")
+    r2_left, r2_right = halves(core.R2_UNITS, lambda left, right: exit_side("top", left) == "bottom")
+    return [("r2", r2_left), ("rc", rc_left), ("r1", core.R1_UNITS), ("rc", rc_right), ("r2", r2_right)]
 
 
 def draw_array(drawing, trunks, x0, y0):
@@ -323,13 +342,17 @@ def draw_divider(drawing, trunks, x0, y0):
     """The base divider and the tap as one serpentine of identical rppd units; returns its top edge.
 
     From VSS at the left the chain runs through RT2, RT1, RB1 and RB2 back to VSS at the right, every pair of
-    neighbours joined by the same Metal1 strap, alternately at the bottom and the top. VTAP, VCORE and VBG are the
-    straps where one group meets the next, so every unit is wired alike and no link runs beside another.
+    neighbours joined by the same Metal1 strap, alternately at the bottom and the top. VCORE and VBG are the
+    straps where one group meets the next, so every unit is wired alike and no link runs beside another. RT2 and
+    RT1 are not joined: VTAP_LO and VTAP_HI are tapped at their own heads, because the level trim's fine string
+    is placed between them.
     """
     length = core.DIVIDER_UNIT_L_UM
     unit = drawing.pcell("rppd", w=f"{core.RPPD_WIDTH_UM:g}u", l=f"{length:g}u")
-    chain = [("VSS", core.RT2_UNITS), ("VTAP", core.RT1_UNITS), ("VCORE", core.RB1_UNITS), ("VBG", core.RB2_UNITS)]
-    units = sum(count for _, count in chain)
+    # each group with the nets at its two ends, in the order of the chain
+    chain = [(core.RT2_UNITS, "VSS", "VTAP_LO"), (core.RT1_UNITS, "VTAP_HI", "VCORE"),
+             (core.RB1_UNITS, "VCORE", "VBG"), (core.RB2_UNITS, "VBG", "VSS")]
+    units = sum(count for count, _, _ in chain)
     x_of = [x0 + (RES_DUMMIES + k) * RES_PITCH for k in range(units)]
     dummies = [x0 + k * RES_PITCH for k in range(RES_DUMMIES)] + \
               [x0 + (RES_DUMMIES + units + k) * RES_PITCH for k in range(RES_DUMMIES)]
@@ -341,21 +364,25 @@ def draw_divider(drawing, trunks, x0, y0):
             return x + 0.02, x + core.RPPD_WIDTH_UM - 0.02, y0 + length + HEAD[0], y0 + length + STRAP_REACH
         return x + 0.02, x + core.RPPD_WIDTH_UM - 0.02, y0 - STRAP_REACH, y0 - HEAD[0]
 
-    # a group boundary's net and the last unit before it; each is tapped by its own Metal2 track to its trunk
-    taps, position = [], 0
-    for (_, count), (net, _) in zip(chain, chain[1:]):
+    # group boundaries by the last unit before them; each net is tapped by its own Metal2 track to its trunk
+    boundaries, position = {}, 0
+    for (count, _, end), (_, start, _) in zip(chain, chain[1:]):
         position += count
-        taps.append((net, position - 1))
+        boundaries[position - 1] = (end, start)
 
     side, tap_sides = "bottom", {}
     for k in range(units - 1):
         side = "top" if side == "bottom" else "bottom"
+        end, start = boundaries.get(k, (None, None))
+        if end is not None and end != start:
+            tap_sides[end] = (side, x_of[k] + core.RPPD_WIDTH_UM / 2)
+            tap_sides[start] = (side, x_of[k + 1] + core.RPPD_WIDTH_UM / 2)
+            continue
         a0, _, low, high = head(x_of[k], side)
         _, b1, _, _ = head(x_of[k + 1], side)
         drawing.box(METAL[1], a0, low, b1, high)
-        for net, last in taps:
-            if last == k:
-                tap_sides[net] = (side, (x_of[k] + x_of[k + 1] + core.RPPD_WIDTH_UM) / 2)
+        if end is not None:
+            tap_sides[end] = (side, (x_of[k] + x_of[k + 1] + core.RPPD_WIDTH_UM) / 2)
     end_side = "top" if side == "bottom" else "bottom"
 
     track_y = {}
@@ -426,6 +453,29 @@ class MatchedString:
         self.x = [x_centre - centre + offset for offset in offsets]
         self.dummies = [self.x[0] - (RES_DUMMIES - k) * RES_PITCH for k in range(RES_DUMMIES)] + \
                        [self.x[-1] + (k + 1) * RES_PITCH for k in range(RES_DUMMIES)]
+        self.right_edge = self.dummies[-1] + core.RPPD_WIDTH_UM + 1.5
+
+        def members(group, left):
+            return [k for k, g in enumerate(self.groups) if g == group and (k < self.r1_first) == left]
+
+        self.rc_left, self.rc_right = members("rc", True), members("rc", False)
+        self.r2_left, self.r2_right = members("r2", True), members("r2", False)
+        self.rc_link_side = exit_side("top", len(self.rc_right))
+        self.rc_e_side = exit_side(self.rc_link_side, len(self.rc_left))
+        self.r2_link_side = exit_side("top", len(self.r2_left))
+        self.r2_end_side = exit_side(self.r2_link_side, len(self.r2_right))
+
+        # tracks above the string, lowest first: rc's link if it runs there, r2's start, r2's link if it runs there;
+        # a track crosses the lines and columns of other nets on Metal4 and Metal5 only
+        top = [name for name, side in (("rc", self.rc_link_side),) if side == "top"] + ["r2_start"] + \
+              [name for name, side in (("r2", self.r2_link_side),) if side == "top"]
+        base = END_PAD_REACH + 0.6 + 1.0 + 0.6
+        self.track_y = {name: self.outward("top", base + j * (LINK_WIDTH + 1.0) + LINK_WIDTH / 2) for j, name in enumerate(top)}
+        self.line_top = self.outward("top", base + len(top) * LINK_WIDTH + (len(top) - 1) * 1.0)
+        bottom = [name for name, side in (("rc", self.rc_link_side), ("r2", self.r2_link_side)) if side == "bottom"]
+        line_bottom = self.outward("bottom", END_PAD_REACH)
+        self.bottom_track_y = {name: line_bottom - 1.0 - (j + 0.5) * LINK_WIDTH - j * 1.0 for j, name in enumerate(bottom)}
+        self.bottom_tracks = max(1, len(bottom))
 
     def head(self, k, side):
         """Top or bottom contact head of active unit k, as its Metal1 box edges (x0, x1, inner y, outer y)."""
@@ -441,11 +491,11 @@ class MatchedString:
         """Straps along units in order, entered at side entry of the first; returns the exit side of the last."""
         side = entry
         for first, second in zip(units, units[1:]):
-            side = "bottom" if side == "top" else "top"
+            side = flip(side)
             x0, _, inner, _ = self.head(min(first, second), side)
             _, x1, _, _ = self.head(max(first, second), side)
             self.drawing.box(METAL[1], x0, inner, x1, self.outward(side, STRAP_REACH))
-        return "bottom" if side == "top" else "top"
+        return flip(side)
 
     def end_pad(self, k, side, toward=0.0):
         """Metal1 and Metal2 over a via array at a group's end, widened by toward (+ right, - left)."""
@@ -455,57 +505,62 @@ class MatchedString:
         self.drawing.stack_area(x0, inner, x1, outer, 1, 2)
         return x0, x1, inner, outer
 
-    def draw(self, trunks, jog_y, line_top):
+    def top_column(self, k, y):
+        """A group's end at the top of unit k, carried on Metal2 and Metal3 up to a track centred at y."""
+        a0, a1, inner, _ = self.end_pad(k, "top")
+        self.drawing.stack_area(a0, inner, a1, y + LINK_WIDTH / 2, 2, 3)
+        return a0, a1
+
+    def draw(self, trunks, jog_y):
         drawing = self.drawing
         for x in self.x + self.dummies:
             drawing.place(self.unit, x, self.y0)
 
         r1 = list(range(self.r1_first, self.r1_last + 1))
-        rc = [k for k, group in enumerate(self.groups) if group == "rc"]
-        r2 = [k for k, group in enumerate(self.groups) if group == "r2"]
-        rc_left, rc_right = [k for k in rc if k < self.r1_first], [k for k in rc if k > self.r1_last]
-        r2_left, r2_right = [k for k in r2 if k < self.r1_first], [k for k in r2 if k > self.r1_last]
+        rc_left, rc_right, r2_left, r2_right = self.rc_left, self.rc_right, self.r2_left, self.r2_right
 
         # r1 from e2 at the bottom of its right end to e at the top of its left end
         if self.chain(r1[::-1], "bottom") != "top":
             raise SystemExit("r1 must leave its left end at the top")
         # rc from E3 at the top of its right end, through both halves, to e beside r1
-        rc_link_side = self.chain(rc_right[::-1], "top")
-        if self.chain(rc_left, rc_link_side) != "top":
-            raise SystemExit("rc must end at the top beside r1")
+        self.chain(rc_right[::-1], "top")
+        self.chain(rc_left, self.rc_link_side)
         # r2 from e to the inner end of its left half, out to the left end, over to its right half and VSS
-        r2_link_side = self.chain(r2_left[::-1], "top")
-        r2_end = self.chain(r2_right, r2_link_side)
+        self.chain(r2_left[::-1], "top")
+        self.chain(r2_right, self.r2_link_side)
 
         gap_left = (self.x[self.r1_first - 1] + core.RPPD_WIDTH_UM + self.x[self.r1_first]) / 2
         gap_right = (self.x[self.r1_last] + core.RPPD_WIDTH_UM + self.x[self.r1_last + 1]) / 2
         line_bottom = self.outward("bottom", END_PAD_REACH)
 
-        # node e: rc's and r1's top heads on one Metal1 plate across the left gap, where e, r1, rc and r2 meet
-        x0, _, inner, _ = self.head(rc_left[-1], "top")
-        _, x1, _, _ = self.head(self.r1_first, "top")
+        # node e: r1's top head, and rc's when rc ends at the top, on one Metal1 plate across the left gap
+        _, x1, inner, _ = self.head(self.r1_first, "top")
+        x0 = self.head(rc_left[-1], "top")[0] if self.rc_e_side == "top" else gap_left - LINE_WIDTH / 2
         plate_top = self.outward("top", END_PAD_REACH)
         drawing.box(METAL[1], x0, inner, x1, plate_top)
         self.line(gap_left, line_bottom, jog_y, via_low=inner, via_high=plate_top)
         trunks.join("e", 4, jog_y, gap_left - LINE_WIDTH / 2, LINK_WIDTH)
+        # an odd rc ends at the bottom, on a pad widened to the e line
+        if self.rc_e_side == "bottom":
+            k = rc_left[-1]
+            self.end_pad(k, "bottom", toward=gap_left + LINE_WIDTH / 2 - self.x[k] - core.RPPD_WIDTH_UM)
 
         # node e2: r1's right end, by its own line in the right gap
-        pad = self.end_pad(self.r1_last, "bottom", toward=gap_right - self.x[self.r1_last] - core.RPPD_WIDTH_UM + LINE_WIDTH / 2)
+        self.end_pad(self.r1_last, "bottom", toward=gap_right - self.x[self.r1_last] - core.RPPD_WIDTH_UM + LINE_WIDTH / 2)
         self.line(gap_right, line_bottom, jog_y)
         trunks.join("e2", 4, jog_y, gap_right + LINE_WIDTH / 2, LINK_WIDTH)
+        # the emitters' labels come first, so that the extraction joins Q1's emitters at the foot of the trunk
         for net in ("e", "e2"):
             drawing.label(METAL4_TEXT, net, trunks.x[net], jog_y)
+        # port E where the e line meets the string, so that a trim current meets R2 as the core's currents do
+        drawing.label(METAL2_TEXT, "E", gap_left, (inner + plate_top) / 2)
 
-        # r2's start: via arrays on rc's end at node e, then Metal3 and Metal4 over to the inner end of r2's left half
-        link_bottom, link_top = line_top - LINK_WIDTH, line_top
-        x0, x1, inner, _ = self.head(rc_left[-1], "top")
-        drawing.via_array(1, x0, inner, x1, plate_top)
-        a0, a1, _, _ = self.end_pad(r2_left[-1], "top")
-        for c0, c1 in ((x0, x1), (a0, a1)):
-            drawing.stack_area(c0, inner, c1, link_top, 2, 4)
+        # r2's start: off the e line on Metal3 and Metal4, over to the inner end of r2's left half
+        y = self.track_y["r2_start"]
+        a0, a1 = self.top_column(r2_left[-1], y)
         for level in (3, 4):
-            drawing.box(METAL[level], a1, link_bottom, x0, link_top)
-        drawing.via_array(3, a1 + 0.3, link_bottom, x0 - 0.3, link_top)
+            drawing.box(METAL[level], a0, y - LINK_WIDTH / 2, gap_left + LINE_WIDTH / 2, y + LINK_WIDTH / 2)
+        drawing.via_array(3, a0, y - LINK_WIDTH / 2, gap_left + LINE_WIDTH / 2, y + LINK_WIDTH / 2)
 
         # E3 at the top of rc's right end, its jog on Metal3 and Metal4
         k = rc_right[-1]
@@ -519,26 +574,36 @@ class MatchedString:
         drawing.via_array(3, trunk_x - half, e3_y - LINK_WIDTH / 2, trunk_x + half, e3_y + LINK_WIDTH / 2)
         drawing.label(METAL4_TEXT, "E3", trunk_x, e3_y)
 
-        # links between the halves of rc and of r2, on Metal2, Metal3 and Metal4 tracks below the string
-        for number, (a, b, side) in enumerate([(rc_right[0], rc_left[0], rc_link_side),
-                                               (r2_left[0], r2_right[0], r2_link_side)]):
-            if side != "bottom":
-                raise SystemExit("the links between halves run below the string")
-            track = line_bottom - 1.0 - (number + 0.5) * LINK_WIDTH - number * 1.0
+        # links between the halves of rc and of r2: below the string on Metal2 to Metal4, or above it on
+        # Metal4 and Metal5, over the lines and columns of other nets
+        for name, a, b, side in [("rc", rc_right[0], rc_left[0], self.rc_link_side),
+                                 ("r2", r2_left[0], r2_right[0], self.r2_link_side)]:
             ends = []
+            if side == "bottom":
+                track = self.bottom_track_y[name]
+                for k in (a, b):
+                    p0, p1, inner, outer = self.end_pad(k, "bottom")
+                    drawing.box(METAL[2], p0, inner, p1, track - LINK_WIDTH / 2)
+                    ends += [p0, p1]
+                drawing.stack_area(min(ends), track - LINK_WIDTH / 2, max(ends), track + LINK_WIDTH / 2, 2, 4)
+                continue
+            track = self.track_y[name]
             for k in (a, b):
-                p0, p1, inner, outer = self.end_pad(k, "bottom")
-                drawing.box(METAL[2], p0, inner, p1, track - LINK_WIDTH / 2)
+                p0, p1 = self.top_column(k, track)
+                drawing.via_array(3, p0, track - LINK_WIDTH / 2, p1, track + LINK_WIDTH / 2)
                 ends += [p0, p1]
-            drawing.stack_area(min(ends), track - LINK_WIDTH / 2, max(ends), track + LINK_WIDTH / 2, 2, 4)
+            drawing.stack_area(min(ends), track - LINK_WIDTH / 2, max(ends), track + LINK_WIDTH / 2, 4, 5)
 
-        # VSS at the top of r2's right end, carried up to the array's Metal5 ring
-        if r2_end != "top":
-            raise SystemExit("r2 must end at the top")
+        # VSS at r2's right end: at the top it rises there, at the bottom a strap takes it past the string's end
         k = r2_right[-1]
-        a0, a1, inner, outer = self.end_pad(k, "top")
-        self.vss_x = (a0, a1)
+        a0, a1, inner, outer = self.end_pad(k, self.r2_end_side)
         drawing.label(METAL2_TEXT, "VSS", (a0 + a1) / 2, (inner + outer) / 2)
+        if self.r2_end_side == "top":
+            self.riser = (a0, a1, self.outward("top", HEAD[0]))
+        else:
+            x0 = self.right_edge + 0.5
+            drawing.box(METAL[2], a0, outer, x0 + LINE_WIDTH, inner)
+            self.riser = (x0, x0 + LINE_WIDTH, outer)
 
         # dummies: both heads on the tie strips
         return self.ties()
@@ -557,9 +622,10 @@ class MatchedString:
         """Tie strips along both sides of the string, with the dummies' heads on them; returns (bottom, top)."""
         drawing = self.drawing
         left = self.dummies[0] - 1.5
-        right = self.dummies[-1] + core.RPPD_WIDTH_UM + 1.5
+        right = self.right_edge
         top = self.outward("top", END_PAD_REACH + 0.6)
-        bottom = self.outward("bottom", END_PAD_REACH + 1.0 + 2 * LINK_WIDTH + 1.0 + 1.6)
+        tracks = self.bottom_tracks
+        bottom = self.outward("bottom", END_PAD_REACH + 1.0 + tracks * LINK_WIDTH + (tracks - 1) * 1.0 + 1.6)
         strip = drawing.pcell("ptap1", w=f"{right - left:g}u", l="1u")
         for y in (bottom, top):
             drawing.place(strip, left, y)
@@ -570,6 +636,21 @@ class MatchedString:
             drawing.box(METAL[1], x, bottom + 0.08, x + 0.84, top + 0.92)
         self.top_strip = top
         return bottom, top + 1.0
+
+
+def check_first_labels(gds):
+    """The extraction joins a group's emitters at the first label of their net, in the order of the written file.
+
+    That must be the label at the foot of the e trunk, not the E port on the string, or Q1's emitters would skip
+    the line and jog that Q2's take.
+    """
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(CELL)
+    first = next(text for index in layout.layer_indexes() for text in db.Texts(cell.shapes(index)).each()
+                 if text.string.lower() == "e")
+    if first.string != "e":
+        raise SystemExit(f"the first label of node e is {first.string}, not the one at the foot of its trunk")
 
 
 def render(gds, image):
@@ -601,28 +682,28 @@ def main():
 
     string_y0 = 16.0
     matched = MatchedString(drawing, (trunks.x["e"] + trunks.x["e2"]) / 2, string_y0)
-    line_top = matched.outward("top", END_PAD_REACH + 0.6 + 1.0 + 0.6 + LINK_WIDTH)
-    jog_y = line_top + 0.6 + LINK_WIDTH / 2
-    matched.draw(trunks, jog_y, line_top)
+    jog_y = matched.line_top + 0.6 + LINK_WIDTH / 2
+    matched.draw(trunks, jog_y)
 
     divider_y0 = jog_y + E3_RISE + LINK_WIDTH / 2 + 1.0 + 12.0
     divider_top = draw_divider(drawing, trunks, divider_x0, divider_y0)
     array_right, array_top = draw_array(drawing, trunks, array_x0, divider_y0 + 0.5)
 
-    # r2's return: up from its pad to the array's Metal5 ring
-    a0, a1 = matched.vss_x
+    # r2's return: up from its end to the array's Metal5 ring, tied to the string's top strip on the way
+    x0, x1, low = matched.riser
     ring_y = divider_y0 + 0.5
-    drawing.box(METAL[2], a0, matched.outward("top", HEAD[0]), a1, ring_y)
-    drawing.box(METAL[1], a0, matched.top_strip + 0.08, a1, matched.top_strip + 0.92)
-    drawing.via_array(1, a0, matched.top_strip + 0.08, a1, matched.top_strip + 0.92)
-    drawing.stack_area(a0, ring_y - 0.45, a1, ring_y + 0.45, 2, 5)
-    if not (array_x0 < a0 and a1 < array_right):
-        raise SystemExit("r2's end must lie under the array to return to VSS there")
+    drawing.box(METAL[2], x0, low, x1, ring_y)
+    drawing.box(METAL[1], min(x0, matched.right_edge - 0.92), matched.top_strip + 0.08, x1, matched.top_strip + 0.92)
+    drawing.via_array(1, x0, matched.top_strip + 0.08, x1, matched.top_strip + 0.92)
+    drawing.stack_area(x0, ring_y - 0.45, x1, ring_y + 0.45, 2, 5)
+    if not (array_x0 < x0 and x1 < array_right):
+        raise SystemExit("r2's return must lie under the array to reach VSS there")
 
     trunks.draw(max(divider_top, array_top) + 3.0)
 
     arguments.gds.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(arguments.gds))
+    check_first_labels(arguments.gds)
     if not arguments.no_image:
         render(arguments.gds, arguments.image)
 

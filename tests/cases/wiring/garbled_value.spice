@@ -1,13 +1,13 @@
 * the small core whose wiring resistor has no value
-.subckt bgr_core VCORE VBG VTAP C1 C2 C3 E3 VSS
-X0 C1 VBG e VSS npn13g2 nx=1
+.subckt bgr_core VCORE VBG VTAP_HI VTAP_LO C1 C2 C3 E3 E VSS
+X0 C1 VBG E VSS npn13g2 nx=1
 X1 C2 VBG e2 VSS npn13g2 nx=8
 X2 C3 VBG E3 VSS npn13g2 nx=1
 X3 VCORE VSS VSS VSS npn13g2 nx=1
 X4 e2 n1 VSS rppd l=4.54u w=2u
 X5 n1 n2 VSS rppd l=4.54u w=2u
-Rw0 n2 e ohm
-X6 e n3 VSS rppd l=4.54u w=2u
+Rw0 n2 E ohm
+X6 E n3 VSS rppd l=4.54u w=2u
 X7 n3 n4 VSS rppd l=4.54u w=2u
 X8 n4 n5 VSS rppd l=4.54u w=2u
 X9 n5 n6 VSS rppd l=4.54u w=2u
@@ -15,8 +15,8 @@ X10 n6 n7 VSS rppd l=4.54u w=2u
 X11 n7 VSS VSS rppd l=4.54u w=2u
 X12 E3 n8 VSS rppd l=4.54u w=2u
 X13 n8 n9 VSS rppd l=4.54u w=2u
-X14 n9 e VSS rppd l=4.54u w=2u
+X14 n9 E VSS rppd l=4.54u w=2u
 X15 VCORE VBG VSS rppd l=0.1932m w=2u
 X16 VBG VSS VSS rppd l=0.1932m w=2u
-C0 e VSS 1f
+C0 E VSS 1f
 .ends bgr_core
