@@ -123,6 +123,12 @@ The output stage rang while sourcing
 Buffer input well
    With the input pair's well on its source, the gate-to-well capacitance coupled the tail swing into the 500 kohm tap (49 degrees). With the well on VDD it coupled ripple into the divider midpoint (51 dB at gain 2). The well now follows the tail through 250 kohm of rppd and is held by 5.4 pF, which gives 63 degrees and more than 90 dB.
 
+Trim
+----
+
+The level trim's gates lifted every tap when hot
+   With 2 um PMOS devices in the transmission gates, the off devices, gates at VDD, leaked about 4 pA each into the tree at ff, 3.6 V and 85 C, and the tree's leakage flowed into the string and raised every tap, VTAP with it, by 60 uV. The first block bench compared VTRIM with the tap that equal segments between the string's ends would give, which hides a shift common to every tap, so it read 1.3 uV. The bench now takes the ideal tap from the currents of the outer strings, and the PMOS devices are 0.3 um wide, because at 1.03 V the NMOS device carries the tap at every corner. The error is now 9.0 uV at that corner.
+
 Model
 -----
 
