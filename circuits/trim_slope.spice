@@ -1,5 +1,5 @@
-* tt: mid code 1.37 uA into E, one lsb 21.4 nA, all bits 2.72 uA; every unit at the core mirror's density
-* gate area on VGP 1196 um2 (29 units of 2.062 um by 20 um), on VGPC 124 um2
+* tt: mid code 1.37 uA into E, one lsb 21.4 nA, and 2.72 uA from VDD at every code, every unit at the core mirror's density
+* gate area on VGP 1196 um2 (29 units of 2.062 um by 20 um), on VGPC 60 um2
 * a bit's current never leaves its cascode, so the bit's switches only steer it between E and the dump
 .subckt trim_slope VDD VSS VGP VGPC E S6 S5 S4 S3 S2 S1 S0 S6B S5B S4B S3B S2B S1B S0B
 
