@@ -1,23 +1,46 @@
+* units are repeated rather than multiplied, so that each draws its own mismatch
 * tt: mid code 1.37 uA into E, one lsb 21.4 nA, and 2.72 uA from VDD at every code, every unit at the core mirror's density
 * gate area on VGP 1196 um2 (29 units of 2.062 um by 20 um), on VGPC 60 um2
 * a bit's current never leaves its cascode, so the bit's switches only steer it between E and the dump
 .subckt trim_slope VDD VSS VGP VGPC E S6 S5 S4 S3 S2 S1 S0 S6B S5B S4B S3B S2B S1B S0B
 
 * bit 6, mid code
-xmp_src6 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u m=8  $ 8 units, so the mid current is 8 x w / 100u of a mirror leg, retuned by w in every unit and stack alike
-xmp_casc6 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u m=8  $ half the unit's width at 2 um, the mirror cascode's density
+xmp_src6_1 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u  $ 8 units, so the mid current is 8 x w / 100u of a mirror leg, retuned by w in every unit and stack alike
+xmp_src6_2 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src6_3 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src6_4 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src6_5 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src6_6 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src6_7 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src6_8 n6 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_casc6_1 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u  $ half the unit's width at 2 um, the mirror cascode's density
+xmp_casc6_2 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc6_3 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc6_4 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc6_5 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc6_6 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc6_7 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc6_8 d6 VGPC n6 VDD sg13_hv_pmos w=1.031u l=2u
 xmp_on6 E S6B d6 VDD sg13_hv_pmos w=1u l=1u
 xmp_dump6 VSS S6 d6 VDD sg13_hv_pmos w=1u l=1u
 
 * bit 5
-xmp_src5 n5 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u m=4  $ 4 units
-xmp_casc5 d5 VGPC n5 VDD sg13_hv_pmos w=1.031u l=2u m=4  $ as bit 6
+xmp_src5_1 n5 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u  $ 4 units
+xmp_src5_2 n5 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src5_3 n5 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_src5_4 n5 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_casc5_1 d5 VGPC n5 VDD sg13_hv_pmos w=1.031u l=2u  $ as bit 6
+xmp_casc5_2 d5 VGPC n5 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc5_3 d5 VGPC n5 VDD sg13_hv_pmos w=1.031u l=2u
+xmp_casc5_4 d5 VGPC n5 VDD sg13_hv_pmos w=1.031u l=2u
 xmp_on5 E S5B d5 VDD sg13_hv_pmos w=1u l=1u
 xmp_dump5 VSS S5 d5 VDD sg13_hv_pmos w=1u l=1u
 
 * bit 4
-xmp_src4 n4 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u m=2  $ 2 units
-xmp_casc4 d4 VGPC n4 VDD sg13_hv_pmos w=1.031u l=2u m=2  $ as bit 6
+xmp_src4_1 n4 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u  $ 2 units
+xmp_src4_2 n4 VGP VDD VDD sg13_hv_pmos w=2.062u l=20u
+xmp_casc4_1 d4 VGPC n4 VDD sg13_hv_pmos w=1.031u l=2u  $ as bit 6
+xmp_casc4_2 d4 VGPC n4 VDD sg13_hv_pmos w=1.031u l=2u
 xmp_on4 E S4B d4 VDD sg13_hv_pmos w=1u l=1u
 xmp_dump4 VSS S4 d4 VDD sg13_hv_pmos w=1u l=1u
 

@@ -22,7 +22,7 @@ from caduceusref.spiceio import SpiceDataError  # noqa: E402
 CONFIG = "scripts/crossings.toml"
 TOP = ROOT / "circuits" / "caduceusref.spice"
 TRIM_PINS = "vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0".split()
-CELLS = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
+CELLS = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer", "trim_slope", "trim_level", "trim_ls", "vddd_ok"]
 
 # kit devices and the order of their terminals
 TERMINALS = {
@@ -101,7 +101,7 @@ def _logical_lines(path, seen=None):
         if line.startswith("+"):
             if not lines:
                 raise NetlistError(f"{path}: line {number} continues nothing")
-            lines[-1] = (lines[-1][0] + " " + line[1:].strip(), lines[-1][1])
+            lines[-1] = (lines[-1][0] + " " + line[1:].strip().lower(), lines[-1][1])
             continue
         words = line.split()
         if words[0].lower() == ".include":
