@@ -12,6 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
@@ -778,6 +780,26 @@ def combine(terms):
     groups.sort(key=lambda item: (-item.sigma_v, item.group))
     blocks.sort(key=lambda item: (-item.sigma_v, item.block))
     return Budget(sigma_v=math.sqrt(total), blocks=blocks, groups=groups)
+
+
+def draws(sigmas, count, seed):
+    """count draws of every group's quantity, each a normal draw at the group's sigma, from one fixed seed.
+
+    The groups are drawn in their order in sigmas, so a group's draws do not change when another is added
+    after it."""
+    if not (isinstance(count, int) and count > 0):
+        raise ValueError(f"{count!r} is not a number of draws")
+    names = [item.group for item in sigmas]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"groups given twice: {', '.join(repeated)}")
+    generator = np.random.default_rng(seed)
+    drawn = {}
+    for item in sigmas:
+        if not (math.isfinite(item.sigma) and item.sigma >= 0):
+            raise ValueError(f"{item.group}: a sigma of {item.sigma} can't be drawn")
+        drawn[item.group] = item.sigma * generator.standard_normal(count)
+    return [{group: float(values[index]) for group, values in drawn.items()} for index in range(count)]
 
 
 def table(budget):

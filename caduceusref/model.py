@@ -3,21 +3,26 @@
 With Q1 and Q2 at equal collector currents, Q2's emitter current is the difference of the two
 base-emitter voltages over R1, and R2 carries both emitter currents and the curvature current:
 
-    VBG = VBE1 + (R2/R1) (1 + IE1/IE2) dVBE + (R2/RC) (VBE1 - VBE3)
+    VBG = VBE1 + (R2/R1) (1 + IE1/IE2) dVBE + (R2/RC) (VBE1 - VBE3) + R2 I_trim
 
 where dVBE = VBE1 - VBE2 is VT ln 8 for ideal units at equal currents. Q3 runs at the
 temperature-independent current I_Z plus what RC returns to it, so VBE1 - VBE3 carries the T ln T
-bow of opposite sign. The divider lifts VBG to VCORE, the tap takes VTAP from VCORE, and the
-buffer follows VTAP:
+bow of opposite sign. The slope trim steers I_trim = s(code) IC1 into E, a share of Q1's collector
+current that the mirror copies, so its term tilts VBG as the PTAT term does. The divider lifts VBG
+to VCORE, and the tap runs from VCORE through RT1, the level trim's string RS and RT2 to VSS. VTAP
+sits at a fixed point f_tap of the string and feeds the curvature bias, and the buffer follows VTRIM,
+the point f(code) that the level code picks:
 
     VCORE = VBG (1 + RB1/RB2) + RB1 (IB1 + IB2 + IB3)
-    VTAP = VCORE RT2 / (RT1 + RT2)
-    VREF = A VTAP + Vos
+    VTAP = VCORE (RT2 + f_tap RS) / (RT1 + RS + RT2)
+    VTRIM = VCORE (RT2 + f(code) RS) / (RT1 + RS + RT2)
+    VREF = A VTRIM + Vos
 
 Every parameter comes from a block simulation at the corner (caduceusref.model_bench): the
 base-emitter voltage and base current of a Q1, Q2 and Q3 unit against collector current, the core's
 resistor strings, the collector current ratio that the loads and the core amplifier hold, I_Z per
-volt of VTAP, and the buffer's gain and offset. A voltage can be added at VCORE and at VTAP, where the
+volt of VTAP, each slope bit's current over IC1, each level tap's place on the string, and the
+buffer's gain and offset. A voltage can be added at VCORE and at VTAP, where the
 noise of the core and of the tap enters, so that the model's sensitivities carry them to VREF.
 """
 
@@ -32,6 +37,11 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 EMITTER_RATIO = 8
+
+SLOPE_BITS = 7
+LEVEL_BITS = 6
+MID_SLOPE_CODE = 1 << (SLOPE_BITS - 1)
+MID_LEVEL_CODE = 1 << (LEVEL_BITS - 1)
 
 # the core's loop through VTAP and I_Z is weak, so a few passes settle it far below a microvolt
 CURVATURE_PASSES = 8
@@ -107,8 +117,15 @@ class CoreParameters:
     iz_per_volt: float
     buffer_gain: float
     buffer_offset_v: float
+    string_ohm: float = 0.0
+    tap_fraction: float = 0.0
+    level_fractions: tuple = (0.0,) * (1 << LEVEL_BITS)
+    slope_ratios: tuple = (0.0,) * SLOPE_BITS
+    slope_code: int = MID_SLOPE_CODE
+    level_code: int = MID_LEVEL_CODE
     vcore_offset_v: float = 0.0
     vtap_offset_v: float = 0.0
+    trim_offset_a: float = 0.0
 
 
 @dataclass
@@ -121,12 +138,37 @@ class CoreSolution:
     delta_vbe: float
     ptat_v: float
     curvature_v: float
+    trim_current: float
+    trim_v: float
     vbg: float
     base_current: float
     vcore: float
     vtap: float
+    vtrim: float
     iz: float
     vref: float
+
+
+def code_bits(code, bits):
+    """The bits of a trim code, least significant first."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < 1 << bits):
+        raise ModelError(f"{code} is not a {bits}-bit code")
+    return [(int(code) >> k) & 1 for k in range(bits)]
+
+
+def slope_share(p):
+    """I_trim over IC1 at the slope code, each bit's share summed."""
+    if len(p.slope_ratios) != SLOPE_BITS:
+        raise ModelError(f"the slope trim has {len(p.slope_ratios)} bits, not {SLOPE_BITS}")
+    return sum(bit * ratio for bit, ratio in zip(code_bits(p.slope_code, SLOPE_BITS), p.slope_ratios))
+
+
+def level_fraction(p):
+    """VTRIM's place on the level string at the level code, 0 at VTAP_LO and 1 at VTAP_HI."""
+    if len(p.level_fractions) != 1 << LEVEL_BITS:
+        raise ModelError(f"the level trim has {len(p.level_fractions)} taps, not {1 << LEVEL_BITS}")
+    code_bits(p.level_code, LEVEL_BITS)
+    return p.level_fractions[p.level_code]
 
 
 def _solve_q1(p):
@@ -165,23 +207,31 @@ def solve_core(p):
     q1_emitter = p.q1_units * (q1_current + p.q1.base(q1_current))
     q2_emitter = p.q2_units * (q2_current + p.q2.base(q2_current))
 
-    # brokaw relation, the ptat part
+    # brokaw relation, the ptat part and the slope trim
     ptat_v = p.r2 / p.r1 * (1 + q1_emitter / q2_emitter) * delta_vbe
+    trim_current = slope_share(p) * p.q1_units * q1_current + p.trim_offset_a
+    trim_v = p.r2 * trim_current
+
+    # tap and level string
+    chain = p.rt1 + p.string_ohm + p.rt2
+    tap_ratio = (p.rt2 + p.tap_fraction * p.string_ohm) / chain
+    trim_ratio = (p.rt2 + level_fraction(p) * p.string_ohm) / chain
 
     # curvature branch, through its loop via vtap and i_z
     # first pass from the tap without the curvature term and the base current
     vtap = None
-    iz = p.iz_per_volt * (vbe1 + ptat_v) * (1 + p.rb1 / p.rb2) * p.rt2 / (p.rt1 + p.rt2)
+    iz = p.iz_per_volt * (vbe1 + ptat_v + trim_v) * (1 + p.rb1 / p.rb2) * tap_ratio
     for _ in range(CURVATURE_PASSES):
         q3_current = _solve_q3(p, vbe1, iz)
         curvature_v = p.r2 / p.rc * (vbe1 - p.q3.vbe(q3_current))
-        vbg = vbe1 + ptat_v + curvature_v
+        vbg = vbe1 + ptat_v + curvature_v + trim_v
 
         # divider, tap and buffer
         base_current = (p.q1_units * p.q1.base(q1_current) + p.q2_units * p.q2.base(q2_current)
                         + p.q3_units * p.q3.base(q3_current))
         vcore = vbg * (1 + p.rb1 / p.rb2) + p.rb1 * base_current + p.vcore_offset_v
-        previous, vtap = vtap, vcore * p.rt2 / (p.rt1 + p.rt2) + p.vtap_offset_v
+        previous, vtap = vtap, vcore * tap_ratio + p.vtap_offset_v
+        vtrim = vcore * trim_ratio + p.vtap_offset_v
         iz = p.iz_per_volt * vtap
         if previous is not None and abs(vtap - previous) < CURVATURE_TOLERANCE_V:
             break
@@ -190,15 +240,27 @@ def solve_core(p):
 
     return CoreSolution(
         temp_c=p.temp_c, q1_current=q1_current, q2_current=q2_current, q3_current=q3_current,
-        vbe1=vbe1, delta_vbe=delta_vbe, ptat_v=ptat_v, curvature_v=curvature_v, vbg=vbg,
-        base_current=base_current, vcore=vcore, vtap=vtap, iz=iz,
-        vref=p.buffer_gain * vtap + p.buffer_offset_v,
+        vbe1=vbe1, delta_vbe=delta_vbe, ptat_v=ptat_v, curvature_v=curvature_v, trim_current=trim_current,
+        trim_v=trim_v, vbg=vbg, base_current=base_current, vcore=vcore, vtap=vtap, vtrim=vtrim, iz=iz,
+        vref=p.buffer_gain * vtrim + p.buffer_offset_v,
     )
 
 
 def vref_curve(parameters):
     """VREF at each temperature of a list of CoreParameters, in their order."""
     return [solve_core(p) for p in parameters]
+
+
+def at_codes(parameters, slope_code, level_code):
+    """The same parameters with the trim register at the given codes."""
+    code_bits(slope_code, SLOPE_BITS)
+    code_bits(level_code, LEVEL_BITS)
+    return [replace(p, slope_code=slope_code, level_code=level_code) for p in parameters]
+
+
+def vref_at(parameters, slope_code, level_code):
+    """VREF in volts at each temperature of the parameters, at one slope and one level code."""
+    return np.array([solve_core(p).vref for p in at_codes(parameters, slope_code, level_code)])
 
 
 def sensitivity(p, change, step, output="vref"):
@@ -222,13 +284,34 @@ class ShiftedUnit:
         return self.unit.base(current)
 
 
+class ScaledUnit:
+    """A unit whose saturation current is scaled, so that it reaches each VBE at scale times the current."""
+
+    def __init__(self, unit, scale):
+        if not scale > 0:
+            raise ModelError(f"a saturation current can't be scaled by {scale}")
+        self.unit, self.scale = unit, scale
+        self.low, self.high = unit.low * scale, unit.high * scale
+
+    def vbe(self, current):
+        return self.unit.vbe(current / self.scale)
+
+    def base(self, current):
+        return self.unit.base(current)
+
+
 def shift_vbe(group):
     """A change of VBE of every unit of one group (q1, q2 or q3), by step volts."""
     return lambda p, step: replace(p, **{group: ShiftedUnit(getattr(p, group), step)})
 
 
+def scale_is(group):
+    """A relative change of the saturation current of every unit of one group (q1, q2 or q3)."""
+    return lambda p, step: replace(p, **{group: ScaledUnit(getattr(p, group), 1 + step)})
+
+
 def scale_resistor(name):
-    """A relative change of one resistor string (r1, r2, rc, rb1, rb2, rt1 or rt2)."""
+    """A relative change of one resistor string (r1, r2, rc, rb1, rb2, rt1, rt2 or string_ohm)."""
     return lambda p, step: replace(p, **{name: getattr(p, name) * (1 + step)})
 
 
@@ -250,5 +333,15 @@ def add_vcore_offset(p, step):
 
 
 def add_vtap_offset(p, step):
-    """A voltage added to VTAP after the tap, as the tap's own noise would add it."""
+    """A voltage added to VTAP and VTRIM after the tap, as the tap's own noise would add it."""
     return replace(p, vtap_offset_v=p.vtap_offset_v + step)
+
+
+def scale_trim_current(p, step):
+    """A relative change of every slope bit's current, as a change of the trim's mirror ratio would make it."""
+    return replace(p, slope_ratios=tuple(ratio * (1 + step) for ratio in p.slope_ratios))
+
+
+def add_trim_current(p, step):
+    """A current added to the slope trim's into E, as the trim's own noise would add it."""
+    return replace(p, trim_offset_a=p.trim_offset_a + step)

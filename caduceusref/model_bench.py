@@ -1,8 +1,9 @@
 """Block simulations for the model's parameters, and the model against the whole circuit on transistors."""
 
+import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -27,17 +28,22 @@ STRINGS = {
     "r1": ({"E2": 0.43, "E": 0.38}, "E2", "E"),
     "r2": ({"E": 0.38}, "E", "VSS"),
     "rc": ({"E3": 0.40, "E": 0.38}, "E3", "E"),
-    "rb1": ({"VCORE": 1.14, "VBG": 0.99, "VTAP": 1.14}, "VCORE", "VBG"),
+    "rb1": ({"VCORE": 1.12, "VBG": 0.99, "VTAP_HI": 1.12}, "VCORE", "VBG"),
     "rb2": ({"VBG": 0.99, "VCORE": 0.99}, "VBG", "VSS"),
-    "rt1": ({"VCORE": 1.14, "VTAP": 1.024, "VBG": 1.14}, "VCORE", "VTAP"),
-    "rt2": ({"VTAP": 1.024, "VCORE": 1.024}, "VTAP", "VSS"),
+    "rt1": ({"VCORE": 1.12, "VTAP_HI": 1.032, "VBG": 1.12}, "VCORE", "VTAP_HI"),
+    "rt2": ({"VTAP_LO": 1.016}, "VTAP_LO", "VSS"),
 }
-NETWORK_PORTS = ("VCORE", "VBG", "VTAP", "E3", "E", "E2", "VSS")
 
 # the 1.024 V range's target sets the tap at which the bias blocks are simulated
 VTAP_TARGET_V = 1.024
 TAP_STEP_V = 0.01
 
+# codes at which the bench gives the model's trim ranges
+SLOPE_CODES = (0, model.MID_SLOPE_CODE, (1 << model.SLOPE_BITS) - 1)
+LEVEL_CODES = (0, model.MID_LEVEL_CODE, (1 << model.LEVEL_BITS) - 1)
+
+# the level string between the tap's ends near their voltages at the mid code
+LEVEL_ENDS_V = (1.032, 1.016)
 
 # devices whose gm/I sets each matched group's mismatch, in the bias block's instance names
 GM_OVER_I_DEVICES = {
@@ -64,6 +70,14 @@ class Bias:
     buffer_gain_2v048: np.ndarray
     gm_over_i: dict
     ratio_per_d2_volt: np.ndarray
+    slope_ratios: np.ndarray
+
+
+@dataclass
+class Level:
+    string_ohm: np.ndarray
+    tap_fraction: np.ndarray
+    fractions: np.ndarray
 
 
 def temperature_index(temp_c):
@@ -137,7 +151,7 @@ def resistor_strings(context, core):
     """Each string of the core's resistor network against temperature, the others left floating."""
     lines = [corenet.resistor_network(core), PRECISE]
     for name, (forced, measured, _) in STRINGS.items():
-        nodes = [f"{name}_{port.lower()}" if port != "VSS" else "0" for port in NETWORK_PORTS]
+        nodes = [f"{name}_{port.lower()}" if port != "VSS" else "0" for port in corenet.NETWORK_PORTS]
         lines.append(f"xnet_{name} {' '.join(nodes)} core_resistors")
         lines += [f"v_{name}_{port.lower()} {name}_{port.lower()} 0 {value}" for port, value in forced.items()]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", SWEEP,
@@ -156,18 +170,71 @@ def resistor_strings(context, core):
     return values
 
 
-def bias_blocks(context, core, units, strings):
-    """The loads with the core amplifier, the curvature bias and the buffer, with the core replaced by sources.
+def code_pins(code, bits):
+    """The true and complement pins of a trim code at VDD or VSS, most significant bit first."""
+    levels = ["vdd" if bit else "0" for bit in reversed(model.code_bits(code, bits))]
+    return levels + ["0" if level == "vdd" else "vdd" for level in levels]
+
+
+def level_string(context, segments, vtap_index):
+    """The level trim's string with its ends held, and the voltage of each tap, against temperature.
+
+    The tree of transmission gates carries no current, so the string alone gives every code's VTRIM."""
+    high, low = LEVEL_ENDS_V
+    taps = len(segments) + 1
+    lines = [f"vhigh tap{taps - 1} 0 {high}", f"vlow tap0 0 {low}"]
+    for index, (segment, upward) in enumerate(segments):
+        nodes = f"tap{index + 1} tap{index}" if upward else f"tap{index} tap{index + 1}"
+        parameters = " ".join(f"{key}={value}" for key, value in segment.parameters.items())
+        lines.append(f"xsegment{index + 1} {nodes} 0 {segment.model} {parameters}")
+    lines += [PRECISE, ".control", "set wr_singlescale", "set wr_vecnames", SWEEP, "let string = -i(vhigh)",
+              "wrdata level.txt string " + " ".join(f"v(tap{k})" for k in range(taps)), ".endc"]
+    blocks.run_deck(context, "level", "model block: the level trim's string", "\n".join(lines))
+    return read_level(context.folder / "level.txt", vtap_index)
+
+
+def read_level(path, vtap_index):
+    """The string's resistance, VTAP's place and each code's place on it, from the level block's table."""
+    high, low = LEVEL_ENDS_V
+    codes = 1 << model.LEVEL_BITS
+    data = sweep_table(path, codes + 1)
+    if np.any(data[:, 0] <= 0):
+        raise SpiceDataError(f"{path}: the level string carries no current from VTAP_HI")
+    fractions = (data[:, 1:] - low) / (high - low)
+    if np.any(np.diff(fractions, axis=1) <= 0) or np.any(np.abs(fractions[:, [0, -1]] - [0, 1]) > 1e-9):
+        raise SpiceDataError(f"{path}: the taps do not rise from VTAP_LO to VTAP_HI")
+    return Level(string_ohm=(high - low) / data[:, 0], tap_fraction=fractions[:, vtap_index], fractions=fractions)
+
+
+def read_slope(path, collector):
+    """Each slope bit's current into E over the collector current of Q1, from the bias block's table."""
+    bits = sweep_table(path, model.SLOPE_BITS)
+    if np.any(bits <= 0):
+        raise SpiceDataError(f"{path}: a bit of the slope trim carries no current into E")
+    return bits / np.asarray(collector)[:, None]
+
+
+def bias_blocks(context, core, units, strings, level):
+    """The loads with the core amplifier, the curvature bias, the slope trim and the buffer, with the core replaced
+    by sources.
 
     Each collector sinks the ideal PTAT current VT ln 8 / R1 of its group. VTAP is held at the 1.024 V
-    target, VCORE at the tap ratio above it, and E3 one Q3 unit's VBE below the divider's VBG, so every
-    block sits near its own operating point.
+    target, VCORE at the tap ratio above it, E3 one Q3 unit's VBE below the divider's VBG, and E one Q1
+    unit's VBE below it, so every block sits near its own operating point. Each bit of the slope trim
+    runs alone in a copy of its own, into E held.
     """
     ptat = np.array([model.ptat_term(t) for t in TEMPERATURES_C]) / strings["r1"]
     per_unit = ptat / core.groups["q1"].units
-    vcore = VTAP_TARGET_V * (strings["rt1"] + strings["rt2"]) / strings["rt2"]
+    chain = strings["rt1"] + level.string_ohm + strings["rt2"]
+    vcore = VTAP_TARGET_V * chain / (strings["rt2"] + level.tap_fraction * level.string_ohm)
     vbg = vcore * strings["rb2"] / (strings["rb1"] + strings["rb2"])
     e3 = vbg - np.array([u["q3"].vbe(i) for u, i in zip(units, per_unit)])
+    e = vbg - np.array([u["q1"].vbe(i) for u, i in zip(units, per_unit)])
+    slope = []
+    for bit in range(model.SLOPE_BITS):
+        slope += [f"bslope{bit} e_slope{bit} 0 v = {_pwl_of_temperature(e)}",
+                  f"xslope{bit} vdd 0 vgp vgpc e_slope{bit} "
+                  + " ".join(code_pins(1 << bit, model.SLOPE_BITS)) + " trim_slope"]
 
     lines = [
         "vsupply vdd 0 {vdd}",
@@ -197,6 +264,7 @@ def bias_blocks(context, core, units, strings):
         "cload_low vref_low 0 100p",
         "cload_2v048 vref_2v048 0 100p",
         "cload_2v048_low vref_2v048_low 0 100p",
+        *slope,
         ".control",
         f"option temp={MISMATCH_C:g}",
         "op",
@@ -205,12 +273,14 @@ def bias_blocks(context, core, units, strings):
         "set wr_singlescale", "set wr_vecnames", SWEEP,
         "let iz = -i(bve3)",
         "wrdata bias.txt i(vd2) iz v(vref) v(vref_low) v(vref_2v048) v(vref_2v048_low)",
+        "wrdata slope.txt " + " ".join(f"i(bslope{bit})" for bit in range(model.SLOPE_BITS)),
         f"alter vd2_offset dc = {D2_STEP_V}",
         SWEEP,
         "wrdata bias_d2.txt i(vd2)",
         ".endc",
     ]
-    blocks.run_deck(context, "bias", "model block: loads, core amplifier, curvature bias and buffer around a forced core",
+    blocks.run_deck(context, "bias", "model block: loads, core amplifier, curvature bias, slope trim and buffer "
+                    "around a forced core",
                     "\n".join(lines))
 
     data = sweep_table(context.folder / "bias.txt", 6)
@@ -239,6 +309,7 @@ def bias_blocks(context, core, units, strings):
         buffer_gain_2v048=gain_2v048,
         gm_over_i=gm_over_i,
         ratio_per_d2_volt=ratio_per_d2_volt,
+        slope_ratios=read_slope(context.folder / "slope.txt", ptat),
     )
 
 
@@ -268,7 +339,7 @@ def whole_circuit(context):
     return sweep_table(context.folder / "whole.txt", 1)[:, 0]
 
 
-def parameters(core, units, strings, bias):
+def parameters(core, units, strings, bias, level):
     return [
         model.CoreParameters(
             temp_c=float(t), q1=units[k]["q1"], q2=units[k]["q2"], q3=units[k]["q3"],
@@ -277,6 +348,8 @@ def parameters(core, units, strings, bias):
             rb2=strings["rb2"][k], rt1=strings["rt1"][k], rt2=strings["rt2"][k],
             collector_ratio=bias.collector_ratio[k], iz_per_volt=bias.iz_per_volt[k],
             buffer_gain=bias.buffer_gain[k], buffer_offset_v=bias.buffer_offset_v[k],
+            string_ohm=level.string_ohm[k], tap_fraction=level.tap_fraction[k],
+            level_fractions=tuple(level.fractions[k]), slope_ratios=tuple(bias.slope_ratios[k]),
         )
         for k, t in enumerate(TEMPERATURES_C)
     ]
@@ -309,14 +382,169 @@ def mismatch_budget(point, bias, index):
     return mismatch.combine(terms)
 
 
-def main():
+def apply_draw(point, draw, ratio_per_d2_volt):
+    """The parameters at one temperature with one draw of every group of the mismatch budget applied.
+
+    Relative draws scale their quantity, offsets move what they offset: the core amplifier's the collector
+    ratio through the loads' output conductance, the curvature bias's I_Z as VTAP over RZ, and the buffer's
+    VREF directly. On the 1.024 V range the buffer's divider is out of the loop."""
+    changed = point
+    for group in ("q1", "q2", "q3"):
+        changed = model.scale_is(group)(changed, draw[group])
+    for name in mismatch.CORE_STRINGS:
+        changed = model.scale_resistor(name)(changed, draw[name])
+    ratio = (1 + draw["loads_mirror"]) * (1 + draw["amp_pair"] * ratio_per_d2_volt)
+    iz = ((1 + draw["curv_sink"]) * (1 + draw["curv_copy"]) / (1 + draw["rz"])
+          * (1 + (draw["curv_pair"] + draw["curv_load"]) / VTAP_TARGET_V))
+    return replace(changed, collector_ratio=changed.collector_ratio * ratio, iz_per_volt=changed.iz_per_volt * iz,
+                   buffer_offset_v=changed.buffer_offset_v + draw["buffer_pair"] + draw["buffer_load"])
+
+
+@dataclass
+class TrimmedPart:
+    slope_code: int
+    level_code: int
+    vref_27c_v: float
+    tc_ppm: float
+
+
+def trimmed_parts(points, bias, draws, procedure):
+    """Each drawn part trimmed by procedure, a callable of read(slope_code, level_code, temp_c) that returns the
+    codes it writes, with its VREF at 27 C and its box TC at those codes.
+
+    procedure None leaves every part at the mid code."""
+    nominal = temperature_index(MISMATCH_C)
+    parts = []
+    for draw in draws:
+        drawn = [apply_draw(point, draw, bias.ratio_per_d2_volt[k]) for k, point in enumerate(points)]
+
+        def read(slope_code, level_code, temp_c):
+            point = replace(drawn[temperature_index(temp_c)], slope_code=slope_code, level_code=level_code)
+            return model.solve_core(point).vref
+
+        if procedure is None:
+            slope_code, level_code = model.MID_SLOPE_CODE, model.MID_LEVEL_CODE
+        else:
+            slope_code, level_code = procedure(read)
+        vref = model.vref_at(drawn, slope_code, level_code)
+        parts.append(TrimmedPart(slope_code, level_code, float(vref[nominal]), tc.box_tc(TEMPERATURES_C, vref).tc_ppm))
+    return parts
+
+
+def tilt_ppm(vref):
+    """The least-squares slope of VREF against temperature over the grid, in ppm of VREF at 27 C a degree."""
+    return float(np.polyfit(TEMPERATURES_C, vref, 1)[0] / vref[temperature_index(MISMATCH_C)] * 1e6)
+
+
+def trim_figures(points):
+    """The model's slope trim range and step, as the tilt and VREF at 27 C at slope codes 0, mid and full scale,
+    and its level trim range and step at 27 C."""
+    nominal = temperature_index(MISMATCH_C)
+    figures = {}
+    for code in SLOPE_CODES:
+        vref = model.vref_at(points, code, model.MID_LEVEL_CODE)
+        figures[f"model_tilt_ppm_slope{code}"] = tilt_ppm(vref)
+        figures[f"model_tc_ppm_slope{code}"] = tc.box_tc(TEMPERATURES_C, vref).tc_ppm
+        figures[f"model_vref_27c_v_slope{code}"] = vref[nominal]
+    low, high = SLOPE_CODES[0], SLOPE_CODES[-1]
+    figures["model_tilt_step_ppm"] = (figures[f"model_tilt_ppm_slope{high}"]
+                                      - figures[f"model_tilt_ppm_slope{low}"]) / (high - low)
+    figures["model_slope_step_27c_uv"] = (figures[f"model_vref_27c_v_slope{high}"]
+                                          - figures[f"model_vref_27c_v_slope{low}"]) / (high - low) * 1e6
+    for code in LEVEL_CODES:
+        figures[f"model_vref_27c_v_level{code}"] = model.solve_core(
+            replace(points[nominal], slope_code=model.MID_SLOPE_CODE, level_code=code)).vref
+    low, high = LEVEL_CODES[0], LEVEL_CODES[-1]
+    figures["model_level_step_uv"] = (figures[f"model_vref_27c_v_level{high}"]
+                                      - figures[f"model_vref_27c_v_level{low}"]) / (high - low) * 1e6
+    return figures
+
+
+PROCEDURES = ("mid_code", "one_temperature", "two_temperatures")
+
+
+def trim_procedures():
+    """The production trim by one and by two temperatures, each returning the codes that it writes."""
+    from caduceusref import trim
+
+    def one(read):
+        found = trim.one_temperature(read)
+        return found.slope_code, found.level_code
+
+    def two(read):
+        found = trim.two_temperatures(read)
+        return found.slope_code, found.level_code
+
+    return {"mid_code": None, "one_temperature": one, "two_temperatures": two}
+
+
+def population_figures(parts, target_v=VTAP_TARGET_V):
+    """Mean, sigma and the 3 sigma bound of VREF's error at 27 C and of the box TC over a population of parts."""
+    error_mv = np.array([part.vref_27c_v - target_v for part in parts]) * 1e3
+    tc_ppm = np.array([part.tc_ppm for part in parts])
+    return {
+        "error_mean_mv": float(error_mv.mean()),
+        "error_sigma_mv": float(error_mv.std(ddof=1)),
+        "error_3sigma_mv": float(max(abs(error_mv.mean() + 3 * error_mv.std(ddof=1)),
+                                     abs(error_mv.mean() - 3 * error_mv.std(ddof=1)))),
+        "error_worst_mv": float(np.max(np.abs(error_mv))),
+        "tc_mean_ppm": float(tc_ppm.mean()),
+        "tc_sigma_ppm": float(tc_ppm.std(ddof=1)),
+        "tc_3sigma_ppm": float(tc_ppm.mean() + 3 * tc_ppm.std(ddof=1)),
+        "tc_worst_ppm": float(tc_ppm.max()),
+    }
+
+
+def population(context, count, seed):
+    """The model's own population at the corner: the kit's mismatch drawn count times, each part trimmed."""
+    core = corenet.read_core(context.netlist.read_text())
+    units = unit_tables(context, core)
+    strings = resistor_strings(context, core)
+    segments, vtap_index = corenet.read_level_string(context.netlist.read_text())
+    level = level_string(context, segments, vtap_index)
+    bias = bias_blocks(context, core, units, strings, level)
+    points = parameters(core, units, strings, bias, level)
+
+    sigmas = mismatch.design_sigmas(mismatch.read_kit(), bias.gm_over_i)
+    drawn = mismatch.draws(sigmas, count, seed)
+    procedures = trim_procedures()
+    rows = ["| procedure | slope codes | level codes | " + " | ".join(POPULATION_COLUMNS) + " |",
+            "|---|---|---|" + "---|" * len(POPULATION_COLUMNS)]
+    for name in PROCEDURES:
+        parts = trimmed_parts(points, bias, drawn, procedures[name])
+        figures = population_figures(parts)
+        for figure, value in figures.items():
+            print(f"population_{name}_{figure} = {value:.6g}")
+        slopes = [part.slope_code for part in parts]
+        levels = [part.level_code for part in parts]
+        rows.append(f"| {name.replace('_', ' ')} | {min(slopes)} to {max(slopes)} | {min(levels)} to {max(levels)} | "
+                    + " | ".join(f"{figures[column]:.3f}" for column in POPULATION_COLUMNS) + " |")
+    (context.folder / "model_population.md").write_text("\n".join(rows) + "\n")
+
+
+POPULATION_COLUMNS = ("error_mean_mv", "error_sigma_mv", "error_3sigma_mv", "tc_mean_ppm", "tc_sigma_ppm",
+                      "tc_3sigma_ppm")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--population", type=int, metavar="COUNT", help="draw and trim COUNT parts instead")
+    parser.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args(arguments)
     context = blocks.context_from_environment()
+    if arguments.population:
+        population(context, arguments.population, arguments.seed)
+        return
     core = corenet.read_core(context.netlist.read_text())
 
     units = unit_tables(context, core)
     strings = resistor_strings(context, core)
-    bias = bias_blocks(context, core, units, strings)
-    points = parameters(core, units, strings, bias)
+    segments, vtap_index = corenet.read_level_string(context.netlist.read_text())
+    if len(segments) != (1 << model.LEVEL_BITS) - 1:
+        raise corenet.NetlistError(f"the level string has {len(segments)} segments, not one a code step")
+    level = level_string(context, segments, vtap_index)
+    bias = bias_blocks(context, core, units, strings, level)
+    points = parameters(core, units, strings, bias, level)
     solutions = model.vref_curve(points)
     modelled = np.array([s.vref for s in solutions])
     transistors = whole_circuit(context)
@@ -347,6 +575,8 @@ def main():
     print(f"vref_error_mv = {error_mv:.6g}")
     print(f"model_vref_27c_v = {box.vref_27c_v:.9g}")
     print(f"model_tc_ppm = {box.tc_ppm:.6g}")
+    for name, value in trim_figures(points).items():
+        print(f"{name} = {value:.9g}")
     print(f"model_sigma_mv = {budget.sigma_v * 1e3:.6g}")
     print(f"transistor_tc_ppm = {tc.box_tc(TEMPERATURES_C, transistors).tc_ppm:.6g}")
     for range_pin, result in spectrum.ranges.items():

@@ -5,15 +5,16 @@ operating point, and gives its noise in the quantity through which the model see
 
 | Block | Quantity | Held |
 |---|---|---|
-| core, bipolars and resistors of bgr_core | VCORE | collectors, and I_Z into E3; an ideal loop holds IC2/IC1 |
-| tap, RT1 and RT2 of bgr_core | VTAP | every other port of bgr_core |
+| core, bipolars and resistors of bgr_core | VCORE | collectors, I_Z into E3 and I_trim into E; an ideal loop holds IC2/IC1 |
+| tap, RT1 and RT2 of bgr_core with the level trim | VTRIM | every other port of bgr_core, and the level code |
+| slope trim, trim_slope | current into E | VGP, VGPC, E and the slope code |
 | PMOS mirror, bgr_loads | relative IC2/IC1 | collector currents, VCORE and D2 |
 | core amplifier, bgr_amp | D2 against its reference, and the current into D2 over IC2 | an ideal follower from VCORE to D2 |
 | curvature bias, curv_bias and curv_rz | relative I_Z | VTAP, its bias and E3 |
-| buffer, ref_buffer | VREF | VTAP and its bias |
+| buffer, ref_buffer | VREF | VTRIM and its bias |
 
 The densities add in power, each times the square of its transfer to VREF. The transfers come from
-caduceusref.model at the corner's temperature: the change of VTAP per unit of the block's quantity,
+caduceusref.model at the corner's temperature: the change of VTRIM per unit of the block's quantity,
 through the Brokaw relation, the divider, the tap and the curvature loop, times the buffer's gain on
 the range. The buffer's own density reaches VREF directly. The whole circuit's .noise at VREF runs
 beside them as the transistors' figure, and its operating point is the one that every block is held at.
@@ -64,14 +65,16 @@ CORE_LOOP_V_PER_A = 1e7
 VOLT_STEP = 1e-4
 RATIO_STEP = 1e-4
 IZ_STEP = 1e-3
+TRIM_STEP_A = 1e-9
 
 # relative slack when comparing frequency grids, above wrdata's 9 digits
 GRID_TOLERANCE = 1e-7
 
-BLOCKS = ("core", "tap", "loads", "amp", "amp_current", "curv", "buffer")
+BLOCKS = ("core", "tap", "slope", "loads", "amp", "amp_current", "curv", "buffer")
 BLOCK_NAMES = {
     "core": "core bipolars and resistors",
-    "tap": "tap",
+    "tap": "tap and level trim",
+    "slope": "slope trim",
     "loads": "PMOS mirror",
     "amp": "core amplifier, referred to D2",
     "amp_current": "core amplifier, current into D2",
@@ -79,10 +82,11 @@ BLOCK_NAMES = {
     "buffer": "buffer",
 }
 # the blocks ahead of the buffer, each run in a deck of its own; the amplifier's deck gives two outputs
-BLOCK_DECKS = ("core", "tap", "loads", "amp", "curv")
+BLOCK_DECKS = ("core", "tap", "slope", "loads", "amp", "curv")
 QUANTITIES = {
     "core": "VCORE, V",
-    "tap": "VTAP, V",
+    "tap": "VTRIM, V",
+    "slope": "I_trim, A",
     "loads": "IC2/IC1, relative",
     "amp": "D2, V",
     "amp_current": "IC2/IC1, relative",
@@ -97,6 +101,9 @@ BLOCK_OP = "op_{}.txt"
 BUFFER_OP = "op_buffer_range{}.txt"
 WHOLE_OP = "op_whole_range{}.txt"
 WHOLE_CURRENTS = "currents_whole_range{}.txt"
+
+LEVEL_PINS = [f"l{bit}{suffix}" for suffix in ("", "b") for bit in reversed(range(model.LEVEL_BITS))]
+SLOPE_PINS = [f"s{bit}{suffix}" for suffix in ("", "b") for bit in reversed(range(model.SLOPE_BITS))]
 
 NODESET = re.compile(r"\.nodeset v\((\S+)\)=\{(\w+)\}")
 
@@ -148,17 +155,18 @@ def transfers(point, gain, ratio_per_d2_volt):
     if not (math.isfinite(gain) and gain > 0 and math.isfinite(ratio_per_d2_volt)):
         raise model.ModelError(f"a buffer gain of {gain} or {ratio_per_d2_volt} per volt at D2 can't carry noise")
 
-    def vtap(change, step):
-        return model.sensitivity(point, change, step, "vtap")
+    def vtrim(change, step):
+        return model.sensitivity(point, change, step, "vtrim")
 
-    ratio = vtap(model.scale_collector_ratio, RATIO_STEP)
+    ratio = vtrim(model.scale_collector_ratio, RATIO_STEP)
     return {
-        "core": gain * vtap(model.add_vcore_offset, VOLT_STEP),
-        "tap": gain * vtap(model.add_vtap_offset, VOLT_STEP),
+        "core": gain * vtrim(model.add_vcore_offset, VOLT_STEP),
+        "tap": gain * vtrim(model.add_vtap_offset, VOLT_STEP),
+        "slope": gain * vtrim(model.add_trim_current, TRIM_STEP_A),
         "loads": gain * ratio,
         "amp": gain * ratio * ratio_per_d2_volt / point.collector_ratio,
         "amp_current": gain * ratio,
-        "curv": gain * vtap(model.scale_iz, IZ_STEP),
+        "curv": gain * vtrim(model.scale_iz, IZ_STEP),
         "buffer": model.sensitivity(point, model.add_buffer_offset, VOLT_STEP),
     }
 
@@ -310,6 +318,10 @@ def current_probes():
     if not sinks:
         raise mismatch.NetlistError("curv_bias has no device with its drain on E3")
     probes["iz"] = [f"@n.xdut.xcurv.{sink}.nsg13_hv_nmos[ids]" for sink in sinks]
+    switches = _devices_on("trim_slope", 0, "e")
+    if not switches:
+        raise mismatch.NetlistError("trim_slope has no device with its drain on E")
+    probes["trim"] = [f"@n.xdut.xslope.{switch}.nsg13_hv_pmos[ids]" for switch in switches]
     return probes
 
 
@@ -429,26 +441,52 @@ def core_deck(whole, currents):
         f"vc2 c2 0 dc {volts(whole, 'c2')}",
         f"vc3 c3 0 dc {volts(whole, 'c3')}",
         f"iz e3 0 dc {currents['iz']:.10g}",
+        f"itrim 0 e dc {currents['trim']:.10g}",
         "* the amplifier's place taken by an ideal loop, which moves VCORE until IC2 is r IC1",
         f"bloop vcore 0 v = {volts(whole, 'vcore')} + {CORE_LOOP_V_PER_A:g} * ({ratio:.12g} * i(vc1) - i(vc2))",
-        "xcore vcore vbg vtap c1 c2 c3 e3 0 bgr_core",
-        *nodesets(whole, ["xcore"], ["vbg", "vtap", "e3"]),
+        "xcore vcore vbg vtap_hi vtap_lo c1 c2 c3 e3 e 0 bgr_core",
+        *nodesets(whole, ["xcore"], ["vbg", "vtap_hi", "vtap_lo", "e3", "e"]),
         *noise_lines(BLOCK_OP.format("core"), ("v(vcore)", "vc1", BLOCK_NOISE.format("core"))),
     ])
 
 
-def tap_deck(whole):
+def level_pins(whole):
+    return [f"v{pin} {pin} 0 dc {volts(whole, pin)}" for pin in LEVEL_PINS]
+
+
+def tap_deck(whole, currents):
     return "\n".join([
-        "* every port of the core held but VTAP, so that only the tap's own noise reaches it",
+        "* every port of the core held but the tap's ends, and the level code, so that only the tap's own noise "
+        "reaches VTRIM",
+        "vsupply vdd 0 dc {vdd}",
         f"vcore vcore 0 dc {volts(whole, 'vcore')} ac 1",
         f"vbg vbg 0 dc {volts(whole, 'vbg')}",
         f"vc1 c1 0 dc {volts(whole, 'c1')}",
         f"vc2 c2 0 dc {volts(whole, 'c2')}",
         f"vc3 c3 0 dc {volts(whole, 'c3')}",
         f"ve3 e3 0 dc {volts(whole, 'e3')}",
-        "xcore vcore vbg vtap c1 c2 c3 e3 0 bgr_core",
-        *nodesets(whole, ["xcore"], ["vtap"]),
-        *noise_lines(BLOCK_OP.format("tap"), ("v(vtap)", "vcore", BLOCK_NOISE.format("tap"))),
+        f"itrim 0 e dc {currents['trim']:.10g}",
+        *level_pins(whole),
+        "xcore vcore vbg vtap_hi vtap_lo c1 c2 c3 e3 e 0 bgr_core",
+        "xlevel vdd 0 vtap_hi vtap_lo vtap vtrim " + " ".join(LEVEL_PINS) + " trim_level",
+        *nodesets(whole, ["xcore", "xlevel"], ["vtap_hi", "vtap_lo", "vtap", "vtrim", "e"]),
+        *noise_lines(BLOCK_OP.format("tap"), ("v(vtrim)", "vcore", BLOCK_NOISE.format("tap"))),
+    ])
+
+
+def slope_deck(whole, currents):
+    return "\n".join([
+        "* bias lines, E and the slope code held",
+        "vsupply vdd 0 dc {vdd} ac 1",
+        f"vgp vgp 0 dc {volts(whole, 'vgp')}",
+        f"vgpc vgpc 0 dc {volts(whole, 'vgpc')}",
+        f"ve e 0 dc {volts(whole, 'e')}",
+        *[f"v{pin} {pin} 0 dc {volts(whole, pin)}" for pin in SLOPE_PINS],
+        "* the current into E, in volts per ampere",
+        "htrim trim 0 ve 1",
+        "xslope vdd 0 vgp vgpc e " + " ".join(SLOPE_PINS) + " trim_slope",
+        *nodesets(whole, ["xslope"]),
+        *noise_lines(BLOCK_OP.format("slope"), ("v(trim)", "vsupply", BLOCK_NOISE.format("slope"))),
     ])
 
 
@@ -509,14 +547,14 @@ def buffer_deck(range_pin, whole):
         "* quiet supply, range pin, tap and bias at the whole circuit's operating point",
         "vsupply vdd 0 dc {vdd}",
         f"vrange range 0 dc {{{range_pin}*vdd}}",
-        f"vtap vtap 0 dc {volts(whole, 'vtap')} ac 1",
+        f"vtrim vtrim 0 dc {volts(whole, 'vtrim')} ac 1",
         f"vgp vbp 0 dc {volts(whole, 'vbp')}",
         f"vgpc vgpc 0 dc {volts(whole, 'vgpc')}",
         "",
-        "xbuffer vdd 0 vtap vref vref range vbp vgpc ref_buffer",
+        "xbuffer vdd 0 vtrim vref vref range vbp vgpc ref_buffer",
         f"cload vref 0 {LOAD}",
         *nodesets(whole, ["xbuffer"]),
-        *noise_lines(BUFFER_OP.format(range_pin), ("v(vref)", "vtap", BUFFER_NOISE.format(range_pin))),
+        *noise_lines(BUFFER_OP.format(range_pin), ("v(vref)", "vtrim", BUFFER_NOISE.format(range_pin))),
     ])
 
 
@@ -546,7 +584,8 @@ def run_blocks(context):
     whole = wholes[0]
     decks = {
         "core": ("bgr_core block: noise at VCORE inside an ideal loop", lambda: core_deck(whole, currents)),
-        "tap": ("bgr_core block: the tap's noise at VTAP", lambda: tap_deck(whole)),
+        "tap": ("bgr_core and trim_level block: the tap's noise at VTRIM", lambda: tap_deck(whole, currents)),
+        "slope": ("trim_slope block: noise of the current into E", lambda: slope_deck(whole, currents)),
         "loads": ("bgr_loads block: noise of the collector ratio", lambda: loads_deck(whole, currents)),
         "amp": ("bgr_amp block: noise referred to D2, and its current into D2",
                 lambda: amp_deck(whole, currents, vcore_current(folder))),
@@ -571,10 +610,12 @@ def vcore_current(folder):
 
 
 def check_held_currents(folder, currents):
-    """The core's collectors and E3, and the curvature bias's E3, carry the whole circuit's currents."""
+    """The core's collectors and E3, the curvature bias's E3 and the slope trim's E carry the whole circuit's currents."""
     core = read_operating_point(folder / BLOCK_OP.format("core"), ["vc1#branch", "vc2#branch", "vc3#branch"])
     curv = read_operating_point(folder / BLOCK_OP.format("curv"), ["ve3#branch"])
-    held = {"c1": core["vc1#branch"], "c2": core["vc2#branch"], "c3": core["vc3#branch"], "iz": curv["ve3#branch"]}
+    slope = read_operating_point(folder / BLOCK_OP.format("slope"), ["ve#branch"])
+    held = {"c1": core["vc1#branch"], "c2": core["vc2#branch"], "c3": core["vc3#branch"], "iz": curv["ve3#branch"],
+            "trim": slope["ve#branch"]}
     for name, current in held.items():
         if not abs(abs(current) / currents[name] - 1) < CURRENT_MATCH:
             raise SpiceDataError(f"{name} carries {current:.6g} A in its block against {currents[name]:.6g} A "

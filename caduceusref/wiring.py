@@ -43,11 +43,6 @@ RATIO_LIMIT_PCT = 0.05
 SENSITIVE = ["C1", "C2", "C3", "VBG", "E", "e2", "E3", "VCORE", "VTAP_HI", "VTAP_LO", "VSS"]
 LENGTH = re.compile(r"^([0-9.eE+-]+)(m|u)?$")
 
-PORTS = ("VCORE", "VBG", "VTAP_HI", "VTAP_LO", "C1", "C2", "C3", "E3", "E", "VSS")
-# each group by its collector port
-COLLECTORS = {"q1": "c1", "q2": "c2", "q3": "c3"}
-
-
 class WiringError(Exception):
     """A netlist that can't be read as the core's resistor network."""
 
@@ -72,78 +67,30 @@ class Network:
     emitters: dict
 
 
-def _statements(text):
-    """The logical lines of the core's subcircuit, its ports first."""
-    lines, ports, inside = [], None, False
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if lines and inside:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == corenet.CORE:
-            if ports is not None:
-                raise WiringError(f"the netlist defines {corenet.CORE} twice")
-            ports, inside = [word for word in words[2:] if "=" not in word], True
-        elif inside and keyword == ".ends":
-            inside = False
-        elif inside:
-            lines.append(line)
-    if ports is None:
-        raise WiringError(f"the netlist holds no subcircuit {corenet.CORE}")
-    if [port.upper() for port in ports] != list(PORTS):
-        raise WiringError(f"{corenet.CORE} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    return lines
-
-
 def read_network(text):
     """The core's resistors, wiring and emitter nodes from a netlist's text."""
-    resistors, emitters = [], {group: set() for group in COLLECTORS}
-    for line in _statements(text):
-        words = line.split()
-        kind = words[0][0].lower()
-        if kind == "c":
-            continue
-        if kind == "r":
-            if len(words) != 4:
-                raise WiringError(f"'{line}' is not a plain resistor")
+    try:
+        core = corenet.read_core(text)
+    except corenet.NetlistError as error:
+        raise WiringError(str(error)) from None
+    resistors = []
+    for resistor in core.resistors:
+        if resistor.body is None:
             try:
-                ohm = float(words[3])
+                ohm = float(resistor.model)
             except ValueError:
-                raise WiringError(f"resistor {words[0]} has no value in ohms: '{words[3]}'") from None
-            plus, minus = words[1].lower(), words[2].lower()
-        elif kind == "x":
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            model = nodes.pop() if nodes else ""
-            if model == corenet.BIPOLAR_MODEL and len(nodes) == 4:
-                for group, collector in COLLECTORS.items():
-                    if nodes[0] == collector:
-                        emitters[group].add(nodes[2])
-                continue
-            if model != corenet.RESISTOR_MODEL or len(nodes) != 3:
-                raise WiringError(f"'{line}' is neither an npn13G2 nor an rppd")
-            if "l" not in parameters or "w" not in parameters:
-                raise WiringError(f"rppd {words[0]} lacks l or w")
-            ohm = rppd_ohm(_micrometres(parameters["l"], line), _micrometres(parameters["w"], line))
-            plus, minus = nodes[0], nodes[1]
+                raise WiringError(f"resistor {resistor.name} has no value in ohms: '{resistor.model}'") from None
         else:
-            raise WiringError(f"'{line}' is neither a kit device nor a plain resistor or capacitor")
+            if "l" not in resistor.parameters or "w" not in resistor.parameters:
+                raise WiringError(f"rppd {resistor.name} lacks l or w")
+            line = f"{resistor.name} l={resistor.parameters['l']} w={resistor.parameters['w']}"
+            ohm = rppd_ohm(_micrometres(resistor.parameters["l"], line), _micrometres(resistor.parameters["w"], line))
         if not ohm > 0:
-            raise WiringError(f"resistor {words[0]} has {ohm} ohm")
-        resistors.append((plus, minus, ohm))
-    for group, nets in emitters.items():
-        if len(nets) != 1:
-            raise WiringError(f"{group} has {'no unit' if not nets else 'units on several emitter nets'}, by its collector "
-                              f"{COLLECTORS[group].upper()}")
-    if len({next(iter(nets)) for nets in emitters.values()}) != 3:
-        raise WiringError("q1, q2 and q3 share an emitter net")
+            raise WiringError(f"resistor {resistor.name} has {ohm} ohm")
+        resistors.append((resistor.plus, resistor.minus, ohm))
     # every unit of a group shares one emitter net, which the extraction joins to its wiring at one node
-    return Network(resistors=resistors, emitters={group: [nets.pop()] for group, nets in emitters.items()})
+    emitters = {group: [core.groups[group].emitter] for group in ("q1", "q2", "q3")}
+    return Network(resistors=resistors, emitters=emitters)
 
 
 def responses(network, ground="vss", ports=("e3", "e")):

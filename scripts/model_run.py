@@ -18,7 +18,8 @@ from kit import CORNERS, ROOT, header, prepare  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from caduceusref import spiceio  # noqa: E402
 
-LEAVES = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer"]
+LEAVES = ["bgr_core", "bgr_loads", "bgr_amp", "bgr_start", "curv_bias", "curv_rz", "ref_buffer", "trim_slope", "trim_level",
+          "trim_ls", "vddd_ok"]
 LOCKED = ["tt", "slow_cold", "fast_hot"]
 NOISE_FIGURES = [f"{source}_noise{kind}_uv{suffix}" for suffix in ("", "_2v048") for source in ("model", "transistor")
                  for kind in ("", "_pp")]

@@ -3,6 +3,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from caduceusref import mismatch
@@ -278,3 +279,25 @@ def test_join_needs_the_same_groups():
     assert mismatch.join(sigmas, {"q1": -0.25}) == [Term("q1", "core bipolars", 0.0125, -0.25)]
     with pytest.raises(ValueError, match="q1"):
         mismatch.join(sigmas, {"q2": 0.1})
+
+
+def test_draws_come_from_a_fixed_seed_at_each_sigma():
+    sigmas = [mismatch.GroupSigma("a", "block", "relative R", 0.01), mismatch.GroupSigma("b", "block", "offset V", 2e-3)]
+    first, again = mismatch.draws(sigmas, 4000, 7), mismatch.draws(sigmas, 4000, 7)
+    assert first == again and first != mismatch.draws(sigmas, 4000, 8)
+    assert set(first[0]) == {"a", "b"}
+    assert np.std([draw["a"] for draw in first]) == pytest.approx(0.01, rel=0.05)
+    assert np.std([draw["b"] for draw in first]) == pytest.approx(2e-3, rel=0.05)
+    # a group added after the others leaves their draws as they were
+    longer = mismatch.draws(sigmas + [mismatch.GroupSigma("c", "block", "offset V", 1.0)], 4000, 7)
+    assert [draw["a"] for draw in longer] == [draw["a"] for draw in first]
+
+
+def test_draws_refuse_a_bad_count_or_sigma():
+    sigmas = [mismatch.GroupSigma("a", "block", "relative R", 0.01)]
+    with pytest.raises(ValueError):
+        mismatch.draws(sigmas, 0, 1)
+    with pytest.raises(ValueError):
+        mismatch.draws(sigmas + sigmas, 10, 1)
+    with pytest.raises(ValueError):
+        mismatch.draws([mismatch.GroupSigma("a", "block", "relative R", float("nan"))], 10, 1)

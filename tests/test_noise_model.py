@@ -16,8 +16,10 @@ GRID = np.logspace(-1, 5, 61)
 UNIT_DENSITY = math.sqrt(4 * 1.380649e-23 * 300.15)
 
 # the case's transfers, and the ohms of each block's resistor times its transfer squared
-CASE_TRANSFERS = {"core": 1.0, "tap": 0.5, "loads": -3.0, "amp": 2.0, "amp_current": 0.5, "curv": 1 / 3, "buffer": 1.0}
-CASE_POWER_OHMS = {"core": 10e3, "tap": 10e3, "loads": 9e3, "amp": 10e3, "amp_current": 1e3, "curv": 10e3, "buffer": 50e3}
+CASE_TRANSFERS = {"core": 1.0, "tap": 0.5, "slope": 0.5, "loads": -3.0, "amp": 2.0, "amp_current": 0.5, "curv": 1 / 3,
+                  "buffer": 1.0}
+CASE_POWER_OHMS = {"core": 10e3, "tap": 10e3, "slope": 10e3, "loads": 9e3, "amp": 10e3, "amp_current": 1e3, "curv": 10e3,
+                   "buffer": 40e3}
 CASE_FILES = sorted(noise_model.block_files(0).values()) + [noise_model.WHOLE_NOISE.format(0)]
 
 
@@ -187,11 +189,13 @@ def test_transfers_of_an_ideal_core_by_hand():
     assert found["amp_current"] == found["loads"]
     assert abs(found["curv"]) < 1e-9
     assert found["buffer"] == pytest.approx(1.0, rel=1e-9)
+    # a current into E rises VBG by R2 an ampere
+    assert found["slope"] == pytest.approx(1.8 * R2, rel=1e-6)
 
 
 def test_the_range_gain_carries_every_block_but_the_buffer():
     one, two = (noise_model.transfers(ideal_point(), gain, 1e-3) for gain in (1.0, 2.0))
-    for block in ("core", "tap", "loads", "amp", "amp_current"):
+    for block in ("core", "tap", "slope", "loads", "amp", "amp_current"):
         assert two[block] == pytest.approx(2 * one[block], rel=1e-9)
     assert two["buffer"] == one["buffer"]
 
@@ -212,10 +216,16 @@ def test_transfers_refuse_a_gain_that_carries_nothing(gain, per_volt):
 
 # operating points and decks
 
-WHOLE = {"vref": 1.0219, "xdut.vtap": 1.022, "xdut.vcore": 1.1356, "xdut.vbg": 0.9908, "xdut.c1": 1.86, "xdut.c2": 1.87,
-         "xdut.c3": 1.85, "xdut.e3": 0.38, "xdut.d2": 1.90, "xdut.vbp": 2.29, "xdut.vgpc": 1.93,
-         "xdut.xbuffer.gate_n": 0.7335, "xdut.xloads.pa": 2.9, "vdd": 3.3}
-CURRENTS_OP = {"c1": 8e-6, "c2": 8.1e-6, "c3": 7.9e-6, "iz": 8e-6}
+WHOLE = {"vref": 1.0219, "xdut.vtap": 1.022, "xdut.vtrim": 1.0221, "xdut.vtap_hi": 1.030, "xdut.vtap_lo": 1.014,
+         "xdut.vcore": 1.1356, "xdut.vbg": 0.9908, "xdut.e": 0.37, "xdut.c1": 1.86, "xdut.c2": 1.87, "xdut.c3": 1.85,
+         "xdut.e3": 0.38, "xdut.d2": 1.90, "xdut.vgp": 2.35, "xdut.vbp": 2.29, "xdut.vgpc": 1.93,
+         "xdut.xbuffer.gate_n": 0.7335, "xdut.xloads.pa": 2.9, "xdut.xslope.d6": 0.371, "xdut.xlevel.tap_5": 1.0153,
+         "vdd": 3.3}
+WHOLE.update({f"xdut.{pin}": 3.3 * (pin in ("s6", "l5")) for pin in ("s6", "s5", "s4", "s3", "s2", "s1", "s0")})
+WHOLE.update({f"xdut.{pin}b": 3.3 * (pin not in ("s6", "l5")) for pin in ("s6", "s5", "s4", "s3", "s2", "s1", "s0")})
+WHOLE.update({f"xdut.{pin}": 3.3 * (pin == "l5") for pin in ("l5", "l4", "l3", "l2", "l1", "l0")})
+WHOLE.update({f"xdut.{pin}b": 3.3 * (pin != "l5") for pin in ("l5", "l4", "l3", "l2", "l1", "l0")})
+CURRENTS_OP = {"c1": 8e-6, "c2": 8.1e-6, "c3": 7.9e-6, "iz": 8e-6, "trim": 1.37e-6}
 
 
 def test_operating_point_away_from_target_fails(tmp_path):
@@ -247,6 +257,7 @@ def test_current_probes_come_from_the_netlists():
     assert probes["c1"] == ["@n.xdut.xloads.xmn_clamp_1.nsg13_hv_nmos[ids]"]
     assert probes["c3"] == ["@n.xdut.xloads.xmn_clamp_3.nsg13_hv_nmos[ids]"]
     assert len(probes["iz"]) == 4 and all(".xcurv.xmn_sink_" in probe for probe in probes["iz"])
+    assert len(probes["trim"]) == 7 and "@n.xdut.xslope.xmp_on6.nsg13_hv_pmos[ids]" in probes["trim"]
 
 
 def test_missing_current_fails(tmp_path):
@@ -260,7 +271,28 @@ def test_core_deck_holds_the_ratio_and_i_z_of_the_whole_circuit():
     deck = noise_model.core_deck(WHOLE, CURRENTS_OP).splitlines()
     assert "bloop vcore 0 v = 1.1356 + 1e+07 * (1.0125 * i(vc1) - i(vc2))" in deck
     assert "iz e3 0 dc 8e-06" in deck
+    assert "itrim 0 e dc 1.37e-06" in deck
+    assert "xcore vcore vbg vtap_hi vtap_lo c1 c2 c3 e3 e 0 bgr_core" in deck
+    assert ".nodeset v(e)=0.37" in deck
     assert "noise v(vcore) vc1 dec 10 0.1 100000" in deck
+
+
+def test_tap_deck_holds_the_level_code_and_reads_vtrim():
+    deck = noise_model.tap_deck(WHOLE, CURRENTS_OP).splitlines()
+    assert "vl5 l5 0 dc 3.3" in deck and "vl5b l5b 0 dc 0" in deck and "vl0b l0b 0 dc 3.3" in deck
+    assert "xlevel vdd 0 vtap_hi vtap_lo vtap vtrim l5 l4 l3 l2 l1 l0 l5b l4b l3b l2b l1b l0b trim_level" in deck
+    assert ".nodeset v(xlevel.tap_5)=1.0153" in deck
+    assert "itrim 0 e dc 1.37e-06" in deck
+    assert "noise v(vtrim) vcore dec 10 0.1 100000" in deck
+
+
+def test_slope_deck_reads_the_current_into_e():
+    deck = noise_model.slope_deck(WHOLE, CURRENTS_OP).splitlines()
+    assert "ve e 0 dc 0.37" in deck and "vgp vgp 0 dc 2.35" in deck
+    assert "vs6 s6 0 dc 3.3" in deck and "vs6b s6b 0 dc 0" in deck and "vs0 s0 0 dc 0" in deck
+    assert "htrim trim 0 ve 1" in deck
+    assert ".nodeset v(xslope.d6)=0.371" in deck
+    assert "noise v(trim) vsupply dec 10 0.1 100000" in deck
 
 
 def test_loads_and_curvature_decks_scale_their_currents():
@@ -290,14 +322,14 @@ def test_whole_and_buffer_decks():
     assert "noise v(vref) vsupply dec 10 0.1 100000" in whole
     assert "print @n.x[ids] > currents_whole_range1.txt" in whole
     buffer = noise_model.buffer_deck(1, WHOLE).splitlines()
-    assert "vtap vtap 0 dc 1.022 ac 1" in buffer
+    assert "vtrim vtrim 0 dc 1.0221 ac 1" in buffer
     assert "vgp vbp 0 dc 2.29" in buffer
     assert ".nodeset v(xbuffer.gate_n)=0.7335" in buffer
-    assert "xbuffer vdd 0 vtap vref vref range vbp vgpc ref_buffer" in buffer
+    assert "xbuffer vdd 0 vtrim vref vref range vbp vgpc ref_buffer" in buffer
 
 
 def test_deck_without_a_node_of_the_whole_circuit_fails():
     whole = dict(WHOLE)
     del whole["xdut.e3"]
     with pytest.raises(SpiceDataError, match="holds no e3"):
-        noise_model.tap_deck(whole)
+        noise_model.tap_deck(whole, CURRENTS_OP)

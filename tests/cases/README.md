@@ -9,7 +9,7 @@ Each folder holds one small ngspice deck and the files that it writes into its r
 | rppd_reversed | `.noise` of two kit rppd resistors, the second with its current from terminal 2 to terminal 1 | both flicker contributions read as positive and equal in ngspice 45 |
 | device_stress | piecewise-linear sources on the nets of a small cell (cell.spice, with a nested leaf.spice) | each largest VGS, VDS, VGB, VCE and VCB falls on a breakpoint of the sources, for example 3.3 V of VGS on the nested nmos at 1 us |
 | mos_margin | operating point of two kit sg13_hv_nmos at one gate voltage, with 0.05 V and 1.0 V on their drains | the first is in triode (vds below the model's vdss), the second is saturated |
-| noise_model_blocks | `.noise` of eight lone resistors, one for each block output of the noise model on range 0 and one for the whole circuit | with the transfers core 1, tap 0.5, loads -3, amp 2, amp_current 0.5, curv 1/3 and buffer 1, a flat VREF density of sqrt(4kT 100 kΩ), 40.70 nV/√Hz at 27 °C, and the whole circuit's 1.1 times that |
+| noise_model_blocks | `.noise` of nine lone resistors, one for each block output of the noise model on range 0 and one for the whole circuit | with the transfers core 1, tap 0.5, slope 0.5, loads -3, amp 2, amp_current 0.5, curv 1/3 and buffer 1, a flat VREF density of sqrt(4kT 100 kΩ), 40.70 nV/√Hz at 27 °C, and the whole circuit's 1.1 times that |
 | rppd_typical | operating point of the core's two rppd units (w 2 um, l 2.14 um and 193.2 um) at res_typ, 1 mA through each | their resistances in kohm, the reference for rppd_mismatch_off |
 | rppd_mismatch_off | the same units on res_typ_mismatch with mm_ok=0 | each unit sits above its typical value by the offset of the kit's draws of deviations, +0.636 % for the short unit and +0.044 % for the long one |
 
