@@ -313,6 +313,13 @@ def bias_blocks(context, core, units, strings, level):
     )
 
 
+def rooted(path):
+    """The lines of a bench include, its own includes named from the repository, since the deck runs in the run
+    folder."""
+    return [f".include {blocks.ROOT}/{line.split(None, 1)[1]}" if line.lower().startswith(".include benches/") else line
+            for line in path.read_text().splitlines()]
+
+
 def whole_circuit(context):
     """VREF of the whole circuit on the 1.024 V range, -20 C to 85 C, from its settled operating point."""
     root = blocks.ROOT
@@ -327,7 +334,7 @@ def whole_circuit(context):
         f".include {root}/benches/settle.inc",
         f".csparam target_v={VTAP_TARGET_V}",
         ".control",
-        f".include {root}/benches/settle_control.inc",
+        *rooted(root / "benches" / "settle_control.inc"),
         "save v(vref)",
         f".include {root}/benches/op_check.inc",
         sweep,
