@@ -1,14 +1,15 @@
 """What the drawn wiring adds to R1, R2 and RC, read from a resistance-and-capacitance extraction of bgr_core.
 
-The core's resistors and wiring form a linear network between the emitters of Q1, Q2 and Q3, the E3 port
-and VSS. Current is fed into each group's emitters, shared equally among its units, and each group's
-emitter voltage is the mean over its units, which is what the group's VBE sees. From the four responses
-(Q1, Q2 and Q3 emitters, E3 port) come the resistances that set the core's two ratios, with Q1 and Q2
+The core's resistors and wiring form a linear network between the emitters of Q1, Q2 and Q3, the E3 and E
+ports and VSS. Current is fed into each group's emitters, shared equally among its units, and each group's
+emitter voltage is the mean over its units, which is what the group's VBE sees. From the responses
+(Q1, Q2 and Q3 emitters, E3 port, E port) come the resistances that set the core's ratios, with Q1 and Q2
 at equal currents and Q3 carrying the curvature bias I_Z, as in the running core:
 
     R1 = (Z21 - Z11) + (Z22 - Z12) + (Z23 - Z13) - (Z24 - Z14)    sets the PTAT current from delta VBE
     R2 = (Z11 + Z12 + Z13 - Z14) / 2                               turns it into VBG's PTAT term
     RC = Z33 - Z13                                                 carries the curvature current
+    R2E = Z15                                                      turns the slope trim's current into VBG
 
 Each is compared with the same figure on the schematic, whose wiring is ideal.
 
@@ -39,9 +40,8 @@ RPPD_HEAD_OHM_UM = 70.0
 RATIO_LIMIT_PCT = 0.05
 
 # nets whose coupling the record gives, the amplifier's inputs first
-SENSITIVE = ["C1", "C2", "C3", "VBG", "e", "e2", "E3", "VCORE", "VTAP", "VSS"]
+SENSITIVE = ["C1", "C2", "C3", "VBG", "E", "e2", "E3", "VCORE", "VTAP_HI", "VTAP_LO", "VSS"]
 LENGTH = re.compile(r"^([0-9.eE+-]+)(m|u)?$")
-
 
 class WiringError(Exception):
     """A netlist that can't be read as the core's resistor network."""
@@ -69,7 +69,10 @@ class Network:
 
 def read_network(text):
     """The core's resistors, wiring and emitter nodes from a netlist's text."""
-    core = corenet.read_core(text)
+    try:
+        core = corenet.read_core(text)
+    except corenet.NetlistError as error:
+        raise WiringError(str(error)) from None
     resistors = []
     for resistor in core.resistors:
         if resistor.body is None:
@@ -90,11 +93,11 @@ def read_network(text):
     return Network(resistors=resistors, emitters=emitters)
 
 
-def responses(network, ground="vss", port="e3"):
-    """Z[i][j]: the mean emitter voltage of group i (or the E3 port for i = 3) per ampere fed in at j."""
+def responses(network, ground="vss", ports=("e3", "e")):
+    """Z[i][j]: the mean emitter voltage of group i (or the E3 and E ports for i = 3, 4) per ampere fed in at j."""
     nodes = sorted({node for plus, minus, _ in network.resistors for node in (plus, minus)})
     index = {node: k for k, node in enumerate(nodes)}
-    terminals = [network.emitters[group] for group in ("q1", "q2", "q3")] + [[port]]
+    terminals = [network.emitters[group] for group in ("q1", "q2", "q3")] + [[port] for port in ports]
     for members in terminals + [[ground]]:
         for node in members:
             if node not in index:
@@ -120,7 +123,7 @@ def responses(network, ground="vss", port="e3"):
     position = {k: n for n, k in enumerate(keep)}
     reduced = matrix[keep][:, keep].tocsc()
 
-    response = np.zeros((4, 4))
+    response = np.zeros((len(terminals), len(terminals)))
     for j, members in enumerate(terminals):
         feed = np.zeros(len(keep))
         for node in members:
@@ -173,6 +176,7 @@ class Ratios:
     r1: float
     r2: float
     rc: float
+    r2e: float
 
     @property
     def gain(self):
@@ -182,15 +186,20 @@ class Ratios:
     def curvature(self):
         return self.r2 / self.rc
 
+    @property
+    def trim_gain(self):
+        return self.r2e / self.r1
+
 
 def ratios(response):
     z = response
     r1 = (z[1, 0] - z[0, 0]) + (z[1, 1] - z[0, 1]) + (z[1, 2] - z[0, 2]) - (z[1, 3] - z[0, 3])
     r2 = (z[0, 0] + z[0, 1] + z[0, 2] - z[0, 3]) / 2
     rc = z[2, 2] - z[0, 2]
-    if min(r1, r2, rc) <= 0:
-        raise WiringError(f"the network gives R1 {r1:.4g}, R2 {r2:.4g} and RC {rc:.4g} ohm")
-    return Ratios(r1, r2, rc)
+    r2e = z[0, 4]
+    if min(r1, r2, rc, r2e) <= 0:
+        raise WiringError(f"the network gives R1 {r1:.4g}, R2 {r2:.4g}, RC {rc:.4g} and R2E {r2e:.4g} ohm")
+    return Ratios(r1, r2, rc, r2e)
 
 
 @dataclass
@@ -200,12 +209,13 @@ class Comparison:
 
     @property
     def series(self):
-        return {name: getattr(self.extracted, name) - getattr(self.schematic, name) for name in ("r1", "r2", "rc")}
+        return {name: getattr(self.extracted, name) - getattr(self.schematic, name) for name in ("r1", "r2", "rc", "r2e")}
 
     @property
     def errors_pct(self):
         return {"R2/R1": 100 * (self.extracted.gain / self.schematic.gain - 1),
-                "R2/RC": 100 * (self.extracted.curvature / self.schematic.curvature - 1)}
+                "R2/RC": 100 * (self.extracted.curvature / self.schematic.curvature - 1),
+                "R2E/R1": 100 * (self.extracted.trim_gain / self.schematic.trim_gain - 1)}
 
     @property
     def met(self):
@@ -228,20 +238,22 @@ def report(comparison, source, totals=None):
         "",
         "R1, R2 and RC are the resistances that the core's loop sees between the emitters of Q1, Q2 and Q3 and VSS, each",
         "emitter group fed equally and read as the mean over its units, on the schematic (ideal wiring) and on the extraction",
-        "with its wiring resistance. Series is the difference, most of it the same few ohms on every unit. The ratios R2/R1",
-        "and R2/RC set the PTAT gain and the curvature correction, and the wiring may move neither by 0.05 % or more.",
-        "The extraction joins the 64 emitters of a group at one point, the label of its net: e, e2 and E3 are labelled at",
-        "the feet of their trunks, so the figures hold the jogs, lines, via arrays and contacts from there to the string,",
-        "and not the array's buses and trunks above, which are drawn alike for Q1 and Q2.",
+        "with its wiring resistance. R2E is the rise of Q1's emitters per ampere of slope trim into the E port. Series is",
+        "the difference, most of it the same few ohms on every unit. The ratios R2/R1, R2/RC and R2E/R1 set the PTAT gain,",
+        "the curvature correction and the slope trim's step, and the wiring may move none by 0.05 % or more.",
+        "The extraction joins the 64 emitters of a group at one point, the first label of its net: e, e2 and E3 are labelled",
+        "at the feet of their trunks, so the figures hold the jogs, lines, via arrays and contacts from there to the string,",
+        "and not the array's buses and trunks above, which are drawn alike for Q1 and Q2. The E port's label on the string",
+        "is not the first of its net, so the extraction feeds the trim at Q1's point.",
         "",
         "| Resistor | Schematic (ohm) | Extracted (ohm) | Series (ohm) | Series (%) |",
         "|---|---|---|---|---|",
     ]
-    for name in ("r1", "r2", "rc"):
+    for name in ("r1", "r2", "rc", "r2e"):
         before, after = getattr(comparison.schematic, name), getattr(comparison.extracted, name)
         lines.append(f"| {name.upper()} | {before:.2f} | {after:.2f} | {after - before:.3f} | {100 * (after / before - 1):.4f} |")
     lines += ["", "| Ratio | Schematic | Extracted | Error (%) | Limit (%) | Status |", "|---|---|---|---|---|---|"]
-    attributes = {"R2/R1": "gain", "R2/RC": "curvature"}
+    attributes = {"R2/R1": "gain", "R2/RC": "curvature", "R2E/R1": "trim_gain"}
     for name, error in comparison.errors_pct.items():
         attribute = attributes[name]
         status = "met" if abs(error) < RATIO_LIMIT_PCT else "missed"
@@ -264,7 +276,7 @@ def main(argv=None):
     try:
         comparison = compare(arguments.schematic.read_text(), arguments.extracted.read_text())
         totals = couplings(arguments.coupling.read_text()) if arguments.coupling else None
-    except (OSError, WiringError, corenet.NetlistError) as error:
+    except (OSError, WiringError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
     sources = [f"the extraction with resistance ({arguments.extracted})", f"the schematic ({arguments.schematic})"]
