@@ -16,7 +16,6 @@ from caduceusref.spiceio import SpiceDataError
 
 SLOPE_BITS = 7
 LEVEL_BITS = 6
-VDDD_SOURCE_OHM = 10
 LEVEL_RANGE_CODES = (0, trim.LEVEL_MID, trim.LEVEL_CODES - 1)
 
 # the sweep starts at the end nearer the corner's own temperature, as in benches/tc.sp
@@ -37,30 +36,17 @@ PIPE_FAILURE_MARKS = blocks.FAILURE_MARKS + (
     re.compile(r"^\s*fatal\b", re.IGNORECASE | re.MULTILINE),
 )
 
-def bit_sources(name, bits, parameter, vddd):
-    """A source a bit of a code, at VDDD when the bit is set, ramped with the supplies and through 1 kohm."""
-    lines = []
-    for bit in range(bits - 1, -1, -1):
-        level = f"{vddd:g}*(floor({parameter}/{2**bit}) - 2*floor({parameter}/{2**(bit + 1)}))"
-        lines += [f"v{name}{bit} {name}{bit}_drive 0 dc {{{level}}} pwl(0 0 10u {{{level}}})",
-                  f"r{name}{bit} {name}{bit}_drive {name}{bit} 1k"]
-    return lines
 
-
-def deck_body(context, vddd):
+def deck_body(context):
     root = blocks.ROOT
     slope_pins = " ".join(f"slope{bit}" for bit in range(SLOPE_BITS - 1, -1, -1))
     level_pins = " ".join(f"level{bit}" for bit in range(LEVEL_BITS - 1, -1, -1))
     lines = [
-        f".param slope_code={trim.SLOPE_MID} level_code={trim.LEVEL_MID}",
         f"vsupply vdd_src 0 dc {context.vdd:g} pwl(0 0 10u {context.vdd:g})",
         "rsupply vdd_src vdd 1",
-        f"vdigital vddd_src 0 dc {vddd:g} pwl(0 0 10u {vddd:g})",
-        f"rdigital vddd_src vddd {VDDD_SOURCE_OHM}",
         "vrange range_src 0 0",
         "rrange range_src range 1k",
-        *bit_sources("slope", SLOPE_BITS, "slope_code", vddd),
-        *bit_sources("level", LEVEL_BITS, "level_code", vddd),
+        f".include {root}/benches/trim_code.inc",
         f"xdut vdd 0 range vref vddd {slope_pins} {level_pins} caduceusref",
         "cload vref 0 100p",
         f".include {root}/benches/settle.inc",
@@ -76,7 +62,7 @@ def deck_body(context, vddd):
 class Tester:
     """ngspice in pipe mode on the trim deck: codes are written by alterparam and reset."""
 
-    def __init__(self, context, vddd, name="trim"):
+    def __init__(self, context, name="trim"):
         self.context = context
         self.deck = context.folder / f"{name}.sp"
         self.log_path = context.folder / f"{name}.log"
@@ -86,7 +72,7 @@ class Tester:
 
         parts = [f"caduceusref trim bench: both trim procedures at {context.corner}",
                  f".include {context.header}", f".include {context.netlist}", blocks.top_level_text(),
-                 deck_body(context, vddd), ".end"]
+                 deck_body(context), ".end"]
         self.deck.write_text("\n".join(parts) + "\n")
         self.log_path.write_text("")
         self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=context.folder, text=True,
@@ -182,12 +168,12 @@ def error_pct(vref_v):
 
 def main():
     context = blocks.context_from_environment()
-    vddd_text = os.environ.get("SIGNOFF_VDDD")
-    if not vddd_text:
-        raise BlockSimError("not set: SIGNOFF_VDDD")
-    vddd = float(vddd_text)
 
-    tester = Tester(context, vddd)
+    # the header's vddd is the corner's, which sign-off also sets in SIGNOFF_VDDD
+    if not os.environ.get("SIGNOFF_VDDD"):
+        raise BlockSimError("not set: SIGNOFF_VDDD")
+
+    tester = Tester(context)
     try:
         one = trim.one_temperature(tester.read)
         print(f"one_temp_slope_code = {one.slope_code}")
