@@ -10,6 +10,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from caduceusref import blocks, spiceio, tc, trim
 from caduceusref.blocks import BlockSimError
 from caduceusref.spiceio import SpiceDataError
@@ -18,10 +20,13 @@ SLOPE_BITS = 7
 LEVEL_BITS = 6
 LEVEL_RANGE_CODES = (0, trim.LEVEL_MID, trim.LEVEL_CODES - 1)
 
-# the sweep starts at the end nearer the corner's own temperature, as in benches/tc.sp
-SWEEP_UP = "dc temp -20 85 15"
-SWEEP_DOWN = "dc temp 85 -20 -15"
-HOT_CORNER_C = 50.0
+# VREF(85 C) - VREF(27 C) of a part whose box is centred, the residual bow of the corrected curve at tt
+# (-93 uV and -90 uV from the box-centred sweeps at slope codes 64 and 70); with no bow term the trim
+# leaves VREF(85 C) = VREF(27 C), which tilts the box by about a slope code
+BOW_V = -90e-6
+
+# grid of the trimmed tc, 22 points from -20 C to 85 C
+SWEEP_STEP_C = 5.0
 
 # steps of the sweep that takes a reading away from the corner's temperature
 READ_STEP_C = 5.0
@@ -35,6 +40,23 @@ PIPE_FAILURE_MARKS = blocks.FAILURE_MARKS + (
     re.compile(r"is not available", re.IGNORECASE),
     re.compile(r"^\s*fatal\b", re.IGNORECASE | re.MULTILINE),
 )
+
+
+# nets of benches/settle.inc that follow a code bit, with their guesses' parameters, by family; the slope
+# families start with s and the level families with l
+CODE_NETS = {
+    "s": (lambda bit: f"xdut.s{bit}", lambda bit: f"ns_s{bit}"),
+    "sb": (lambda bit: f"xdut.s{bit}b", lambda bit: f"ns_s{bit}b"),
+    "s_in_b": (lambda bit: f"xdut.xshift.xls_s{bit}.in_b", lambda bit: f"ns_shift_ls_s{bit}_in_b"),
+    "l": (lambda bit: f"xdut.l{bit}", lambda bit: f"ns_l{bit}"),
+    "lb": (lambda bit: f"xdut.l{bit}b", lambda bit: f"ns_l{bit}b"),
+    "l_in_b": (lambda bit: f"xdut.xshift.xls_l{bit}.in_b", lambda bit: f"ns_shift_ls_l{bit}_in_b"),
+}
+
+# the one bit of each code that is set at mid code
+MID_SET_BITS = {"s": SLOPE_BITS - 1, "l": LEVEL_BITS - 1}
+
+VALUE = re.compile(r"^(v\(\S+\)) = (\S+)\s*$", re.MULTILINE)
 
 
 def deck_body(context):
@@ -80,6 +102,7 @@ class Tester:
 
         # the deck's own control lines settle the circuit at mid code
         self.command([])
+        self.learn_code_nets()
 
     def command(self, lines):
         """Sends the lines and returns what ngspice printed up to a mark echoed after them."""
@@ -114,11 +137,36 @@ class Tester:
     def tail(self):
         return self.log_path.read_text()[-1500:] if self.log_path.is_file() else ""
 
+    def learn_code_nets(self):
+        """The settled levels of the code's latches and level-shifter inputs, with the bit set and clear.
+
+        The operating-point guesses hold every latch at the mid code, and an operating point at another code
+        from them failed and fell to the zero-current state, so each guess is moved with its bit.
+        """
+        nets = [net_of(bit) for family, (net_of, _) in CODE_NETS.items() for bit in (MID_SET_BITS[family[0]], 0)]
+        text = self.command(["op", "print " + " ".join(f"v({net})" for net in nets)])
+        values = {}
+        for name, value in VALUE.findall(text):
+            values[name] = spiceio.parse_number(value, self.deck.name)
+        self.levels = {}
+        for family, (net_of, parameter_of) in CODE_NETS.items():
+            try:
+                self.levels[family] = (values[f"v({net_of(MID_SET_BITS[family[0]])})"], values[f"v({net_of(0)})"])
+            except KeyError as error:
+                raise BlockSimError(f"{self.deck.name}: {error.args[0]} was not printed") from None
+
     def write_codes(self, slope_code, level_code):
         slope_code = trim.check_code("slope", slope_code, trim.SLOPE_CODES)
         level_code = trim.check_code("level", level_code, trim.LEVEL_CODES)
         if (slope_code, level_code) != self.codes:
-            self.command([f"alterparam slope_code={slope_code}", f"alterparam level_code={level_code}", "reset"])
+            lines = [f"alterparam slope_code={slope_code}", f"alterparam level_code={level_code}"]
+            codes = {"s": (slope_code, SLOPE_BITS), "l": (level_code, LEVEL_BITS)}
+            for family, (net_of, parameter_of) in CODE_NETS.items():
+                code, bits = codes[family[0]]
+                when_set, when_clear = self.levels[family]
+                for bit in range(bits):
+                    lines.append(f"alterparam {parameter_of(bit)}={when_set if code >> bit & 1 else when_clear:.9g}")
+            self.command(lines + ["reset"])
             self.codes = (slope_code, level_code)
 
     def read(self, slope_code, level_code, temp_c):
@@ -143,14 +191,32 @@ class Tester:
         return self.readings[key]
 
     def sweep(self, slope_code, level_code, name):
-        """VREF over -20 C to 85 C at the codes, written to NAME.txt."""
+        """The box tc over -20 C to 85 C at the codes, from NAME_up.txt and NAME_down.txt.
+
+        An operating point solved afresh at -20 C from the guesses at 27 C ran for over 15 minutes, so each
+        leg starts on the grid point nearest the corner's temperature and continues from point to point.
+        """
         self.write_codes(slope_code, level_code)
-        sweep = SWEEP_DOWN if self.context.temp > HOT_CORNER_C else SWEEP_UP
-        self.command([sweep, f"wrdata {name}.txt v(vref)"])
-        temperature, vref = tc.read_sweep(self.context.folder / f"{name}.txt")
+        start = SWEEP_STEP_C * round(min(max(self.context.temp, tc.COLD_C), tc.HOT_C) / SWEEP_STEP_C)
+        temperature, vref = [], []
+        for leg, end, step in (("down", tc.COLD_C, -SWEEP_STEP_C), ("up", tc.HOT_C, SWEEP_STEP_C)):
+            if start == end:
+                continue
+            path = self.context.folder / f"{name}_{leg}.txt"
+            path.unlink(missing_ok=True)
+            self.command([f"dc temp {start:g} {end:g} {step:g}", f"wrdata {path.name} v(vref)"])
+            points, values = tc.read_sweep(path)
+            if abs(points[-1] - end) > 1e-6:
+                raise BlockSimError(f"{path}: the sweep ends at {points[-1]:g} C, not {end:g} C")
+            temperature.append(points)
+            vref.append(values)
+        temperature, vref = np.concatenate(temperature), np.concatenate(vref)
+        order = np.argsort(temperature)
+        temperature, vref = temperature[order], vref[order]
+        keep = np.concatenate(([True], np.diff(temperature) > 1e-6))
         for t, v in zip(temperature, vref):
             trim.check_reading(v, f"of the sweep at slope {slope_code}, level {level_code}, {t:g} C")
-        return tc.box_tc(temperature, vref).tc_ppm
+        return tc.box_tc(temperature[keep], vref[keep]).tc_ppm
 
     def close(self):
         try:
@@ -182,9 +248,9 @@ def main():
         print(f"slope_step_mv = {(high.vref_v - low.vref_v) / (high.slope_code - low.slope_code) * 1e3:.6g}")
 
         # the margin is printed before the two-temperature trim, which refuses a code outside the range
-        found = trim.zero_slope(tester.read)
+        found = trim.zero_slope(tester.read, bow_v=BOW_V)
         print(f"zero_slope_margin_codes = {found.margin_codes:.6g}")
-        two = trim.two_temperatures(tester.read)
+        two = trim.two_temperatures(tester.read, bow_v=BOW_V)
         print(f"two_temp_slope_code = {two.slope_code}")
         print(f"two_temp_level_code = {two.level_code}")
         print(f"two_temp_error_pct = {error_pct(two.read_back.vref_v):.6g}")
