@@ -333,4 +333,128 @@ xmp_5_0_lo VTRIM L5 sel4_0 VDD sg13_hv_pmos w=0.3u l=0.5u
 xmn_5_0_hi VTRIM L5 sel4_1 VSS sg13_hv_nmos w=2u l=0.6u
 xmp_5_0_hi VTRIM L5B sel4_1 VDD sg13_hv_pmos w=0.3u l=0.5u
 
+* estimated wire loads
+cw_sel0_0 sel0_0 VSS 5f
+cw_sel0_1 sel0_1 VSS 5f
+cw_sel0_2 sel0_2 VSS 5f
+cw_sel0_3 sel0_3 VSS 5f
+cw_sel0_4 sel0_4 VSS 5f
+cw_sel0_5 sel0_5 VSS 5f
+cw_sel0_6 sel0_6 VSS 5f
+cw_sel0_7 sel0_7 VSS 5f
+cw_sel0_8 sel0_8 VSS 5f
+cw_sel0_9 sel0_9 VSS 5f
+cw_sel0_10 sel0_10 VSS 5f
+cw_sel0_11 sel0_11 VSS 5f
+cw_sel0_12 sel0_12 VSS 5f
+cw_sel0_13 sel0_13 VSS 5f
+cw_sel0_14 sel0_14 VSS 5f
+cw_sel0_15 sel0_15 VSS 5f
+cw_sel0_16 sel0_16 VSS 5f
+cw_sel0_17 sel0_17 VSS 5f
+cw_sel0_18 sel0_18 VSS 5f
+cw_sel0_19 sel0_19 VSS 5f
+cw_sel0_20 sel0_20 VSS 5f
+cw_sel0_21 sel0_21 VSS 5f
+cw_sel0_22 sel0_22 VSS 5f
+cw_sel0_23 sel0_23 VSS 5f
+cw_sel0_24 sel0_24 VSS 5f
+cw_sel0_25 sel0_25 VSS 5f
+cw_sel0_26 sel0_26 VSS 5f
+cw_sel0_27 sel0_27 VSS 5f
+cw_sel0_28 sel0_28 VSS 5f
+cw_sel0_29 sel0_29 VSS 5f
+cw_sel0_30 sel0_30 VSS 5f
+cw_sel0_31 sel0_31 VSS 5f
+cw_sel1_0 sel1_0 VSS 5f
+cw_sel1_1 sel1_1 VSS 5f
+cw_sel1_2 sel1_2 VSS 5f
+cw_sel1_3 sel1_3 VSS 5f
+cw_sel1_4 sel1_4 VSS 5f
+cw_sel1_5 sel1_5 VSS 5f
+cw_sel1_6 sel1_6 VSS 5f
+cw_sel1_7 sel1_7 VSS 5f
+cw_sel1_8 sel1_8 VSS 5f
+cw_sel1_9 sel1_9 VSS 5f
+cw_sel1_10 sel1_10 VSS 5f
+cw_sel1_11 sel1_11 VSS 5f
+cw_sel1_12 sel1_12 VSS 5f
+cw_sel1_13 sel1_13 VSS 5f
+cw_sel1_14 sel1_14 VSS 5f
+cw_sel1_15 sel1_15 VSS 5f
+cw_sel2_0 sel2_0 VSS 5f
+cw_sel2_1 sel2_1 VSS 5f
+cw_sel2_2 sel2_2 VSS 5f
+cw_sel2_3 sel2_3 VSS 5f
+cw_sel2_4 sel2_4 VSS 5f
+cw_sel2_5 sel2_5 VSS 5f
+cw_sel2_6 sel2_6 VSS 5f
+cw_sel2_7 sel2_7 VSS 5f
+cw_sel3_0 sel3_0 VSS 5f
+cw_sel3_1 sel3_1 VSS 5f
+cw_sel3_2 sel3_2 VSS 5f
+cw_sel3_3 sel3_3 VSS 5f
+cw_sel4_0 sel4_0 VSS 5f
+cw_sel4_1 sel4_1 VSS 5f
+cw_tap_1 tap_1 VSS 5f
+cw_tap_2 tap_2 VSS 5f
+cw_tap_3 tap_3 VSS 5f
+cw_tap_4 tap_4 VSS 5f
+cw_tap_5 tap_5 VSS 5f
+cw_tap_6 tap_6 VSS 5f
+cw_tap_7 tap_7 VSS 5f
+cw_tap_8 tap_8 VSS 5f
+cw_tap_9 tap_9 VSS 5f
+cw_tap_10 tap_10 VSS 5f
+cw_tap_11 tap_11 VSS 5f
+cw_tap_12 tap_12 VSS 5f
+cw_tap_13 tap_13 VSS 5f
+cw_tap_14 tap_14 VSS 5f
+cw_tap_15 tap_15 VSS 5f
+cw_tap_16 tap_16 VSS 5f
+cw_tap_17 tap_17 VSS 5f
+cw_tap_18 tap_18 VSS 5f
+cw_tap_19 tap_19 VSS 5f
+cw_tap_20 tap_20 VSS 5f
+cw_tap_21 tap_21 VSS 5f
+cw_tap_22 tap_22 VSS 5f
+cw_tap_23 tap_23 VSS 5f
+cw_tap_24 tap_24 VSS 5f
+cw_tap_25 tap_25 VSS 5f
+cw_tap_26 tap_26 VSS 5f
+cw_tap_27 tap_27 VSS 5f
+cw_tap_28 tap_28 VSS 5f
+cw_tap_29 tap_29 VSS 5f
+cw_tap_30 tap_30 VSS 5f
+cw_tap_31 tap_31 VSS 5f
+cw_tap_33 tap_33 VSS 5f
+cw_tap_34 tap_34 VSS 5f
+cw_tap_35 tap_35 VSS 5f
+cw_tap_36 tap_36 VSS 5f
+cw_tap_37 tap_37 VSS 5f
+cw_tap_38 tap_38 VSS 5f
+cw_tap_39 tap_39 VSS 5f
+cw_tap_40 tap_40 VSS 5f
+cw_tap_41 tap_41 VSS 5f
+cw_tap_42 tap_42 VSS 5f
+cw_tap_43 tap_43 VSS 5f
+cw_tap_44 tap_44 VSS 5f
+cw_tap_45 tap_45 VSS 5f
+cw_tap_46 tap_46 VSS 5f
+cw_tap_47 tap_47 VSS 5f
+cw_tap_48 tap_48 VSS 5f
+cw_tap_49 tap_49 VSS 5f
+cw_tap_50 tap_50 VSS 5f
+cw_tap_51 tap_51 VSS 5f
+cw_tap_52 tap_52 VSS 5f
+cw_tap_53 tap_53 VSS 5f
+cw_tap_54 tap_54 VSS 5f
+cw_tap_55 tap_55 VSS 5f
+cw_tap_56 tap_56 VSS 5f
+cw_tap_57 tap_57 VSS 5f
+cw_tap_58 tap_58 VSS 5f
+cw_tap_59 tap_59 VSS 5f
+cw_tap_60 tap_60 VSS 5f
+cw_tap_61 tap_61 VSS 5f
+cw_tap_62 tap_62 VSS 5f
 .ends trim_level

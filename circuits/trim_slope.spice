@@ -79,4 +79,30 @@ xmp_casc0 d0 VGPC n0 VDD sg13_hv_pmos w=1.031u l=16u  $ cascode density of an ei
 xmp_on0 E S0B d0 VDD sg13_hv_pmos w=1u l=1u
 xmp_dump0 VSS S0 d0 VDD sg13_hv_pmos w=1u l=1u
 
+* estimated wire loads
+cw_d0 d0 VSS 5f
+cw_d1 d1 VSS 5f
+cw_d2 d2 VSS 5f
+cw_d3 d3 VSS 5f
+cw_d4 d4 VSS 5f
+cw_d5 d5 VSS 5f
+cw_d6 d6 VSS 5f
+cw_n0 n0 VSS 5f
+cw_n0_1 n0_1 VSS 5f
+cw_n0_2 n0_2 VSS 5f
+cw_n0_3 n0_3 VSS 5f
+cw_n0_4 n0_4 VSS 5f
+cw_n0_5 n0_5 VSS 5f
+cw_n0_6 n0_6 VSS 5f
+cw_n0_7 n0_7 VSS 5f
+cw_n1 n1 VSS 5f
+cw_n1_1 n1_1 VSS 5f
+cw_n1_2 n1_2 VSS 5f
+cw_n1_3 n1_3 VSS 5f
+cw_n2 n2 VSS 5f
+cw_n2_1 n2_1 VSS 5f
+cw_n3 n3 VSS 5f
+cw_n4 n4 VSS 5f
+cw_n5 n5 VSS 5f
+cw_n6 n6 VSS 5f
 .ends trim_slope

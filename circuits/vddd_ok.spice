@@ -1,11 +1,17 @@
-* FORCE is high while VDDD is below about 0.6 V: det is pulled up by a 40 nA copy of the bias unit until the
-* sensing nmos, gated by VDDD, sinks more than that
-* before the core's bias runs FORCE is not defined, which is harmless because the trim acts only once it runs
-.subckt vddd_ok VDD VSS VDDD VBP FORCE
+* FORCE is high while VDDD is below about 0.6 V: det is pulled up by a stack of long pmos with their gates on VSS,
+* about 60 nA at tt, until the sensing nmos, gated by VDDD, sinks more than that
+* the pull-up needs no bias from the core, and xc_det lifts det with the supply, so FORCE holds the reset code from the
+* first volts of the supply ramp, before the pull-up conducts
+.subckt vddd_ok VDD VSS VDDD FORCE
 
 * detector
-xmp_load det VBP VDD VDD sg13_hv_pmos w=0.5u l=20u  $ a 25th of the 1 uA bias unit, about 40 nA
-xmn_sense det VDDD VSS VSS sg13_hv_nmos w=1u l=4u  $ sinks 40 nA near 0.6 V of VDDD
+xmp_load_1 load_1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u  $ always on, five in series for about 60 nA, full VDD across the gate as on the RANGE input
+xmp_load_2 load_2 VSS load_1 VDD sg13_hv_pmos w=0.3u l=100u
+xmp_load_3 load_3 VSS load_2 VDD sg13_hv_pmos w=0.3u l=100u
+xmp_load_4 load_4 VSS load_3 VDD sg13_hv_pmos w=0.3u l=100u
+xmp_load_5 det VSS load_4 VDD sg13_hv_pmos w=0.3u l=100u
+xmn_sense det VDDD VSS VSS sg13_hv_nmos w=1u l=4u  $ sinks the pull-up's current near 0.6 V of VDDD
+xc_det VDD det cap_cmim w=14u l=14u  $ 0.3 pF, det follows a supply ramp
 
 * two inverters square up det
 xmp_inv_a det_b det VDD VDD sg13_hv_pmos w=0.5u l=2u  $ static logic

@@ -14,23 +14,24 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "step_compare"
 CONFIG = "signoff/caduceusref.toml"
 
-# bench, its deck, the transient line as committed with {step} for the maximum step, the figures compared, and
-# the places: corner and range
+# bench, its deck, the transient line with {step} for the maximum step, the figures compared, the places (corner
+# and range), and the steps compared, the finest first
 CASES = {
     "startup": ("benches/startup.sp", "tran {step} 680u 0 {step}", ["settle_us", "peak_pct", "restart_peak_pct"],
-                [("tt", 0), ("tt", 1), ("slow_cold", 0), ("slow_cold", 1)]),
-    "idd": ("benches/idd.sp", "tran {step} 220u 0 {step}", ["idd_ua"], [("tt", 0)]),
-    "vce": ("benches/vce.sp", "tran {step} 150u 0 {step}", ["vce_max_v"], [("slow_cold", None)]),
-    "range_mid": ("benches/range_mid.sp", "tran {step} 220u 0 {step}", ["idd_ua", "error_pct"], [("tt", None)]),
+                [("tt", 0), ("tt", 1), ("slow_cold", 0), ("slow_cold", 1)], ["10n", "100n", "200n"]),
+    "idd": ("benches/idd.sp", "tran {step} 220u 0 {step}", ["idd_ua"], [("tt", 0)], ["10n", "100n", "200n"]),
+    "vce": ("benches/vce.sp", "tran {step} 150u 0 {step}", ["vce_max_v"], [("slow_cold", None)], ["10n", "100n", "200n"]),
+    "range_mid": ("benches/range_mid.sp", "tran {step} 220u 0 {step}", ["idd_ua", "error_pct"], [("tt", None)],
+                  ["10n", "100n", "200n"]),
     "settle": ("benches/settle_control.inc", "tran {step} 100u 99u {step} uic", ["vref_op_v", "error_pct"],
-               [("tt", 0), ("slow_cold", 1)]),
+               [("tt", 0), ("slow_cold", 1)], ["20n", "100n", "200n"]),
 }
 # the settling transient is judged through the vref bench, whose operating point it seeds
 SETTLE_HOST = "benches/vref.sp"
 
 
 def committed_step(case):
-    deck, line, _, _ = CASES[case]
+    deck, line = CASES[case][:2]
     pattern = re.escape(line).replace(re.escape("{step}"), r"(\S+)")
     found = re.search(pattern, (ROOT / deck).read_text())
     if not found:
@@ -40,13 +41,13 @@ def committed_step(case):
 
 def variant(case, step):
     """A copy of the case's deck with its transient at this step, and the bench name that runs it."""
-    deck, line, _, _ = CASES[case]
+    deck, line = CASES[case][:2]
     text = (ROOT / deck).read_text()
     text = text.replace(line.format(step=committed_step(case)), line.format(step=step))
     tag = step.replace(".", "p")
     if case == "settle":
         include = FOLDER / f"settle_control_{tag}.inc"
-        include.write_text(text)
+        include.write_text(text.replace(".include klu.inc", ".include benches/klu.inc"))
         host = (ROOT / SETTLE_HOST).read_text()
         text = host.replace(".include benches/settle_control.inc", f".include {include.relative_to(ROOT)}")
     path = FOLDER / f"{case}_{tag}.sp"
@@ -78,7 +79,6 @@ def run(bench, corner, range_level):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--steps", default="10n,100n,200n", help="maximum steps to compare, the committed one among them")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, required=True)
@@ -86,11 +86,10 @@ def main():
 
     FOLDER.mkdir(parents=True, exist_ok=True)
     cases = arguments.cases.split(",")
-    steps = arguments.steps.split(",")
     benches = []
     config = [f'include = "{CONFIG}"', ""]
     for case in cases:
-        for step in steps:
+        for step in CASES[case][4]:
             name, path = variant(case, step)
             config += ["[[bench]]", f'name = "{name}"', f'deck = "{path.relative_to(ROOT)}"', "minutes = 30", ""]
             for corner, range_level in CASES[case][3]:

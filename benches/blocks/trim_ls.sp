@@ -44,7 +44,7 @@ rl2 p_l2 l2in 1k
 rl1 p_l1 l1in 1k
 rl0 p_l0 l0in 1k
 
-xok vdd_dut 0 vddd vbp force vddd_ok
+xok vdd_dut 0 vddd force vddd_ok
 xls vdd_dut 0 vddd force s6in s5in s4in s3in s2in s1in s0in l5in l4in l3in l2in l1in l0in
 + s6 s5 s4 s3 s2 s1 s0 s6b s5b s4b s3b s2b s1b s0b
 + l5 l4 l3 l2 l1 l0 l5b l4b l3b l2b l1b l0b trim_ls
