@@ -8,7 +8,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: deps sim test pytest layout layout-picture kitrules extracted wiring signoff core rc-sweep tc-crossings model-runs crossings stress startup-mismatch step-compare datasheet-runs datasheet-plots clean
+.PHONY: deps sim test pytest layout layout-picture kitrules extracted wiring signoff core rc-sweep tc-crossings model-runs crossings stress startup-mismatch trim-samples step-compare datasheet-runs datasheet-plots clean
 
 # the package's own dependencies; the kit, ngspice and signoff come with the machine
 deps:
@@ -90,6 +90,10 @@ model-runs: extracted
 # benches at crossings of the specification's ranges, with the saturation margin, recorded in runs/
 crossings:
 	$(PYTHON) scripts/crossings.py --out runs/crossings.md
+
+# the production trim on ten mismatch samples at tt and slow_cold and at the passives crossings, recorded in runs/
+trim-samples: extracted
+	$(PYTHON) scripts/trim_samples.py --out runs/trim_samples.md
 
 # long transients at their committed maximum step and at coarser ones, recorded in runs/
 step-compare: extracted

@@ -28,20 +28,31 @@ save v(vref) v(xdut.vbg) v(xdut.vcore) i(vthermo)
 .include benches/op_check.inc
 
 
-* the sweep starts at the end of the range nearer the corner's own temperature, because a first step of
-* more than 100 C from the operating point can fail to converge
+* the sweep starts at the corner's own temperature, because an operating point solved afresh far from the
+* guesses of the settling transient can fail to converge; a corner inside the range is swept in two legs outward
 let corner_c = 27 + (1/(1000*abs(i(vthermo))) - 1)/0.01
-if corner_c > 50
-  dc temp 85 -20 -5
-else
-  dc temp -20 85 5
-end
 set wr_singlescale
 set wr_vecnames
-wrdata tc_sweep.txt v(vref)
-
-meas dc vbg_27c find v(xdut.vbg) at=27
-meas dc vcore_27c find v(xdut.vcore) at=27
+if corner_c > 50
+  dc temp 85 -20 -5
+  wrdata tc_sweep.txt v(vref)
+  meas dc vbg_27c find v(xdut.vbg) at=27
+  meas dc vcore_27c find v(xdut.vcore) at=27
+else
+  if corner_c < 0
+    dc temp -20 85 5
+    wrdata tc_sweep.txt v(vref)
+    meas dc vbg_27c find v(xdut.vbg) at=27
+    meas dc vcore_27c find v(xdut.vcore) at=27
+  else
+    dc temp 25 85 5
+    wrdata tc_sweep_hot.txt v(vref)
+    meas dc vbg_27c find v(xdut.vbg) at=27
+    meas dc vcore_27c find v(xdut.vcore) at=27
+    dc temp 25 -20 -5
+    wrdata tc_sweep_cold.txt v(vref)
+  end
+end
 .endc
 
 .end

@@ -16,13 +16,13 @@ cload vref 0 100p
 .control
 * settled by a transient from power-up, because the bench's corner and temperature have no nodeset of their own
 option method=gear
-save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.xcore.e) v(xdut.xcore.e2) v(xdut.e3)
+save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e) v(xdut.xcore.e2) v(xdut.e3)
 .include benches/klu.inc
 tran 10n 150u 0 10n
 meas tran vref_v avg v(vref) from=140u to=150u
 echo vref_settled_v = $&vref_v
 if abs(vref_v/target_v - 1) < 0.02
-  let vce_q1 = v(xdut.c1) - v(xdut.xcore.e)
+  let vce_q1 = v(xdut.c1) - v(xdut.e)
   let vce_q2 = v(xdut.c2) - v(xdut.xcore.e2)
   let vce_q3 = v(xdut.c3) - v(xdut.e3)
   meas tran vce_q1_v avg vce_q1 from=140u to=150u

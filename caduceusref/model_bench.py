@@ -314,16 +314,34 @@ def bias_blocks(context, core, units, strings, level):
 
 
 def rooted(path):
-    """The lines of a bench include, its own includes named from the repository, since the deck runs in the run
-    folder."""
-    return [f".include {blocks.ROOT}/{line.split(None, 1)[1]}" if line.lower().startswith(".include benches/") else line
-            for line in path.read_text().splitlines()]
+    """The lines of a bench include, its own includes named in full, since the deck runs in the run folder.
+
+    A relative include names a file beside the including one, or one from the repository's root."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            beside = path.parent / words[1]
+            line = f".include {beside if beside.is_file() else blocks.ROOT / words[1]}"
+        lines.append(line)
+    return lines
 
 
 def whole_circuit(context):
-    """VREF of the whole circuit on the 1.024 V range, -20 C to 85 C, from its settled operating point."""
+    """VREF of the whole circuit on the 1.024 V range, -20 C to 85 C, from its settled operating point.
+
+    The sweep leaves the corner's own temperature, in two legs from a corner inside the range, because an operating
+    point solved afresh far from the settling transient's guesses can fail to converge."""
     root = blocks.ROOT
-    sweep = "dc temp 85 -20 -1" if context.temp > 50 else SWEEP
+    if context.temp > 50:
+        legs = [("whole.txt", "dc temp 85 -20 -1")]
+    elif context.temp < 0:
+        legs = [("whole.txt", SWEEP)]
+    else:
+        legs = [("whole_cold.txt", "dc temp 27 -20 -1"), ("whole_hot.txt", "dc temp 27 85 1")]
+    sweeps = []
+    for name, sweep in legs:
+        sweeps += [sweep, f"wrdata {name} v(vref)"]
     lines = [
         "vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})",
         "rsupply vdd_src vdd 1",
@@ -337,13 +355,17 @@ def whole_circuit(context):
         *rooted(root / "benches" / "settle_control.inc"),
         "save v(vref)",
         f".include {root}/benches/op_check.inc",
-        sweep,
         "set wr_singlescale", "set wr_vecnames",
-        "wrdata whole.txt v(vref)",
+        *sweeps,
         ".endc",
     ]
     blocks.run_deck(context, "whole", "model bench: the whole circuit on transistors", "\n".join(lines), top_level=True)
-    return sweep_table(context.folder / "whole.txt", 1)[:, 0]
+    if len(legs) == 1:
+        return sweep_table(context.folder / "whole.txt", 1)[:, 0]
+    temperature, vref = tc.join_legs([tc.read_sweep(context.folder / name) for name, _ in legs])
+    if temperature.size != TEMPERATURES_C.size or np.max(np.abs(temperature - TEMPERATURES_C)) > 1e-6:
+        raise SpiceDataError("the whole circuit's sweep is not -20 C to 85 C in steps of 1 C")
+    return vref
 
 
 def parameters(core, units, strings, bias, level):

@@ -444,8 +444,13 @@ def core_deck(whole, currents):
         f"itrim 0 e dc {currents['trim']:.10g}",
         "* the amplifier's place taken by an ideal loop, which moves VCORE until IC2 is r IC1",
         f"bloop vcore 0 v = {volts(whole, 'vcore')} + {CORE_LOOP_V_PER_A:g} * ({ratio:.12g} * i(vc1) - i(vc2))",
+        "* the level string carries the tap's current between VTAP_HI and VTAP_LO, as in the whole circuit; its noise",
+        "* does not reach VCORE, which the ideal loop holds",
+        "vsupply vdd 0 dc {vdd}",
+        *level_pins(whole),
         "xcore vcore vbg vtap_hi vtap_lo c1 c2 c3 e3 e 0 bgr_core",
-        *nodesets(whole, ["xcore"], ["vbg", "vtap_hi", "vtap_lo", "e3", "e"]),
+        "xlevel vdd 0 vtap_hi vtap_lo vtap vtrim " + " ".join(LEVEL_PINS) + " trim_level",
+        *nodesets(whole, ["xcore", "xlevel"], ["vbg", "vtap_hi", "vtap_lo", "vtap", "vtrim", "e3", "e"]),
         *noise_lines(BLOCK_OP.format("core"), ("v(vcore)", "vc1", BLOCK_NOISE.format("core"))),
     ])
 

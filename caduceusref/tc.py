@@ -15,6 +15,8 @@ from caduceusref import spiceio
 from caduceusref.spiceio import SpiceDataError
 
 FILE_NAME = "tc_sweep.txt"
+# a sweep from a corner inside the range runs in two legs outward from it, each written to its own file
+LEG_NAMES = ("tc_sweep_cold.txt", "tc_sweep_hot.txt")
 SCALE = "temp-sweep"
 COLD_C = -20.0
 HOT_C = 85.0
@@ -77,8 +79,36 @@ def read_sweep(path):
     return data[:, 0], data[:, 1]
 
 
+def join_legs(legs, tolerance_v=1e-6):
+    """Sweeps that leave one temperature in opposite directions, as one rising sweep.
+
+    The temperature that both legs start from is kept once, and both legs must agree there.
+    """
+    temperature = np.concatenate([np.asarray(t, dtype=float) for t, _ in legs])
+    vref = np.concatenate([np.asarray(v, dtype=float) for _, v in legs])
+    order = np.argsort(temperature, kind="stable")
+    temperature, vref = temperature[order], vref[order]
+    repeated = np.flatnonzero(np.abs(np.diff(temperature)) < EDGE_TOLERANCE_C)
+    for index in repeated:
+        if abs(vref[index] - vref[index + 1]) > tolerance_v:
+            raise SpiceDataError(f"the legs disagree at {temperature[index]:g} C by {abs(vref[index] - vref[index + 1]):g} V")
+    keep = np.ones(temperature.size, dtype=bool)
+    keep[repeated + 1] = False
+    return temperature[keep], vref[keep]
+
+
+def read_legs(folder):
+    paths = [folder / name for name in LEG_NAMES]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise SpiceDataError(f"{folder}: neither {FILE_NAME} nor both legs ({', '.join(missing)} missing)")
+    return join_legs([read_sweep(path) for path in paths])
+
+
 def main(arguments):
-    result = box_tc(*read_sweep(spiceio.input_path(arguments, FILE_NAME)))
+    path = spiceio.input_path(arguments, FILE_NAME)
+    sweep = read_sweep(path) if path.is_file() else read_legs(path.parent)
+    result = box_tc(*sweep)
     print(f"tc_ppm = {result.tc_ppm:.9g}")
     print(f"vref_27c_v = {result.vref_27c_v:.9g}")
     print(f"t_vmax_c = {result.t_vmax_c:.9g}")

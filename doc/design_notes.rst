@@ -129,6 +129,18 @@ Trim
 The level trim's gates lifted every tap when hot
    With 2 um PMOS devices in the transmission gates, the off devices, gates at VDD, leaked about 4 pA each into the tree at ff, 3.6 V and 85 C, and the tree's leakage flowed into the string and raised every tap, VTAP with it, by 60 uV. The first block bench compared VTRIM with the tap that equal segments between the string's ends would give, which hides a shift common to every tap, so it read 1.3 uV. The bench now takes the ideal tap from the currents of the outer strings, and the PMOS devices are 0.3 um wide, because at 1.03 V the NMOS device carries the tap at every corner. The error is now 9.0 uV at that corner.
 
+The slope DAC's units shared one mismatch draw
+   The first cut wrote the DAC's parallel units as one device with ``m=8``, ``m=4`` and ``m=2``. The kit draws one mismatch sample for all the copies of such a device, so a mismatch run would have moved a whole bit by one unit's sigma. Every unit is now its own instance.
+
+The reset code was lost while the supply ramped
+   vddd_ok first drew its pull-up current from VBP, the core's bias copy. Until the core ran, the pull-up was off, FORCE stayed low, and the latches of the shifters powered up by chance (slope bit 5 came up set at 3 us in the block bench). With VDDD absent, the whole circuit then stopped on a time step in the core at 3.4 us. The pull-up is now a stack of five long PMOS devices with their gates on VSS, and 0.3 pF from VDD to the detector node lifts it with the supply, so FORCE follows the supply from about 1 V and the shifters hold the reset code through the ramp (benches/blocks/trim_ls.sp).
+
+The whole circuit's operating point failed with the slope DAC
+   The operating-point guesses that the settling transient hands on did not cover the DAC's inner nets, and the operating point fell to the zero-current state (VREF near 0 V) although the transient itself settled at 1.0239 V. The guesses are now written by scripts/gen_settle.py for every inner net of every leaf but the core, R_Z and the level trim's string. Which nets carry a guess matters: with guesses on VCORE and VSENSE as well, the operating point failed again at tt, so those two are left to the solver.
+
+A temperature sweep that starts far from the guesses
+   With the trim in place, the tc bench's sweep at tt, which started at -20 C, solved its first point afresh from the guesses of 27 C and did not converge in ten minutes. The tc bench and the model's whole-circuit sweep now leave the corner's own temperature, in two legs from a corner inside the range, and caduceusref.tc joins the legs.
+
 Model
 -----
 

@@ -264,3 +264,89 @@ The drawn core, its extraction, the model code and the records were read, and ca
      - The startup bench prints the peak above the settled value for each start, at every corner and range, and the datasheet gives it.
      - startup bench (figure printed, no limit in the specification)
      - closed: on the 1.024 V range the start peaks 21 % to 33 % above its final value, 33.3 % at tt, and 3.0 % to 4.0 % on the 2.048 V range; a restart peaks at 1.1 % or less (startup bench, runs/signoff_run.md)
+
+Review of the trim and logic plan
+---------------------------------
+
+The plan's sections on the trim and on the trim register were reviewed before design, with the built netlists and the records, after a run of the built core with an ideal PTAT trim source had shown that a slope trim alone leaves up to 10 ppm/C from a one-temperature trim. The findings below carry the same columns as the tables above. The trim register's logic is not built yet, so the findings on it are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - With VDD up and VDDD at 0 V nothing sets a static level shifter. A slope MSB with both outputs high would send its 1.28 uA to neither node e nor the dump and drop VREF by about 28 mV, a mid-rail output would draw crowbar current, and a level pair with both devices on would short two taps. A skewed latch covers power-up only, not VDDD removed from a trimmed part.
+     - high
+     - vddd_ok, a detector on VDD, holds FORCE high while VDDD is below about 0.6 V, and FORCE pulls one side of every latch in trim_ls to its reset value (slope 1000000, level 100000). Its pull-up needs no bias from the core, and a capacitor from VDD lifts its node with the supply, so FORCE holds the reset code from about 1 V of the supply ramp (design notes).
+     - rows vddd_off_shifters, vddd_off_vref and vddd_off_supply (benches/trim_off.sp: VDDD absent through start-up, a code that flips every shifter, then VDDD removed) at the three corners; benches/blocks/trim_ls.sp at the three corners
+     - see runs/signoff_run.md; block bench: every shifter at its reset value with VDDD absent and after removal, FORCE released at 0.65 V to 0.80 V of VDDD, 41 nA to 66 nA with VDDD on and under 2 nA without
+   * - T2
+     - The one-temperature figure of 12 ppm/C holds at the corners but not for the population: a part whose zero-tilt output V0 sits 2 sigma low at slow_cold trims to 13 ppm/C, and samples at tt alone would not show it.
+     - medium
+     - The one-temperature row is 18 ppm/C, the samples run at slow_cold as well as tt, and the model gives the trimmed population corner by corner.
+     - row trim_one_temp_tc; ``make trim-samples`` (runs/trim_samples.md); the model's population (``scripts/model_run.py --population``)
+     - row met at the three corners in runs/signoff_run.md; the samples and the population are listed in signoff/pending where not yet made
+   * - T3
+     - A trim search at two temperatures with two sweeps costs about 90 s a case, so three corners and ten samples add about 19 CPU-minutes, and a whole-circuit code sweep for monotonicity 10 minutes a corner.
+     - medium
+     - CI runs the trim bench at the three corners only; the samples and crossings are a make target; monotonicity is checked on the DAC and the level string alone, every code, about 40 s a corner.
+     - CPU time of CI in runs/signoff_run.md; rows slope_monotonic, slope_step, level_monotonic
+     - the trim bench took 158 s at tt (scratch run of the bench); CI time in runs/signoff_run.md
+   * - T4
+     - Recentred for a mid-scale current, each per cent of IE2 moves VREF less, so 7 bits at 0.25 % of the leg reach only +15.75 % of a needed +-16.1 %; whole units of R2 force the mid current, and one unit of R2 moves the untrimmed tilt by about 9 ppm/C.
+     - medium
+     - R2 is 35 units and RC 16 (RC now even for the drawn string, R2 odd with its extra unit on one side), and the mid code sends 0.171 of a leg's current into node e, so the mid code is the untrimmed design; the range and step are stated at VREF.
+     - rows slope_range_low, slope_range_high, slope_step and every locked row at the mid code
+     - slope range -30.6 mV to +30.2 mV and largest step 0.487 mV at tt on the DAC alone (trim_slope_dac); untrimmed tc 6.7 ppm/C at tt (tc bench, scratch run)
+   * - T5
+     - A level range of at least +-8 mV with 6 bits and a step of at most 0.25 mV is impossible, because 32 steps down and 31 up give -8 mV and +7.75 mV.
+     - low
+     - The range is at least -8 mV to +7.75 mV. That range and a step of at most 0.25 mV can only both hold where VREF is exactly 1.024 V, because the level step is a fixed share of VREF, so the string is sized for the range with a step of 0.2553 mV, and the step's 2 % excess over 0.25 mV is listed in signoff/pending.
+     - rows level_range_low, level_range_high, level_monotonic on the string alone, and trim_level_low, trim_level_high on the whole circuit
+     - range -8.17 mV to +7.92 mV on the string alone at tt, -8.15 mV to +7.90 mV on the whole circuit at tt (trim bench, scratch run); step listed in signoff/pending
+
+Review of the redrawn core
+--------------------------
+
+The redrawn core and its sign-off were reviewed by running CI in a clean clone, the whole reference with the core extracted with resistance at tt and fast_hot, a set of transients that no bench ran, and the start-up bench at three time steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 18 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - CI took 31 minutes on 8 cores and about 177 CPU-minutes before any trim bench. The start-up bench's 10 ns step made each run about 342 s where 100 ns gave the same figures in 50 s, and bufpm and bufz settled the same 36 points twice.
+     - high
+     - Each long transient keeps the coarsest step that holds its figures within 0.5 us and 0.5 % of the finest (runs/transient_steps.md), the buffer's phase margin and output impedance come from one deck a point (bufpm), and the settling transient of the operating-point benches runs at the step that the same record chose.
+     - ``make step-compare`` (runs/transient_steps.md); CI's wall and CPU time in runs/signoff_run.md
+     - see runs/transient_steps.md and runs/signoff_run.md
+   * - V2
+     - runs/crossings.md and runs/startup_mismatch.md were made before the redraw and the Schmitt input of RANGE, so no record shows the crossings or start-up under mismatch of the circuit that is signed off.
+     - medium
+     - Both are to be made again on the trimmed circuit at its mid codes with the core extracted.
+     - ``make crossings``, ``make startup-mismatch``
+     - open, listed in signoff/pending
+   * - V3
+     - The KLU switch stood in six decks and the stress generator.
+     - low
+     - One include, benches/klu.inc, which the transient decks, the settling include and the stress generator share; noise decks leave it out.
+     - every transient bench
+     - closed
+   * - V4
+     - ``make sim`` on a fresh clone printed nothing for 20.7 minutes and headed its table "transistors, schematic" although the core in it is the extraction.
+     - low
+     - Each bench's rows are printed as it finishes, with its place in the list, under a heading that says the core is extracted with capacitance and the other leaves are transistor schematics, at the mid trim code.
+     - ``make sim``
+     - closed

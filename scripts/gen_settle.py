@@ -13,7 +13,7 @@ import stress  # noqa: E402
 
 TOP = "caduceusref"
 # instances whose inner nets the solver finds from their neighbours
-LEFT_TO_SOLVER = {"xcore", "xrz", "xlevel"}
+LEFT_TO_SOLVER = {"xcore", "xrz"}
 TOP_NETS_LEFT = {"vcore", "vsense"}
 SETTLE = "tran 20n 100u 99u 20n uic"
 

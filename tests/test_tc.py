@@ -149,4 +149,33 @@ def test_entry_point_fails_plainly_on_a_missing_file(tmp_path):
     done = run_module(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
-    assert "tc_sweep.txt: no such file" in done.stderr
+    assert "neither tc_sweep.txt nor both legs" in done.stderr
+
+
+def test_two_legs_from_inside_the_range_join_into_one_rising_sweep():
+    cold = np.arange(25.0, -20.0 - 1e-9, -5.0)
+    hot = np.arange(25.0, 85.0 + 1e-9, 5.0)
+
+    def line(temperature):
+        return 1.024 * (1 + 20e-6 * (temperature - 27.0))
+
+    legs = [(cold, line(cold)), (hot, line(hot))]
+    for order in (legs, legs[::-1]):
+        temperature, vref = tc.join_legs(order)
+        assert np.all(np.diff(temperature) > 0)
+        assert temperature[0] == -20.0 and temperature[-1] == 85.0
+        assert np.count_nonzero(temperature == 25.0) == 1
+        assert tc.box_tc(temperature, vref).tc_ppm == pytest.approx(20.0, rel=1e-3)
+
+
+def test_legs_that_disagree_at_their_shared_start_fail():
+    cold = np.arange(25.0, -20.0 - 1e-9, -5.0)
+    hot = np.arange(25.0, 85.0 + 1e-9, 5.0)
+    with pytest.raises(SpiceDataError):
+        tc.join_legs([(cold, np.full(cold.size, 1.024)), (hot, np.full(hot.size, 1.025))])
+
+
+def test_a_missing_leg_fails(tmp_path):
+    (tmp_path / "tc_sweep_hot.txt").write_text("temp-sweep v(vref)\n25 1.024\n85 1.024\n")
+    with pytest.raises(SpiceDataError):
+        tc.read_legs(tmp_path)
