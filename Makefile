@@ -1,7 +1,7 @@
 # caduceusref: circuits, benches and the measurement package
 
 CONFIG := signoff/caduceusref.toml
-BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce range_mid
+BENCHES := vref tc mismatch noise psrr startup bufpm corepm idd vce range_mid trim_slope_dac trim_level_string trim_off trim model
 PYTHON ?= python3
 
 # pipefail, so that a sign-off verdict is not lost in the pipe through tee

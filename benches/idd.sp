@@ -18,7 +18,8 @@ cload vref 0 100p
 option method=gear
 save i(vsupply) v(vref)
 .include benches/klu.inc
-tran 10n 220u 0 10n
+* the coarsest step whose figures match those of a 10 ns step (runs/transient_steps.md)
+tran 200n 220u 0 200n
 meas tran idd_a avg i(vsupply) from=200u to=220u
 meas tran vref_v avg v(vref) from=200u to=220u
 let idd = -idd_a*1e6

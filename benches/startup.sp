@@ -27,7 +27,8 @@ shold vcore 0 hold 0 hold_switch
 option method=gear
 save v(vref) i(vstart)
 .include benches/klu.inc
-tran 10n 680u 0 10n
+* the coarsest step whose figures match those of a 10 ns step (runs/transient_steps.md)
+tran 200n 680u 0 200n
 
 * each start is judged against its value about 400 us after it began, well past the 200 us limit
 meas tran first_final_v find v(vref) at=399u

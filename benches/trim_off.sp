@@ -7,12 +7,12 @@ vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 rrange range 0 1k
 
-* vddd absent until 100 us, on until 300 us, then removed
-vvddd vddd_src 0 pwl(0 0 100u 0 110u {vddd} 300u {vddd} 310u 0)
+* vddd absent until 60 us, on until 190 us, then removed
+vvddd vddd_src 0 pwl(0 0 60u 0 70u {vddd} 190u {vddd} 200u 0)
 rvddd vddd_src vddd 10
 
-* code pins follow vddd: the mid code until 200 us, then slope 0111111 and level 011111, so that every shifter flips
-vnew new 0 pwl(0 0 200u 0 201u 1)
+* code pins follow vddd: the mid code until 130 us, then slope 0111111 and level 011111, so that every shifter flips
+vnew new 0 pwl(0 0 130u 0 131u 1)
 bslope6 slope6_src 0 v=v(vddd)*(1-v(new))
 bslope_low slope_low_src 0 v=v(vddd)*v(new)
 blevel5 level5_src 0 v=v(vddd)*(1-v(new))
@@ -43,27 +43,27 @@ save v(vref) i(vsupply) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v
 + v(xdut.l5) v(xdut.l4) v(xdut.l3) v(xdut.l2) v(xdut.l1) v(xdut.l0)
 + v(xdut.l5b) v(xdut.l4b) v(xdut.l3b) v(xdut.l2b) v(xdut.l1b) v(xdut.l0b)
 * Sparse rather than KLU, because KLU stopped on a time step in Q1 when the code's latches switched
-tran 200n 400u 0 200n
+tran 200n 260u 0 200n
 
 * vref and supply current without vddd, at the mid code, at the new code and after vddd is removed
-meas tran vref_absent avg v(vref) from=80u to=100u
-meas tran vref_mid avg v(vref) from=180u to=200u
-meas tran vref_code avg v(vref) from=280u to=300u
-meas tran vref_removed avg v(vref) from=380u to=400u
-meas tran idd_absent avg i(vsupply) from=80u to=100u
-meas tran idd_mid avg i(vsupply) from=180u to=200u
-meas tran idd_removed avg i(vsupply) from=380u to=400u
+meas tran vref_absent avg v(vref) from=45u to=60u
+meas tran vref_mid avg v(vref) from=115u to=130u
+meas tran vref_code avg v(vref) from=175u to=190u
+meas tran vref_removed avg v(vref) from=245u to=260u
+meas tran idd_absent avg i(vsupply) from=45u to=60u
+meas tran idd_mid avg i(vsupply) from=115u to=130u
+meas tran idd_removed avg i(vsupply) from=245u to=260u
 
 * every shifter against its reset rail without vddd: s6, l5 and the other bits' complements high
 let rail_error = 0
 foreach node s6 l5 s5b s4b s3b s2b s1b s0b l4b l3b l2b l1b l0b
-  meas tran high_absent find v(xdut.$node) at=90u
-  meas tran high_removed find v(xdut.$node) at=390u
+  meas tran high_absent find v(xdut.$node) at=55u
+  meas tran high_removed find v(xdut.$node) at=255u
   let rail_error = max(rail_error, max(abs(high_absent - vdd_v), abs(high_removed - vdd_v)))
 end
 foreach node s6b l5b s5 s4 s3 s2 s1 s0 l4 l3 l2 l1 l0
-  meas tran low_absent find v(xdut.$node) at=90u
-  meas tran low_removed find v(xdut.$node) at=390u
+  meas tran low_absent find v(xdut.$node) at=55u
+  meas tran low_removed find v(xdut.$node) at=255u
   let rail_error = max(rail_error, max(abs(low_absent), abs(low_removed)))
 end
 echo shifter_rail_error_v = $&rail_error

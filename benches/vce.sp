@@ -18,7 +18,8 @@ cload vref 0 100p
 option method=gear
 save v(vref) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e) v(xdut.xcore.e2) v(xdut.e3)
 .include benches/klu.inc
-tran 10n 150u 0 10n
+* the coarsest step whose figures match those of a 10 ns step (runs/transient_steps.md)
+tran 200n 150u 0 200n
 meas tran vref_v avg v(vref) from=140u to=150u
 echo vref_settled_v = $&vref_v
 if abs(vref_v/target_v - 1) < 0.02

@@ -555,10 +555,27 @@ POPULATION_COLUMNS = ("error_mean_mv", "error_sigma_mv", "error_3sigma_mv", "tc_
                       "tc_3sigma_ppm")
 
 
+def noise_record(context, points, bias):
+    """The noise composed from block .noise runs at the corner's own temperature, where the whole circuit and the
+    blocks run, with its tables written beside the run."""
+    corner = temperature_index(context.temp)
+    gains = {0: points[corner].buffer_gain, 1: bias.buffer_gain_2v048[corner]}
+    spectrum = noise_model.noise_spectrum(context, points[corner], gains, bias.ratio_per_d2_volt[corner])
+    spiceio.write_table(context.folder / "model_noise.txt", ["frequency", "density_model", "density_model_2v048"],
+                        [spectrum.frequency] + [spectrum.ranges[r].density for r in noise_model.RANGES])
+    spiceio.write_table(context.folder / "transistor_noise.txt",
+                        ["frequency", "density_transistors", "density_transistors_2v048"],
+                        [spectrum.frequency] + [spectrum.ranges[r].transistor_density for r in noise_model.RANGES])
+    (context.folder / "model_noise_blocks.md").write_text(noise_model.block_table(spectrum) + "\n")
+    return spectrum
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--population", type=int, metavar="COUNT", help="draw and trim COUNT parts instead")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--noise", action="store_true",
+                        help="also compose the noise spectrum from block .noise runs, for the record of make model-runs")
     arguments = parser.parse_args(arguments)
     context = blocks.context_from_environment()
     if arguments.population:
@@ -585,16 +602,7 @@ def main(arguments=None):
         for name, value in vars(solutions[nominal]).items():
             terms_file.write(f"{name} = {value:.9g}\n")
 
-    # the noise at the corner's own temperature, where the whole circuit and the blocks run
-    corner = temperature_index(context.temp)
-    gains = {0: points[corner].buffer_gain, 1: bias.buffer_gain_2v048[corner]}
-    spectrum = noise_model.noise_spectrum(context, points[corner], gains, bias.ratio_per_d2_volt[corner])
-    spiceio.write_table(context.folder / "model_noise.txt", ["frequency", "density_model", "density_model_2v048"],
-                        [spectrum.frequency] + [spectrum.ranges[r].density for r in noise_model.RANGES])
-    spiceio.write_table(context.folder / "transistor_noise.txt",
-                        ["frequency", "density_transistors", "density_transistors_2v048"],
-                        [spectrum.frequency] + [spectrum.ranges[r].transistor_density for r in noise_model.RANGES])
-    (context.folder / "model_noise_blocks.md").write_text(noise_model.block_table(spectrum) + "\n")
+    spectrum = noise_record(context, points, bias) if arguments.noise else None
 
     budget = mismatch_budget(points[nominal], bias, nominal)
     (context.folder / "model_budget.md").write_text(mismatch.table(budget) + "\n")
@@ -608,13 +616,14 @@ def main(arguments=None):
         print(f"{name} = {value:.9g}")
     print(f"model_sigma_mv = {budget.sigma_v * 1e3:.6g}")
     print(f"transistor_tc_ppm = {tc.box_tc(TEMPERATURES_C, transistors).tc_ppm:.6g}")
+    if spectrum is None:
+        return
     for range_pin, result in spectrum.ranges.items():
         suffix = "" if range_pin == 0 else "_2v048"
         print(f"model_noise_uv{suffix} = {result.rms_uv:.6g}")
         print(f"model_noise_pp_uv{suffix} = {result.peak_to_peak_uv:.6g}")
         print(f"transistor_noise_uv{suffix} = {result.transistor_rms_uv:.6g}")
         print(f"transistor_noise_pp_uv{suffix} = {result.transistor_peak_to_peak_uv:.6g}")
-
 
 if __name__ == "__main__":
     try:

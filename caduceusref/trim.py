@@ -24,8 +24,8 @@ HOT_C = 85.0
 # slope codes of the two readings at each temperature
 READ_SLOPE_CODES = (32, 96)
 
-# relative change of VREF a level code, 0.2535 mV at 1.024 V
-LEVEL_RATIO_STEP = 0.2535e-3 / TARGET_V
+# relative change of VREF a level code, 0.2553 mV at 1.024 V, one 307 ohm segment of the level string over the tap
+LEVEL_RATIO_STEP = 0.2553e-3 / TARGET_V
 
 
 class TrimError(Exception):

@@ -22,7 +22,7 @@ xrz vsense VSS curv_rz
 xbuffer VDD VSS vtrim VREF VREF RANGE vbp vgpc ref_buffer
 xslope VDD VSS vgp vgpc e s6 s5 s4 s3 s2 s1 s0 s6b s5b s4b s3b s2b s1b s0b trim_slope
 xlevel VDD VSS vtap_hi vtap_lo vtap vtrim l5 l4 l3 l2 l1 l0 l5b l4b l3b l2b l1b l0b trim_level
-xshift VDD VSS VDDD force SLOPE6 SLOPE5 SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0 LEVEL5 LEVEL4 LEVEL3 LEVEL2 LEVEL1 LEVEL0
+xshift VDD VSS VDDD force enable SLOPE6 SLOPE5 SLOPE4 SLOPE3 SLOPE2 SLOPE1 SLOPE0 LEVEL5 LEVEL4 LEVEL3 LEVEL2 LEVEL1 LEVEL0
 + s6 s5 s4 s3 s2 s1 s0 s6b s5b s4b s3b s2b s1b s0b l5 l4 l3 l2 l1 l0 l5b l4b l3b l2b l1b l0b trim_ls
-xvddd_ok VDD VSS VDDD force vddd_ok
+xvddd_ok VDD VSS VDDD force enable vddd_ok
 .ends caduceusref

@@ -141,6 +141,9 @@ The whole circuit's operating point failed with the slope DAC
 A temperature sweep that starts far from the guesses
    With the trim in place, the tc bench's sweep at tt, which started at -20 C, solved its first point afresh from the guesses of 27 C and did not converge in ten minutes. The tc bench and the model's whole-circuit sweep now leave the corner's own temperature, in two legs from a corner inside the range, and caduceusref.tc joins the legs.
 
+KLU stopped when the code's latches switched
+   The trim_off bench, which changes the code and removes VDDD during one transient, stopped on a time step in Q1 (timestep 2.5e-19 s) at the instant the shifters' latches flipped, at tt on the schematic as well as on the extraction, with KLU as the solver. Slowing FORCE's edge (its second inverter is now 20 um long) moved the failure from one event to the other, so it was not the edge. The same deck on Sparse ran through every event, so trim_off runs on Sparse and takes about five minutes a corner.
+
 Model
 -----
 

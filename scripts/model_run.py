@@ -46,7 +46,7 @@ def extracted_core():
     return EXTRACTED.read_text()
 
 
-def run_corner(corner, core_text, folder, options=()):
+def run_corner(corner, core_text, folder, options=("--noise",)):
     """The model bench at one corner with the given core; returns its figures, or stops on a failure."""
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
@@ -64,7 +64,7 @@ def run_corner(corner, core_text, folder, options=()):
     if done.returncode != 0:
         raise SystemExit(f"the model bench failed at {corner}:\n{done.stderr[-1500:]}")
     figures = {name: float(value) for name, value in FIGURE_LINE.findall(done.stdout)}
-    missing = [] if options else [name for name in FIGURES if name not in figures]
+    missing = [] if "--population" in options else [name for name in FIGURES if name not in figures]
     if missing:
         raise SystemExit(f"the model bench printed no {', '.join(missing)} at {corner}")
     return figures

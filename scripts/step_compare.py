@@ -68,6 +68,9 @@ def run(bench, corner, range_level):
     command = ["signoff", "sim", str((FOLDER / "steps.toml").relative_to(ROOT)), bench, "--corner", corner]
     if range_level is not None:
         command += ["--at", f"range={range_level}"]
+    if bench.startswith("settle_"):
+        # the host deck, the vref bench, also takes a load current
+        command += ["--at", "iload=0"]
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -82,6 +85,7 @@ def main():
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--append", action="store_true", help="add the rows to an existing record of the same form")
     arguments = parser.parse_args()
 
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -126,6 +130,11 @@ def main():
                 failed += 1
         place = "" if range_level is None else str(range_level)
         lines.append(f"| {case} | {corner} | {place} | {step} | {text} | {seconds:.0f} |")
+    if arguments.append:
+        rows = [line for line in lines if line.startswith("| ") and not line.startswith("| Bench")]
+        kept = [line for line in arguments.out.read_text().splitlines()
+                if not any(line.startswith(f"| {case} |") for case in cases)]
+        lines = kept + rows
     arguments.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if failed:

@@ -281,3 +281,13 @@ def test_dummy_with_base_on_emitter_is_held_to_bvcbo():
     assert found[("xdut.xcore.xqd_1", "vcb")] == pytest.approx(2.2)
     assert found[("xdut.xcore.xq1_1", "vce")] == pytest.approx(1.8)
     assert found[("xdut.xcore.xq1_1", "vcb")] == pytest.approx(1.2)
+
+
+def test_continued_port_lines_are_read_in_lower_case_like_the_first(tmp_path):
+    netlist = tmp_path / "leaf.spice"
+    netlist.write_text(".subckt leaf A B\n+ C D\nxm1 A C D D sg13_hv_nmos w=1u l=1u\n.ends leaf\n"
+                       ".subckt top P Q\n+ R S\nxleaf P Q\n+ R S leaf\n.ends top\n")
+    subcircuits = stress.read_subcircuits(netlist)
+    assert subcircuits["leaf"][0] == ["a", "b", "c", "d"]
+    devices = stress.flatten(subcircuits, "top", "xdut", ["p", "q", "r", "s"])
+    assert [device.nodes for device in devices] == [("p", "r", "s", "s")]
