@@ -15,8 +15,8 @@ from caduceusref.spiceio import SpiceDataError
 TEMPERATURES_C = np.arange(-20.0, 85.0 + 1e-9, 1.0)
 SWEEP = "dc temp -20 85 1"
 
-# unit currents, ten a decade, wide enough for every corner's collector and curvature currents
-UNIT_CURRENTS_A = 10.0 ** np.linspace(-7.7, -5.7, 21)
+# unit currents, ten a decade, wide enough for every corner's collector and curvature currents and the population's draws
+UNIT_CURRENTS_A = 10.0 ** np.linspace(-7.7, -5.5, 23)
 BASE_V = 1.0
 PRECISE = ".option reltol=1e-7 vntol=1e-10"
 PRECISE_UNITS = ".option reltol=1e-7 abstol=1e-15 vntol=1e-10"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of caduceusref was reviewed before any circuit was designed, and a second review of the same plan followed. The first cut of the circuit was then reviewed by running it off the three locked corners, inside the ranges that the specification allows. Each finding below is a failing case worked through the plan, with its severity, the change made, and the test or run that covers it. Figures in the status column come from the run that the column names. A finding whose run has not been made yet, or whose run misses the specification, is also listed in ``signoff/pending``. runs/crossings.md and runs/startup_mismatch.md were made before the redraw of the core (case D1) and the Schmitt input of RANGE (case H1) and have not been made again since, so the statuses that cite them hold for the circuit before both.
+The plan of caduceusref was reviewed before any circuit was designed, and a second review of the same plan followed. The first cut of the circuit was then reviewed by running it off the three locked corners, inside the ranges that the specification allows. Each finding below is a failing case worked through the plan, with its severity, the change made, and the test or run that covers it. Figures in the status column come from the run that the column names. A finding whose run has not been made yet, or whose run misses the specification, is also listed in ``signoff/pending``. runs/crossings.md and runs/startup_mismatch.md were made before the redraw of the core (case D1) and the Schmitt input of RANGE (case H1) and have not been made again since, so the statuses that cite them hold for the circuit before both. The statuses of the tables before the review of the trim plan cite the runs of the core before its recentring for the trim (R1, R2 and RC of 11, 38 and 18 units), and the rows that they name are judged again on the trimmed circuit in runs/signoff_run.md.
 
 First review
 ------------
