@@ -23,12 +23,12 @@ RUNS = [("signoff/caduceusref.toml", "tt", 10), ("signoff/caduceusref.toml", "sl
     for corner in ("tt_res_bcs_hbt_wcs", "tt_res_wcs_hbt_bcs", "ss_res_bcs_hbt_wcs", "ss_res_wcs_hbt_bcs")]
 
 
-def run(config, corner, samples, folder):
+def run(config, corner, samples, folder, run_them=True):
     """The figures of every sample of one corner, by the run folder that signoff gave the sample."""
     command = ["signoff", "sim", config, "trim", "--corner", corner, "-j", "1", "--out", str(folder)]
     if samples:
         command += ["--samples", str(samples)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True) if run_them else None
     found = {}
     for log in sorted((folder / "spec" / "trim").glob("*/command.log")):
         text = log.read_text()
@@ -36,8 +36,21 @@ def run(config, corner, samples, folder):
         for name in FIGURES:
             match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
             values[name] = float(match.group(1)) if match else None
+        if all(value is None for value in values.values()):
+            values["why"] = failure(log.parent)
         found[log.parent.name] = values
     return done, found
+
+
+def failure(folder):
+    """The first line of a failed run's logs that says why it stopped."""
+    for name in ("trim.log", "command.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                if re.search(r"timestep too small|error", line, re.IGNORECASE):
+                    return " ".join(line.split())[:160]
+    return "no figure and no error in its logs"
 
 
 def verdict(name, value):
@@ -53,12 +66,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--record-only", action="store_true", help="write the record from the run folders already made")
     arguments = parser.parse_args()
 
     def one(item):
         config, corner, samples = item
         folder = ROOT / "build" / "trim_samples" / corner
-        return item, run(config, corner, samples, folder)
+        return item, run(config, corner, samples, folder, not arguments.record_only)
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(one, RUNS))
@@ -71,9 +85,13 @@ def main():
              "| Corner | Sample | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 2) + "|"]
     for (config, corner, samples), (done, found) in results:
         if not found:
-            lines.append(f"| {corner} | all | run failed: {' '.join((done.stdout + done.stderr).split())[-300:]} |")
+            said = "" if done is None else " ".join((done.stdout + done.stderr).split())[-300:]
+            lines.append(f"| {corner} | all | run failed: {said} |")
             continue
         for where, values in found.items():
+            if "why" in values:
+                lines.append(f"| {corner} | {where} | run failed: {values['why']} |")
+                continue
             cells = []
             for name in FIGURES:
                 value = values[name]
