@@ -241,7 +241,7 @@ s0 must lie inside the slope range, or the part is refused. The trim writes the 
      - trimmed
      - read-back, within ±0.05 % of 1.024 V
 
-``make trim-samples`` runs the trim bench on ten fixed-seed mismatch samples at tt and at slow_cold and at the four passives crossings (runs/trim_samples.md, TBD). The benches read VREF at dc after each write, and the time that VREF takes to settle after a code change is not characterised.
+``make trim-samples`` runs the trim bench on ten fixed-seed mismatch samples at tt and at slow_cold and at the four passives crossings (runs/trim_samples.md, extracted). Of its 26 runs, 25 trimmed within every trim row: the one-temperature trim left at most 8.19 ppm/C at tt, 8.15 ppm/C at slow_cold and 14.95 ppm/C at the crossings, the two-temperature trim at most 1.40, 1.24 and 1.94 ppm/C, and VREF at 27 C was within 0.024 % of 1.024 V in both forms. One sample at slow_cold stopped on a time step in its settling transient and gave no figure. The benches read VREF at dc after each write, and the time that VREF takes to settle after a code change is not characterised.
 
 Budgets
 ~~~~~~~
@@ -910,6 +910,6 @@ Layout of the core, 441 um by 247 um, with the divider and tap string at the lef
 Limitations
 -----------
 
-The passives crossings, with resistors at one extreme and bipolars at the other, tilt the untrimmed curve in opposite directions, so no single untrimmed centring holds both under 40 ppm/C (runs/tc_crossings.md). The trim is the remedy. ``make trim-samples`` runs both procedures at the four passives crossings, and their trimmed figures are TBD (runs/trim_samples.md).
+The passives crossings, with resistors at one extreme and bipolars at the other, tilt the untrimmed curve in opposite directions, so no single untrimmed centring holds both under 40 ppm/C (runs/tc_crossings.md). The trim is the remedy. ``make trim-samples`` runs both procedures at the four passives crossings, where the two-temperature trim leaves 1.17 ppm/C to 1.94 ppm/C and the one-temperature trim 6.09 ppm/C to 14.95 ppm/C (runs/trim_samples.md, extracted).
 
 The rows of signoff/caduceusref.toml take the core extracted with capacitance only, and its other ten leaves are not drawn yet, so those rows see neither the core's wiring resistance nor any wiring of the other leaves. The trim's leaves carry estimated wire loads in their netlists instead. The core's wiring resistance moves the temperature coefficient by TBD (runs/signoff_bgr_core.md), and R2/R1, R2/RC and R2E/R1 by 0.029 % or less (runs/core_wiring.md). The extraction joins each bipolar group's 64 emitters at one point, the label of its net at the foot of its trunk, so it does not hold the array's emitter buses, which are drawn alike for Q1 and Q2. It also feeds the slope trim's current into e at that point, a line's length above the E port where the drawn current enters.

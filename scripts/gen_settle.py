@@ -15,7 +15,7 @@ TOP = "caduceusref"
 # instances whose inner nets the solver finds from their neighbours
 LEFT_TO_SOLVER = {"xcore", "xrz"}
 TOP_NETS_LEFT = {"vcore", "vsense"}
-SETTLE = "tran 200n 60u 59u 200n uic"
+SETTLE = "tran 200n 100u 99u 200n uic"
 
 
 def inner_nets(subcircuits, cell, path):

@@ -23,7 +23,7 @@ CASES = {
     "vce": ("benches/vce.sp", "tran {step} 150u 0 {step}", ["vce_max_v"], [("slow_cold", None)], ["10n", "100n", "200n"]),
     "range_mid": ("benches/range_mid.sp", "tran {step} 220u 0 {step}", ["idd_ua", "error_pct"], [("tt", None)],
                   ["10n", "100n", "200n"]),
-    "settle": ("benches/settle_control.inc", "tran {step} 60u 59u {step} uic", ["vref_op_v", "error_pct"],
+    "settle": ("benches/settle_control.inc", "tran {step} 100u 99u {step} uic", ["vref_op_v", "error_pct"],
                [("tt", 0), ("slow_cold", 1)], ["20n", "100n", "200n"]),
 }
 # the settling transient is judged through the vref bench, whose operating point it seeds
