@@ -734,16 +734,16 @@ The trim bench trims the part at each corner by both procedures and sweeps each 
      - 0.01
      - V
      - extracted, signoff (trim_off bench)
-   * - VREF against the mid code with VDDD on
-     - VDDD absent, and VDDD removed
+   * - VREF after VDDD is removed, against VDDD absent from power-up
+     - a code that flips every shifter written, then VDDD removed
      - TBD
      - TBD
      - TBD
      - 0.1
      - mV
      - extracted, signoff (trim_off bench)
-   * - Supply current rise against the mid code with VDDD on
-     - VDDD absent, and VDDD removed
+   * - Supply current rise after VDDD is removed, against VDDD absent from power-up
+     - a code that flips every shifter written, then VDDD removed
      - TBD
      - TBD
      - TBD

@@ -142,7 +142,10 @@ A temperature sweep that starts far from the guesses
    With the trim in place, the tc bench's sweep at tt, which started at -20 C, solved its first point afresh from the guesses of 27 C and did not converge in ten minutes. The tc bench and the model's whole-circuit sweep now leave the corner's own temperature, in two legs from a corner inside the range, and caduceusref.tc joins the legs.
 
 KLU stopped when the code's latches switched
-   The trim_off bench, which changes the code and removes VDDD during one transient, stopped on a time step in Q1 (timestep 2.5e-19 s) at the instant the shifters' latches flipped, at tt on the schematic as well as on the extraction, with KLU as the solver. Slowing FORCE's edge (its second inverter is now 20 um long) moved the failure from one event to the other, so it was not the edge. The same deck on Sparse ran through every event, so trim_off runs on Sparse and takes about five minutes a corner.
+   The trim_off bench, which changes the code and removes VDDD during one transient, stopped on a time step in Q1 (timestep 2.5e-19 s) at the instant the shifters' latches flipped, at tt on the schematic as well as on the extraction, with KLU as the solver. Slowing FORCE's edge (its second inverter is now 20 um long) moved the failure from one event to the other, so it was not the edge. The same deck on Sparse ran through the events at tt, but in a CI run it stopped the same way at tt and slow_cold when the code changed with VDDD present. trim_off therefore writes its non-mid code as VDDD comes up, so the latches switch only while FORCE releases them and again when VDDD goes, runs on Sparse, and takes its reference from the reset state with VDDD absent from power-up, which is the mid code.
+
+A shorter settling transient left the loads off
+   The settling transient was cut from 100 us to 60 us to save CI time, and the unloaded points gave the same operating point. The vref and bufpm decks turn their 0.5 mA load on at 60 us of that transient, so at the loaded points the guesses were those of an unloaded buffer, and 8 of 18 vref runs and 16 of 36 bufpm runs stalled in gmin stepping past the bench's time limit in a CI run. The transient is back to 100 us, at a 200 ns step, and those points converge again.
 
 Model
 -----

@@ -284,8 +284,8 @@ The plan's sections on the trim and on the trim register were reviewed before de
      - With VDD up and VDDD at 0 V nothing sets a static level shifter. A slope MSB with both outputs high would send its 1.28 uA to neither node e nor the dump and drop VREF by about 28 mV, a mid-rail output would draw crowbar current, and a level pair with both devices on would short two taps. A skewed latch covers power-up only, not VDDD removed from a trimmed part.
      - high
      - vddd_ok, a detector on VDD, holds FORCE high while VDDD is below about 0.6 V, and FORCE pulls one side of every latch in trim_ls to its reset value (slope 1000000, level 100000). Its pull-up needs no bias from the core, and a capacitor from VDD lifts its node with the supply, so FORCE holds the reset code from about 1 V of the supply ramp (design notes).
-     - rows vddd_off_shifters, vddd_off_vref and vddd_off_supply (benches/trim_off.sp: VDDD absent through start-up, a code that flips every shifter, then VDDD removed) at the three corners; benches/blocks/trim_ls.sp at the three corners
-     - see runs/signoff_run.md; block bench: every shifter at its reset value with VDDD absent and after removal, FORCE released at 0.65 V to 0.80 V of VDDD, 41 nA to 66 nA with VDDD on and under 2 nA without
+     - rows vddd_off_shifters, vddd_off_vref and vddd_off_supply (benches/trim_off.sp: VDDD absent through start-up, then VDDD applied with a code that flips every shifter, then VDDD removed) at the three corners; benches/blocks/trim_ls.sp at the three corners, with a code pin held high without VDDD
+     - trim_off at the three corners (scratch run of the bench): every shifter within 0.15 mV of its reset rail, VREF after removal within 8 uV of VREF with VDDD absent, no rise of the supply current; block bench: every shifter at its reset value with VDDD absent, after removal and with a pin held high, FORCE released at 0.66 V to 0.81 V of VDDD, 41 nA to 66 nA with VDDD on and under 2 nA without
    * - T2
      - The one-temperature figure of 12 ppm/C holds at the corners but not for the population: a part whose zero-tilt output V0 sits 2 sigma low at slow_cold trims to 13 ppm/C, and samples at tt alone would not show it.
      - medium

@@ -94,8 +94,8 @@ Every locked row is judged with the core drawn and extracted, and at the mid tri
 | Level code 0 against the mid code, at 1.024 V | -8 mV or lower | TBD | TBD | level string and tree alone (trim_level_string), runs/signoff_run.md |
 | Level code 63 against the mid code, at 1.024 V | +7.75 mV or higher | TBD | TBD | level string and tree alone (trim_level_string), runs/signoff_run.md |
 | Level shifters from their reset rail, VDDD absent and removed | 0.01 V | TBD | TBD | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
-| VREF against the mid code, VDDD absent and removed | 0.1 mV | TBD | TBD | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
-| Supply current rise, VDDD absent and removed | 0.5 uA | TBD | TBD | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
+| VREF after VDDD is removed, against VDDD absent from power-up | 0.1 mV | TBD | TBD | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
+| Supply current rise after VDDD is removed, against VDDD absent | 0.5 uA | TBD | TBD | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
 
 Rows marked own are the project's, each kept after a failure that it guards against. The trim's rows are the project's too, and signoff/caduceusref.toml gives the reason for each. signoff labels the rows of signoff/caduceusref.toml "on the schematic", because ten of its eleven leaves are not drawn yet, and bgr_core in them is the extraction. The planted layout fault tests/faults/dummy_collectors_on_vss.patch must be caught by LVS in signoff/bgr_core.toml. The planted circuit faults tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch must be caught by the vref_typical row, and tests/faults/slope_bit_miscounted.patch, which writes bit 5 of the slope DAC with three units, by the slope_step row. The verdicts of both configurations, and whether each planted fault is caught, are TBD.
 
