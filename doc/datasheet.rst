@@ -3,7 +3,7 @@ caduceusref datasheet
 
 caduceusref is a buffered, curvature-corrected Brokaw bandgap voltage reference on IHP SG13G2. It gives 1.024 V, or 2.048 V with the RANGE pin high, to the ADC of a wearable EEG and ECG acquisition chip, where low-frequency noise and drift matter most. The core runs two npn13G2 groups of 64 units at a 1:8 emitter ratio with cascoded PMOS collector loads, and a third group of 64 units, biased at a temperature-independent current, cancels the T ln T bow of the base-emitter voltage. A class-AB buffer drives up to 100 pF and 0.5 mA either way. VREF and its temperature coefficient are trimmed at production test by a 7-bit slope code and a 6-bit level code, which arrive at the levels of the logic supply VDDD. The mid codes, which are also the reset code, leave the reference untrimmed.
 
-Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. A figure of the sign-off runs is TBD until their records are written again for the recentred core and the trim. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
+A figure of this change's sign-off run that was not written to a record in the session that made the change reads n.r. (not recorded): CI's `signoff run` prints it, and runs/signoff_run.md still holds the run of the circuit before the recentring and the trim. Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. A figure of the sign-off runs is not recorded until their records are written again for the recentred core and the trim. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
 
 Block diagram
 -------------
@@ -37,7 +37,7 @@ The error amplifier bgr_amp senses the collector current balance at d2 and drive
 
 The slope trim, trim_slope, mirrors seven binary-weighted currents from the core mirror's gate VGP, with cascodes on VGPC, so each is a fixed share of the core current and is proportional to absolute temperature. A PMOS pair steers each bit's current into node e of the core or into a dump to VSS. The current into e flows in R2 and adds a PTAT voltage to VBG, which moves VREF and its slope against temperature together. The level trim, trim_level, is a string of 63 equal rppd segments of 307 ohm between VTAP_HI and VTAP_LO. VTAP is tap 32 whatever the code, so the level code leaves the curvature current alone, and a six-level tree of transmission gates picks VTRIM for the buffer's input. The 13 static level shifters of trim_ls take the code from VDDD levels to VDD, and vddd_ok holds every shifter at the reset code while VDDD is absent.
 
-RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). The range_mid rows hold RANGE at half the supply from power-up and judge VREF against the VREF rows' error band and the supply current against its limit. Their figures are TBD (runs/signoff_run.md).
+RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). The range_mid rows hold RANGE at half the supply from power-up and judge VREF against the VREF rows' error band and the supply current against its limit. Their figures are not recorded (runs/signoff_run.md).
 
 Pins
 ----
@@ -284,41 +284,41 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - Source, run
    * - VREF, 1.024 V range
      - no load
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      -
      - V
      - extracted, signoff
    * - VREF error
      - both ranges, no load and 0.5 mA either way
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - ±2 (±0.5 at tt)
      - %
      - extracted, signoff
    * - VREF change with load
      - 0.5 mA sourced, then sunk, tt
-     - TBD
+     - n.r.
      -
-     - TBD
+     - n.r.
      -
      - mV
      - extracted, signoff (vref rows)
    * - Temperature coefficient, box method, -20 C to 85 C
      - three corners
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 40
      - ppm/C
      - extracted, signoff
    * - Temperature coefficient with the core's wiring resistance
      - core extracted with resistance and capacitance
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 40
      - ppm/C
      - extracted with resistance, core
@@ -349,7 +349,7 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
    * - Standard deviation of VREF at 27 C
      - 40 mismatch samples, tt
      -
-     - TBD
+     - n.r.
      -
      - 6
      - mV
@@ -364,17 +364,17 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - model, model
    * - Output noise, 1 Hz to 1 kHz
      - .noise
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 20
      - uVrms
      - extracted, signoff
    * - Output noise, 1 Hz to 1 kHz, 2.048 V range
      - .noise (stretch row)
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 30
      - uVrms
      - extracted, signoff
@@ -388,17 +388,17 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - model composed from block .noise runs, model
    * - Supply rejection at 1 kHz
      - 1.024 V range
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 45
      - dB
      - extracted, signoff
    * - Supply rejection at 1 kHz
      - 2.048 V range
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 45
      - dB
      - extracted, signoff
@@ -412,57 +412,57 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - schematic, sheet
    * - Start-up to 0.1 % of final
      - 10 us supply ramp, both ranges
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 200
      - us
      - extracted, signoff
    * - Restart to 0.1 % of final
      - after VCORE is held at 0 V with VDD up, both ranges
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 200
      - us
      - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 1.024 V range
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      -
      - %
      - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 2.048 V range
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      -
      - %
      - extracted, signoff
    * - VREF peak above its final value on restart
      - after VCORE is held at 0 V with VDD up, both ranges
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      -
      - %
      - extracted, signoff
    * - Start-up circuit current once running
      - both ranges
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 100
      - nA
      - extracted, signoff
    * - Buffer phase margin
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 45
      - deg
      - extracted, signoff
@@ -484,24 +484,24 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - schematic, sheet
    * - Output impedance over the load capacitor's, largest
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 1.5 (own row)
      -
      - extracted, signoff
    * - Core and curvature loop phase margin
      - both loops
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 45
      - deg
      - extracted, signoff
    * - Supply current
      - no load, 1.024 V range
      - 82.7
-     - TBD
+     - n.r.
      - 146.6
      - 130 at tt
      - uA
@@ -509,32 +509,32 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
    * - Supply current
      - no load, 2.048 V range
      - 84.3
-     - TBD
+     - n.r.
      - 148.8
      - 130 at tt
      - uA
      - extracted, signoff; schematic, sheet
    * - Supply current, RANGE held at VDD/2
      - through 1 kohm, no load
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 130 at tt
      - uA
      - extracted, signoff (range_mid rows)
    * - VREF error, RANGE held at VDD/2
      - from the nearer of 1.024 V and 2.048 V, no load
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - ±2 (±0.5 at tt)
      - %
      - extracted, signoff (range_mid rows)
    * - Largest npn13G2 collector-emitter voltage
      - VDD 3.6 V, -20 C and 85 C
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 1.2
      - V
      - extracted, signoff
@@ -589,13 +589,13 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
    * - Area of the drawn core
      - bgr_core, 441 um by 247 um
      -
-     - TBD
+     - n.r.
      -
      -
      - um2
      - layout, core
 
-Every row of the specification is judged at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, and their figures are TBD. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by TBD on the 1.024 V range and TBD on the 2.048 V range (runs/signoff_run.md). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
+Every row of the specification is judged at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, and their figures are not recorded. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by not recorded on the 1.024 V range and not recorded on the 2.048 V range (runs/signoff_run.md). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
 
 Trimmed reference and trim circuits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -616,137 +616,137 @@ The trim bench trims the part at each corner by both procedures and sweeps each 
      - Source, run
    * - VREF error at 27 C after the one-temperature trim
      - against 1.024 V, read back by the procedure
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - ±0.05
      - %
      - extracted, signoff (trim bench)
    * - VREF error at 27 C after the two-temperature trim
      - against 1.024 V, read back by the procedure
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - ±0.05
      - %
      - extracted, signoff (trim bench)
    * - Temperature coefficient after the one-temperature trim
      - box method, -20 C to 85 C
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 18
      - ppm/C
      - extracted, signoff (trim bench)
    * - Temperature coefficient after the two-temperature trim
      - box method, -20 C to 85 C
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 2.5
      - ppm/C
      - extracted, signoff (trim bench)
    * - Zero-tilt slope code, distance from the nearer end of the range
      - unrounded code of the two-temperature trim
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 0 or more
      - codes
      - extracted, signoff (trim bench)
    * - Level code 0 against the mid code
      - whole circuit, mid slope code, 27 C
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - -8 or lower
      - mV
      - extracted, signoff (trim bench)
    * - Level code 63 against the mid code
      - whole circuit, mid slope code, 27 C
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 7.75 or higher
      - mV
      - extracted, signoff (trim bench)
    * - Slope code steps
      - slope DAC alone, each of the 127 steps
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - every step positive
      -
      - block, signoff (trim_slope_dac)
    * - Largest slope step
      - slope DAC alone, referred to VREF at the leg current of 27 C
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 0.5
      - mV
      - block, signoff (trim_slope_dac)
    * - Slope code 0 against the mid code
      - slope DAC alone, referred to VREF
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - -29 or lower
      - mV
      - block, signoff (trim_slope_dac)
    * - Slope code 127 against the mid code
      - slope DAC alone, referred to VREF
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 29 or higher
      - mV
      - block, signoff (trim_slope_dac)
    * - Level code steps
      - level string and tree alone, each of the 63 steps
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - every step positive
      -
      - block, signoff (trim_level_string)
    * - Level code 0 against the mid code
      - level string and tree alone, at 1.024 V
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - -8 or lower
      - mV
      - block, signoff (trim_level_string)
    * - Level code 63 against the mid code
      - level string and tree alone, at 1.024 V
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 7.75 or higher
      - mV
      - block, signoff (trim_level_string)
    * - Level shifter outputs from their reset rail
      - VDDD absent, and VDDD removed after a code that flips every shifter
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 0.01
      - V
      - extracted, signoff (trim_off bench)
    * - VREF after VDDD is removed, against VDDD absent from power-up
      - a code that flips every shifter written, then VDDD removed
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 0.1
      - mV
      - extracted, signoff (trim_off bench)
    * - Supply current rise after VDDD is removed, against VDDD absent from power-up
      - a code that flips every shifter written, then VDDD removed
-     - TBD
-     - TBD
-     - TBD
+     - n.r.
+     - n.r.
+     - n.r.
      - 0.5
      - uA
      - extracted, signoff (trim_off bench)
@@ -837,7 +837,7 @@ A switched-capacitor load, such as an ADC's reference input, and any capacitor a
 Untrimmed error by block
 ------------------------
 
-The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.58 mV at tt with the core extracted (runs/model_runs.md), beside TBD from the 40-sample transistor run (runs/signoff_run.md). The trim takes this error out at 27 C. The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
+The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.58 mV at tt with the core extracted (runs/model_runs.md), beside not recorded from the 40-sample transistor run (runs/signoff_run.md). The trim takes this error out at 27 C. The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
 
 .. list-table::
    :header-rows: 1
@@ -912,4 +912,4 @@ Limitations
 
 The passives crossings, with resistors at one extreme and bipolars at the other, tilt the untrimmed curve in opposite directions, so no single untrimmed centring holds both under 40 ppm/C (runs/tc_crossings.md). The trim is the remedy. ``make trim-samples`` runs both procedures at the four passives crossings, where the two-temperature trim leaves 1.17 ppm/C to 1.94 ppm/C and the one-temperature trim 6.09 ppm/C to 14.95 ppm/C (runs/trim_samples.md, extracted).
 
-The rows of signoff/caduceusref.toml take the core extracted with capacitance only, and its other ten leaves are not drawn yet, so those rows see neither the core's wiring resistance nor any wiring of the other leaves. The trim's leaves carry estimated wire loads in their netlists instead. The core's wiring resistance moves the temperature coefficient by TBD (runs/signoff_bgr_core.md), and R2/R1, R2/RC and R2E/R1 by 0.029 % or less (runs/core_wiring.md). The extraction joins each bipolar group's 64 emitters at one point, the label of its net at the foot of its trunk, so it does not hold the array's emitter buses, which are drawn alike for Q1 and Q2. It also feeds the slope trim's current into e at that point, a line's length above the E port where the drawn current enters.
+The rows of signoff/caduceusref.toml take the core extracted with capacitance only, and its other ten leaves are not drawn yet, so those rows see neither the core's wiring resistance nor any wiring of the other leaves. The trim's leaves carry estimated wire loads in their netlists instead. The core's wiring resistance moves the temperature coefficient by not recorded (runs/signoff_bgr_core.md), and R2/R1, R2/RC and R2E/R1 by 0.029 % or less (runs/core_wiring.md). The extraction joins each bipolar group's 64 emitters at one point, the label of its net at the foot of its trunk, so it does not hold the array's emitter buses, which are drawn alike for Q1 and Q2. It also feeds the slope trim's current into e at that point, a line's length above the E port where the drawn current enters.
