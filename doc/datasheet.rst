@@ -883,6 +883,10 @@ with dVBE = VBE1 - VBE2 near VT ln 8 and I_trim the slope trim's current into e,
 Curves
 ------
 
+VREF against temperature at the three corners at the mid codes and after the two-temperature trim, core extracted with capacitance, drawn by scripts/trim_plot.py from scratch runs of the tc bench and from the trim bench's sweeps of ``make trim-samples`` at tt and slow_cold and a scratch run at fast_hot (runs/trim_samples.md):
+
+.. image:: vref_trim.png
+
 VREF against temperature at the three corners with the core extracted, model and transistors together, with their difference below (runs/model_runs.md):
 
 .. image:: vref_vs_temperature.png

@@ -5,6 +5,7 @@ signoff/caduceusref.toml."""
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +35,13 @@ def untrimmed(folder):
 
 
 def trimmed(folder):
-    return tc.join_legs([tc.read_sweep(folder / f"sweep_two_temp_{leg}.txt") for leg in ("down", "up")])
+    """The trim bench's sweep at the two-temperature codes: one leg from a corner at an end of the range, two from
+    one inside it."""
+    legs = [folder / f"sweep_two_temp_{leg}.txt" for leg in ("down", "up")]
+    found = [tc.read_sweep(path) for path in legs if path.is_file()]
+    if not found:
+        raise SpiceDataError(f"{folder}: no sweep of the two-temperature codes")
+    return tc.join_legs(found)
 
 
 def main():
@@ -57,7 +64,8 @@ def main():
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
     axes[0].set_ylabel("VREF against 1.024 V (ppm)")
-    figure.suptitle(f"VREF before and after trim, 1.024 V range ({arguments.label})", fontsize=9)
+    title = f"VREF before and after trim, 1.024 V range ({arguments.label})"
+    figure.suptitle("\n".join(textwrap.wrap(title, 110)), fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=90)
 
