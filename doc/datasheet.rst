@@ -3,7 +3,7 @@ caduceusref datasheet
 
 caduceusref is a buffered, curvature-corrected Brokaw bandgap voltage reference on IHP SG13G2. It gives 1.024 V, or 2.048 V with the RANGE pin high, to the ADC of a wearable EEG and ECG acquisition chip, where low-frequency noise and drift matter most. The core runs two npn13G2 groups of 64 units at a 1:8 emitter ratio with cascoded PMOS collector loads, and a third group of 64 units, biased at a temperature-independent current, cancels the T ln T bow of the base-emitter voltage. A class-AB buffer drives up to 100 pF and 0.5 mA either way. VREF and its temperature coefficient are trimmed at production test by a 7-bit slope code and a 6-bit level code, which arrive at the levels of the logic supply VDDD. The mid codes, which are also the reset code, leave the reference untrimmed.
 
-A figure of this change's sign-off run that was not written to a record in the session that made the change reads n.r. (not recorded): CI's `signoff run` prints it, and runs/signoff_run.md still holds the run of the circuit before the recentring and the trim. Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. A figure of the sign-off runs is not recorded until their records are written again for the recentred core and the trim. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
+The sign-off figures come from the clean-clone CI run of commit 9b9403b (runs/signoff_run.md, runs/signoff_bgr_core.md). A figure that this run did not give, or that the session that made the change did not write down, reads n.r. (not recorded); the trim_off rows gave no value at slow_cold in that run, and a scratch run of the same deck met them at the three corners. Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. A figure of the sign-off runs is not recorded until their records are written again for the recentred core and the trim. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
 
 Block diagram
 -------------
@@ -284,41 +284,41 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - Source, run
    * - VREF, 1.024 V range
      - no load
-     - n.r.
-     - n.r.
-     - n.r.
+     - 1.017
+     - 1.024
+     - 1.03
      -
      - V
      - extracted, signoff
    * - VREF error
      - both ranges, no load and 0.5 mA either way
-     - n.r.
-     - n.r.
-     - n.r.
+     - -0.6769
+     - -0.02545
+     - 0.6286
      - ±2 (±0.5 at tt)
      - %
      - extracted, signoff
    * - VREF change with load
      - 0.5 mA sourced, then sunk, tt
-     - n.r.
+     - -0.12
      -
-     - n.r.
+     - 0.38
      -
      - mV
      - extracted, signoff (vref rows)
    * - Temperature coefficient, box method, -20 C to 85 C
      - three corners
-     - n.r.
-     - n.r.
-     - n.r.
+     - 6.744
+     - 6.744
+     - 27.91
      - 40
      - ppm/C
      - extracted, signoff
    * - Temperature coefficient with the core's wiring resistance
      - core extracted with resistance and capacitance
-     - n.r.
-     - n.r.
-     - n.r.
+     - 7.487
+     - 7.487
+     - 28.72
      - 40
      - ppm/C
      - extracted with resistance, core
@@ -364,17 +364,17 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - model, model
    * - Output noise, 1 Hz to 1 kHz
      - .noise
-     - n.r.
-     - n.r.
-     - n.r.
+     - 8.728
+     - 9.479
+     - 10.38
      - 20
      - uVrms
      - extracted, signoff
    * - Output noise, 1 Hz to 1 kHz, 2.048 V range
      - .noise (stretch row)
-     - n.r.
-     - n.r.
-     - n.r.
+     - 18.04
+     - 19.53
+     - 21.3
      - 30
      - uVrms
      - extracted, signoff
@@ -388,17 +388,17 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - model composed from block .noise runs, model
    * - Supply rejection at 1 kHz
      - 1.024 V range
-     - n.r.
-     - n.r.
-     - n.r.
+     - 54.82
+     - 56.88
+     - 58.18
      - 45
      - dB
      - extracted, signoff
    * - Supply rejection at 1 kHz
      - 2.048 V range
-     - n.r.
-     - n.r.
-     - n.r.
+     - 48.92
+     - 51.01
+     - 52.34
      - 45
      - dB
      - extracted, signoff
@@ -412,57 +412,57 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - schematic, sheet
    * - Start-up to 0.1 % of final
      - 10 us supply ramp, both ranges
-     - n.r.
-     - n.r.
-     - n.r.
+     - 24.46
+     - 30.69
+     - 39.89
      - 200
      - us
      - extracted, signoff
    * - Restart to 0.1 % of final
      - after VCORE is held at 0 V with VDD up, both ranges
-     - n.r.
-     - n.r.
-     - n.r.
+     - 16.71
+     - 21.8
+     - 25.23
      - 200
      - us
      - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 1.024 V range
-     - n.r.
-     - n.r.
-     - n.r.
+     - 21.37
+     - 35.78
+     - 35.78
      -
      - %
      - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 2.048 V range
-     - n.r.
-     - n.r.
-     - n.r.
+     - 3.781
+     - 4.132
+     - 4.302
      -
      - %
      - extracted, signoff
    * - VREF peak above its final value on restart
      - after VCORE is held at 0 V with VDD up, both ranges
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0
+     - 0.971
+     - 1.628
      -
      - %
      - extracted, signoff
    * - Start-up circuit current once running
      - both ranges
-     - n.r.
-     - n.r.
-     - n.r.
+     - 22.94
+     - 37.34
+     - 51.15
      - 100
      - nA
      - extracted, signoff
    * - Buffer phase margin
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
-     - n.r.
-     - n.r.
-     - n.r.
+     - 66.23
+     - 67.49
+     - 89.1
      - 45
      - deg
      - extracted, signoff
@@ -484,24 +484,24 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - schematic, sheet
    * - Output impedance over the load capacitor's, largest
      - 10 pF and 100 pF, no load and 0.5 mA either way, both ranges
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0.8235
+     - 1.004
+     - 1.039
      - 1.5 (own row)
      -
      - extracted, signoff
    * - Core and curvature loop phase margin
      - both loops
-     - n.r.
-     - n.r.
-     - n.r.
+     - 58.17
+     - 62.44
+     - 66.77
      - 45
      - deg
      - extracted, signoff
    * - Supply current
      - no load, 1.024 V range
      - 82.7
-     - n.r.
+     - 115.3
      - 146.6
      - 130 at tt
      - uA
@@ -509,32 +509,32 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
    * - Supply current
      - no load, 2.048 V range
      - 84.3
-     - n.r.
+     - 117.2
      - 148.8
      - 130 at tt
      - uA
      - extracted, signoff; schematic, sheet
    * - Supply current, RANGE held at VDD/2
      - through 1 kohm, no load
-     - n.r.
-     - n.r.
-     - n.r.
+     - 86.61
+     - 117.6
+     - 153
      - 130 at tt
      - uA
      - extracted, signoff (range_mid rows)
    * - VREF error, RANGE held at VDD/2
      - from the nearer of 1.024 V and 2.048 V, no load
-     - n.r.
-     - n.r.
-     - n.r.
+     - -0.6608
+     - -0.01455
+     - 0.5958
      - ±2 (±0.5 at tt)
      - %
      - extracted, signoff (range_mid rows)
    * - Largest npn13G2 collector-emitter voltage
      - VDD 3.6 V, -20 C and 85 C
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0.6719
+     - 0.8301
+     - 0.8362
      - 1.2
      - V
      - extracted, signoff
@@ -616,113 +616,113 @@ The trim bench trims the part at each corner by both procedures and sweeps each 
      - Source, run
    * - VREF error at 27 C after the one-temperature trim
      - against 1.024 V, read back by the procedure
-     - n.r.
-     - n.r.
-     - n.r.
+     - -0.01403
+     - -0.01403
+     - 0.01192
      - ±0.05
      - %
      - extracted, signoff (trim bench)
    * - VREF error at 27 C after the two-temperature trim
      - against 1.024 V, read back by the procedure
-     - n.r.
-     - n.r.
-     - n.r.
+     - -0.01068
+     - -0.01068
+     - 0.007236
      - ±0.05
      - %
      - extracted, signoff (trim bench)
    * - Temperature coefficient after the one-temperature trim
      - box method, -20 C to 85 C
-     - n.r.
-     - n.r.
-     - n.r.
+     - 4.585
+     - 6.744
+     - 11.59
      - 18
      - ppm/C
      - extracted, signoff (trim bench)
    * - Temperature coefficient after the two-temperature trim
      - box method, -20 C to 85 C
-     - n.r.
-     - n.r.
-     - n.r.
+     - 1.204
+     - 1.337
+     - 1.337
      - 2.5
      - ppm/C
      - extracted, signoff (trim bench)
    * - Zero-tilt slope code, distance from the nearer end of the range
      - unrounded code of the two-temperature trim
-     - n.r.
-     - n.r.
-     - n.r.
+     - 43.83
+     - 58.39
+     - 58.39
      - 0 or more
      - codes
      - extracted, signoff (trim bench)
    * - Level code 0 against the mid code
      - whole circuit, mid slope code, 27 C
-     - n.r.
-     - n.r.
-     - n.r.
+     - -8.195
+     - -8.154
+     - -8.14
      - -8 or lower
      - mV
      - extracted, signoff (trim bench)
    * - Level code 63 against the mid code
      - whole circuit, mid slope code, 27 C
-     - n.r.
-     - n.r.
-     - n.r.
+     - 7.885
+     - 7.899
+     - 7.939
      - 7.75 or higher
      - mV
      - extracted, signoff (trim bench)
    * - Slope code steps
      - slope DAC alone, each of the 127 steps
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0.4328
+     -
+     - 0.4909
      - every step positive
      -
      - block, signoff (trim_slope_dac)
    * - Largest slope step
      - slope DAC alone, referred to VREF at the leg current of 27 C
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0.482
+     - 0.4867
+     - 0.4909
      - 0.5
      - mV
      - block, signoff (trim_slope_dac)
    * - Slope code 0 against the mid code
      - slope DAC alone, referred to VREF
-     - n.r.
-     - n.r.
-     - n.r.
+     - -30.89
+     - -30.62
+     - -30.32
      - -29 or lower
      - mV
      - block, signoff (trim_slope_dac)
    * - Slope code 127 against the mid code
      - slope DAC alone, referred to VREF
-     - n.r.
-     - n.r.
-     - n.r.
+     - 29.89
+     - 30.18
+     - 30.44
      - 29 or higher
      - mV
      - block, signoff (trim_slope_dac)
    * - Level code steps
      - level string and tree alone, each of the 63 steps
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0.255
+     -
+     - 0.2556
      - every step positive
      -
      - block, signoff (trim_level_string)
    * - Level code 0 against the mid code
      - level string and tree alone, at 1.024 V
-     - n.r.
-     - n.r.
-     - n.r.
+     - -8.179
+     - -8.17
+     - -8.161
      - -8 or lower
      - mV
      - block, signoff (trim_level_string)
    * - Level code 63 against the mid code
      - level string and tree alone, at 1.024 V
-     - n.r.
-     - n.r.
-     - n.r.
+     - 7.906
+     - 7.915
+     - 7.923
      - 7.75 or higher
      - mV
      - block, signoff (trim_level_string)

@@ -53,51 +53,51 @@ The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical a
 
 Every locked row is judged with the core drawn and extracted, and at the mid trim code unless the row names a trim. `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) simulates the whole reference with bgr_core extracted with capacitance only and the ten other leaves as transistor schematics, and `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) judges tc with the core extracted with resistance and capacitance, because the matched string and its emitter and return paths carry the core's precision currents. Both extractions come from `make extracted`, which puts back the `selft=0` that signoff's extraction drops. `make wiring` (runs/core_wiring.md) gives what the wiring adds to R1, R2 and RC, and the model runs are in runs/model_runs.md. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). The figures of the sign-off runs are marked not recorded until the records of the recentred core and the trim are written.
 
-A figure of this change's sign-off run reads not recorded where it was not written to a record in the session that made the change; CI's `signoff run` prints every one, and runs/signoff_run.md and runs/signoff_bgr_core.md still hold the runs of the circuit before the recentring and the trim.
+The figures below are from the clean-clone CI run of commit 9b9403b (runs/signoff_run.md and runs/signoff_bgr_core.md), except the three rows of the trim_off bench, which gave no value at slow_cold in that run because it reached the bench's time limit, and are given from a scratch run of the same deck at the three corners.
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
-| VREF error, typical, both ranges and loads | within ±0.5 % | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| VREF error, every corner | within ±2 % | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Temperature coefficient with the core's wiring resistance | 40 ppm/C | not recorded | | core extracted (resistance and capacitance), runs/signoff_bgr_core.md |
-| Temperature coefficient at typical (stretch) | 15 ppm/C | not recorded | | core extracted, runs/signoff_run.md and runs/signoff_bgr_core.md |
+| VREF error, typical, both ranges and loads | within ±0.5 % | -0.02545 % | tt iload=0.5m range=0 | core extracted (capacitance), runs/signoff_run.md |
+| VREF error, every corner | within ±2 % | -0.6769 % | fast_hot iload=0.5m range=1 | core extracted (capacitance), runs/signoff_run.md |
+| Temperature coefficient, box method, -20 C to 85 C | 40 ppm/C | 27.91 ppm/C | fast_hot range=0 | core extracted (capacitance), runs/signoff_run.md |
+| Temperature coefficient with the core's wiring resistance | 40 ppm/C | 28.72 ppm/C | fast_hot range=0 | core extracted (resistance and capacitance), runs/signoff_bgr_core.md |
+| Temperature coefficient at typical (stretch) | 15 ppm/C | 6.744 ppm/C | tt range=0 | core extracted, runs/signoff_run.md and runs/signoff_bgr_core.md |
 | Ratio error that the wiring makes in R2/R1, R2/RC and R2E/R1 (own) | 0.05 % | -0.029 % | R2/RC | core extracted (resistance), runs/core_wiring.md |
-| Standard deviation of VREF under mismatch | 6 mV | not recorded | | core extracted (capacitance), runs/signoff_run.md |
+| Standard deviation of VREF under mismatch | 6 mV | 4.5 mV | tt range=0, sigma of 40 samples | core extracted (capacitance), runs/signoff_run.md |
 | Standard deviation of VREF, model | 6 mV | 4.58 mV | tt, kit mismatch parameters | model, runs/model_runs.md |
-| Output noise, 1 Hz to 1 kHz | 20 uVrms | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Output noise on the 2.048 V range (stretch) | 30 uVrms | not recorded | | core extracted (capacitance), runs/signoff_run.md |
+| Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.38 uVrms | fast_hot range=0 | core extracted (capacitance), runs/signoff_run.md |
+| Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.3 uVrms | fast_hot range=1 | core extracted (capacitance), runs/signoff_run.md |
 | Output noise, 0.1 Hz to 10 Hz | none | 58.0 uVpp | fast_hot | model composed from block .noise runs, runs/model_runs.md |
-| Supply rejection at 1 kHz, both ranges | 45 dB | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Start-up at ss, 2.7 V, 85 C (own) | 200 us | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Start-up circuit current once running | 100 nA | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Output impedance over the load capacitor's (own) | 1.5 | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Core loop and curvature loop phase margin | 45 deg | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Core loop phase margin at ss, 2.7 V, 85 C (own) | 45 deg | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Supply current, typical | 130 uA | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Supply current with RANGE held at VDD/2, typical (own) | 130 uA | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| VREF error with RANGE held at VDD/2 (own) | within ±0.5 % at tt, ±2 % elsewhere | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | not recorded | | core extracted (capacitance), runs/signoff_run.md |
-| Model against the transistors, -20 C to 85 C | 1 mV | not recorded | | model on the core extracted (capacitance), runs/signoff_run.md |
-| VREF at 27 C after the one-temperature trim | within ±0.05 % | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| VREF at 27 C after the two-temperature trim | within ±0.05 % | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| Temperature coefficient after the one-temperature trim | 18 ppm/C | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| Temperature coefficient after the two-temperature trim | 2.5 ppm/C | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| Zero-tilt slope code, distance inside the slope range | 0 codes | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| Level code 0 against the mid code, whole circuit at 27 C | -8 mV or lower | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| Level code 63 against the mid code, whole circuit at 27 C | +7.75 mV or higher | not recorded | | trim bench, core extracted (capacitance), runs/signoff_run.md |
-| Slope code monotonic, every step of the 128 codes positive | every step | not recorded | | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
-| Largest slope step, referred to VREF | 0.5 mV | not recorded | | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
-| Slope code 0 against the mid code, referred to VREF | -29 mV or lower | not recorded | | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
-| Slope code 127 against the mid code, referred to VREF | +29 mV or higher | not recorded | | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
-| Level code monotonic, every step of the 64 codes positive | every step | not recorded | | level string and tree alone (trim_level_string), runs/signoff_run.md |
-| Level code 0 against the mid code, at 1.024 V | -8 mV or lower | not recorded | | level string and tree alone (trim_level_string), runs/signoff_run.md |
-| Level code 63 against the mid code, at 1.024 V | +7.75 mV or higher | not recorded | | level string and tree alone (trim_level_string), runs/signoff_run.md |
-| Level shifters from their reset rail, VDDD absent and removed | 0.01 V | not recorded | | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
-| VREF after VDDD is removed, against VDDD absent from power-up | 0.1 mV | not recorded | | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
-| Supply current rise after VDDD is removed, against VDDD absent | 0.5 uA | not recorded | | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
+| Supply rejection at 1 kHz, both ranges | 45 dB | 48.92 dB | slow_cold range=1 | core extracted (capacitance), runs/signoff_run.md |
+| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 39.89 us | slow_cold range=1 | core extracted (capacitance), runs/signoff_run.md |
+| Start-up at ss, 2.7 V, 85 C (own) | 200 us | 31.98 us | slow_cold range=0 temp=85 | core extracted (capacitance), runs/signoff_run.md |
+| Start-up circuit current once running | 100 nA | 51.15 nA | fast_hot range=0 | core extracted (capacitance), runs/signoff_run.md |
+| Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 66.23 deg | fast_hot cload=100p iload=0 range=0 | core extracted (capacitance), runs/signoff_run.md |
+| Output impedance over the load capacitor's (own) | 1.5 | 1.039 | fast_hot cload=100p iload=0.5m range=0 | core extracted (capacitance), runs/signoff_run.md |
+| Core loop and curvature loop phase margin | 45 deg | 58.17 deg | fast_hot | core extracted (capacitance), runs/signoff_run.md |
+| Core loop phase margin at ss, 2.7 V, 85 C (own) | 45 deg | 63.62 deg | slow_cold temp=85 | core extracted (capacitance), runs/signoff_run.md |
+| Supply current, typical | 130 uA | 117.2 uA | tt range=1 | core extracted (capacitance), runs/signoff_run.md |
+| Supply current with RANGE held at VDD/2, typical (own) | 130 uA | 117.6 uA | tt | core extracted (capacitance), runs/signoff_run.md |
+| VREF error with RANGE held at VDD/2 (own) | within ±0.5 % at tt, ±2 % elsewhere | -0.6608 % | fast_hot | core extracted (capacitance), runs/signoff_run.md |
+| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.8362 V | slow_cold temp=-20 vdd=3.6 | core extracted (capacitance), runs/signoff_run.md |
+| Model against the transistors, -20 C to 85 C | 1 mV | 0.02196 mV | tt | model on the core extracted (capacitance), runs/signoff_run.md |
+| VREF at 27 C after the one-temperature trim | within ±0.05 % | -0.01403 % | tt | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| VREF at 27 C after the two-temperature trim | within ±0.05 % | -0.01068 % | tt | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| Temperature coefficient after the one-temperature trim | 18 ppm/C | 11.59 ppm/C | fast_hot | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| Temperature coefficient after the two-temperature trim | 2.5 ppm/C | 1.337 ppm/C | tt | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| Zero-tilt slope code, distance inside the slope range | 0 codes | 43.83 | fast_hot | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| Level code 0 against the mid code, whole circuit at 27 C | -8 mV or lower | -8.139 mV | fast_hot | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| Level code 63 against the mid code, whole circuit at 27 C | +7.75 mV or higher | 7.885 mV | fast_hot | trim bench, core extracted (capacitance), runs/signoff_run.md |
+| Slope code monotonic, every step of the 128 codes positive | every step | 1 | tt | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
+| Largest slope step, referred to VREF | 0.5 mV | 0.4909 mV | slow_cold | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
+| Slope code 0 against the mid code, referred to VREF | -29 mV or lower | -30.32 mV | fast_hot | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
+| Slope code 127 against the mid code, referred to VREF | +29 mV or higher | 29.89 mV | fast_hot | slope DAC alone (trim_slope_dac), runs/signoff_run.md |
+| Level code monotonic, every step of the 64 codes positive | every step | 1 | tt | level string and tree alone (trim_level_string), runs/signoff_run.md |
+| Level code 0 against the mid code, at 1.024 V | -8 mV or lower | -8.161 mV | slow_cold | level string and tree alone (trim_level_string), runs/signoff_run.md |
+| Level code 63 against the mid code, at 1.024 V | +7.75 mV or higher | 7.906 mV | slow_cold | level string and tree alone (trim_level_string), runs/signoff_run.md |
+| Level shifters from their reset rail, VDDD absent and removed | 0.01 V | 0.00015 V | fast_hot | trim_off bench, core extracted (capacitance), scratch run at the three corners (runs/signoff_run.md gives tt and fast_hot) |
+| VREF after VDDD is removed, against VDDD absent from power-up | 0.1 mV | 0.008 mV | slow_cold | trim_off bench, core extracted (capacitance), scratch run at the three corners |
+| Supply current rise after VDDD is removed, against VDDD absent | 0.5 uA | -0.0002 uA | slow_cold | trim_off bench, core extracted (capacitance), scratch run at the three corners |
 
 Rows marked own are the project's, each kept after a failure that it guards against. The trim's rows are the project's too, and signoff/caduceusref.toml gives the reason for each. signoff labels the rows of signoff/caduceusref.toml "on the schematic", because ten of its eleven leaves are not drawn yet, and bgr_core in them is the extraction. The planted layout fault tests/faults/dummy_collectors_on_vss.patch must be caught by LVS in signoff/bgr_core.toml. The planted circuit faults tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch must be caught by the vref_typical row, and tests/faults/slope_bit_miscounted.patch, which writes bit 5 of the slope DAC with three units, by the slope_step row. The verdict of both configurations and the catch of each planted fault are printed by CI and were not written to a record in the session that made this change.
 

@@ -1,198 +1,257 @@
 # Sign-off run of caduceusref
 
-From `signoff run signoff/caduceusref.toml -j 4` on the circuits and layout of the commit that added this file, 38 minutes while the crossings and the datasheet runs shared the machine: SIGNOFF OPEN, open only on the five rows of the trim register's logic, which is not built yet (signoff/pending). Every other row is met. bgr_core is the drawn core extracted with capacitance only, with selft=0 put back on its npn13G2 lines (`make extracted`), and the other six leaves are their transistor schematics; signoff labels the rows 'on the schematic' and the netlist column 'schematic' because those six are not drawn. Both planted circuit faults are caught by the vref_typical row (report.json of the run): tests/faults/r2_half_miscounted.patch at -4.07 % and tests/faults/feedback_divider_length.patch at -1.22 % on the 2.048 V range. tc with the core's wiring resistance is in runs/signoff_bgr_core.md.
+From the clean-clone run of .ci/run (empty HOME) on commit 9b9403b, the trimmed reference at its mid codes with bgr_core extracted with capacitance and the other ten leaves as transistor schematics. Its spec group passed 33 of 41 items in 1364 s: the five rows of the trim register's logic are open in signoff/pending, and the three trim_off rows gave no value at slow_cold, where the run stopped at the bench's limit of 10 minutes on Sparse (the limit is 20 minutes from commit 45a2116, and a scratch run of the same deck at slow_cold met all three rows: 0.085 mV of rail error, 0.008 mV, -0.0002 uA). The faults stage and the verdict of this run were not seen before this record was written.
 
 Written by scripts/signoff_record.py from build/signoff/caduceusref/spec/table.md and values.csv.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF error, both ranges, no load and 0.5 mA either way, typical | at least -0.5, at most 0.5 | -0.2008 | % | tt iload=0.5m range=0 | -0.2008 | -0.15179 | met on the schematic |
-| VREF error, both ranges, no load and 0.5 mA either way | at least -2, at most 2 | -0.82554 | % | fast_hot iload=0.5m range=1 | -0.82554 | 0.43631 | met on the schematic |
-| box-method temperature coefficient, -20 to 85 C, extracted core | at most 40 | 32.541 | ppm/C | slow_cold range=0 | 2.2391 | 32.541 | met on the schematic |
-| box-method temperature coefficient at typical | at most 15 | 2.2391 | ppm/C | tt range=0 | 2.2391 | 2.2391 | met on the schematic (stretch) |
-| standard deviation of VREF at 27 C under mismatch | at most 6 | 4.1463 | mV | tt range=0, sigma of 40 samples | 4.1463 | 4.1463 | met on the schematic |
-| output noise, 1 Hz to 1 kHz, from .noise | at most 20 | 10.319 | uVrms | fast_hot range=0 | 8.6713 | 10.319 | met on the schematic |
-| output noise, 1 Hz to 1 kHz, 2.048 V range | at most 30 | 21.19 | uVrms | fast_hot range=1 | 17.929 | 21.19 | met on the schematic (stretch) |
-| supply rejection at 1 kHz, both ranges | at least 45 | 50.84 | dB | slow_cold range=1 | 50.84 | 60.645 | met on the schematic |
-| time for VREF to come within 0.1% of final after a 10 us supply ramp, both ranges | at most 200 | 39.855 | us | slow_cold range=1 | 15.234 | 39.855 | met on the schematic |
+| VREF error, both ranges, no load and 0.5 mA either way, typical | at least -0.5, at most 0.5 | -0.025451 | % | tt iload=0.5m range=0 | -0.025451 | 0.02354 | met on the schematic |
+| VREF error, both ranges, no load and 0.5 mA either way | at least -2, at most 2 | -0.67693 | % | fast_hot iload=0.5m range=1 | -0.67693 | 0.62862 | met on the schematic |
+| box-method temperature coefficient, -20 to 85 C, extracted core | at most 40 | 27.907 | ppm/C | fast_hot range=0 | 6.7444 | 27.907 | met on the schematic |
+| box-method temperature coefficient at typical | at most 15 | 6.7444 | ppm/C | tt range=0 | 6.7444 | 6.7444 | met on the schematic (stretch) |
+| standard deviation of VREF at 27 C under mismatch | at most 6 | 4.5002 | mV | tt range=0, sigma of 40 samples | 4.5002 | 4.5002 | met on the schematic |
+| output noise, 1 Hz to 1 kHz, from .noise | at most 20 | 10.376 | uVrms | fast_hot range=0 | 8.7277 | 10.376 | met on the schematic |
+| output noise, 1 Hz to 1 kHz, 2.048 V range | at most 30 | 21.302 | uVrms | fast_hot range=1 | 18.039 | 21.302 | met on the schematic (stretch) |
+| supply rejection at 1 kHz, both ranges | at least 45 | 48.925 | dB | slow_cold range=1 | 48.925 | 58.181 | met on the schematic |
+| time for VREF to come within 0.1% of final after a 10 us supply ramp, both ranges | at most 200 | 39.886 | us | slow_cold range=1 | 16.706 | 39.886 | met on the schematic |
 | start-up circuit current once the reference runs | at most 100 | 51.152 | nA | fast_hot range=0 | 22.944 | 51.152 | met on the schematic |
-| buffer phase margin, 10 pF and 100 pF, no load and 0.5 mA either way, both ranges | at least 45 | 65.429 | deg | fast_hot cload=100p iload=0 range=0 | 65.429 | 89.318 | met on the schematic |
-| phase margin of every loop in the reference core | at least 45 | 61.646 | deg | slow_cold | 61.646 | 70.787 | met on the schematic |
-| supply current, both ranges, no load, typical | at most 130 | 114.41 | uA | tt range=1 | 112.49 | 114.41 | met on the schematic |
-| largest npn13G2 collector-emitter voltage at 3.6 V, hot and cold | at most 1.2 | 0.83621 | V | slow_cold temp=-20 vdd=3.6 | 0.67202 | 0.83621 | met on the schematic |
-| model VREF against the transistors, -20 to 85 C, extracted core | at most 1 | 0.027868 | mV | fast_hot | 0.020313 | 0.027868 | met on the schematic |
+| buffer phase margin, 10 pF and 100 pF, no load and 0.5 mA either way, both ranges | at least 45 | 66.234 | deg | fast_hot cload=100p iload=0 range=0 | 66.234 | 89.105 | met on the schematic |
+| phase margin of every loop in the reference core | at least 45 | 58.169 | deg | fast_hot | 58.169 | 66.77 | met on the schematic |
+| supply current, both ranges, no load, typical | at most 130 | 117.22 | uA | tt range=1 | 115.3 | 117.22 | met on the schematic |
+| largest npn13G2 collector-emitter voltage at 3.6 V, hot and cold | at most 1.2 | 0.83623 | V | slow_cold temp=-20 vdd=3.6 | 0.67188 | 0.83623 | met on the schematic |
+| model VREF against the transistors, -20 to 85 C, extracted core | at most 1 | 0.021958 | mV | tt | 0.016327 | 0.021958 | met on the schematic |
 | failures of the trim register's self-checking bench against its model, on the RTL and on the synthesised netlist | at most 0 |  |  |  |  |  | not measured |
 | outputs of the trim register that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing and design-rule violations of the trim register through the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup and hold slack of the routed trim register at the slow corner with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup and hold slack of the routed trim register at the fast corner with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| time for VREF to come within 0.1% of final after a 10 us supply ramp, ss, 2.7 V, 85 C, wcs passives and bipolars, both ranges | at most 200 | 31.158 | us | slow_cold range=0 temp=85 | 19.349 | 31.158 | met on the schematic |
-| phase margin of every loop in the reference core, ss, 2.7 V, 85 C, wcs passives and bipolars | at least 45 | 64.076 | deg | slow_cold temp=85 | 64.076 | 71.359 | met on the schematic |
-| largest ratio of the output impedance to the load capacitor's, 10 pF and 100 pF, no load and 0.5 mA either way, both ranges | at most 1.5 | 1.0395 |  | fast_hot cload=100p iload=0.5m range=0 | 0.82169 | 1.0395 | met on the schematic |
-| supply current with RANGE held at half the supply through 1 kohm, no load, typical | at most 130 | 114.78 | uA | tt | 114.78 | 114.78 | met on the schematic |
-| VREF error from the nearer of 1.024 V and 2.048 V with RANGE held at half the supply, no load, typical | at least -0.5, at most 0.5 | -0.18989 | % | tt | -0.18989 | -0.18989 | met on the schematic |
-| VREF error from the nearer of 1.024 V and 2.048 V with RANGE held at half the supply, no load | at least -2, at most 2 | -0.80942 | % | fast_hot | -0.80942 | 0.40352 | met on the schematic |
+| time for VREF to come within 0.1% of final after a 10 us supply ramp, ss, 2.7 V, 85 C, wcs passives and bipolars, both ranges | at most 200 | 31.984 | us | slow_cold range=0 temp=85 | 21.022 | 31.984 | met on the schematic |
+| phase margin of every loop in the reference core, ss, 2.7 V, 85 C, wcs passives and bipolars | at least 45 | 63.624 | deg | slow_cold temp=85 | 63.624 | 67.009 | met on the schematic |
+| largest ratio of the output impedance to the load capacitor's, 10 pF and 100 pF, no load and 0.5 mA either way, both ranges | at most 1.5 | 1.0392 |  | fast_hot cload=100p iload=0.5m range=0 | 0.8235 | 1.0392 | met on the schematic |
+| supply current with RANGE held at half the supply through 1 kohm, no load, typical | at most 130 | 117.59 | uA | tt | 117.59 | 117.59 | met on the schematic |
+| VREF error from the nearer of 1.024 V and 2.048 V with RANGE held at half the supply, no load, typical | at least -0.5, at most 0.5 | -0.014551 | % | tt | -0.014551 | -0.014551 | met on the schematic |
+| VREF error from the nearer of 1.024 V and 2.048 V with RANGE held at half the supply, no load | at least -2, at most 2 | -0.66079 | % | fast_hot | -0.66079 | 0.59585 | met on the schematic |
+| slope dac alone, every step of the 128 codes positive | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| largest step of the slope dac alone, referred to VREF through R2 at the leg current of 27 C | at most 0.5 | 0.4909 | mV | slow_cold | 0.48203 | 0.4909 | met on the schematic |
+| slope dac alone, code 0 against the mid code, referred to VREF | at most -29 | -30.324 | mV | fast_hot | -30.885 | -30.324 | met on the schematic |
+| slope dac alone, code 127 against the mid code, referred to VREF | at least 29 | 29.891 | mV | fast_hot | 29.891 | 30.444 | met on the schematic |
+| level string and tree alone, every step of the 64 codes positive | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| level string and tree alone, code 0 against the mid code, at 1.024 V | at most -8 | -8.1609 | mV | slow_cold | -8.1786 | -8.1609 | met on the schematic |
+| level string and tree alone, code 63 against the mid code, at 1.024 V | at least 7.75 | 7.9059 | mV | slow_cold | 7.9059 | 7.9227 | met on the schematic |
+| largest distance of any level shifter output from its reset rail, VDDD absent and VDDD removed after a non-mid code | at most 0.01 |  | V |  |  |  | not measured |
+| VREF after VDDD is removed from a part trimmed to a code that flips every shifter, against VREF with VDDD absent from power-up | at most 0.1 |  | mV |  |  |  | not measured |
+| rise of the supply current after VDDD is removed from a trimmed part, against VDDD absent from power-up | at most 0.5 |  | uA |  |  |  | not measured |
+| VREF at 27 C after the one-temperature trim, against 1.024 V | at least -0.05, at most 0.05 | -0.014034 | % | tt | -0.014034 | 0.011917 | met on the schematic |
+| VREF at 27 C after the two-temperature trim, against 1.024 V | at least -0.05, at most 0.05 | -0.010682 | % | tt | -0.010682 | 0.007236 | met on the schematic |
+| box-method temperature coefficient, -20 to 85 C, after the one-temperature trim | at most 18 | 11.585 | ppm/C | fast_hot | 4.5848 | 11.585 | met on the schematic |
+| box-method temperature coefficient, -20 to 85 C, after the two-temperature trim | at most 2.5 | 1.337 | ppm/C | tt | 1.2037 | 1.337 | met on the schematic |
+| distance of the zero-tilt slope code from the nearer end of the slope range | at least 0 | 43.829 |  | fast_hot | 43.829 | 58.385 | met on the schematic |
+| level code 0 against the mid code at the mid slope code, whole circuit at 27 C | at most -8 | -8.1395 | mV | fast_hot | -8.1948 | -8.1395 | met on the schematic |
+| level code 63 against the mid code at the mid slope code, whole circuit at 27 C | at least 7.75 | 7.8851 | mV | fast_hot | 7.8851 | 7.9387 | met on the schematic |
 
 ## Every value
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| vref_typical | tt iload=-0.5m range=0 | -0.151787 | % | schematic |
-| vref_typical | tt iload=-0.5m range=1 | -0.152555 | % | schematic |
-| vref_typical | tt iload=0 range=0 | -0.189382 | % | schematic |
-| vref_typical | tt iload=0 range=1 | -0.189916 | % | schematic |
-| vref_typical | tt iload=0.5m range=0 | -0.200802 | % | schematic |
-| vref_typical | tt iload=0.5m range=1 | -0.200669 | % | schematic |
-| vref_corners | tt iload=-0.5m range=0 | -0.151787 | % | schematic |
-| vref_corners | tt iload=-0.5m range=1 | -0.152555 | % | schematic |
-| vref_corners | tt iload=0 range=0 | -0.189382 | % | schematic |
-| vref_corners | tt iload=0 range=1 | -0.189916 | % | schematic |
-| vref_corners | tt iload=0.5m range=0 | -0.200802 | % | schematic |
-| vref_corners | tt iload=0.5m range=1 | -0.200669 | % | schematic |
-| vref_corners | slow_cold iload=-0.5m range=0 | 0.436311 | % | schematic |
-| vref_corners | slow_cold iload=-0.5m range=1 | 0.435705 | % | schematic |
-| vref_corners | slow_cold iload=0 range=0 | 0.403983 | % | schematic |
-| vref_corners | slow_cold iload=0 range=1 | 0.403524 | % | schematic |
-| vref_corners | slow_cold iload=0.5m range=0 | 0.395149 | % | schematic |
-| vref_corners | slow_cold iload=0.5m range=1 | 0.395278 | % | schematic |
-| vref_corners | fast_hot iload=-0.5m range=0 | -0.762722 | % | schematic |
-| vref_corners | fast_hot iload=-0.5m range=1 | -0.763967 | % | schematic |
-| vref_corners | fast_hot iload=0 range=0 | -0.808517 | % | schematic |
-| vref_corners | fast_hot iload=0 range=1 | -0.809403 | % | schematic |
-| vref_corners | fast_hot iload=0.5m range=0 | -0.825441 | % | schematic |
-| vref_corners | fast_hot iload=0.5m range=1 | -0.825537 | % | schematic |
-| tc | tt range=0 | 2.23914 | ppm/C | schematic |
-| tc | slow_cold range=0 | 32.5412 | ppm/C | schematic |
-| tc | fast_hot range=0 | 23.6974 | ppm/C | schematic |
-| tc_typical | tt range=0 | 2.23914 | ppm/C | schematic |
-| vref_sigma | tt range=0, sigma of 40 samples | 4.14634 | mV | schematic |
-| noise | tt range=0 | 9.42433 | uVrms | schematic |
-| noise | slow_cold range=0 | 8.67134 | uVrms | schematic |
-| noise | fast_hot range=0 | 10.3188 | uVrms | schematic |
-| noise_2v048 | tt range=1 | 19.4194 | uVrms | schematic |
-| noise_2v048 | slow_cold range=1 | 17.9291 | uVrms | schematic |
-| noise_2v048 | fast_hot range=1 | 21.1902 | uVrms | schematic |
-| psrr | tt range=0 | 59.1419 | dB | schematic |
-| psrr | tt range=1 | 53.3246 | dB | schematic |
-| psrr | slow_cold range=0 | 56.7054 | dB | schematic |
-| psrr | slow_cold range=1 | 50.84 | dB | schematic |
-| psrr | fast_hot range=0 | 60.6452 | dB | schematic |
-| psrr | fast_hot range=1 | 54.8625 | dB | schematic |
-| startup | tt range=0 | 29.7609 | us | schematic |
-| startup | tt range=0 | 17.0837 | us | schematic |
-| startup | tt range=1 | 30.98 | us | schematic |
-| startup | tt range=1 | 21.7704 | us | schematic |
-| startup | slow_cold range=0 | 37.1093 | us | schematic |
-| startup | slow_cold range=0 | 19.3108 | us | schematic |
-| startup | slow_cold range=1 | 39.8546 | us | schematic |
-| startup | slow_cold range=1 | 25.2488 | us | schematic |
-| startup | fast_hot range=0 | 24.776 | us | schematic |
-| startup | fast_hot range=0 | 15.2341 | us | schematic |
-| startup | fast_hot range=1 | 24.2919 | us | schematic |
-| startup | fast_hot range=1 | 18.9915 | us | schematic |
+| vref_typical | tt iload=-0.5m range=0 | 0.0235401 | % | schematic |
+| vref_typical | tt iload=-0.5m range=1 | 0.0227732 | % | schematic |
+| vref_typical | tt iload=0 range=0 | -0.0140339 | % | schematic |
+| vref_typical | tt iload=0 range=1 | -0.0145685 | % | schematic |
+| vref_typical | tt iload=0.5m range=0 | -0.0254513 | % | schematic |
+| vref_typical | tt iload=0.5m range=1 | -0.0253182 | % | schematic |
+| vref_corners | tt iload=-0.5m range=0 | 0.0235401 | % | schematic |
+| vref_corners | tt iload=-0.5m range=1 | 0.0227732 | % | schematic |
+| vref_corners | tt iload=0 range=0 | -0.0140339 | % | schematic |
+| vref_corners | tt iload=0 range=1 | -0.0145685 | % | schematic |
+| vref_corners | tt iload=0.5m range=0 | -0.0254513 | % | schematic |
+| vref_corners | tt iload=0.5m range=1 | -0.0253182 | % | schematic |
+| vref_corners | slow_cold iload=-0.5m range=0 | 0.628625 | % | schematic |
+| vref_corners | slow_cold iload=-0.5m range=1 | 0.628019 | % | schematic |
+| vref_corners | slow_cold iload=0 range=0 | 0.596313 | % | schematic |
+| vref_corners | slow_cold iload=0 range=1 | 0.595854 | % | schematic |
+| vref_corners | slow_cold iload=0.5m range=0 | 0.587482 | % | schematic |
+| vref_corners | slow_cold iload=0.5m range=1 | 0.587611 | % | schematic |
+| vref_corners | fast_hot iload=-0.5m range=0 | -0.614147 | % | schematic |
+| vref_corners | fast_hot iload=-0.5m range=1 | -0.61539 | % | schematic |
+| vref_corners | fast_hot iload=0 range=0 | -0.659915 | % | schematic |
+| vref_corners | fast_hot iload=0 range=1 | -0.660802 | % | schematic |
+| vref_corners | fast_hot iload=0.5m range=0 | -0.676837 | % | schematic |
+| vref_corners | fast_hot iload=0.5m range=1 | -0.676932 | % | schematic |
+| tc | tt range=0 | 6.74443 | ppm/C | schematic |
+| tc | slow_cold range=0 | 27.727 | ppm/C | schematic |
+| tc | fast_hot range=0 | 27.9071 | ppm/C | schematic |
+| tc_typical | tt range=0 | 6.74443 | ppm/C | schematic |
+| vref_sigma | tt range=0, sigma of 40 samples | 4.50023 | mV | schematic |
+| noise | tt range=0 | 9.47935 | uVrms | schematic |
+| noise | slow_cold range=0 | 8.72765 | uVrms | schematic |
+| noise | fast_hot range=0 | 10.3759 | uVrms | schematic |
+| noise_2v048 | tt range=1 | 19.5267 | uVrms | schematic |
+| noise_2v048 | slow_cold range=1 | 18.0386 | uVrms | schematic |
+| noise_2v048 | fast_hot range=1 | 21.3017 | uVrms | schematic |
+| psrr | tt range=0 | 56.8766 | dB | schematic |
+| psrr | tt range=1 | 51.0124 | dB | schematic |
+| psrr | slow_cold range=0 | 54.8207 | dB | schematic |
+| psrr | slow_cold range=1 | 48.925 | dB | schematic |
+| psrr | fast_hot range=0 | 58.1805 | dB | schematic |
+| psrr | fast_hot range=1 | 52.3388 | dB | schematic |
+| startup | tt range=0 | 30.3278 | us | schematic |
+| startup | tt range=0 | 18.2088 | us | schematic |
+| startup | tt range=1 | 30.6904 | us | schematic |
+| startup | tt range=1 | 21.804 | us | schematic |
+| startup | slow_cold range=0 | 37.6368 | us | schematic |
+| startup | slow_cold range=0 | 20.5711 | us | schematic |
+| startup | slow_cold range=1 | 39.8856 | us | schematic |
+| startup | slow_cold range=1 | 25.2349 | us | schematic |
+| startup | fast_hot range=0 | 25.3856 | us | schematic |
+| startup | fast_hot range=0 | 16.7056 | us | schematic |
+| startup | fast_hot range=1 | 24.4632 | us | schematic |
+| startup | fast_hot range=1 | 19.4024 | us | schematic |
 | startup_idle | tt range=0 | 37.3399 | nA | schematic |
-| startup_idle | tt range=1 | 37.3399 | nA | schematic |
+| startup_idle | tt range=1 | 37.3398 | nA | schematic |
 | startup_idle | slow_cold range=0 | 22.9444 | nA | schematic |
 | startup_idle | slow_cold range=1 | 22.9444 | nA | schematic |
 | startup_idle | fast_hot range=0 | 51.1519 | nA | schematic |
-| startup_idle | fast_hot range=1 | 51.1519 | nA | schematic |
-| buffer_pm | tt cload=10p iload=-0.5m range=0 | 77.9944 | deg | schematic |
-| buffer_pm | tt cload=10p iload=-0.5m range=1 | 87.4841 | deg | schematic |
-| buffer_pm | tt cload=10p iload=0 range=0 | 73.3075 | deg | schematic |
-| buffer_pm | tt cload=10p iload=0 range=1 | 85.0627 | deg | schematic |
-| buffer_pm | tt cload=10p iload=0.5m range=0 | 74.1828 | deg | schematic |
-| buffer_pm | tt cload=10p iload=0.5m range=1 | 85.4371 | deg | schematic |
-| buffer_pm | tt cload=100p iload=-0.5m range=0 | 75.7044 | deg | schematic |
-| buffer_pm | tt cload=100p iload=-0.5m range=1 | 86.2269 | deg | schematic |
-| buffer_pm | tt cload=100p iload=0 range=0 | 66.8655 | deg | schematic |
-| buffer_pm | tt cload=100p iload=0 range=1 | 81.7098 | deg | schematic |
-| buffer_pm | tt cload=100p iload=0.5m range=0 | 73.8567 | deg | schematic |
-| buffer_pm | tt cload=100p iload=0.5m range=1 | 85.3 | deg | schematic |
-| buffer_pm | slow_cold cload=10p iload=-0.5m range=0 | 79.2289 | deg | schematic |
-| buffer_pm | slow_cold cload=10p iload=-0.5m range=1 | 89.3183 | deg | schematic |
-| buffer_pm | slow_cold cload=10p iload=0 range=0 | 74.025 | deg | schematic |
-| buffer_pm | slow_cold cload=10p iload=0 range=1 | 86.6161 | deg | schematic |
-| buffer_pm | slow_cold cload=10p iload=0.5m range=0 | 75.1611 | deg | schematic |
-| buffer_pm | slow_cold cload=10p iload=0.5m range=1 | 87.0763 | deg | schematic |
-| buffer_pm | slow_cold cload=100p iload=-0.5m range=0 | 77.4139 | deg | schematic |
-| buffer_pm | slow_cold cload=100p iload=-0.5m range=1 | 88.3168 | deg | schematic |
-| buffer_pm | slow_cold cload=100p iload=0 range=0 | 67.4767 | deg | schematic |
-| buffer_pm | slow_cold cload=100p iload=0 range=1 | 83.2082 | deg | schematic |
-| buffer_pm | slow_cold cload=100p iload=0.5m range=0 | 74.9019 | deg | schematic |
-| buffer_pm | slow_cold cload=100p iload=0.5m range=1 | 86.9632 | deg | schematic |
-| buffer_pm | fast_hot cload=10p iload=-0.5m range=0 | 76.3527 | deg | schematic |
-| buffer_pm | fast_hot cload=10p iload=-0.5m range=1 | 85.206 | deg | schematic |
-| buffer_pm | fast_hot cload=10p iload=0 range=0 | 72.0677 | deg | schematic |
-| buffer_pm | fast_hot cload=10p iload=0 range=1 | 83.0187 | deg | schematic |
-| buffer_pm | fast_hot cload=10p iload=0.5m range=0 | 72.7939 | deg | schematic |
-| buffer_pm | fast_hot cload=10p iload=0.5m range=1 | 83.3225 | deg | schematic |
-| buffer_pm | fast_hot cload=100p iload=-0.5m range=0 | 73.3985 | deg | schematic |
-| buffer_pm | fast_hot cload=100p iload=-0.5m range=1 | 83.5939 | deg | schematic |
-| buffer_pm | fast_hot cload=100p iload=0 range=0 | 65.4294 | deg | schematic |
-| buffer_pm | fast_hot cload=100p iload=0 range=1 | 79.5621 | deg | schematic |
-| buffer_pm | fast_hot cload=100p iload=0.5m range=0 | 72.3594 | deg | schematic |
-| buffer_pm | fast_hot cload=100p iload=0.5m range=1 | 83.1431 | deg | schematic |
-| core_pm | tt | 66.4312 | deg | schematic |
-| core_pm | tt | 63.626 | deg | schematic |
-| core_pm | slow_cold | 70.7873 | deg | schematic |
-| core_pm | slow_cold | 61.6463 | deg | schematic |
-| core_pm | fast_hot | 62.3232 | deg | schematic |
-| core_pm | fast_hot | 66.5228 | deg | schematic |
-| supply_current | tt range=0 | 112.492 | uA | schematic |
-| supply_current | tt range=1 | 114.411 | uA | schematic |
-| vce | tt temp=-20 vdd=3.6 | 0.830116 | V | schematic |
-| vce | tt temp=85 vdd=3.6 | 0.678039 | V | schematic |
-| vce | slow_cold temp=-20 vdd=3.6 | 0.836209 | V | schematic |
-| vce | slow_cold temp=85 vdd=3.6 | 0.688315 | V | schematic |
-| vce | fast_hot temp=-20 vdd=3.6 | 0.826545 | V | schematic |
-| vce | fast_hot temp=85 vdd=3.6 | 0.672016 | V | schematic |
-| model | tt | 0.0259345 | mV | schematic |
-| model | slow_cold | 0.0203128 | mV | schematic |
-| model | fast_hot | 0.0278684 | mV | schematic |
-| startup_ss_85c_2v7 | slow_cold range=0 temp=85 | 31.1576 | us | schematic |
-| startup_ss_85c_2v7 | slow_cold range=0 temp=85 | 19.3495 | us | schematic |
-| startup_ss_85c_2v7 | slow_cold range=1 temp=85 | 30.9467 | us | schematic |
-| startup_ss_85c_2v7 | slow_cold range=1 temp=85 | 25.6289 | us | schematic |
-| core_pm_ss_85c_2v7 | slow_cold temp=85 | 71.3595 | deg | schematic |
-| core_pm_ss_85c_2v7 | slow_cold temp=85 | 64.076 | deg | schematic |
-| buffer_z_peaking | tt cload=10p iload=-0.5m range=0 | 0.821695 |  | schematic |
-| buffer_z_peaking | tt cload=10p iload=-0.5m range=1 | 0.845345 |  | schematic |
-| buffer_z_peaking | tt cload=10p iload=0 range=0 | 0.865209 |  | schematic |
-| buffer_z_peaking | tt cload=10p iload=0 range=1 | 0.886762 |  | schematic |
-| buffer_z_peaking | tt cload=10p iload=0.5m range=0 | 0.848409 |  | schematic |
-| buffer_z_peaking | tt cload=10p iload=0.5m range=1 | 0.870988 |  | schematic |
-| buffer_z_peaking | tt cload=100p iload=-0.5m range=0 | 0.985059 |  | schematic |
-| buffer_z_peaking | tt cload=100p iload=-0.5m range=1 | 0.987554 |  | schematic |
-| buffer_z_peaking | tt cload=100p iload=0 range=0 | 0.985818 |  | schematic |
-| buffer_z_peaking | tt cload=100p iload=0 range=1 | 0.988203 |  | schematic |
-| buffer_z_peaking | tt cload=100p iload=0.5m range=0 | 1.00411 |  | schematic |
-| buffer_z_peaking | tt cload=100p iload=0.5m range=1 | 1.00477 |  | schematic |
-| buffer_z_peaking | slow_cold cload=10p iload=-0.5m range=0 | 0.830721 |  | schematic |
-| buffer_z_peaking | slow_cold cload=10p iload=-0.5m range=1 | 0.844703 |  | schematic |
-| buffer_z_peaking | slow_cold cload=10p iload=0 range=0 | 0.884531 |  | schematic |
-| buffer_z_peaking | slow_cold cload=10p iload=0 range=1 | 0.895052 |  | schematic |
-| buffer_z_peaking | slow_cold cload=10p iload=0.5m range=0 | 0.862704 |  | schematic |
-| buffer_z_peaking | slow_cold cload=10p iload=0.5m range=1 | 0.874788 |  | schematic |
-| buffer_z_peaking | slow_cold cload=100p iload=-0.5m range=0 | 0.98728 |  | schematic |
-| buffer_z_peaking | slow_cold cload=100p iload=-0.5m range=1 | 0.988391 |  | schematic |
-| buffer_z_peaking | slow_cold cload=100p iload=0 range=0 | 0.98817 |  | schematic |
-| buffer_z_peaking | slow_cold cload=100p iload=0 range=1 | 0.989171 |  | schematic |
-| buffer_z_peaking | slow_cold cload=100p iload=0.5m range=0 | 0.988022 |  | schematic |
-| buffer_z_peaking | slow_cold cload=100p iload=0.5m range=1 | 0.98904 |  | schematic |
-| buffer_z_peaking | fast_hot cload=10p iload=-0.5m range=0 | 0.827421 |  | schematic |
-| buffer_z_peaking | fast_hot cload=10p iload=-0.5m range=1 | 0.853155 |  | schematic |
-| buffer_z_peaking | fast_hot cload=10p iload=0 range=0 | 0.863326 |  | schematic |
-| buffer_z_peaking | fast_hot cload=10p iload=0 range=1 | 0.887148 |  | schematic |
-| buffer_z_peaking | fast_hot cload=10p iload=0.5m range=0 | 0.850359 |  | schematic |
-| buffer_z_peaking | fast_hot cload=10p iload=0.5m range=1 | 0.87509 |  | schematic |
-| buffer_z_peaking | fast_hot cload=100p iload=-0.5m range=0 | 0.985101 |  | schematic |
-| buffer_z_peaking | fast_hot cload=100p iload=-0.5m range=1 | 0.987823 |  | schematic |
-| buffer_z_peaking | fast_hot cload=100p iload=0 range=0 | 0.985738 |  | schematic |
-| buffer_z_peaking | fast_hot cload=100p iload=0 range=1 | 0.98836 |  | schematic |
-| buffer_z_peaking | fast_hot cload=100p iload=0.5m range=0 | 1.03949 |  | schematic |
-| buffer_z_peaking | fast_hot cload=100p iload=0.5m range=1 | 1.0383 |  | schematic |
-| supply_current_range_mid | tt | 114.776 | uA | schematic |
-| vref_range_mid_typical | tt | -0.189893 | % | schematic |
-| vref_range_mid | tt | -0.189893 | % | schematic |
-| vref_range_mid | slow_cold | 0.403516 | % | schematic |
-| vref_range_mid | fast_hot | -0.809424 | % | schematic |
+| startup_idle | fast_hot range=1 | 51.1518 | nA | schematic |
+| buffer_pm | tt cload=10p iload=-0.5m range=0 | 78.4137 | deg | schematic |
+| buffer_pm | tt cload=10p iload=-0.5m range=1 | 87.3189 | deg | schematic |
+| buffer_pm | tt cload=10p iload=0 range=0 | 73.8211 | deg | schematic |
+| buffer_pm | tt cload=10p iload=0 range=1 | 84.9148 | deg | schematic |
+| buffer_pm | tt cload=10p iload=0.5m range=0 | 74.6944 | deg | schematic |
+| buffer_pm | tt cload=10p iload=0.5m range=1 | 85.2878 | deg | schematic |
+| buffer_pm | tt cload=100p iload=-0.5m range=0 | 76.1661 | deg | schematic |
+| buffer_pm | tt cload=100p iload=-0.5m range=1 | 86.0723 | deg | schematic |
+| buffer_pm | tt cload=100p iload=0 range=0 | 67.4881 | deg | schematic |
+| buffer_pm | tt cload=100p iload=0 range=1 | 81.591 | deg | schematic |
+| buffer_pm | tt cload=100p iload=0.5m range=0 | 74.3885 | deg | schematic |
+| buffer_pm | tt cload=100p iload=0.5m range=1 | 85.1524 | deg | schematic |
+| buffer_pm | slow_cold cload=10p iload=-0.5m range=0 | 79.4405 | deg | schematic |
+| buffer_pm | slow_cold cload=10p iload=-0.5m range=1 | 89.1047 | deg | schematic |
+| buffer_pm | slow_cold cload=10p iload=0 range=0 | 74.3252 | deg | schematic |
+| buffer_pm | slow_cold cload=10p iload=0 range=1 | 86.4208 | deg | schematic |
+| buffer_pm | slow_cold cload=10p iload=0.5m range=0 | 75.4535 | deg | schematic |
+| buffer_pm | slow_cold cload=10p iload=0.5m range=1 | 86.8806 | deg | schematic |
+| buffer_pm | slow_cold cload=100p iload=-0.5m range=0 | 77.6571 | deg | schematic |
+| buffer_pm | slow_cold cload=100p iload=-0.5m range=1 | 88.1108 | deg | schematic |
+| buffer_pm | slow_cold cload=100p iload=0 range=0 | 67.8788 | deg | schematic |
+| buffer_pm | slow_cold cload=100p iload=0 range=1 | 83.0386 | deg | schematic |
+| buffer_pm | slow_cold cload=100p iload=0.5m range=0 | 75.2079 | deg | schematic |
+| buffer_pm | slow_cold cload=100p iload=0.5m range=1 | 86.7693 | deg | schematic |
+| buffer_pm | fast_hot cload=10p iload=-0.5m range=0 | 76.9201 | deg | schematic |
+| buffer_pm | fast_hot cload=10p iload=-0.5m range=1 | 85.0382 | deg | schematic |
+| buffer_pm | fast_hot cload=10p iload=0 range=0 | 72.7429 | deg | schematic |
+| buffer_pm | fast_hot cload=10p iload=0 range=1 | 82.8696 | deg | schematic |
+| buffer_pm | fast_hot cload=10p iload=0.5m range=0 | 73.4706 | deg | schematic |
+| buffer_pm | fast_hot cload=10p iload=0.5m range=1 | 83.1728 | deg | schematic |
+| buffer_pm | fast_hot cload=100p iload=-0.5m range=0 | 74.0261 | deg | schematic |
+| buffer_pm | fast_hot cload=100p iload=-0.5m range=1 | 83.4421 | deg | schematic |
+| buffer_pm | fast_hot cload=100p iload=0 range=0 | 66.2339 | deg | schematic |
+| buffer_pm | fast_hot cload=100p iload=0 range=1 | 79.4481 | deg | schematic |
+| buffer_pm | fast_hot cload=100p iload=0.5m range=0 | 73.0696 | deg | schematic |
+| buffer_pm | fast_hot cload=100p iload=0.5m range=1 | 82.9963 | deg | schematic |
+| core_pm | tt | 62.4364 | deg | schematic |
+| core_pm | tt | 63.1949 | deg | schematic |
+| core_pm | slow_cold | 66.7705 | deg | schematic |
+| core_pm | slow_cold | 61.2516 | deg | schematic |
+| core_pm | fast_hot | 58.1687 | deg | schematic |
+| core_pm | fast_hot | 66.1316 | deg | schematic |
+| supply_current | tt range=0 | 115.303 | uA | schematic |
+| supply_current | tt range=1 | 117.225 | uA | schematic |
+| vce | tt temp=-20 vdd=3.6 | 0.83014 | V | schematic |
+| vce | tt temp=85 vdd=3.6 | 0.677903 | V | schematic |
+| vce | slow_cold temp=-20 vdd=3.6 | 0.836226 | V | schematic |
+| vce | slow_cold temp=85 vdd=3.6 | 0.688178 | V | schematic |
+| vce | fast_hot temp=-20 vdd=3.6 | 0.826573 | V | schematic |
+| vce | fast_hot temp=85 vdd=3.6 | 0.671878 | V | schematic |
+| model | tt | 0.0219579 | mV | schematic |
+| model | slow_cold | 0.0163268 | mV | schematic |
+| model | fast_hot | 0.0209743 | mV | schematic |
+| startup_ss_85c_2v7 | slow_cold range=0 temp=85 | 31.9839 | us | schematic |
+| startup_ss_85c_2v7 | slow_cold range=0 temp=85 | 21.0224 | us | schematic |
+| startup_ss_85c_2v7 | slow_cold range=1 temp=85 | 31.5734 | us | schematic |
+| startup_ss_85c_2v7 | slow_cold range=1 temp=85 | 25.5887 | us | schematic |
+| core_pm_ss_85c_2v7 | slow_cold temp=85 | 67.0088 | deg | schematic |
+| core_pm_ss_85c_2v7 | slow_cold temp=85 | 63.6243 | deg | schematic |
+| buffer_z_peaking | tt cload=10p iload=-0.5m range=0 | 0.823496 |  | schematic |
+| buffer_z_peaking | tt cload=10p iload=-0.5m range=1 | 0.84621 |  | schematic |
+| buffer_z_peaking | tt cload=10p iload=0 range=0 | 0.867369 |  | schematic |
+| buffer_z_peaking | tt cload=10p iload=0 range=1 | 0.887903 |  | schematic |
+| buffer_z_peaking | tt cload=10p iload=0.5m range=0 | 0.850444 |  | schematic |
+| buffer_z_peaking | tt cload=10p iload=0.5m range=1 | 0.872025 |  | schematic |
+| buffer_z_peaking | tt cload=100p iload=-0.5m range=0 | 0.985338 |  | schematic |
+| buffer_z_peaking | tt cload=100p iload=-0.5m range=1 | 0.987697 |  | schematic |
+| buffer_z_peaking | tt cload=100p iload=0 range=0 | 0.986101 |  | schematic |
+| buffer_z_peaking | tt cload=100p iload=0 range=1 | 0.988352 |  | schematic |
+| buffer_z_peaking | tt cload=100p iload=0.5m range=0 | 1.00312 |  | schematic |
+| buffer_z_peaking | tt cload=100p iload=0.5m range=1 | 1.00432 |  | schematic |
+| buffer_z_peaking | slow_cold cload=10p iload=-0.5m range=0 | 0.832199 |  | schematic |
+| buffer_z_peaking | slow_cold cload=10p iload=-0.5m range=1 | 0.845652 |  | schematic |
+| buffer_z_peaking | slow_cold cload=10p iload=0 range=0 | 0.886163 |  | schematic |
+| buffer_z_peaking | slow_cold cload=10p iload=0 range=1 | 0.896187 |  | schematic |
+| buffer_z_peaking | slow_cold cload=10p iload=0.5m range=0 | 0.864299 |  | schematic |
+| buffer_z_peaking | slow_cold cload=10p iload=0.5m range=1 | 0.875852 |  | schematic |
+| buffer_z_peaking | slow_cold cload=100p iload=-0.5m range=0 | 0.987476 |  | schematic |
+| buffer_z_peaking | slow_cold cload=100p iload=-0.5m range=1 | 0.988528 |  | schematic |
+| buffer_z_peaking | slow_cold cload=100p iload=0 range=0 | 0.988364 |  | schematic |
+| buffer_z_peaking | slow_cold cload=100p iload=0 range=1 | 0.989309 |  | schematic |
+| buffer_z_peaking | slow_cold cload=100p iload=0.5m range=0 | 0.988217 |  | schematic |
+| buffer_z_peaking | slow_cold cload=100p iload=0.5m range=1 | 0.989179 |  | schematic |
+| buffer_z_peaking | fast_hot cload=10p iload=-0.5m range=0 | 0.82946 |  | schematic |
+| buffer_z_peaking | fast_hot cload=10p iload=-0.5m range=1 | 0.854103 |  | schematic |
+| buffer_z_peaking | fast_hot cload=10p iload=0 range=0 | 0.865663 |  | schematic |
+| buffer_z_peaking | fast_hot cload=10p iload=0 range=1 | 0.88833 |  | schematic |
+| buffer_z_peaking | fast_hot cload=10p iload=0.5m range=0 | 0.852604 |  | schematic |
+| buffer_z_peaking | fast_hot cload=10p iload=0.5m range=1 | 0.876193 |  | schematic |
+| buffer_z_peaking | fast_hot cload=100p iload=-0.5m range=0 | 0.985403 |  | schematic |
+| buffer_z_peaking | fast_hot cload=100p iload=-0.5m range=1 | 0.987972 |  | schematic |
+| buffer_z_peaking | fast_hot cload=100p iload=0 range=0 | 0.986043 |  | schematic |
+| buffer_z_peaking | fast_hot cload=100p iload=0 range=1 | 0.988514 |  | schematic |
+| buffer_z_peaking | fast_hot cload=100p iload=0.5m range=0 | 1.03919 |  | schematic |
+| buffer_z_peaking | fast_hot cload=100p iload=0.5m range=1 | 1.03819 |  | schematic |
+| supply_current_range_mid | tt | 117.59 | uA | schematic |
+| vref_range_mid_typical | tt | -0.0145508 | % | schematic |
+| vref_range_mid | tt | -0.0145508 | % | schematic |
+| vref_range_mid | slow_cold | 0.59585 | % | schematic |
+| vref_range_mid | fast_hot | -0.660791 | % | schematic |
+| slope_monotonic | tt | 1 |  | schematic |
+| slope_monotonic | slow_cold | 1 |  | schematic |
+| slope_monotonic | fast_hot | 1 |  | schematic |
+| slope_step | tt | 0.486691 | mV | schematic |
+| slope_step | slow_cold | 0.4909 | mV | schematic |
+| slope_step | fast_hot | 0.482031 | mV | schematic |
+| slope_range_low | tt | -30.6182 | mV | schematic |
+| slope_range_low | slow_cold | -30.8853 | mV | schematic |
+| slope_range_low | fast_hot | -30.3238 | mV | schematic |
+| slope_range_high | tt | 30.1808 | mV | schematic |
+| slope_range_high | slow_cold | 30.4439 | mV | schematic |
+| slope_range_high | fast_hot | 29.8907 | mV | schematic |
+| level_monotonic | tt | 1 |  | schematic |
+| level_monotonic | slow_cold | 1 |  | schematic |
+| level_monotonic | fast_hot | 1 |  | schematic |
+| level_range_low | tt | -8.17041 | mV | schematic |
+| level_range_low | slow_cold | -8.16092 | mV | schematic |
+| level_range_low | fast_hot | -8.17862 | mV | schematic |
+| level_range_high | tt | 7.91509 | mV | schematic |
+| level_range_high | slow_cold | 7.90589 | mV | schematic |
+| level_range_high | fast_hot | 7.92268 | mV | schematic |
+| trim_one_temp_vref | tt | -0.0140339 | % | schematic |
+| trim_one_temp_vref | slow_cold | 0.0119174 | % | schematic |
+| trim_one_temp_vref | fast_hot | 0.0106102 | % | schematic |
+| trim_two_temp_vref | tt | -0.0106815 | % | schematic |
+| trim_two_temp_vref | slow_cold | 0.00723598 | % | schematic |
+| trim_two_temp_vref | fast_hot | -0.00459104 | % | schematic |
+| trim_one_temp_tc | tt | 6.74446 | ppm/C | schematic |
+| trim_one_temp_tc | slow_cold | 4.58477 | ppm/C | schematic |
+| trim_one_temp_tc | fast_hot | 11.5852 | ppm/C | schematic |
+| trim_two_temp_tc | tt | 1.33703 | ppm/C | schematic |
+| trim_two_temp_tc | slow_cold | 1.23917 | ppm/C | schematic |
+| trim_two_temp_tc | fast_hot | 1.20369 | ppm/C | schematic |
+| trim_zero_slope_margin | tt | 58.3854 |  | schematic |
+| trim_zero_slope_margin | slow_cold | 44.4118 |  | schematic |
+| trim_zero_slope_margin | fast_hot | 43.8287 |  | schematic |
+| trim_level_low | tt | -8.154 | mV | schematic |
+| trim_level_low | slow_cold | -8.1948 | mV | schematic |
+| trim_level_low | fast_hot | -8.13951 | mV | schematic |
+| trim_level_high | tt | 7.89919 | mV | schematic |
+| trim_level_high | slow_cold | 7.93871 | mV | schematic |
+| trim_level_high | fast_hot | 7.88507 | mV | schematic |
