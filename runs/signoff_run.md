@@ -1,6 +1,6 @@
 # Sign-off run of caduceusref
 
-From the clean-clone run of .ci/run (empty HOME) on commit 9b9403b, the trimmed reference at its mid codes with bgr_core extracted with capacitance and the other ten leaves as transistor schematics. Its spec group passed 33 of 41 items in 1364 s: the five rows of the trim register's logic are open in signoff/pending, and the three trim_off rows gave no value at slow_cold, where the run stopped at the bench's limit of 10 minutes on Sparse (the limit is 20 minutes from commit 45a2116, and a scratch run of the same deck at slow_cold met all three rows: 0.085 mV of rail error, 0.008 mV, -0.0002 uA). The faults stage and the verdict of this run were not seen before this record was written.
+From the clean-clone run of .ci/run (empty HOME) on commit 9b9403b, the trimmed reference at its mid codes with bgr_core extracted with capacitance and the other ten leaves as transistor schematics. Its spec group passed 33 of 41 items in 1364 s: the five rows of the trim register's logic are open in signoff/pending, and the three trim_off rows gave no value at slow_cold, where the run stopped at the bench's limit of 10 minutes on Sparse (the limit is 20 minutes from commit 45a2116, and a scratch run of the same deck at slow_cold met all three rows: 0.085 mV of rail error, 0.008 mV, -0.0002 uA). The faults stage caught all three planted circuit faults (3 of 3), and the verdict was SIGNOFF FAIL on the timed-out trim_off corner alone. The whole run took 29:03 on 8 cores and 145.3 CPU-minutes.
 
 Written by scripts/signoff_record.py from build/signoff/caduceusref/spec/table.md and values.csv.
 
