@@ -18,7 +18,7 @@ xmn_set_en set_en ENABLE VSS VSS sg13_hv_nmos w=4u l=0.6u  $ full VDD gate drive
 xmn_clear_en clear_en ENABLE VSS VSS sg13_hv_nmos w=4u l=0.6u  $ same as xmn_set_en
 
 * reset force
-xmn_force_q Q FORCE_Q VSS VSS sg13_hv_nmos w=1u l=0.6u  $ full VDD gate drive, beats a code pin left high
+xmn_force_q Q FORCE_Q VSS VSS sg13_hv_nmos w=1u l=0.6u  $ full VDD gate drive, holds the reset side while ENABLE keeps the inputs open
 xmn_force_qb QB FORCE_QB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ same as xmn_force_q
 
 * estimated wire loads

@@ -16,7 +16,7 @@ xc_det VDD det cap_cmim w=14u l=14u  $ 0.3 pF, det follows a supply ramp
 * two inverters square up det, ENABLE high while VDDD is present and FORCE its complement
 xmp_inv_a ENABLE det VDD VDD sg13_hv_pmos w=0.5u l=2u  $ static logic
 xmn_inv_a ENABLE det VSS VSS sg13_hv_nmos w=0.3u l=4u  $ static logic
-xmp_inv_b FORCE ENABLE VDD VDD sg13_hv_pmos w=0.5u l=20u  $ long, so FORCE moves the 13 latches over about a microsecond rather than at once
+xmp_inv_b FORCE ENABLE VDD VDD sg13_hv_pmos w=0.5u l=20u  $ long, so FORCE moves the 13 latches with a slow edge
 xmn_inv_b FORCE ENABLE VSS VSS sg13_hv_nmos w=0.3u l=20u  $ long, as xmp_inv_b
 
 * estimated wire loads
