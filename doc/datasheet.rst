@@ -118,7 +118,7 @@ Operating conditions
 
 VDDD may be absent, in which case the code is the reset code (see Trim).
 
-The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). The level shifters of trim_ls, the switches and transmission gates that they drive and the pull-up devices of vddd_ok, whose gates are on VSS, see the full supply across their gates in the same way. This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating. The largest npn13G2 collector-emitter voltage is 0.95 V during start-up, against a 1.4 V rating. The dummies of the array have their collectors on VCORE and their bases on their emitters, so the collector-base junction holds their whole voltage, up to 2.16 V while VCORE overshoots in a start at slow_cold, against a 3.8 V rating (runs/stress.md).
+The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). The level shifters of trim_ls, the switches and transmission gates that they drive and the pull-up devices of vddd_ok, whose gates are on VSS, see the full supply across their gates in the same way. This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating. The largest collector-emitter voltage of Q1, Q2 and Q3 is 0.95 V during start-up, against a 1.4 V rating. The dummies of the array have their collectors on VCORE and their bases on their emitters, so the collector-base junction holds their whole voltage, up to 2.16 V while VCORE overshoots in a start at slow_cold, against a 3.8 V rating (runs/stress.md).
 
 Trim
 ----
@@ -530,7 +530,7 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - ±2 (±0.5 at tt)
      - %
      - extracted, signoff (range_mid rows)
-   * - Largest npn13G2 collector-emitter voltage
+   * - Largest collector-emitter voltage of Q1, Q2 and Q3, at 3.6 V, hot and cold
      - VDD 3.6 V, -20 C and 85 C
      - 0.6719
      - 0.8301
@@ -594,6 +594,8 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      -
      - um2
      - layout, core
+
+The dummies' collectors are on VCORE, so their collector-emitter voltage is VCORE (1.136 V at tt, runs/model_runs.md), which this row does not include.
 
 Every row of the specification is judged at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, and their figures are not recorded. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by not recorded on the 1.024 V range and not recorded on the 2.048 V range (runs/signoff_run.md). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
 

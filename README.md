@@ -79,7 +79,7 @@ The figures below are from the clean-clone CI run of commit 9b9403b (runs/signof
 | Supply current, typical | 130 uA | 117.2 uA | tt range=1 | core extracted (capacitance), runs/signoff_run.md |
 | Supply current with RANGE held at VDD/2, typical (own) | 130 uA | 117.6 uA | tt | core extracted (capacitance), runs/signoff_run.md |
 | VREF error with RANGE held at VDD/2 (own) | within ±0.5 % at tt, ±2 % elsewhere | -0.6608 % | fast_hot | core extracted (capacitance), runs/signoff_run.md |
-| Largest npn13G2 VCE at 3.6 V, hot and cold | 1.2 V | 0.8362 V | slow_cold temp=-20 vdd=3.6 | core extracted (capacitance), runs/signoff_run.md |
+| Largest collector-emitter voltage of Q1, Q2 and Q3, at 3.6 V, hot and cold | 1.2 V | 0.8362 V | slow_cold temp=-20 vdd=3.6 | core extracted (capacitance), runs/signoff_run.md |
 | Model against the transistors, -20 C to 85 C | 1 mV | 0.02196 mV | tt | model on the core extracted (capacitance), runs/signoff_run.md |
 | VREF at 27 C after the one-temperature trim | within ±0.05 % | -0.01403 % | tt | trim bench, core extracted (capacitance), runs/signoff_run.md |
 | VREF at 27 C after the two-temperature trim | within ±0.05 % | -0.01068 % | tt | trim bench, core extracted (capacitance), runs/signoff_run.md |
