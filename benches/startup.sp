@@ -1,4 +1,4 @@
-caduceusref whole circuit: start-up from a supply ramp and after a held core, start-up idle current
+caduceusref whole circuit: start-up from a supply ramp and from the zero-current state, start-up idle current
 
 .include circuits/caduceusref.spice
 .include benches/trim_code.inc
@@ -15,10 +15,12 @@ vstart vdd vdd_start 0
 xdut vdd 0 range vref vref vcore vcore curv_sense curv_sense vdd_start vddd slope6 slope5 slope4 slope3 slope2 slope1 slope0 level5 level4 level3 level2 level1 level0 caduceusref_open
 cload vref 0 100p
 
-* second start: vcore held at 0 V from 400 us to 410 us, then released
+* second start, from the zero-current state: vcore held at 0 V and d2 at the supply from 400 us to 410 us, then released
+* with no collector current the mirror's leakage takes d2 to the supply, so this is where a stalled core rests
 * the hold's control edges take 1 us, because a 10 ns edge stopped two mismatch samples on a time step in q1
 vhold hold 0 pwl(0 0 400u 0 401u 1 410u 1 411u 0)
 shold vcore 0 hold 0 hold_switch
+shold_d2 xdut.d2 vdd hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .csparam target_v={1.024*(1+range)}
@@ -30,13 +32,12 @@ save v(vref) i(vstart)
 * the coarsest step whose figures match those of a 10 ns step (runs/transient_steps.md)
 tran 200n 680u 0 200n
 
-* each start is judged against its value about 400 us after it began, well past the 200 us limit
+* the first start is judged against its value about 400 us after it began, well past the 200 us limit, and the
+* restart against VREF just before the hold, so that it must come back to the same state
 meas tran first_final_v find v(vref) at=399u
 meas tran second_final_v find v(vref) at=680u
 let first_outside = abs(v(vref) - first_final_v) - 0.001*first_final_v
-let second_outside = abs(v(vref) - second_final_v) - 0.001*second_final_v
 meas tran first_settle_s when first_outside=0 cross=last from=0 to=399u
-meas tran second_settle_s when second_outside=0 cross=last from=410u to=680u
 meas tran first_peak_v max v(vref) from=0 to=399u
 meas tran second_peak_v max v(vref) from=410u to=680u
 
@@ -50,13 +51,14 @@ if abs(first_final_v/target_v - 1) < 0.02
 else
   echo first start ended away from the target at $&first_final_v V
 end
-if abs(second_final_v/target_v - 1) < 0.02
+if abs(second_final_v/first_final_v - 1) < 0.001
+  meas tran second_settle_s when first_outside=0 cross=last from=410u to=680u
   let second_settle = (second_settle_s - 410e-6)*1e6
-  echo settle_us = $&second_settle
-  let second_peak = (second_peak_v/second_final_v - 1)*100
+  echo restart_us = $&second_settle
+  let second_peak = (second_peak_v/first_final_v - 1)*100
   echo restart_peak_pct = $&second_peak
 else
-  echo second start ended away from the target at $&second_final_v V
+  echo restart from the zero-current state ended at $&second_final_v V, away from $&first_final_v V before the hold
 end
 
 meas tran idle_a avg i(vstart) from=660u to=680u

@@ -25,7 +25,7 @@ WORKERS = 3
 
 # bench, the parameters of its one run at each crossing, and the figures that the table shows
 BENCHES = [
-    ("startup", {"range": ["0", "1"]}, ["settle_us", "idle_na", "first_final_v", "second_final_v"]),
+    ("startup", {"range": ["0", "1"]}, ["settle_us", "restart_us", "idle_na", "first_final_v", "second_final_v"]),
     ("tc", {"range": ["0"]}, ["tc_ppm"]),
     ("corepm", {}, ["pm_deg"]),
     ("noise", {"range": ["0"]}, ["vn_uv"]),
@@ -129,7 +129,7 @@ def describe(corner):
 # run folders
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-MESSAGE = re.compile(r"away from the target|no figure printed|not settled|failed|error", re.IGNORECASE)
+MESSAGE = re.compile(r"away from|no figure printed|not settled|failed|error", re.IGNORECASE)
 
 
 def read_figures(path):
@@ -167,7 +167,7 @@ def parameters_of(folder_name, corner):
 
 
 # the first cause that a log gives for a missing figure, in this order
-CAUSES = ["could not be simulated", "away from the target", "timestep too small"]
+CAUSES = ["could not be simulated", "away from", "timestep too small"]
 
 
 def first_cause(messages):
@@ -238,7 +238,7 @@ def collect(bench, corner, out, figure_names, rows, done):
             elif not all(math.isfinite(value) for value in figures[name]):
                 failures.append(f"{name} printed as something that is not a number ({where})")
         if not failures:
-            failures += [message for message in messages if "away from the target" in message]
+            failures += [message for message in messages if "away from" in message]
         result = Result(corner, bench, parameters, figures, failures)
         for row in rows:
             if row.bench != bench or row.figure not in figures or not row.applies(parameters):
@@ -510,10 +510,10 @@ def mismatch(out, output, simulate, workers):
     lines = ["# Start-up under mismatch", "",
              f"The start-up bench of the sign-off run with the kit's mismatch models, {spec['samples']} fixed seeds at each of "
              "the two slowest corners, 1.024 V range, on the schematic of the whole circuit. Each sample is a 10 us supply "
-             "ramp, then VCORE held at 0 V from 400 us to 410 us and released. The bench reads each start's settling "
-             "against its own VREF at 399 us and at 680 us, so a sample also fails when those two readings differ by more "
-             "than the 0.1 % band, which means that the first start had not settled by 399 us. The nominal runs without "
-             "mismatch are listed first. The limits are the locked startup and startup_idle rows.", "",
+             "ramp, then VCORE held at 0 V and d2 at VDD from 400 us to 410 us and released. The bench reads the first "
+             "start's settling against its VREF at 399 us and the restart's against the same value, so a sample also "
+             "fails when VREF at 399 us and at 680 us differ by more than the 0.1 % band. The nominal runs without "
+             "mismatch are listed first. The limits are the locked startup and startup_idle rows and the configuration's startup_zero_state row.", "",
              summary[0].upper() + summary[1:] + ".", "",
              f"Made by `make startup-mismatch` (scripts/crossings.py mismatch), {len(table)} runs over {minutes:.0f} minutes, "
              "at most three at a time.", "",
@@ -536,16 +536,14 @@ def mismatch_row(folder, rows):
     except SpiceDataError as error:
         return [seed[1] if seed else "none", "", "", "", "", ""], [str(error)]
 
-    # the bench prints a settle time only for a start that ends near its target, first start first
-    first_failed = any(message.startswith("first start") for message in messages)
-    second_failed = any(message.startswith("second start") for message in messages)
-    settles = list(figures.get("settle_us", []))
-    first_settle = None if first_failed or not settles else settles.pop(0)
-    restart = None if second_failed or not settles else settles.pop(0)
+    # the bench prints a settle time only for a start that ends near its target, and a restart time only for a
+    # restart that comes back to VREF before the hold
+    first_settle = figures.get("settle_us", [None])[0]
+    restart = figures.get("restart_us", [None])[0]
     first, second = (figures.get(name, [None])[0] for name in ("first_final_v", "second_final_v"))
     idle = figures.get("idle_na", [None])[0]
 
-    failures = [message for message in messages if "away from the target" in message]
+    failures = [message for message in messages if "away from" in message]
     if first is None or second is None or idle is None:
         failures.append("the run stopped before its measurements")
     elif not all(math.isfinite(value) for value in (first, second, idle, first_settle or 0.0, restart or 0.0)):
@@ -553,7 +551,8 @@ def mismatch_row(folder, rows):
     elif abs(first - second) > SETTLE_BAND * abs(second):
         failures.append("VREF at 399 us and at 680 us differ by more than 0.1 %")
     for row in rows:
-        values = {"settle_us": [value for value in (first_settle, restart) if value is not None],
+        values = {"settle_us": [first_settle] if first_settle is not None else [],
+                  "restart_us": [restart] if restart is not None else [],
                   "idle_na": [idle] if idle is not None else []}[row.figure]
         failures += [f"{row.name}: {verdict}" for verdict in map(row.judge, values) if verdict]
 

@@ -17,7 +17,7 @@ CONFIG = "signoff/caduceusref.toml"
 # bench, its deck, the transient line with {step} for the maximum step, the figures compared, the places (corner
 # and range), and the steps compared, the finest first
 CASES = {
-    "startup": ("benches/startup.sp", "tran {step} 680u 0 {step}", ["settle_us", "peak_pct", "restart_peak_pct"],
+    "startup": ("benches/startup.sp", "tran {step} 680u 0 {step}", ["settle_us", "restart_us", "peak_pct", "restart_peak_pct"],
                 [("tt", 0), ("tt", 1), ("slow_cold", 0), ("slow_cold", 1)], ["10n", "100n", "200n"]),
     "idd": ("benches/idd.sp", "tran {step} 220u 0 {step}", ["idd_ua"], [("tt", 0)], ["10n", "100n", "200n"]),
     "vce": ("benches/vce.sp", "tran {step} 150u 0 {step}", ["vce_max_v"], [("slow_cold", None)], ["10n", "100n", "200n"]),
