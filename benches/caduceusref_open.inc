@@ -5,7 +5,7 @@
 xcore VCORE vbg vtap_hi vtap_lo c1 c2 c3 e3 e VSS bgr_core
 xloads VDD VSS VCORE c1 c2 c3 vgp d2 vgpc vcas vbp bgr_loads
 xamp VDD VSS d2 VCORE_AMP nbias dref bgr_amp
-xstart VDD_START VSS vgp vcas nbias bgr_start
+xstart VDD_START VSS vgp vcas nbias d2 bgr_start
 xcurv VDD VSS vtap e3 vbp vgpc CURV_SENSE RZ_SENSE curv_bias
 xrz RZ_SENSE VSS curv_rz
 xbuffer VDD VSS vtrim VREF VSENSE RANGE vbp vgpc ref_buffer

@@ -253,7 +253,7 @@ def bias_blocks(context, core, units, strings, level):
         "vd2 d2_held d2 0",
         "xloads vdd 0 vcore c1 c2 c3 vgp d2 vgpc vcas vbp bgr_loads",
         "xamp vdd 0 d2 vcore nbias dref bgr_amp",
-        "xstart vdd 0 vgp vcas nbias bgr_start",
+        "xstart vdd 0 vgp vcas nbias d2 bgr_start",
         "xcurv vdd 0 vtap e3 vbp vgpc vsense vsense curv_bias",
         "xrz vsense 0 curv_rz",
         "xbuffer vdd 0 vtap vref vref range vbp vgpc ref_buffer",

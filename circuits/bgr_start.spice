@@ -1,6 +1,7 @@
-* while the core carries less than a fifth of its current, lifts the clamp gate, and through the clamp replica vcore
-* once running, only the pull-down's current flows, about 40 nA at tt
-.subckt bgr_start VDD VSS VGP VCAS NBIAS
+* while the core carries less than a fifth of its current, lifts the clamp gate, and through the clamp replica vcore,
+* and pulls d2 down, so that the amplifier drives vcore up
+* once running, only the detector's pull-down current flows, about 40 nA at tt
+.subckt bgr_start VDD VSS VGP VCAS NBIAS D2
 
 * run detector, the core's current against a fixed 50 nA
 xmp_sense run VGP VDD VDD sg13_hv_pmos w=3.1u l=20u  $ a quarter unit, could pass 250 nA once the core runs, so it wins easily against the pull-down
@@ -15,6 +16,10 @@ xmn_inv_b kick run_b VSS VSS sg13_hv_nmos w=0.3u l=1u  $ static logic
 * kick
 * the clamps need vcas up before the mirror can run, and the replica diode carries the kick on into vcore
 xmp_kick VCAS kick VDD VDD sg13_hv_pmos w=0.5u l=10u  $ about 3 uA, lifts the clamps and vcore
+
+* with no collector current the mirror's leakage takes d2 to the supply, where the amplifier sinks more from vcore
+* than the kick gives it, so d2 is pulled down as well until the core runs
+xmn_d2_pull D2 run_b VSS VSS sg13_hv_nmos w=0.5u l=10u  $ 11 to 16 uA on, far above the mirror's leakage, and 0.2 pA off at ff and 85 C, a few parts in 1e8 of the 8 uA leg
 
 * estimated wire loads
 cw_run run VSS 5f

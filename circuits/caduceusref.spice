@@ -16,7 +16,7 @@
 xcore vcore vbg vtap_hi vtap_lo c1 c2 c3 e3 e VSS bgr_core
 xloads VDD VSS vcore c1 c2 c3 vgp d2 vgpc vcas vbp bgr_loads
 xamp VDD VSS d2 vcore nbias dref bgr_amp
-xstart VDD VSS vgp vcas nbias bgr_start
+xstart VDD VSS vgp vcas nbias d2 bgr_start
 xcurv VDD VSS vtap e3 vbp vgpc vsense vsense curv_bias
 xrz vsense VSS curv_rz
 xbuffer VDD VSS vtrim VREF VREF RANGE vbp vgpc ref_buffer

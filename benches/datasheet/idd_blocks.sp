@@ -10,7 +10,7 @@ caduceusref datasheet: supply current of each leaf at the operating point
 xcore vcore vbg vtap_hi vtap_lo c1 c2 c3 e3 e VSS bgr_core
 xloads VDD_LOADS VSS vcore c1 c2 c3 vgp d2 vgpc vcas vbp bgr_loads
 xamp VDD_AMP VSS d2 vcore nbias dref bgr_amp
-xstart VDD_START VSS vgp vcas nbias bgr_start
+xstart VDD_START VSS vgp vcas nbias d2 bgr_start
 xcurv VDD_CURV VSS vtap e3 vbp vgpc vsense vsense curv_bias
 xrz vsense VSS curv_rz
 xbuffer VDD_BUFFER VSS vtrim VREF VREF RANGE vbp vgpc ref_buffer
