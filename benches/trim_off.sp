@@ -43,7 +43,7 @@ save v(vref) i(vsupply) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v
 + v(xdut.s6b) v(xdut.s5b) v(xdut.s4b) v(xdut.s3b) v(xdut.s2b) v(xdut.s1b) v(xdut.s0b)
 + v(xdut.l5) v(xdut.l4) v(xdut.l3) v(xdut.l2) v(xdut.l1) v(xdut.l0)
 + v(xdut.l5b) v(xdut.l4b) v(xdut.l3b) v(xdut.l2b) v(xdut.l1b) v(xdut.l0b)
-* Sparse rather than KLU, because KLU stopped on a time step in Q1 when the code's latches switched
+.include benches/klu.inc
 tran 200n 200u 0 200n
 
 * vref and supply current without vddd from power-up, at the new code, and after vddd is removed

@@ -15,6 +15,9 @@ The clamps never turn on from zero current
 A kick into VCORE alone could not start the core at -20 C
    The amplifier and its fold sources were biased from the core current, so at a fifth of the core current the amplifier could not source the divider load and Q3's current, and the loop stalled with the kick half on. Q3's collector moved to its own clamp from VDD, and the amplifier is biased from its own resistor (NBIAS).
 
+The zero-current state was stable with the kick fully on
+   With no collector current nothing pulled d2 down, so the leakage of the PMOS mirror took it to VDD. The amplifier then steered its whole tail to the reference side and sank about 8 uA net from VCORE, more than the 3 uA to 4.6 uA that the kick pushed through the clamp replica, so VCORE rested near 0.1 V with the kick fully on. A supply ramp always begins with d2 at 0 V, held there by the Miller capacitor, and the restart of the startup bench held VCORE alone, which does not take d2 to the rail, so no bench reached the state. The operating point that fell to the zero-current state without the DAC's guesses (below) was this state. The restart now holds d2 at VDD as well as VCORE at 0 V and is judged against VREF before the hold (row startup_zero_state). On the circuit before the fix VREF was 0.057 V 270 us after the release, with 4.62 uA in the kick, at tt on the 1.024 V range. bgr_start now pulls d2 to VSS through a long NMOS gated by the detector's run_b, so the amplifier drives VCORE up until the core carries a fifth of its current, and the device is off once the core runs. The restart then took 16.3 us to 24.7 us at the three corners on both ranges, and the idle current was unchanged. A plain operating point of the whole circuit with no guesses no longer finds a solution at tt: gmin and source stepping fail, and the transient operating point stopped on a time step with the schematic core and had not finished in 10 minutes with the extracted one.
+
 The cascode gate sat too low
    A tenth-of-a-unit diode for VGPC put it 2.2 V below the supply. Cascode A left saturation, mirror A ran at a smaller VSD than mirror B, and D2 went to the rail. The diode is now a quarter unit, which puts VGPC about 0.4 V under VGP.
 
@@ -142,7 +145,7 @@ A temperature sweep that starts far from the guesses
    With the trim in place, the tc bench's sweep at tt, which started at -20 C, solved its first point afresh from the guesses of 27 C and did not converge in ten minutes. The tc bench and the model's whole-circuit sweep now leave the corner's own temperature, in two legs from a corner inside the range, and caduceusref.tc joins the legs.
 
 KLU stopped when the code's latches switched
-   The trim_off bench, which changes the code and removes VDDD during one transient, stopped on a time step in Q1 (timestep 2.5e-19 s) at the instant the shifters' latches flipped, at tt on the schematic as well as on the extraction, with KLU as the solver. Slowing FORCE's edge (its second inverter is now 20 um long) moved the failure from one event to the other, so it was not the edge. The same deck on Sparse ran through the events at tt, but in a CI run it stopped the same way at tt and slow_cold when the code changed with VDDD present. trim_off therefore writes its non-mid code as VDDD comes up, so the latches switch only while FORCE releases them and again when VDDD goes, runs on Sparse, and takes its reference from the reset state with VDDD absent from power-up, which is the mid code.
+   The trim_off bench, which changes the code and removes VDDD during one transient, stopped on a time step in Q1 (timestep 2.5e-19 s) at the instant the shifters' latches flipped, at tt on the schematic as well as on the extraction, with KLU as the solver. Slowing FORCE's edge (its second inverter is now 20 um long) moved the failure from one event to the other, so it was not the edge. The same deck on Sparse ran through the events at tt, but in a CI run it stopped the same way at tt and slow_cold when the code changed with VDDD present. trim_off therefore writes its non-mid code as VDDD comes up, so the latches switch only while FORCE releases them and again when VDDD goes, and takes its reference from the reset state with VDDD absent from power-up, which is the mid code. It first ran on Sparse, which took 15 minutes at slow_cold on a quiet machine, most of it in tiny steps between 1 us and 5 us of the supply ramp, and with the start-up's d2 pull-down it passed the bench's limit of 20 minutes in a CI run. With the code written as VDDD comes up KLU runs the deck through every event at the three corners in under 4 minutes each with the same figures (at slow_cold 0.004 mV of VREF change against 0.008 mV on Sparse, and 0.086 mV against 0.085 mV of rail error), so trim_off is back on KLU.
 
 A shorter settling transient left the loads off
    The settling transient was cut from 100 us to 60 us to save CI time, and the unloaded points gave the same operating point. The vref and bufpm decks turn their 0.5 mA load on at 60 us of that transient, so at the loaded points the guesses were those of an unloaded buffer, and 8 of 18 vref runs and 16 of 36 bufpm runs stalled in gmin stepping past the bench's time limit in a CI run. The transient is back to 100 us, at a 200 ns step, and those points converge again.
