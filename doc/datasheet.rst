@@ -3,7 +3,7 @@ caduceusref datasheet
 
 caduceusref is a buffered, curvature-corrected Brokaw bandgap voltage reference on IHP SG13G2. It gives 1.024 V, or 2.048 V with the RANGE pin high, to the ADC of a wearable EEG and ECG acquisition chip, where low-frequency noise and drift matter most. The core runs two npn13G2 groups of 64 units at a 1:8 emitter ratio with cascoded PMOS collector loads, and a third group of 64 units, biased at a temperature-independent current, cancels the T ln T bow of the base-emitter voltage. A class-AB buffer drives up to 100 pF and 0.5 mA either way. VREF and its temperature coefficient are trimmed at production test by a 7-bit slope code and a 6-bit level code, which arrive at the levels of the logic supply VDDD. The mid codes, which are also the reset code, leave the reference untrimmed.
 
-The sign-off figures come from the clean-clone CI run of commit 9b9403b (runs/signoff_run.md, runs/signoff_bgr_core.md). A figure that this run did not give, or that the session that made the change did not write down, reads n.r. (not recorded); the trim_off rows gave no value at slow_cold in that run, and a scratch run of the same deck met them at the three corners. Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. A figure of the sign-off runs is not recorded until their records are written again for the recentred core and the trim. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
+The sign-off figures come from the clean-clone CI run of commit 7ce5ad8 (runs/signoff_run.md, runs/signoff_bgr_core.md). A figure that this run did not give reads n.r. (not recorded). Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
 
 Block diagram
 -------------
@@ -13,9 +13,9 @@ Block diagram
      VDD ──┬───────────────┬───────────────────┬───────────────┬──────────────────┐
            │               │                   │               │                  │
        bgr_start       bgr_loads ──── d2 ──► bgr_amp        curv_bias         ref_buffer
-       lifts vcas      PMOS mirror, vgp     folded cascode   OTA senses vtap   PMOS input,
-       until the core  NMOS clamps on       on its own       at vsense, sinks  class-AB output,
-       runs            c1 c2 c3, vcas,      resistor bias,   I_Z = 8 uA        gain 1 or 2 by
+       lifts vcas,     PMOS mirror, vgp     folded cascode   OTA senses vtap   PMOS input,
+       pulls d2 down   NMOS clamps on       on its own       at vsense, sinks  class-AB output,
+       until core runs c1 c2 c3, vcas,      resistor bias,   I_Z = 8 uA        gain 1 or 2 by
            │           vgpc, vbp            Miller cap on a  from e3           RANGE at its
            │               │                class-AB follower  │   curv_rz    inverting input
            │           bgr_core ◄──── vcore ───┘               │   R_Z on         │
@@ -33,11 +33,11 @@ Block diagram
            │           vddd_ok ◄── VDDD, holds force high while VDDD is below about 0.6 V
      VSS ──┴──────────────────────────────────────────────────────────────────────────────────────────
 
-The error amplifier bgr_amp senses the collector current balance at d2 and drives vcore, from which the base divider sets vbg. The tap runs from vcore through RT1, the level trim's string and RT2 to VSS, and gives vtap, which sets the curvature current, and vtrim near 1.024 V. The buffer follows vtrim on the 1.024 V range and doubles it on the 2.048 V range. RANGE switches the buffer's inverting input between VREF and the midpoint of its feedback divider, where no current flows, so both gains are exact.
+The error amplifier bgr_amp senses the collector current balance at d2 and drives vcore, from which the base divider sets vbg. The tap runs from vcore through RT1, the level trim's string and RT2 to VSS, and gives vtap, which sets the curvature current, and vtrim near 1.024 V. The buffer follows vtrim on the 1.024 V range and doubles it on the 2.048 V range. RANGE switches the buffer's inverting input between VREF and the midpoint of its feedback divider, where no current flows, so both gains are exact. While the core carries less than a fifth of its current, bgr_start lifts the clamp gate vcas and pulls d2 down, so the amplifier drives vcore up from any state in which the core is off, and once the core runs it draws only the detector's bias of about 40 nA.
 
 The slope trim, trim_slope, mirrors seven binary-weighted currents from the core mirror's gate VGP, with cascodes on VGPC, so each is a fixed share of the core current and is proportional to absolute temperature. A PMOS pair steers each bit's current into node e of the core or into a dump to VSS. The current into e flows in R2 and adds a PTAT voltage to VBG, which moves VREF and its slope against temperature together. The level trim, trim_level, is a string of 63 equal rppd segments of 307 ohm between VTAP_HI and VTAP_LO. VTAP is tap 32 whatever the code, so the level code leaves the curvature current alone, and a six-level tree of transmission gates picks VTRIM for the buffer's input. The 13 static level shifters of trim_ls take the code from VDDD levels to VDD, and vddd_ok holds every shifter at the reset code while VDDD is absent.
 
-RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). The range_mid rows hold RANGE at half the supply from power-up and judge VREF against the VREF rows' error band and the supply current against its limit. Their figures are not recorded (runs/signoff_run.md).
+RANGE drives a Schmitt trigger in ref_buffer, followed by two inverters that drive the range-select switches. The trigger's input stacks and feedback devices are long, narrow sg13_hv devices, so RANGE held at any level between the rails adds at most 1.03 uA to the supply current. The thresholds lie between 0.386 VDD and 0.570 VDD at the three corners, with about 0.48 V of hysteresis, and a RANGE edge that takes 1 ms switches the range once. Each change of range draws a brief supply-current peak, up to 373 uA at fast_hot within 5 us before and 50 us after the switching point, while the decoder's edges pass and the buffer charges the load capacitor to the new value (runs/datasheet_runs.md). The range_mid rows hold RANGE at half the supply from power-up and judge VREF against the VREF rows' error band and the supply current against its limit. They held at 117.6 uA at tt and within -0.661 % to +0.596 % of VREF at the three corners (runs/signoff_run.md).
 
 Pins
 ----
@@ -118,7 +118,7 @@ Operating conditions
 
 VDDD may be absent, in which case the code is the reset code (see Trim).
 
-The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). The level shifters of trim_ls, the switches and transmission gates that they drive and the pull-up devices of vddd_ok, whose gates are on VSS, see the full supply across their gates in the same way. This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating. The largest collector-emitter voltage of Q1, Q2 and Q3 is 0.95 V during start-up, against a 1.4 V rating. The dummies of the array have their collectors on VCORE and their bases on their emitters, so the collector-base junction holds their whole voltage, up to 2.16 V while VCORE overshoots in a start at slow_cold, against a 3.8 V rating (runs/stress.md).
+The sg13_hv devices are rated for a 3.3 V supply (SG13G2 Process Specification, sections 2.4 and 2.5). At 3.6 V the RANGE Schmitt trigger, its inverters and the range-select switches in ref_buffer and the detector's inverters in bgr_start see the full supply as gate-source or gate-bulk voltage, which is over the 3.3 V rating (runs/stress.md). The level shifters of trim_ls, the switches and transmission gates that they drive and the pull-up devices of vddd_ok, whose gates are on VSS, see the full supply across their gates in the same way. So does the d2 pull-down of bgr_start, whose gate run_b sits at VDD while the core is off, and which runs/stress.md predates. This is accepted as the top of the specification's supply range, which is 9 % above a 3.3 V rail. Every other device stays within its rating. The largest collector-emitter voltage of Q1, Q2 and Q3 is 0.95 V during start-up, against a 1.4 V rating. The dummies of the array have their collectors on VCORE and their bases on their emitters, so the collector-base junction holds their whole voltage, up to 2.16 V while VCORE overshoots in a start at slow_cold, against a 3.8 V rating (runs/stress.md).
 
 Trim
 ----
@@ -348,9 +348,9 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - model and extracted, model
    * - Standard deviation of VREF at 27 C
      - 40 mismatch samples, tt
-     -
-     - n.r.
-     -
+     - 
+     - 4.516
+     - 
      - 6
      - mV
      - extracted, signoff
@@ -412,44 +412,44 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - schematic, sheet
    * - Start-up to 0.1 % of final
      - 10 us supply ramp, both ranges
-     - 24.46
-     - 30.69
-     - 39.89
+     - 24.31
+     - 30.21
+     - 38.5
      - 200
      - us
      - extracted, signoff
-   * - Restart to 0.1 % of final
-     - after VCORE is held at 0 V with VDD up, both ranges
-     - 16.71
-     - 21.8
-     - 25.23
-     - 200
+   * - Restart from the zero-current state to 0.1 % of VREF before it
+     - VCORE held at 0 V and d2 at VDD for 10 us with VDD up, both ranges
+     - 16.3
+     - 21.69
+     - 24.68
+     - 200 (own row)
      - us
      - extracted, signoff
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 1.024 V range
-     - 21.37
-     - 35.78
-     - 35.78
+     - 28.89
+     - 34.82
+     - 34.82
      -
      - %
-     - extracted, signoff
+     - extracted, signoff (startup bench, printed)
    * - VREF peak above its final value during start-up
      - 10 us supply ramp, 2.048 V range
-     - 3.781
-     - 4.132
-     - 4.302
+     - 3.772
+     - 4.122
+     - 4.297
      -
      - %
-     - extracted, signoff
-   * - VREF peak above its final value on restart
-     - after VCORE is held at 0 V with VDD up, both ranges
+     - extracted, signoff (startup bench, printed)
+   * - VREF peak above its value before the restart
+     - from the zero-current state, both ranges
      - 0
-     - 0.971
-     - 1.628
+     - 0.6355
+     - 0.979
      -
      - %
-     - extracted, signoff
+     - extracted, signoff (startup bench, printed)
    * - Start-up circuit current once running
      - both ranges
      - 22.94
@@ -588,16 +588,16 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - schematic, sheet
    * - Area of the drawn core
      - bgr_core, 441 um by 247 um
-     -
-     - n.r.
-     -
+     - 
+     - 109110
+     - 
      -
      - um2
-     - layout, core
+     - layout, signoff (bgr_core.area_um2 of the CI run of commit 7ce5ad8)
 
 The dummies' collectors are on VCORE, so their collector-emitter voltage is VCORE (1.136 V at tt, runs/model_runs.md), which this row does not include.
 
-Every row of the specification is judged at the three corners. The output impedance row is the project's own: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, and their figures are not recorded. Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted after a held core within 19.3 us on the 1.024 V range (runs/startup_mismatch.md). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by not recorded on the 1.024 V range and not recorded on the 2.048 V range (runs/signoff_run.md). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
+Every row of the specification is judged at the three corners. The restart row is the project's own, startup_zero_state: VCORE is held at 0 V and d2 at VDD for 10 us, which is the state of a core that carries no current, and VREF must come back within 0.1 % of its value before the hold. The output impedance row is the project's own too: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, met at 6.744 ppm/C and 21.3 uVrms (runs/signoff_run.md). Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted within 19.3 us after VCORE alone was held at 0 V, on the 1.024 V range (runs/startup_mismatch.md, made before the zero-current restart). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by up to 34.8 % on the 1.024 V range and 4.3 % on the 2.048 V range, as the startup bench printed in the CI run of commit 7ce5ad8 (runs/signoff_run.md holds its rows, not these figures). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
 
 Trimmed reference and trim circuits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -730,25 +730,25 @@ The trim bench trims the part at each corner by both procedures and sweeps each 
      - block, signoff (trim_level_string)
    * - Level shifter outputs from their reset rail
      - VDDD absent, and VDDD removed after a code that flips every shifter
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0.000086
+     - 0.000116
+     - 0.000152
      - 0.01
      - V
      - extracted, signoff (trim_off bench)
    * - VREF after VDDD is removed, against VDDD absent from power-up
      - a code that flips every shifter written, then VDDD removed
-     - n.r.
-     - n.r.
-     - n.r.
+     - 0
+     - 0
+     - 0.004
      - 0.1
      - mV
      - extracted, signoff (trim_off bench)
    * - Supply current rise after VDDD is removed, against VDDD absent from power-up
      - a code that flips every shifter written, then VDDD removed
-     - n.r.
-     - n.r.
-     - n.r.
+     - -0.0007
+     - -0.0004
+     - -0.0002
      - 0.5
      - uA
      - extracted, signoff (trim_off bench)
@@ -839,7 +839,7 @@ A switched-capacitor load, such as an ADC's reference input, and any capacitor a
 Untrimmed error by block
 ------------------------
 
-The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.58 mV at tt with the core extracted (runs/model_runs.md), beside not recorded from the 40-sample transistor run (runs/signoff_run.md). The trim takes this error out at 27 C. The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
+The model gives the standard deviation of VREF at 27 C from the kit's mismatch parameters (npn13G2 area, rppd sheet resistance and width, MOS threshold and current factor), the design's unit counts and geometries, and its own sensitivities. It is 4.58 mV at tt with the core extracted (runs/model_runs.md), beside 4.516 mV from the 40-sample transistor run (runs/signoff_run.md). The trim takes this error out at 27 C. The bipolar groups dominate, because the kit draws one area for each npn13G2 instance with a sigma of 10 %, so matching comes only from the 64 instances of each group.
 
 .. list-table::
    :header-rows: 1
@@ -918,4 +918,4 @@ Limitations
 
 The passives crossings, with resistors at one extreme and bipolars at the other, tilt the untrimmed curve in opposite directions, so no single untrimmed centring holds both under 40 ppm/C (runs/tc_crossings.md). The trim is the remedy. ``make trim-samples`` runs both procedures at the four passives crossings, where the two-temperature trim leaves 1.17 ppm/C to 1.94 ppm/C and the one-temperature trim 6.09 ppm/C to 14.95 ppm/C (runs/trim_samples.md, extracted).
 
-The rows of signoff/caduceusref.toml take the core extracted with capacitance only, and its other ten leaves are not drawn yet, so those rows see neither the core's wiring resistance nor any wiring of the other leaves. The trim's leaves carry estimated wire loads in their netlists instead. The core's wiring resistance moves the temperature coefficient by not recorded (runs/signoff_bgr_core.md), and R2/R1, R2/RC and R2E/R1 by 0.029 % or less (runs/core_wiring.md). The extraction joins each bipolar group's 64 emitters at one point, the label of its net at the foot of its trunk, so it does not hold the array's emitter buses, which are drawn alike for Q1 and Q2. It also feeds the slope trim's current into e at that point, a line's length above the E port where the drawn current enters.
+The rows of signoff/caduceusref.toml take the core extracted with capacitance only, and its other ten leaves are not drawn yet, so those rows see neither the core's wiring resistance nor any wiring of the other leaves. The trim's leaves carry estimated wire loads in their netlists instead. The core's wiring resistance moves the temperature coefficient by -0.69 ppm/C to +0.81 ppm/C (runs/signoff_bgr_core.md against runs/signoff_run.md), and R2/R1, R2/RC and R2E/R1 by 0.029 % or less (runs/core_wiring.md). The extraction joins each bipolar group's 64 emitters at one point, the label of its net at the foot of its trunk, so it does not hold the array's emitter buses, which are drawn alike for Q1 and Q2. It also feeds the slope trim's current into e at that point, a line's length above the E port where the drawn current enters.

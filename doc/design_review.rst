@@ -31,9 +31,9 @@ First review
    * - R3
      - A start-up that pulls the PMOS gates down with VBG at 0 V holds the loop in a second state.
      - high
-     - bgr_start lifts the clamp gate VCAS, and through the clamp replica VCORE, in the loop's own direction, until a copy of the core current beats a fixed 50 nA. The amplifier is biased from its own resistor, so it can drive VCORE before the core carries current.
-     - startup bench, after a 10 us supply ramp and again after VCORE is held at 0 V with VDD up; startup_idle
-     - 39.3 us or less, 51 nA or less, at every corner (runs/signoff_run.md)
+     - Until a copy of the core current beats a fixed 50 nA, bgr_start lifts the clamp gate VCAS, and through the clamp replica VCORE, and pulls d2 to VSS, so the amplifier drives VCORE up. The amplifier is biased from its own resistor.
+     - startup bench, after a 10 us supply ramp and again from the zero-current state, VCORE at 0 V and d2 at VDD (row startup_zero_state); startup_idle
+     - closed: start 38.5 us, restart 24.7 us, idle 51.2 nA at worst, every corner and range (runs/signoff_run.md)
    * - R4
      - Three high-impedance nodes and one capacitor at the amplifier output put the crossover past -180 degrees.
      - high
@@ -331,7 +331,7 @@ The redrawn core and its sign-off were reviewed by running CI in a clean clone, 
      - high
      - Each long transient keeps the coarsest step that holds its figures within 0.5 us and 0.5 % of the finest (runs/transient_steps.md), the buffer's phase margin and output impedance come from one deck a point (bufpm), and the settling transient of the operating-point benches runs at the step that the same record chose.
      - ``make step-compare`` (runs/transient_steps.md); CI's wall and CPU time
-     - steps chosen (runs/transient_steps.md), each start-up run about a tenth of its former time; a clean-clone CI run with every trim bench took 29:03 on 8 cores and 145.3 CPU-minutes, so the CPU target is not met (listed in signoff/pending as ci_cost)
+     - steps chosen (runs/transient_steps.md), each start-up run about a tenth of its former time; the clean-clone CI run of commit 7ce5ad8, with every trim bench, took 35:26 on 8 cores and 204.5 CPU-minutes, so neither target is met (listed in signoff/pending as ci_cost)
    * - V2
      - runs/crossings.md and runs/startup_mismatch.md were made before the redraw and the Schmitt input of RANGE, so no record shows the crossings or start-up under mismatch of the circuit that is signed off.
      - medium

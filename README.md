@@ -10,9 +10,9 @@ Every circuit is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, npn
  VDD ──┬───────────────┬───────────────────┬───────────────┬──────────────────┐
        │               │                   │               │                  │
    bgr_start       bgr_loads ──── d2 ──► bgr_amp        curv_bias         ref_buffer
-   lifts vcas      PMOS mirror, vgp     folded cascode   OTA senses vtap   PMOS input,
-   until the core  NMOS clamps on       on its own       at vsense, sinks  class-AB output,
-   runs            c1 c2 c3, vcas,      resistor bias,   I_Z = 8 uA        gain 1 or 2 by
+   lifts vcas,     PMOS mirror, vgp     folded cascode   OTA senses vtap   PMOS input,
+   pulls d2 down   NMOS clamps on       on its own       at vsense, sinks  class-AB output,
+   until core runs c1 c2 c3, vcas,      resistor bias,   I_Z = 8 uA        gain 1 or 2 by
        │           vgpc, vbp            Miller cap on a  from e3           RANGE at its
        │               │                class-AB follower  │   curv_rz    inverting input
        │           bgr_core ◄──── vcore ───┘               │   R_Z on         │
@@ -51,9 +51,9 @@ The code pins carry static levels, which the trim register will drive. Until it 
 
 The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, its source and its run, with the curves, the trim and the untrimmed error by block.
 
-Every locked row is judged with the core drawn and extracted, and at the mid trim code unless the row names a trim. `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) simulates the whole reference with bgr_core extracted with capacitance only and the ten other leaves as transistor schematics, and `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) judges tc with the core extracted with resistance and capacitance, because the matched string and its emitter and return paths carry the core's precision currents. Both extractions come from `make extracted`, which puts back the `selft=0` that signoff's extraction drops. `make wiring` (runs/core_wiring.md) gives what the wiring adds to R1, R2 and RC, and the model runs are in runs/model_runs.md. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). The figures of the sign-off runs are marked not recorded until the records of the recentred core and the trim are written.
+Every locked row is judged with the core drawn and extracted, and at the mid trim code unless the row names a trim. `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) simulates the whole reference with bgr_core extracted with capacitance only and the ten other leaves as transistor schematics, and `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) judges tc with the core extracted with resistance and capacitance, because the matched string and its emitter and return paths carry the core's precision currents. Both extractions come from `make extracted`, which puts back the `selft=0` that signoff's extraction drops. `make wiring` (runs/core_wiring.md) gives what the wiring adds to R1, R2 and RC, and the model runs are in runs/model_runs.md. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs).
 
-The figures below are from the clean-clone CI run of commit 9b9403b (runs/signoff_run.md and runs/signoff_bgr_core.md), except the three rows of the trim_off bench, which gave no value at slow_cold in that run because it reached the bench's time limit, and are given from a scratch run of the same deck at the three corners.
+The figures below are from the clean-clone CI run of commit 7ce5ad8 (runs/signoff_run.md and runs/signoff_bgr_core.md).
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
@@ -63,14 +63,15 @@ The figures below are from the clean-clone CI run of commit 9b9403b (runs/signof
 | Temperature coefficient with the core's wiring resistance | 40 ppm/C | 28.72 ppm/C | fast_hot range=0 | core extracted (resistance and capacitance), runs/signoff_bgr_core.md |
 | Temperature coefficient at typical (stretch) | 15 ppm/C | 6.744 ppm/C | tt range=0 | core extracted, runs/signoff_run.md and runs/signoff_bgr_core.md |
 | Ratio error that the wiring makes in R2/R1, R2/RC and R2E/R1 (own) | 0.05 % | -0.029 % | R2/RC | core extracted (resistance), runs/core_wiring.md |
-| Standard deviation of VREF under mismatch | 6 mV | 4.5 mV | tt range=0, sigma of 40 samples | core extracted (capacitance), runs/signoff_run.md |
+| Standard deviation of VREF under mismatch | 6 mV | 4.516 mV | tt range=0, sigma of 40 samples | core extracted (capacitance), runs/signoff_run.md |
 | Standard deviation of VREF, model | 6 mV | 4.58 mV | tt, kit mismatch parameters | model, runs/model_runs.md |
 | Output noise, 1 Hz to 1 kHz | 20 uVrms | 10.38 uVrms | fast_hot range=0 | core extracted (capacitance), runs/signoff_run.md |
 | Output noise on the 2.048 V range (stretch) | 30 uVrms | 21.3 uVrms | fast_hot range=1 | core extracted (capacitance), runs/signoff_run.md |
 | Output noise, 0.1 Hz to 10 Hz | none | 58.0 uVpp | fast_hot | model composed from block .noise runs, runs/model_runs.md |
 | Supply rejection at 1 kHz, both ranges | 45 dB | 48.92 dB | slow_cold range=1 | core extracted (capacitance), runs/signoff_run.md |
-| Start-up to 0.1 % after a 10 us ramp, and after a held core | 200 us | 39.89 us | slow_cold range=1 | core extracted (capacitance), runs/signoff_run.md |
-| Start-up at ss, 2.7 V, 85 C (own) | 200 us | 31.98 us | slow_cold range=0 temp=85 | core extracted (capacitance), runs/signoff_run.md |
+| Start-up to 0.1 % after a 10 us ramp | 200 us | 38.5 us | slow_cold range=1 | core extracted (capacitance), runs/signoff_run.md |
+| Restart from the zero-current state (VCORE at 0 V and d2 at VDD for 10 us) to 0.1 % of VREF before it (own) | 200 us | 24.68 us | slow_cold range=1 | core extracted (capacitance), runs/signoff_run.md |
+| Start-up at ss, 2.7 V, 85 C (own) | 200 us | 31.73 us | slow_cold range=0 temp=85 | core extracted (capacitance), runs/signoff_run.md |
 | Start-up circuit current once running | 100 nA | 51.15 nA | fast_hot range=0 | core extracted (capacitance), runs/signoff_run.md |
 | Buffer phase margin, 10 pF and 100 pF, three loads | 45 deg | 66.23 deg | fast_hot cload=100p iload=0 range=0 | core extracted (capacitance), runs/signoff_run.md |
 | Output impedance over the load capacitor's (own) | 1.5 | 1.039 | fast_hot cload=100p iload=0.5m range=0 | core extracted (capacitance), runs/signoff_run.md |
@@ -95,11 +96,11 @@ The figures below are from the clean-clone CI run of commit 9b9403b (runs/signof
 | Level code monotonic, every step of the 64 codes positive | every step | 1 | tt | level string and tree alone (trim_level_string), runs/signoff_run.md |
 | Level code 0 against the mid code, at 1.024 V | -8 mV or lower | -8.161 mV | slow_cold | level string and tree alone (trim_level_string), runs/signoff_run.md |
 | Level code 63 against the mid code, at 1.024 V | +7.75 mV or higher | 7.906 mV | slow_cold | level string and tree alone (trim_level_string), runs/signoff_run.md |
-| Level shifters from their reset rail, VDDD absent and removed | 0.01 V | 0.00015 V | fast_hot | trim_off bench, core extracted (capacitance), scratch run at the three corners (runs/signoff_run.md gives tt and fast_hot) |
-| VREF after VDDD is removed, against VDDD absent from power-up | 0.1 mV | 0.008 mV | slow_cold | trim_off bench, core extracted (capacitance), scratch run at the three corners |
-| Supply current rise after VDDD is removed, against VDDD absent | 0.5 uA | -0.0002 uA | slow_cold | trim_off bench, core extracted (capacitance), scratch run at the three corners |
+| Level shifters from their reset rail, VDDD absent and removed | 0.01 V | 0.000152 V | fast_hot | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
+| VREF after VDDD is removed, against VDDD absent from power-up | 0.1 mV | 0.004 mV | slow_cold | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
+| Supply current rise after VDDD is removed, against VDDD absent | 0.5 uA | -0.0002 uA | slow_cold | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
 
-Rows marked own are the project's, each kept after a failure that it guards against. The trim's rows are the project's too, and signoff/caduceusref.toml gives the reason for each. signoff labels the rows of signoff/caduceusref.toml "on the schematic", because ten of its eleven leaves are not drawn yet, and bgr_core in them is the extraction. The planted layout fault tests/faults/dummy_collectors_on_vss.patch must be caught by LVS in signoff/bgr_core.toml. The planted circuit faults tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch must be caught by the vref_typical row, and tests/faults/slope_bit_miscounted.patch, which writes bit 5 of the slope DAC with three units, by the slope_step row. The verdict of both configurations and the catch of each planted fault are printed by CI and were not written to a record in the session that made this change.
+Rows marked own are the project's, each kept after a failure that it guards against. The trim's rows are the project's too, and signoff/caduceusref.toml gives the reason for each. signoff labels the rows of signoff/caduceusref.toml "on the schematic", because ten of its eleven leaves are not drawn yet, and bgr_core in them is the extraction. The planted layout fault tests/faults/dummy_collectors_on_vss.patch must be caught by LVS in signoff/bgr_core.toml. The planted circuit faults tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch must be caught by the vref_typical row, and tests/faults/slope_bit_miscounted.patch, which writes bit 5 of the slope DAC with three units, by the slope_step row. In the CI run of commit 7ce5ad8 bgr_core was SIGNOFF PASS with its layout fault caught, and caduceusref SIGNOFF OPEN on the five open rows of the trim register's logic, with all three circuit faults caught (runs/signoff_run.md).
 
 runs/model_runs.md, runs/datasheet_runs.md, runs/stress.md, runs/rc_sweep.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and have not been made again. runs/crossings.md (every bench at the crossings of the specification's ranges) and runs/startup_mismatch.md (start-up under mismatch) are older still, made before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. runs/core_wiring.md holds the recentred core.
 
@@ -107,7 +108,7 @@ runs/model_runs.md, runs/datasheet_runs.md, runs/stress.md, runs/rc_sweep.md and
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
-The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 441 um by 247 um (109,110 um2 as signoff measures it, runs/signoff_bgr_core.md): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 35 and 16 units of one 622 ohm rppd in mirrored blocks, every unit wired alike, with R2's extra unit in its right half (17 and 18 units). The divider string holds RT2, RT1, RB1 and RB2 as 49, 5, 3 and 21 units of 25 kohm, and leaves RT1 and RT2 open at VTAP_HI and VTAP_LO for the level trim's string, which is not drawn yet. The E port, where the slope trim's current enters, is labelled on the e line where it meets the string. layout/README.md gives the arrangement.
+The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 441 um by 247 um (109,110 um2 as signoff measures it in the CI run of commit 7ce5ad8): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 35 and 16 units of one 622 ohm rppd in mirrored blocks, every unit wired alike, with R2's extra unit in its right half (17 and 18 units). The divider string holds RT2, RT1, RB1 and RB2 as 49, 5, 3 and 21 units of 25 kohm, and leaves RT1 and RT2 open at VTAP_HI and VTAP_LO for the level trim's string, which is not drawn yet. The E port, where the slope trim's current enters, is labelled on the e line where it meets the string. layout/README.md gives the arrangement.
 
 ## Set-up and use
 
@@ -159,4 +160,4 @@ Other targets:
 
 ## Open work
 
-The trim register, with its serial port (CSN, SCK, SDI, RSTN and SDO), is later work. Until it exists the code pins are driven by the user's logic or tied, and the five rows of its logic and flow (logic_bench, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast) and its planted logic fault have nothing to run. `signoff/pending` lists what is not met or not built, each with its reason and the runs that show it, among them these rows and the records that are still to be made on the trimmed circuit. runs/signoff_run.md and runs/signoff_bgr_core.md are to be written again from sign-off runs of the recentred core with the trim, and runs/trim_samples.md and runs/transient_steps.md are still to be made. The other records that were made before the recentring, listed under Results, are still to be made again. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
+The trim register, with its serial port (CSN, SCK, SDI, RSTN and SDO), is later work. Until it exists the code pins are driven by the user's logic or tied, and the five rows of its logic and flow (logic_bench, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast) and its planted logic fault have nothing to run. `signoff/pending` lists what is not met or not built, each with its reason and the runs that show it, among them these rows and the records that are still to be made on the trimmed circuit. The records that were made before the recentring, listed under Results, are still to be made again. `doc/design_review.rst` keeps the findings of the design reviews with the test or run that covers each, and `doc/design_notes.rst` the failures met on the way.
