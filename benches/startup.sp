@@ -43,7 +43,8 @@ meas tran second_peak_v max v(vref) from=410u to=680u
 
 * a start that ends away from its target has no settle time or peak, so none is printed
 * each peak is the highest VREF of its start, in percent above the value that the start settled to
-if abs(first_final_v/target_v - 1) < 0.02
+let first_on_target = abs(first_final_v/target_v - 1) lt 0.02
+if first_on_target
   let first_settle = first_settle_s*1e6
   echo settle_us = $&first_settle
   let first_peak = (first_peak_v/first_final_v - 1)*100
@@ -51,14 +52,16 @@ if abs(first_final_v/target_v - 1) < 0.02
 else
   echo first start ended away from the target at $&first_final_v V
 end
-if abs(second_final_v/first_final_v - 1) < 0.001
+* a restart is judged only after a first start that reached its target, so that two starts into one wrong state
+* cannot pass as a restart
+if first_on_target & (abs(second_final_v/first_final_v - 1) < 0.001)
   meas tran second_settle_s when first_outside=0 cross=last from=410u to=680u
   let second_settle = (second_settle_s - 410e-6)*1e6
   echo restart_us = $&second_settle
   let second_peak = (second_peak_v/first_final_v - 1)*100
   echo restart_peak_pct = $&second_peak
 else
-  echo restart from the zero-current state ended at $&second_final_v V, away from $&first_final_v V before the hold
+  echo restart from the zero-current state ended at $&second_final_v V, away from $&first_final_v V before the hold or from the target
 end
 
 meas tran idle_a avg i(vstart) from=660u to=680u
