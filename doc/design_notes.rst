@@ -16,7 +16,7 @@ A kick into VCORE alone could not start the core at -20 C
    The amplifier and its fold sources were biased from the core current, so at a fifth of the core current the amplifier could not source the divider load and Q3's current, and the loop stalled with the kick half on. Q3's collector moved to its own clamp from VDD, and the amplifier is biased from its own resistor (NBIAS).
 
 The zero-current state was stable with the kick fully on
-   With no collector current nothing pulled d2 down, so the leakage of the PMOS mirror took it to VDD. The amplifier's input device on d2 then took its whole 8 uA tail, so its output mirror sank about 8 uA more from VCORE than the output cascode gave, more than the kick (about 3 uA) pushed through the clamp replica, and VCORE rested near 0.1 V with the kick fully on. A supply ramp always begins with d2 at 0 V, held there by the Miller capacitor, and the restart of the startup bench held VCORE alone, which does not take d2 to the rail, so no bench reached the state. The operating point that fell to the zero-current state without the DAC's guesses (below) was this state. The restart now holds d2 at VDD as well as VCORE at 0 V and is judged against VREF before the hold (row startup_zero_state). On the circuit before the fix VREF was 0.057 V 270 us after the release, and the start-up circuit drew 4.62 uA, at tt on the 1.024 V range. bgr_start now pulls d2 to VSS through a long NMOS gated by the detector's run_b, so the amplifier drives VCORE up until the core carries a fifth of its current, and the device is off once the core runs. The restart then took 16.3 us to 24.7 us at the three corners on both ranges, and the idle current was unchanged. A plain operating point of the whole circuit with no guesses no longer finds a solution at tt: gmin and source stepping fail, and the transient operating point stopped on a time step with the schematic core and had not finished in 10 minutes with the extracted one.
+   With no collector current nothing pulled d2 down, so the leakage of the PMOS mirror took it to VDD. The amplifier's input device on d2 then took its whole 8 uA tail, so its output mirror sank about 8 uA more from VCORE than the output cascode gave, more than the kick (about 3 uA) pushed through the clamp replica, so the core stayed off with the kick fully on. A supply ramp begins with d2 at 0 V, and the restart of the startup bench held VCORE alone, so no bench took d2 to the rail with the core off. The operating point that fell to the zero-current state without the DAC's guesses (below) was likely this state. The restart now holds d2 at VDD as well as VCORE at 0 V and is judged against VREF before the hold (row startup_zero_state). On the circuit before the fix VREF was 0.057 V 270 us after the release, and the start-up circuit drew 4.62 uA, at tt on the 1.024 V range. bgr_start now pulls d2 to VSS through a long NMOS gated by the detector's run_b, so the amplifier drives VCORE up until the core carries a fifth of its current, and the device is off once the core runs. The restart then took 16.3 us to 24.7 us at the three corners on both ranges, and the idle current was unchanged. A plain operating point of the whole circuit with no guesses no longer finds a solution at tt: gmin and source stepping fail, and the transient operating point stopped on a time step with the schematic core and had not finished in 10 minutes with the extracted one.
 
 The cascode gate sat too low
    A tenth-of-a-unit diode for VGPC put it 2.2 V below the supply. Cascode A left saturation, mirror A ran at a smaller VSD than mirror B, and D2 went to the rail. The diode is now a quarter unit, which puts VGPC about 0.4 V under VGP.
