@@ -3,7 +3,7 @@ caduceusref datasheet
 
 caduceusref is a buffered, curvature-corrected Brokaw bandgap voltage reference on IHP SG13G2. It gives 1.024 V, or 2.048 V with the RANGE pin high, to the ADC of a wearable EEG and ECG acquisition chip, where low-frequency noise and drift matter most. The core runs two npn13G2 groups of 64 units at a 1:8 emitter ratio with cascoded PMOS collector loads, and a third group of 64 units, biased at a temperature-independent current, cancels the T ln T bow of the base-emitter voltage. A class-AB buffer drives up to 100 pF and 0.5 mA either way. VREF and its temperature coefficient are trimmed at production test by a 7-bit slope code and a 6-bit level code, which arrive at the levels of the logic supply VDDD. The mid codes, which are also the reset code, leave the reference untrimmed.
 
-The sign-off figures come from the clean-clone CI run of commit 7ce5ad8 (runs/signoff_run.md, runs/signoff_bgr_core.md). A figure that this run did not give reads n.r. (not recorded). Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
+The sign-off figures come from the clean-clone CI run of commit d51a0e3 (runs/signoff_run.md, runs/signoff_bgr_core.md). A figure that this run did not give reads n.r. (not recorded). Each figure names its source: the transistors with the core drawn and extracted with capacitance only and the other ten leaves as schematics (extracted), the same with the core extracted with resistance and capacitance (extracted with resistance), the transistors on the schematic of every leaf, a block bench of one trim leaf alone (block), or the model of caduceusref/model.py. Each also names the record in runs/ of the run that made it. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs). Minimum and maximum are taken over these three corners, and typical is tt. runs/datasheet_runs.md, runs/model_runs.md, runs/stress.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and runs/crossings.md and runs/startup_mismatch.md earlier still, before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. None of them has been made again, so the figures taken from them below hold the circuit of that time.
 
 Block diagram
 -------------
@@ -593,11 +593,11 @@ On the 1.024 V range with 100 pF and no load, at the mid codes with VDDD at the 
      - 
      -
      - um2
-     - layout, signoff (bgr_core.area_um2 of the CI run of commit 7ce5ad8)
+     - layout, signoff (bgr_core.area_um2 of the CI run of commit d51a0e3)
 
 The dummies' collectors are on VCORE, so their collector-emitter voltage is VCORE (1.136 V at tt, runs/model_runs.md), which this row does not include.
 
-Every row of the specification is judged at the three corners. The restart row is the project's own, startup_zero_state: VCORE is held at 0 V and d2 at VDD for 10 us, which is the state of a core that carries no current, and VREF must come back within 0.1 % of its value before the hold. The output impedance row is the project's own too: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, met at 6.744 ppm/C and 21.3 uVrms (runs/signoff_run.md). Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted within 19.3 us after VCORE alone was held at 0 V, on the 1.024 V range (runs/startup_mismatch.md, made before the zero-current restart). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by up to 34.8 % on the 1.024 V range and 4.3 % on the 2.048 V range, as the startup bench printed in the CI run of commit 7ce5ad8 (runs/signoff_run.md holds its rows, not these figures). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
+Every row of the specification is judged at the three corners. The restart row is the project's own, startup_zero_state: VCORE is held at 0 V and d2 at VDD for 10 us, which is the state of a core that carries no current, and VREF must come back within 0.1 % of its value before the hold. The output impedance row is the project's own too: it holds the damping of the output device's loop through its gate, which the phase-margin probe of the buffer's main loop does not break, and a value near 1 means that the load capacitor sets the impedance at high frequency with no resonance. The two stretch rows are a temperature coefficient of at most 15 ppm/C at tt and at most 30 uVrms of noise on the 2.048 V range, met at 6.744 ppm/C and 21.3 uVrms (runs/signoff_run.md). Under mismatch, 20 samples at slow_cold and 20 at ss, 2.7 V, 85 C started within 38.0 us and restarted within 19.3 us after VCORE alone was held at 0 V, on the 1.024 V range (runs/startup_mismatch.md, made before the zero-current restart). During a start-up from a 10 us supply ramp VREF can rise past its final value before it settles, by up to 34.8 % on the 1.024 V range and 4.3 % on the 2.048 V range, as the startup bench printed in the CI run of commit d51a0e3 (runs/signoff_run.md holds its rows, not these figures). The specification sets no limit on this peak, and a circuit supplied from VREF must tolerate it.
 
 Trimmed reference and trim circuits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

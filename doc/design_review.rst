@@ -331,7 +331,7 @@ The redrawn core and its sign-off were reviewed by running CI in a clean clone, 
      - high
      - Each long transient keeps the coarsest step that holds its figures within 0.5 us and 0.5 % of the finest (runs/transient_steps.md), the buffer's phase margin and output impedance come from one deck a point (bufpm), and the settling transient of the operating-point benches runs at the step that the same record chose.
      - ``make step-compare`` (runs/transient_steps.md); CI's wall and CPU time
-     - steps chosen (runs/transient_steps.md), each start-up run about a tenth of its former time; the clean-clone CI run of commit 7ce5ad8, with every trim bench, took 35:26 on 8 cores and 204.5 CPU-minutes, so neither target is met (listed in signoff/pending as ci_cost)
+     - steps chosen (runs/transient_steps.md), each start-up run about a tenth of its former time; the clean-clone CI run of commit d51a0e3, with every trim bench, took 30:13 on 8 cores and 174.5 CPU-minutes, so neither target is met (listed in signoff/pending as ci_cost)
    * - V2
      - runs/crossings.md and runs/startup_mismatch.md were made before the redraw and the Schmitt input of RANGE, so no record shows the crossings or start-up under mismatch of the circuit that is signed off.
      - medium

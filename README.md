@@ -53,7 +53,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical a
 
 Every locked row is judged with the core drawn and extracted, and at the mid trim code unless the row names a trim. `signoff run signoff/caduceusref.toml` (runs/signoff_run.md) simulates the whole reference with bgr_core extracted with capacitance only and the ten other leaves as transistor schematics, and `signoff run signoff/bgr_core.toml` (runs/signoff_bgr_core.md) judges tc with the core extracted with resistance and capacitance, because the matched string and its emitter and return paths carry the core's precision currents. Both extractions come from `make extracted`, which puts back the `selft=0` that signoff's extraction drops. `make wiring` (runs/core_wiring.md) gives what the wiring adds to R1, R2 and RC, and the model runs are in runs/model_runs.md. The corners are tt (3.3 V, VDDD 1.2 V, 27 C), slow_cold (ss, 2.7 V, VDDD 1.08 V, -20 C, wcs passives and bipolars) and fast_hot (ff, 3.6 V, VDDD 1.32 V, 85 C, bcs).
 
-The figures below are from the clean-clone CI run of commit 7ce5ad8 (runs/signoff_run.md and runs/signoff_bgr_core.md).
+The figures below are from the clean-clone CI run of commit d51a0e3 (runs/signoff_run.md and runs/signoff_bgr_core.md).
 
 | Row | Limit | Worst | Where | Source and run |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The figures below are from the clean-clone CI run of commit 7ce5ad8 (runs/signof
 | VREF after VDDD is removed, against VDDD absent from power-up | 0.1 mV | 0.004 mV | slow_cold | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
 | Supply current rise after VDDD is removed, against VDDD absent | 0.5 uA | -0.0002 uA | slow_cold | trim_off bench, core extracted (capacitance), runs/signoff_run.md |
 
-Rows marked own are the project's, each kept after a failure that it guards against. The trim's rows are the project's too, and signoff/caduceusref.toml gives the reason for each. signoff labels the rows of signoff/caduceusref.toml "on the schematic", because ten of its eleven leaves are not drawn yet, and bgr_core in them is the extraction. The planted layout fault tests/faults/dummy_collectors_on_vss.patch must be caught by LVS in signoff/bgr_core.toml. The planted circuit faults tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch must be caught by the vref_typical row, and tests/faults/slope_bit_miscounted.patch, which writes bit 5 of the slope DAC with three units, by the slope_step row. In the CI run of commit 7ce5ad8 bgr_core was SIGNOFF PASS with its layout fault caught, and caduceusref SIGNOFF OPEN on the five open rows of the trim register's logic, with all three circuit faults caught (runs/signoff_run.md).
+Rows marked own are the project's, each kept after a failure that it guards against. The trim's rows are the project's too, and signoff/caduceusref.toml gives the reason for each. signoff labels the rows of signoff/caduceusref.toml "on the schematic", because ten of its eleven leaves are not drawn yet, and bgr_core in them is the extraction. The planted layout fault tests/faults/dummy_collectors_on_vss.patch must be caught by LVS in signoff/bgr_core.toml. The planted circuit faults tests/faults/r2_half_miscounted.patch and tests/faults/feedback_divider_length.patch must be caught by the vref_typical row, and tests/faults/slope_bit_miscounted.patch, which writes bit 5 of the slope DAC with three units, by the slope_step row. In the CI run of commit d51a0e3 bgr_core was SIGNOFF PASS with its layout fault caught, and caduceusref SIGNOFF OPEN on the five open rows of the trim register's logic, with all three circuit faults caught (runs/signoff_run.md).
 
 runs/model_runs.md, runs/datasheet_runs.md, runs/stress.md, runs/rc_sweep.md and runs/tc_crossings.md were made on the core before its recentring and before the trim, and have not been made again. runs/crossings.md (every bench at the crossings of the specification's ranges) and runs/startup_mismatch.md (start-up under mismatch) are older still, made before the core was redrawn with the 622 ohm unit and before the Schmitt input of RANGE. runs/core_wiring.md holds the recentred core.
 
@@ -108,7 +108,7 @@ runs/model_runs.md, runs/datasheet_runs.md, runs/stress.md, runs/rc_sweep.md and
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
-The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 441 um by 247 um (109,110 um2 as signoff measures it in the CI run of commit 7ce5ad8): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 35 and 16 units of one 622 ohm rppd in mirrored blocks, every unit wired alike, with R2's extra unit in its right half (17 and 18 units). The divider string holds RT2, RT1, RB1 and RB2 as 49, 5, 3 and 21 units of 25 kohm, and leaves RT1 and RT2 open at VTAP_HI and VTAP_LO for the level trim's string, which is not drawn yet. The E port, where the slope trim's current enters, is labelled on the e line where it meets the string. layout/README.md gives the arrangement.
+The picture is made by `make layout-picture` (layout/bgr_core.py). The core is 441 um by 247 um (109,110 um2 as signoff measures it in the CI run of commit d51a0e3): the divider string at the left, the npn13G2 array with its dummy ring at the right, a channel of Metal5 trunks between them, and the matched R1, R2 and RC string under the channel. R1, R2 and RC are 11, 35 and 16 units of one 622 ohm rppd in mirrored blocks, every unit wired alike, with R2's extra unit in its right half (17 and 18 units). The divider string holds RT2, RT1, RB1 and RB2 as 49, 5, 3 and 21 units of 25 kohm, and leaves RT1 and RT2 open at VTAP_HI and VTAP_LO for the level trim's string, which is not drawn yet. The E port, where the slope trim's current enters, is labelled on the e line where it meets the string. layout/README.md gives the arrangement.
 
 ## Set-up and use
 

@@ -1,6 +1,6 @@
 # Sign-off run of bgr_core
 
-From the clean-clone run of .ci/run (empty HOME) on commit 7ce5ad8: SIGNOFF PASS, with DRC clean, LVS matched, extraction with resistance and the planted layout fault caught by LVS.
+From the clean-clone run of .ci/run (empty HOME) on commit d51a0e3: SIGNOFF PASS, with DRC clean, LVS matched, extraction with resistance and the planted layout fault caught by LVS.
 
 Written by scripts/signoff_record.py from build/signoff/bgr_core/spec/table.md and values.csv.
 

@@ -1,6 +1,6 @@
 # Sign-off run of caduceusref
 
-From the clean-clone run of .ci/run (empty HOME) on commit 7ce5ad8, the trimmed reference at its mid codes with bgr_core extracted with capacitance and the other ten leaves as transistor schematics. Its spec group passed 37 of 42 items in 1572 s, the five rows of the trim register's logic being open in signoff/pending, and the faults stage caught all three planted circuit faults (3 of 3), so the verdict was SIGNOFF OPEN. The whole run of .ci/run took 35:26 on 8 cores and 204.5 CPU-minutes (12185 s user, 85 s sys).
+From the clean-clone run of .ci/run (empty HOME) on commit d51a0e3, the trimmed reference at its mid codes with bgr_core extracted with capacitance and the other ten leaves as transistor schematics. Its spec group passed 37 of 42 items in 1327 s, the five rows of the trim register's logic being open in signoff/pending, and the faults stage caught all three planted circuit faults (3 of 3), so the verdict was SIGNOFF OPEN. The whole run of .ci/run took 30:13 on 8 cores and 174.5 CPU-minutes (10400 s user, 72 s sys).
 
 Written by scripts/signoff_record.py from build/signoff/caduceusref/spec/table.md and values.csv.
 
